@@ -1,0 +1,46 @@
+SPEC ?= specs/shmixer.toml
+PYTHON ?= python3
+KLAYOUT ?= klayout
+export PDK = ihp-sg13g2
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+NETLISTS = build/netlist/shmixer_core.spice build/netlist/shmixer.spice
+MODEL = build/models/inductor2.spice
+LAYOUTS = build/gds/shmixer_core.gds build/gds/shmixer.gds
+CORE_EXTRACTED = build/extracted/shmixer_core.spice
+OWN_EXTRACTED = build/own/shmixer.spice
+
+.PHONY: all views netlist model layout extract signoff test clean
+
+all: signoff
+
+views: $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED)
+
+netlist: $(NETLISTS)
+model: $(MODEL)
+layout: $(LAYOUTS)
+extract: $(OWN_EXTRACTED)
+
+$(NETLISTS) &: $(SPEC) templates/shmixer_core.spice.j2 templates/shmixer.spice.j2 $(wildcard aalsize/*.py aalsize/mixer/*.py)
+	$(PYTHON) -m aalsize --spec $(SPEC) netlist --to build/netlist
+
+$(MODEL): templates/inductor2.spice.j2 aalsize/spiral.py
+	$(PYTHON) -m aalsize --spec $(SPEC) model --to $@
+
+$(LAYOUTS) &: $(SPEC) $(wildcard aalsize/layout/*.py aalsize/mixer/*.py)
+	$(KLAYOUT) -zz -r aalsize/layout/build.py -rd spec=$(SPEC) -rd out=build/gds
+
+$(CORE_EXTRACTED): $(LAYOUTS) $(NETLISTS) $(MODEL) signoff/mixer.toml
+	signoff extract signoff/mixer.toml shmixer_core
+
+$(OWN_EXTRACTED): $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/spiral.py
+	$(PYTHON) -m aalsize --spec $(SPEC) extract --core $(CORE_EXTRACTED) --gds build/gds/shmixer.gds --to $@
+
+signoff: views
+	signoff run signoff/mixer.toml
+
+test: $(NETLISTS) $(MODEL)
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

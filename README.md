@@ -1,0 +1,49 @@
+# aalsize
+
+aalsize turns a block specification into sized, simulated, laid-out and signed-off RF cells on the IHP SG13G2 process. The first block is `shmixer`, the stacked double-balanced sub-harmonic Gilbert mixer with tuning inductors, for a 2.41 GHz RF input, a 1.2 GHz LO and a 10 MHz IF. Its specification is `specs/shmixer.toml`, which is also the embedded default.
+
+## Set-up and use
+
+Two commands do all the set-up on a machine that has the tools listed below.
+
+| Command | What it does |
+|---|---|
+| `make` | Writes the netlists and the spiral model, draws the layouts, extracts them and runs `signoff run signoff/mixer.toml` on the default specification |
+| `make test` | Runs the unit tests with pytest |
+
+`make SPEC=path/to/spec.toml` runs the same job on another specification. The Python dependencies install with `python3 -m pip install -e ".[test]"`, which `.ci/run` does first.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction and the specification's rows. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` |
+| ngspice 45 | Simulation, with the kit's OSDI models (`PDK=ihp-sg13g2`) |
+| KLayout 0.30 | Layout with the kit's SG13_dev PCells, run as `klayout -zz` |
+| Magic and Netgen | Used by `signoff` for extraction and LVS |
+| IHP SG13G2 PDK | Under `$PDK_ROOT/ihp-sg13g2` |
+
+## Build steps
+
+| Target | Output |
+|---|---|
+| `make netlist` | `build/netlist/shmixer_core.spice` and `build/netlist/shmixer.spice` from `templates/` |
+| `make model` | `build/models/inductor2.spice`, the lumped spiral model given to signoff through `spice.include` |
+| `make layout` | `build/gds/shmixer_core.gds` and `build/gds/shmixer.gds` from `aalsize/layout/` |
+| `make extract` | `build/extracted/shmixer_core.spice` from `signoff extract`, then `build/own/shmixer.spice`, the extracted netlist of the top cell with both spirals |
+
+## Open items
+
+What is not met or not built yet stands in `signoff/pending`, one row each, and CI prints it after sign-off. No release is cut while that list holds a row.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `aalsize/` | The Python package |
+| `templates/` | Jinja2 templates of cells, models and benches |
+| `specs/` | Block specifications |
+| `signoff/` | Sign-off configuration, the locked limits and `pending` |
+| `tests/` | pytest, with `tests/cases/` for own inputs and `tests/fixtures/` for files from elsewhere |
+| `doc/` | Datasheets and reports |
+| `build/` | Everything built, never committed |
