@@ -1,0 +1,59 @@
+import klayout.db as db
+import pytest
+
+from aalsize import extract
+
+
+def feed_gds(path, labels=(("e_p", 10.0, 2.5),), rectangles=((0.0, 0.0, 100.0, 5.0),)):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("shmixer")
+    metal, text = layout.layer(126, 0), layout.layer(126, 25)
+    for left, bottom, right, upper in rectangles:
+        top.shapes(metal).insert(db.DBox(left, bottom, right, upper))
+    for name, x, y in labels:
+        top.shapes(text).insert(db.DText(name, db.DTrans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def test_feed_line_against_hand_calculation(tmp_path):
+    found = extract.feed_lines(feed_gds(tmp_path / "one.gds"))
+    assert found == {"e_p": pytest.approx((500.0, 210.0))}
+    # 100 um by 5 um of TopMetal1: 500 um2 at 5.649 aF/um2 and 210 um of edge at 37.383 aF/um
+    assert extract.feed_capacitance(*found["e_p"]) == pytest.approx(10.675e-15, rel=1e-3)
+
+
+def test_feed_lines_add_up_by_net(tmp_path):
+    path = feed_gds(tmp_path / "two.gds", labels=(("cs_p", 1.0, 1.0), ("cs_p", 1.0, 21.0)),
+                    rectangles=((0, 0, 10, 5), (0, 20, 20, 25)))
+    assert extract.feed_lines(path) == {"cs_p": pytest.approx((150.0, 80.0))}
+
+
+def test_feed_line_without_label_fails(tmp_path):
+    with pytest.raises(extract.ExtractionError, match="0 net labels"):
+        extract.feed_lines(feed_gds(tmp_path / "bare.gds", labels=(("e_p", 500.0, 500.0),)))
+
+
+def test_feed_line_with_two_nets_fails(tmp_path):
+    with pytest.raises(extract.ExtractionError, match="cs_p, e_p"):
+        extract.feed_lines(feed_gds(tmp_path / "short.gds", labels=(("e_p", 10.0, 2.5), ("cs_p", 90.0, 2.5))))
+
+
+def test_unreadable_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a stream file")
+    with pytest.raises(extract.ExtractionError, match="can't read"):
+        extract.feed_lines(path)
+
+
+def test_missing_top_cell_fails(tmp_path):
+    with pytest.raises(extract.ExtractionError, match="no cell"):
+        extract.feed_lines(feed_gds(tmp_path / "one.gds"), top="absent")
+
+
+def test_core_netlist_without_subcircuit_fails(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text("* nothing here\n")
+    with pytest.raises(extract.ExtractionError, match="shmixer_core"):
+        extract.core_subcircuit(path)
