@@ -64,7 +64,7 @@ def test_no_multiplier_and_no_ideal_element(written):
 
 def test_top_holds_two_three_terminal_spirals(written, spec):
     spirals = [words for words in instances(written["shmixer"]) if "inductor2" in words]
-    assert [words[1:4] for words in spirals] == [["e_p", "cs_p", "vss"], ["e_n", "cs_n", "vss"]]
+    assert [words[1:4] for words in spirals] == [["e_p", "cs_p", "vss"], ["cs_n", "e_n", "vss"]]
     le = spec["sizes"]["le"]
     assert f"nr_r={le['nr_r']}" in spirals[0]
 

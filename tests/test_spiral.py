@@ -1,0 +1,174 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from aalsize import spiral
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+# the kit notes measured this one at 198 um across
+KIT_NOTES = (5.0, 2.1, 100.0, 3)
+
+PCELL_PROBE = """
+import json
+import klayout.db as db
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+found = []
+for w, s, d, nr_r in json.loads(geometries):
+    cell = layout.create_cell("inductor2", "SG13_dev", {"w": f"{w}u", "s": f"{s}u", "d": f"{d}u", "nr_r": nr_r})
+    box = cell.dbbox()
+    metal = {}
+    for name, layer in (("topmetal2", (134, 0)), ("topmetal1", (126, 0)), ("topvia2", (133, 0))):
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+        metal[name] = (region.merged().area() * layout.dbu ** 2, region.count())
+    found.append({"width": box.width(), "height": box.height(), **metal})
+with open(out, "w") as file:
+    json.dump(found, file)
+"""
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed, so this check can't run")
+    return path
+
+
+def ngspice(folder, instances):
+    """Drive the LA end of each instance from a 1 A AC source at 2.4 GHz, LB and substrate grounded."""
+    model = spiral.write_model(folder / "inductor2.spice")
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    lines = ["* inductor2 at 2.4 GHz", f".include {model.name}"]
+    for index, parameters in enumerate(instances):
+        lines += [f"I{index} 0 end{index} dc 0 ac 1", f"X{index} end{index} 0 0 inductor2 {parameters}"]
+    probes = " ".join(f"real(v(end{index})) imag(v(end{index}))" for index in range(len(instances)))
+    lines += [".control", "set num_threads=1", f"ac lin 1 {spiral.FREQUENCY} {spiral.FREQUENCY}", f"print {probes}",
+              ".endc", ".end", ""]
+    (folder / "deck.cir").write_text("\n".join(lines))
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run([tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=environment,
+                         capture_output=True, text=True, timeout=60)
+    values = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", run.stdout, re.M)}
+    found = [complex(values[f"real(v(end{index}))"], values[f"imag(v(end{index}))"])
+             for index in range(len(instances)) if f"real(v(end{index}))" in values]
+    return run, found
+
+
+def instance(w, s, d, nr_r, substrate=1):
+    return f"w={w}u s={s}u d={d}u nr_r={nr_r} substrate={substrate}"
+
+
+def test_box_and_metal_match_the_pcell(tmp_path):
+    geometries = [KIT_NOTES, spiral.CHOSEN]
+    (tmp_path / "probe.py").write_text(PCELL_PROBE)
+    out = tmp_path / "found.json"
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
+    run = subprocess.run([tool("klayout"), "-zz", "-r", str(tmp_path / "probe.py"),
+                          "-rd", f"geometries={json.dumps(geometries)}", "-rd", f"out={out}"],
+                         env=environment, capture_output=True, text=True, timeout=120)
+    assert out.exists(), run.stdout + run.stderr
+    for geometry, drawn in zip(geometries, json.loads(out.read_text())):
+        shape = spiral.geometry(*geometry)
+        assert drawn["width"] == pytest.approx(shape.box_width, abs=0.01)
+        assert drawn["height"] == pytest.approx(shape.box_height, abs=0.01)
+        assert drawn["topvia2"][1] == shape.via_arrays * shape.vias_per_array
+        assert drawn["topmetal1"][0] == pytest.approx(shape.topmetal1_length * shape.w, rel=0.01)
+        # the turns are counted as whole octagons, so TopMetal2 is held to 3 percent
+        assert drawn["topmetal2"][0] == pytest.approx(shape.topmetal2_length * shape.w, rel=0.03)
+    assert spiral.geometry(*KIT_NOTES).box_width == pytest.approx(198.46)
+
+
+def test_filament_mutual_against_closed_form():
+    length, distance = 100e-6, 5e-6
+    found = spiral.filament_mutual([(0, 0, 0), (0, distance, 0)], [(length, 0, 0), (length, distance, 0)])[0, 1]
+    ratio = length / distance
+    exact = spiral.MU0 / (2 * math.pi) * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+    assert found == pytest.approx(exact, rel=1e-6)
+
+
+def test_mohan_against_segment_sum():
+    shape = spiral.geometry(*spiral.CHOSEN)
+    # Band of 10 percent. The two agree within 5 percent here, and a factor of 2 in either falls far outside.
+    assert spiral.greenhouse(shape) == pytest.approx(spiral.mohan(shape), rel=0.10)
+
+
+def test_python_against_ngspice(tmp_path):
+    cases = [(spiral.CHOSEN, 1), (spiral.CHOSEN, 0), (KIT_NOTES, 1), ((8.0, 2.1, 80.0, 2), 1), ((2.0, 2.1, 30.0, 1), 1)]
+    run, found = ngspice(tmp_path, [instance(*geometry, substrate) for geometry, substrate in cases])
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert len(found) == len(cases)
+    omega = 2 * math.pi * spiral.FREQUENCY
+    for (geometry, substrate), simulated in zip(cases, found):
+        expected = spiral.impedance(spiral.elements(*geometry), substrate=substrate)
+        # L, R and Q within 1 percent
+        assert simulated.imag / omega == pytest.approx(expected.imag / omega, rel=0.01)
+        assert simulated.real == pytest.approx(expected.real, rel=0.01)
+        assert simulated.imag / simulated.real == pytest.approx(expected.imag / expected.real, rel=0.01)
+    assert spiral.quality(*spiral.CHOSEN) == pytest.approx(found[0].imag / found[0].real, rel=0.01)
+
+
+def test_chosen_geometry():
+    chosen = spiral.figures(*spiral.CHOSEN)
+    assert chosen.inductance == pytest.approx(10e-9, rel=0.05)
+    assert chosen.box <= 230
+
+
+@pytest.mark.parametrize("w, s, d, nr_r", [
+    (1.99, 2.1, 70.4, 8),
+    (3.9, 2.09, 70.4, 8),
+    (3.9, 2.1, spiral.minimum_inner(3.9, 2.1, 8) - 0.01, 8),
+    (3.9, 2.1, 70.4, 0),
+])
+def test_geometry_past_a_pcell_limit_raises(w, s, d, nr_r):
+    with pytest.raises(spiral.SpiralError, match="under the PCell's minimum"):
+        spiral.elements(w, s, d, nr_r)
+
+
+@pytest.mark.parametrize("w, s, d, nr_r", [
+    ("3.9u", 2.1, 70.4, 8),
+    (3.9, None, 70.4, 8),
+    (3.9, 2.1, float("nan"), 8),
+    (3.9, 2.1, 70.4, 8.5),
+    (3.9, 2.1, 70.4, True),
+    (3.9, 2.1, 70.4e3, 8),
+])
+def test_garbled_parameter_raises(w, s, d, nr_r):
+    with pytest.raises(spiral.SpiralError):
+        spiral.elements(w, s, d, nr_r)
+
+
+def test_missing_parameter_raises():
+    with pytest.raises(TypeError):
+        spiral.substrate_capacitance(w=3.9, s=2.1, nr_r=8)
+
+
+@pytest.mark.parametrize("parameters", [
+    "w=3.9u s=2.1u nr_r=8",
+    "w=3.9 s=2.1u d=70.4u nr_r=8",
+    "w=3.9u s=2.1u d=abc nr_r=8",
+    "w=3.9u s=2.1u d=70.4u nr_r=8.5",
+    "w=1.99u s=2.1u d=70.4u nr_r=8",
+    "w=3.9u s=2.1u d=70.3u nr_r=8",
+    "w=3.9u s=2.1u d=70.4u nr_r=8 substrate=2",
+])
+def test_ngspice_refuses_a_bad_instance(tmp_path, parameters):
+    run, found = ngspice(tmp_path, [parameters])
+    assert run.returncode != 0
+    assert not found
+
+
+def test_written_model(tmp_path):
+    path = spiral.write_model(tmp_path / "models" / "inductor2.spice")
+    text = path.read_text()
+    assert text.splitlines()[0] == "* inductor2 lumped model, generated by aalsize from templates/inductor2.spice.j2"
+    subcircuits = re.findall(r"^\.subckt .*$", text, re.M)
+    # LA, LB and the substrate, as the kit's LVS deck orders inductor2's terminals
+    assert subcircuits == [".subckt inductor2 la lb sub w=0 s=0 d=0 nr_r=0 substrate=1"]
+    assert not re.search(r"^\.param ln\b", text, re.M | re.I)
