@@ -17,8 +17,8 @@ class ExtractionError(RuntimeError):
     pass
 
 
-def feed_lines(gds, top="shmixer"):
-    """TopMetal1 drawn in the top cell itself, by net, as {net: (area in um2, perimeter in um)}.
+def feed_lines(gds, top="shmixer", core="shmixer_core"):
+    """TopMetal1 drawn in the top cell itself outside the core, by net, as {net: (area in um2, perimeter in um)}.
 
     Each merged piece must carry exactly one net label of the top cell on TopMetal1.
     """
@@ -34,10 +34,11 @@ def feed_lines(gds, top="shmixer"):
     text = layout.find_layer(*TOPMETAL1_TEXT)
     if metal is None or text is None:
         raise ExtractionError(f"{gds}: the cell {top} has no TopMetal1 feed lines or labels")
-    own = db.Region(cell.shapes(metal)).merged()
+    # the pad copies that carry the port labels lie on the core, whose own extraction counts them
+    own = db.Region(cell.shapes(metal)) - db.Region([instance.bbox() for instance in cell.each_inst() if instance.cell.name == core])
     labels = [(shape.text.string, db.Point(shape.text.x, shape.text.y)) for shape in cell.shapes(text).each() if shape.is_text()]
     found = {}
-    for piece in own.each():
+    for piece in own.merged().each():
         nets = {name for name, point in labels if piece.inside(point)}
         if len(nets) != 1:
             raise ExtractionError(f"{gds}: a TopMetal1 feed line at {piece.bbox()} carries {len(nets)} net labels ({', '.join(sorted(nets)) or 'none'})")

@@ -4,10 +4,14 @@ import pytest
 from aalsize import extract
 
 
-def feed_gds(path, labels=(("e_p", 10.0, 2.5),), rectangles=((0.0, 0.0, 100.0, 5.0),)):
+def feed_gds(path, labels=(("e_p", 10.0, 2.5),), rectangles=((0.0, 0.0, 100.0, 5.0),), core=None):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("shmixer")
+    if core:
+        inner = layout.create_cell("shmixer_core")
+        inner.shapes(layout.layer(189, 0)).insert(db.DBox(*core))
+        top.insert(db.DCellInstArray(inner.cell_index(), db.DTrans()))
     metal, text = layout.layer(126, 0), layout.layer(126, 25)
     for left, bottom, right, upper in rectangles:
         top.shapes(metal).insert(db.DBox(left, bottom, right, upper))
@@ -28,6 +32,13 @@ def test_feed_lines_add_up_by_net(tmp_path):
     path = feed_gds(tmp_path / "two.gds", labels=(("cs_p", 1.0, 1.0), ("cs_p", 1.0, 21.0)),
                     rectangles=((0, 0, 10, 5), (0, 20, 20, 25)))
     assert extract.feed_lines(path) == {"cs_p": pytest.approx((150.0, 80.0))}
+
+
+def test_feed_line_counts_only_what_lies_off_the_core(tmp_path):
+    # a line from a pad on the core up to a spiral, and a labelled pad copy wholly on the core
+    path = feed_gds(tmp_path / "core.gds", labels=(("e_p", 2.5, 30.0), ("vdd", 50.0, 2.0)),
+                    rectangles=((0, 0, 5, 40), (48, 0, 54, 6)), core=(0, 0, 60, 20))
+    assert extract.feed_lines(path) == {"e_p": pytest.approx((100.0, 50.0))}
 
 
 def test_feed_line_without_label_fails(tmp_path):

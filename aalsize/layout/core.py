@@ -18,6 +18,9 @@ RUNNER_PITCH = 8.0
 STACK = 2.0
 LINE = 1.0
 LOAD_OFFSET = 6.0
+# Space between the two spirals' outlines. Touching outlines merge their no-fill markers past the 400 um of
+# rule GFil.i and join the two inductors into one device in the kit's LVS deck.
+SPIRAL_GAP = 10.0
 
 # Metal2 tracks: the gate channels from the bottom up, the source/drain tracks from the side away from the gate.
 # e_p and e_n swap places between the quad rows so that each has one middle and one inner track. The RF row has
@@ -302,7 +305,7 @@ def _extent(cell, name):
 
 def _spiral_leads(le):
     """Distances from the core's centre line to the LA and LB leads of the left spiral, when the two spirals'
-    IND outlines meet on that line. LA is the LO side (e_p) and LB the RF side (cs_p)."""
+    IND outlines stand SPIRAL_GAP apart about that line. LA is the LO side (e_p) and LB the RF side (cs_p)."""
     scratch = db.Layout()
     scratch.technology_name = "sg13g2"
     scratch.dbu = 0.001
@@ -319,4 +322,4 @@ def _spiral_leads(le):
         if shape.is_text():
             leads[shape.text_string] = shape.dtext.transformed(iterator.dtrans()).x
         iterator.next()
-    return drawing.snap(outline.right - leads["LA"]), drawing.snap(outline.right - leads["LB"])
+    return tuple(drawing.snap(outline.right - leads[lead] + SPIRAL_GAP / 2) for lead in ("LA", "LB"))

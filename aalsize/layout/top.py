@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from aalsize.layout import draw as drawing
+from aalsize.layout.core import SPIRAL_GAP
 
 TOPMETAL1_PIN = drawing.PIN["TopMetal1"]
 INDUCTOR = (27, 0)
@@ -52,8 +53,8 @@ def draw(layout, core, spec):
     if missing:
         raise ValueError(f"the core has no pad for {', '.join(missing)}")
 
-    # spirals side by side with their outlines meeting on the core's centre line
-    width = 2 * outline.width()
+    # spirals side by side, SPIRAL_GAP apart about the core's centre line
+    width = 2 * outline.width() + um(SPIRAL_GAP)
     spiral_y = core_box.height() + um(CORE_GAP) - spiral.bbox().bottom
     placements = [db.Trans(db.Trans.R0, -outline.left, spiral_y), db.Trans(db.Trans.M90, width + outline.left, spiral_y)]
     for trans in placements:
