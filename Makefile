@@ -39,7 +39,7 @@ $(OWN_EXTRACTED): $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/spiral
 signoff: views
 	signoff run signoff/mixer.toml
 
-test: $(NETLISTS) $(MODEL)
+test: $(NETLISTS) $(MODEL) $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,7 +1,8 @@
 import klayout.db as db
 import pytest
 
-from aalsize import extract
+from aalsize import extract, spiral
+from aalsize import spec as specification
 
 
 def feed_gds(path, labels=(("e_p", 10.0, 2.5),), rectangles=((0.0, 0.0, 100.0, 5.0),), core=None):
@@ -68,3 +69,22 @@ def test_core_netlist_without_subcircuit_fails(tmp_path):
     path.write_text("* nothing here\n")
     with pytest.raises(extract.ExtractionError, match="shmixer_core"):
         extract.core_subcircuit(path)
+
+
+def test_substrate_branches_stand_once(tmp_path):
+    spec = specification.load()
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt shmixer_core vdd vss rf_p rf_n lo_0 lo_90 lo_180 lo_270 if_p if_n e_p e_n cs_p cs_n\n"
+                    "X0 e_p lo_0 vss vss sg13_lv_nmos w=2.5u l=0.13u\n.ends\n")
+    gds = feed_gds(tmp_path / "top.gds", labels=(("e_p", 2.5, 30.0), ("cs_n", 12.5, 30.0)),
+                   rectangles=((0, 0, 5, 40), (10, 0, 15, 40)), core=(0, 0, 60, 20))
+    text = extract.shmixer(spec, core, gds, tmp_path / "shmixer.spice").read_text()
+    spirals = [line.split() for line in text.splitlines() if line.startswith("XLE")]
+    assert [words[1:4] for words in spirals] == [["e_p", "cs_p", "vss"], ["cs_n", "e_n", "vss"]]
+    # the model's substrate branches are off, and each spiral end carries the same capacitance as wiring
+    assert all(words[-1] == "substrate=0" for words in spirals)
+    le = spec["sizes"]["le"]
+    expected = spiral.substrate_capacitance(w=le["w"], s=le["s"], d=le["d"], nr_r=le["nr_r"])
+    wiring = {words[1]: float(words[3]) for words in map(str.split, text.splitlines()) if words and words[0].startswith("Csub_")}
+    assert wiring == {net: pytest.approx(expected) for net in ("e_p", "cs_p", "e_n", "cs_n")}
+    assert 20e-15 < expected < 60e-15

@@ -45,5 +45,5 @@ What is not met or not built yet stands in `signoff/pending`, one row each, and 
 | `specs/` | Block specifications |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for own inputs and `tests/fixtures/` for files from elsewhere |
-| `doc/` | Datasheets and reports |
+| `doc/` | The block description (`doc/shmixer.md`), the spiral model (`doc/spiral.md`), the design-review table and reports |
 | `build/` | Everything built, never committed |
