@@ -9,10 +9,17 @@ MODEL = build/models/inductor2.spice
 LAYOUTS = build/gds/shmixer_core.gds build/gds/shmixer.gds
 CORE_EXTRACTED = build/extracted/shmixer_core.spice
 OWN_EXTRACTED = build/own/shmixer.spice
+SETUP = build/.setup
 
-.PHONY: all views netlist model layout extract signoff test clean
+.PHONY: all setup views netlist model layout extract signoff test clean
 
 all: signoff
+
+setup: $(SETUP)
+
+$(SETUP): pyproject.toml
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -e ".[test]"
+	mkdir -p build && touch $@
 
 views: $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED)
 
@@ -21,10 +28,10 @@ model: $(MODEL)
 layout: $(LAYOUTS)
 extract: $(OWN_EXTRACTED)
 
-$(NETLISTS) &: $(SPEC) templates/shmixer_core.spice.j2 templates/shmixer.spice.j2 $(wildcard aalsize/*.py aalsize/mixer/*.py)
+$(NETLISTS) &: $(SPEC) templates/shmixer_core.spice.j2 templates/shmixer.spice.j2 $(wildcard aalsize/*.py aalsize/mixer/*.py) | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) netlist --to build/netlist
 
-$(MODEL): templates/inductor2.spice.j2 aalsize/spiral.py
+$(MODEL): templates/inductor2.spice.j2 aalsize/spiral.py | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) model --to $@
 
 $(LAYOUTS) &: $(SPEC) $(wildcard aalsize/layout/*.py aalsize/mixer/*.py)

@@ -11,7 +11,7 @@ Two commands do all the set-up on a machine that has the tools listed below.
 | `make` | Writes the netlists and the spiral model, draws the layouts, extracts them and runs `signoff run signoff/mixer.toml` on the default specification |
 | `make test` | Runs the unit tests with pytest |
 
-`make SPEC=path/to/spec.toml` runs the same job on another specification. The Python dependencies install with `python3 -m pip install -e ".[test]"`, which `.ci/run` does first.
+Both first install the Python package and its dependencies with `python3 -m pip install -e ".[test]"` (`make setup`). `make SPEC=path/to/spec.toml` runs the same job on another specification.
 
 ## Tools the project needs
 
