@@ -4,13 +4,13 @@ from pathlib import Path
 import klayout.db as db
 
 from aalsize import spiral
+from aalsize.mixer.core import SPIRAL_ENDS
 
 # TopMetal1 to substrate in the kit's Magic extraction rules (ihp-sg13g2-extract.tech, typical style), aF/um2 and aF/um
 TOPMETAL1_AREA = 5.649e-18
 TOPMETAL1_FRINGE = 37.383e-18
 TOPMETAL1 = (126, 0)
 TOPMETAL1_TEXT = (126, 25)
-SPIRAL_NETS = (("e_p", "cs_p"), ("cs_n", "e_n"))
 
 
 class ExtractionError(RuntimeError):
@@ -68,11 +68,11 @@ def shmixer(spec, core, gds, target):
              body,
              ".subckt shmixer vdd vss rf_p rf_n lo_0 lo_90 lo_180 lo_270 if_p if_n",
              "Xcore vdd vss rf_p rf_n lo_0 lo_90 lo_180 lo_270 if_p if_n e_p e_n cs_p cs_n shmixer_core"]
-    for index, (left, right) in enumerate(SPIRAL_NETS, 1):
+    for index, (left, right) in enumerate(SPIRAL_ENDS, 1):
         lines.append(f"XLE{index} {left} {right} vss inductor2 w={le['w']}u s={le['s']}u d={le['d']}u nr_r={le['nr_r']} substrate=0")
     # the spirals' substrate branches, as wiring
     substrate = spiral.substrate_capacitance(**geometry)
-    for net in (net for pair in SPIRAL_NETS for net in pair):
+    for net in (net for pair in SPIRAL_ENDS for net in pair):
         lines.append(f"Csub_{net} {net} vss {substrate:.6g}")
     # feed lines
     for net, (area, perimeter) in sorted(feed_lines(gds).items()):

@@ -23,7 +23,7 @@ def mixer(spec, folder):
     folder.mkdir(parents=True, exist_ok=True)
     sizes = spec["sizes"]
     values = {"spec_path": Path(spec["path"]).relative_to(ROOT) if Path(spec["path"]).is_relative_to(ROOT) else spec["path"],
-              "transistors": core.transistors(sizes), **sizes}
+              "transistors": core.transistors(sizes), "spiral_ends": core.SPIRAL_ENDS, **sizes}
     written = []
     for cell in ("shmixer_core", "shmixer"):
         path = folder / f"{cell}.spice"

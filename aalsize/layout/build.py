@@ -17,8 +17,5 @@ layout = db.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 core_cell = core.draw(layout, spec)
-core_only = db.Layout()
-core_only.technology_name = "sg13g2"
-core_only.dbu = 0.001
-core.draw(core_only, spec).write(str(folder / "shmixer_core.gds"))
+core_cell.write(str(folder / "shmixer_core.gds"))
 top.draw(layout, core_cell, spec).write(str(folder / "shmixer.gds"))

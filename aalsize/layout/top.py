@@ -2,13 +2,13 @@ import klayout.db as db
 
 from aalsize.layout import draw as drawing
 from aalsize.layout.core import SPIRAL_GAP
+from aalsize.mixer.core import SPIRAL_ENDS
 
 TOPMETAL1_PIN = drawing.PIN["TopMetal1"]
 INDUCTOR = (27, 0)
 FEED_WIDTH = 5.0
 CORE_GAP = 4.0
-PROBED = ("e_p", "cs_p", "e_n", "cs_n")
-SPIRALS = (("e_p", "cs_p"), ("cs_n", "e_n"))
+PROBED = tuple(net for ends in SPIRAL_ENDS for net in ends)
 
 
 def um(value):
@@ -65,7 +65,7 @@ def draw(layout, core, spec):
     # feed lines, the left lead of each spiral to the first net of its pair
     metal = layout.layer(*drawing.LAYERS["TopMetal1"])
     text = layout.layer(*drawing.TEXT["TopMetal1"])
-    for trans, nets in zip(placements, SPIRALS):
+    for trans, nets in zip(placements, SPIRAL_ENDS):
         leads = sorted((trans * box for box in spiral_leads(layout, spiral)), key=lambda box: box.left)
         for net, lead in zip(nets, leads):
             pad = core_trans * pads[net][1]

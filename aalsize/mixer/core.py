@@ -3,6 +3,10 @@ QUAD_ROWS = ((1, 2, 3, 4, 4, 3, 2, 1), (4, 3, 2, 1, 1, 2, 3, 4))
 # The RF pairs, interdigitated in one row. M5 and M6 share cs_p, M7 and M8 share cs_n.
 RF_ROW = (5, 6, 5, 6, 6, 5, 6, 5, 7, 8, 7, 8, 8, 7, 8, 7)
 
+# Each tuning inductor's ends, left lead first. The kit's LVS deck orders an inductor's ends by x, and the
+# right spiral is the mirror image of the left, so its left end is on cs_n.
+SPIRAL_ENDS = (("e_p", "cs_p"), ("cs_n", "e_n"))
+
 CONNECTIONS = {
     1: ("e_p", "lo_0", "vss"),
     2: ("e_p", "lo_180", "vss"),
