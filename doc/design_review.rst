@@ -26,12 +26,12 @@ These cases came from a reading of the plan and the specification, without simul
      - The calibration starts from the code predicted for the process corner, which a production test cannot know. Supply alone also gives the corner away in CI, since 1.08 V always comes with ss and 1.32 V with ff.
      - major
      - The start code is mapped from measured supply, temperature and supply current only, with one mapping for every process. ff at 1.08 V and ss at 1.32 V join the corners that use it.
-     - pending rows ``mixer:spec:conversion_gain`` and ``shmixer:corners``
+     - pending rows ``mixer:spec:conversion_gain`` and ``study:corners``
    * - 3
      - The .ac runs (common-mode loop gain, tank resonance) linearise the mixer with the LO off, where the core current is a fraction of its LO-on mean. The bleeders may then be off and the RF pair's transconductance, and with it the network Q and the resonance, far from their working values.
      - major
      - Every .ac run first shifts the LO gate bias until the core current equals the LO-on mean at that corner and code. The common-mode loop is also checked with a current step in a transient with the LO applied.
-     - pending rows ``mixer:spec:trim_cap_step``, ``mixer:spec:conversion_gain`` and ``shmixer:proof``
+     - pending rows ``mixer:spec:trim_cap_step``, ``mixer:spec:conversion_gain`` and ``proof:prediction``
    * - 4
      - DAC monotonicity and DNL are judged only at the corners, where the binary mirror legs match perfectly. With 8 percent sigma on a unit leg, the step from code 7 to 8 has a sigma of about 0.31 LSB.
      - major

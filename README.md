@@ -20,6 +20,7 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | `signoff` | The project's sign-off: DRC, LVS, extraction and the specification's rows. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` |
 | ngspice 45 | Simulation, with the kit's OSDI models (`PDK=ihp-sg13g2`) |
 | KLayout 0.30 | Layout with the kit's SG13_dev PCells, run as `klayout -zz` |
+| `klayout` from PyPI | GDS reading in plain Python (`aalsize/extract.py` and the tests), installed by `make setup`. The layout scripts run inside the KLayout application, whose own Python and `klayout.db` are separate from this package |
 | Magic and Netgen | Used by `signoff` for extraction and LVS |
 | IHP SG13G2 PDK | Under `$PDK_ROOT/ihp-sg13g2` |
 
@@ -44,6 +45,6 @@ What is not met or not built yet stands in `signoff/pending`, one row each, and 
 | `templates/` | Jinja2 templates of cells, models and benches |
 | `specs/` | Block specifications |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
-| `tests/` | pytest, with `tests/cases/` for own inputs and `tests/fixtures/` for files from elsewhere |
+| `tests/` | pytest, and the scripts that its tests run inside KLayout |
 | `doc/` | The block description (`doc/shmixer.md`), the spiral model (`doc/spiral.md`), the design-review table and reports |
 | `build/` | Everything built, never committed |
