@@ -9,9 +9,10 @@ MODEL = build/models/inductor2.spice
 LAYOUTS = build/gds/shmixer_core.gds build/gds/shmixer.gds
 CORE_EXTRACTED = build/extracted/shmixer_core.spice
 OWN_EXTRACTED = build/own/shmixer.spice
+TABLES = build/tables/.done
 SETUP = build/.setup
 
-.PHONY: all setup views netlist model layout extract signoff test clean
+.PHONY: all setup tables tables-slice benchmark-tables views netlist model layout extract signoff test clean
 
 all: signoff
 
@@ -21,7 +22,19 @@ $(SETUP): pyproject.toml
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -e ".[test]"
 	mkdir -p build && touch $@
 
-views: $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED)
+tables: $(TABLES)
+
+$(TABLES): templates/tables.spice.j2 aalsize/tables.py | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) tables --to build/tables --plots doc
+	touch $@
+
+tables-slice: $(TABLES)
+	$(PYTHON) -m aalsize --spec $(SPEC) tables --to build/tables --slice tests/cases/sg13_lv_nmos_tt_slice.csv
+
+benchmark-tables: | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) tables --to build/tables --plots doc --benchmark
+
+views: $(TABLES) $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED)
 
 netlist: $(NETLISTS)
 model: $(MODEL)
@@ -46,7 +59,7 @@ $(OWN_EXTRACTED): $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/spiral
 signoff: views
 	signoff run signoff/mixer.toml
 
-test: $(NETLISTS) $(MODEL) $(LAYOUTS)
+test: $(TABLES) $(NETLISTS) $(MODEL) $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:

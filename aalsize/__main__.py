@@ -16,6 +16,11 @@ def main(argv=None):
     extract.add_argument("--core", default="build/extracted/shmixer_core.spice")
     extract.add_argument("--gds", default="build/gds/shmixer.gds")
     extract.add_argument("--to", default="build/own/shmixer.spice")
+    tables = commands.add_parser("tables", help="simulate the gm/ID tables of every device at every corner")
+    tables.add_argument("--to", default="build/tables")
+    tables.add_argument("--plots", help="folder for the PNG plots at 27 C")
+    tables.add_argument("--benchmark", action="store_true", help="time the build and 10,000 lookups")
+    tables.add_argument("--slice", help="cut the tests' slice out of the tables already built, into this file")
     args = parser.parse_args(argv)
     try:
         spec = specification.load(args.spec)
@@ -29,6 +34,26 @@ def main(argv=None):
     elif args.command == "model":
         from aalsize import spiral
         print(spiral.write_model(args.to))
+    elif args.command == "tables":
+        from aalsize import tables as transistor_tables
+        try:
+            if args.slice:
+                print(transistor_tables.write_slice(args.to, args.slice, **transistor_tables.SLICE))
+            elif args.benchmark:
+                found = transistor_tables.benchmark(args.to, spec["block"]["kit"], args.plots)
+                plotted = " with plots" if args.plots else ""
+                print(f"tables: {found['build_s']:.1f} s wall for {len(transistor_tables.CORNERS)} corners and "
+                      f"{len(transistor_tables.DEVICES)} devices{plotted} on {found['workers']} workers")
+                print(f"lookups: {found['lookup_s']:.2f} s for {found['lookups']} gm/ID lookups")
+            else:
+                for path in transistor_tables.build(args.to, spec["block"]["kit"]):
+                    print(path)
+            if args.plots and not args.slice and not args.benchmark:
+                for path in transistor_tables.plot(args.to, args.plots):
+                    print(path)
+        except transistor_tables.TableError as error:
+            print(f"aalsize: {error}", file=sys.stderr)
+            return 2
     elif args.command == "extract":
         from aalsize import extract
         print(extract.shmixer(spec, args.core, args.gds, args.to))

@@ -1,0 +1,200 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aalsize import __main__ as cli, tables
+
+SLICE = Path(__file__).parent / "cases" / "sg13_lv_nmos_tt_slice.csv"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+BUILT = tables.FOLDER
+
+
+@pytest.fixture(scope="module")
+def table():
+    return tables.Table.read(SLICE)
+
+
+def built(device, corner):
+    if not (BUILT / tables.file_name(device, corner)).is_file():
+        pytest.fail("build/tables is missing; make test builds it through make tables")
+    return tables.load(device, corner, BUILT)
+
+
+def ngspice(folder, lines):
+    """Run a deck of the given lines against mos_tt and return every 'name = value' it prints."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        pytest.fail("ngspice is not installed, so this check can't run")
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    deck = ["* tables check", ".lib cornerMOSlv.lib mos_tt", *lines, ".end", ""]
+    (folder / "deck.cir").write_text("\n".join(deck))
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run([executable, "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True, text=True)
+    found = {name.lower(): float(value) for name, value in re.findall(r"^\s*(\S+)\s+=\s+(\S+)", run.stdout, re.M)}
+    return run, found
+
+
+def test_point_against_direct_op(table, tmp_path):
+    point = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.2)
+    run, found = ngspice(tmp_path, [
+        "* gate and drain 0.6 V above the source, the body 0.2 V below it",
+        "vg g 0 0.8", "vd d 0 0.8", "vs s 0 0.2", "vb b 0 0",
+        f"xm1 d g s b sg13_lv_nmos w={tables.WIDTH}u l=0.13u ng={tables.FINGERS}",
+        ".control", "set num_threads=1", "op",
+        "print @n.xm1.nsg13_lv_nmos[ids] @n.xm1.nsg13_lv_nmos[gm]", ".endc"])
+    assert "@n.xm1.nsg13_lv_nmos[ids]" in found, run.stdout + run.stderr
+    assert point.id_w * tables.WIDTH == pytest.approx(found["@n.xm1.nsg13_lv_nmos[ids]"], rel=0.01)
+    assert point.gmid * point.id_w * tables.WIDTH == pytest.approx(found["@n.xm1.nsg13_lv_nmos[gm]"], rel=0.01)
+
+
+def test_ft_against_unity_current_gain(table, tmp_path):
+    point = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.0)
+    run, found = ngspice(tmp_path, [
+        "vg bias 0 0.6", "lg bias g 1", "ig 0 g dc 0 ac 1", "vd d 0 0.6",
+        f"xm1 d g 0 0 sg13_lv_nmos w={tables.WIDTH}u l=0.13u ng={tables.FINGERS}",
+        ".control", "set num_threads=1", "ac dec 100 1e8 1e12", "let gain = mag(i(vd))",
+        "meas ac crossing when gain=1", ".endc"])
+    assert "crossing" in found, run.stdout + run.stderr
+    # The drain short lets the gate-drain capacitance carry current forward, which puts the crossing about
+    # 12 percent above gm/(2 pi cgg). A missing 2 pi is a factor of 6.3, and PSP's intrinsic cgg alone,
+    # without the overlap capacitances, a factor of 3.4.
+    assert point.ft == pytest.approx(found["crossing"], rel=0.2)
+
+
+def test_lookups_agree_with_each_other(table):
+    point = table.at_gmid(12.0, temp=27, length=0.5, vds=0.5, vsb=0.1)
+    assert point.gmid == pytest.approx(12.0)
+    again = table.at_vgs(point.vgs, temp=27, length=0.5, vds=0.5, vsb=0.1)
+    assert again.id_w == pytest.approx(point.id_w, rel=1e-6)
+    assert table.at_id_w(point.id_w, temp=27, length=0.5, vds=0.5, vsb=0.1).vgs == pytest.approx(point.vgs, rel=1e-6)
+    # a lower gm/ID needs a higher VGS and current density
+    stronger = table.at_gmid(8.0, temp=27, length=0.5, vds=0.5, vsb=0.1)
+    assert stronger.vgs > point.vgs and stronger.id_w > point.id_w
+
+
+def test_body_bias_raises_the_threshold(table):
+    low = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.0)
+    high = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.2)
+    assert high.vth > low.vth and high.id_w < low.id_w
+
+
+@pytest.mark.parametrize("bias", [
+    {"vds": 1.321}, {"vds": 0.039}, {"vsb": 0.201}, {"vsb": -0.001}, {"length": 0.14}, {"length": 0.35},
+    {"temp": 28}, {"temp": 125},
+])
+def test_just_past_each_edge_fails(table, bias):
+    inside = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0, **bias}
+    with pytest.raises(tables.TableError):
+        table.at_vgs(0.6, **inside)
+
+
+def test_edges_themselves_answer(table):
+    for vds, vsb in ((0.04, 0.0), (1.32, 0.2)):
+        table.at_vgs(1.325, temp=27, length=0.5, vds=vds, vsb=vsb)
+        table.at_vgs(0.0, temp=27, length=0.5, vds=vds, vsb=vsb)
+
+
+def test_gate_and_target_just_past_the_table_fail(table):
+    bias = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0}
+    _, curves = table.curves(**bias)
+    peak, lowest = curves["gmid"].max(), curves["gmid"][-1]
+    for call, value in ((table.at_vgs, 1.326), (table.at_vgs, -0.001), (table.at_gmid, peak * 1.001),
+                        (table.at_gmid, lowest * 0.999), (table.at_id_w, curves["id_w"][-1] * 1.001),
+                        (table.at_id_w, curves["id_w"][0] * 0.999)):
+        with pytest.raises(tables.TableError):
+            call(value, **bias)
+    assert table.at_gmid(peak, **bias).gmid == pytest.approx(peak)
+    assert table.at_gmid(lowest, **bias).vgs == pytest.approx(1.325)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no table"):
+        tables.Table.read(tmp_path / "absent.csv")
+    with pytest.raises(tables.TableError, match="no table"):
+        tables.load("sg13_lv_nmos", "tt", tmp_path)
+
+
+def garble(text, how):
+    lines = text.splitlines(keepends=True)
+    if how == "no header":
+        return "".join(lines[1:])
+    if how == "word for a number":
+        fields = lines[5].split(",")
+        fields[6] = "abc"
+        return "".join(lines[:5]) + ",".join(fields) + "".join(lines[6:])
+    if how == "row missing":
+        return "".join(lines[:5] + lines[6:])
+    if how == "row twice":
+        return "".join(lines[:6] + lines[5:])
+    if how == "column missing":
+        return "".join(",".join(line.rstrip("\n").split(",")[:-1]) + "\n" if index else line
+                       for index, line in enumerate(lines))
+    if how == "cut mid-line":
+        return text[: len(text) // 2]
+    if how == "empty value":
+        fields = lines[5].split(",")
+        fields[6] = ""
+        return "".join(lines[:5]) + ",".join(fields) + "".join(lines[6:])
+    if how == "header only":
+        return "".join(lines[:2])
+    raise AssertionError(how)
+
+
+@pytest.mark.parametrize("how", ["no header", "word for a number", "row missing", "row twice", "column missing",
+                                 "cut mid-line", "empty value", "header only"])
+def test_garbled_table_fails(tmp_path, how):
+    path = tmp_path / "garbled.csv"
+    path.write_text(garble(SLICE.read_text(), how))
+    with pytest.raises(tables.TableError):
+        tables.Table.read(path)
+
+
+def test_wrong_table_under_a_name_fails(tmp_path):
+    shutil.copy(SLICE, tmp_path / tables.file_name("sg13_lv_pmos", "tt"))
+    with pytest.raises(tables.TableError, match="not sg13_lv_pmos"):
+        tables.load("sg13_lv_pmos", "tt", tmp_path)
+
+
+def test_unknown_kit_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="nokit"):
+        tables.build(tmp_path, kit="nokit")
+    with pytest.raises(tables.TableError, match="nokit"):
+        tables.simulate("sg13_lv_nmos", "tt", tmp_path / "run", kit="nokit")
+    spec = tmp_path / "nokit.toml"
+    spec.write_text('[block]\nname = "shmixer"\nkit = "nokit"\n')
+    assert cli.main(["--spec", str(spec), "tables", "--to", str(tmp_path / "tables")]) == 2
+    assert not (tmp_path / "tables").exists()
+
+
+def test_unknown_corner_or_device_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="corner"):
+        tables.simulate("sg13_lv_nmos", "typical", tmp_path / "run")
+    with pytest.raises(tables.TableError, match="device"):
+        tables.simulate("sg13_hv_nmos", "tt", tmp_path / "run")
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_built_corners_order_the_current(device):
+    """ss below tt below ff, and sf and fs each slow for the device type its first letter names."""
+    bias = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0}
+    current = {corner: built(device, corner).at_vgs(0.6, **bias).id_w for corner in tables.CORNERS}
+    assert current["ss"] < current["tt"] < current["ff"]
+    slow, fast = ("sf", "fs") if device.endswith("nmos") else ("fs", "sf")
+    assert current[slow] < current["tt"] < current[fast]
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_built_threshold_falls_with_temperature_and_rises_with_body_bias(device):
+    table = built(device, "tt")
+    bias = {"length": 0.5, "vds": 0.6}
+    cold, hot = (table.at_vgs(0.6, temp=temp, vsb=0.0, **bias).vth for temp in (-40, 125))
+    assert cold > hot
+    assert table.at_vgs(0.6, temp=27, vsb=0.4, **bias).vth > table.at_vgs(0.6, temp=27, vsb=0.0, **bias).vth
+    assert math.isclose(table.width, tables.WIDTH)
+    assert np.all(np.diff(table.axes[0]) > 0) and tuple(table.axes[1]) == tables.TEMPERATURES

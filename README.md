@@ -8,7 +8,7 @@ Two commands do all the set-up on a machine that has the tools listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the netlists and the spiral model, draws the layouts, extracts them and runs `signoff run signoff/mixer.toml` on the default specification |
+| `make` | Builds the transistor tables, writes the netlists and the spiral model, draws the layouts, extracts them and runs `signoff run signoff/mixer.toml` on the default specification |
 | `make test` | Runs the unit tests with pytest |
 
 Both first install the Python package and its dependencies with `python3 -m pip install -e ".[test]"` (`make setup`). `make SPEC=path/to/spec.toml` runs the same job on another specification.
@@ -28,10 +28,13 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 
 | Target | Output |
 |---|---|
+| `make tables` | `build/tables/`, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every cornerMOSlv corner, and their plots in `doc/` (`doc/tables.md`) |
 | `make netlist` | `build/netlist/shmixer_core.spice` and `build/netlist/shmixer.spice` from `templates/` |
 | `make model` | `build/models/inductor2.spice`, the lumped spiral model given to signoff through `spice.include` |
 | `make layout` | `build/gds/shmixer_core.gds` and `build/gds/shmixer.gds` from `aalsize/layout/` |
 | `make extract` | `build/extracted/shmixer_core.spice` from `signoff extract`, then `build/own/shmixer.spice`, the extracted netlist of the top cell with both spirals |
+| `make tables-slice` | `tests/cases/sg13_lv_nmos_tt_slice.csv`, the slice of the tt nmos table that the tests read |
+| `make benchmark-tables` | Prints the wall time of `make tables` and of 10,000 table lookups |
 
 ## Open items
 
@@ -45,6 +48,6 @@ What is not met or not built yet stands in `signoff/pending`, one row each, and 
 | `templates/` | Jinja2 templates of cells, models and benches |
 | `specs/` | Block specifications |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
-| `tests/` | pytest, and the scripts that its tests run inside KLayout |
-| `doc/` | The block description (`doc/shmixer.md`), the spiral model (`doc/spiral.md`), the design-review table and reports |
+| `tests/` | pytest, the scripts that its tests run inside KLayout, and `tests/cases/` for own inputs |
+| `doc/` | The block description (`doc/shmixer.md`), the spiral model (`doc/spiral.md`), the transistor tables (`doc/tables.md`), the design-review table and reports |
 | `build/` | Everything built, never committed |
