@@ -12,7 +12,7 @@ OWN_EXTRACTED = build/own/shmixer.spice
 TABLES = build/tables/.done
 SETUP = build/.setup
 
-.PHONY: all setup tables tables-slice benchmark-tables views netlist model layout extract signoff test clean
+.PHONY: all setup tables tables-slice benchmark-tables views netlist model layout check-layout extract signoff test clean
 
 all: signoff
 
@@ -50,13 +50,16 @@ $(MODEL): templates/inductor2.spice.j2 aalsize/spiral.py | $(SETUP)
 $(LAYOUTS) &: $(SPEC) $(wildcard aalsize/layout/*.py aalsize/mixer/*.py)
 	$(KLAYOUT) -zz -r aalsize/layout/build.py -rd spec=$(SPEC) -rd out=build/gds
 
+check-layout: $(LAYOUTS) | $(SETUP)
+	$(PYTHON) -m aalsize.layout.check build/gds/shmixer.gds
+
 $(CORE_EXTRACTED): $(LAYOUTS) $(NETLISTS) $(MODEL) signoff/mixer.toml
 	signoff extract signoff/mixer.toml shmixer_core
 
 $(OWN_EXTRACTED): $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/spiral.py
 	$(PYTHON) -m aalsize --spec $(SPEC) extract --core $(CORE_EXTRACTED) --gds build/gds/shmixer.gds --to $@
 
-signoff: views
+signoff: views check-layout
 	signoff run signoff/mixer.toml
 
 test: $(TABLES) $(NETLISTS) $(MODEL) $(LAYOUTS)

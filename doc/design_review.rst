@@ -1,7 +1,77 @@
 Design review findings
 ======================
 
-This table keeps the findings against the mixer's plan, each with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands in ``signoff/pending`` under the row named in the last column, with the rule that the part must follow.
+These tables keep the findings against the mixer's plan, each with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet stands in ``signoff/pending`` under the row named in the last column, with the rule that the part must follow.
+
+Review of the plan
+------------------
+
+The plan went through one review before any design work began. The reviewers worked concrete cases by hand and with small ngspice runs of a schematic of the proposed mixer, with ideal bleeder sources and no layout, so their figures show mechanisms and sizes, not the final design's figures. The plan was fixed as the table states, and no requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - The LO drive sets the core current. A 0 dBm source of 50 ohm on an unterminated gate swings it by 0.63 V peak, and at tt the core then draws 2.4 mA instead of its quiescent 0.46 mA. The IF node drops to 0.29 V and the gain to -12 dB. Across the DAC's range of 0.6 to 1.4 times nominal, one step moves the LO-driven current by only 0.4 percent.
+     - critical
+     - Each LO input is terminated on chip in 50 ohm, which leaves about 0.32 V peak on the gate. The quad, the load, the bleeder and the DAC range are sized from the mean current with the LO applied. For each CI corner the sizing prints the lowest node voltages and the IF DC level at the LO peak.
+     - pending rows ``sizing:mixer`` and ``mixer:spec:supply_current`` until the LO terminations, the sizing at the LO-applied operating point and the conv bench, which prints idd_ma and vif_dc_v, exist
+   * - 2
+     - Nothing holds the IF DC level. With the bleeder in open loop and a 5 kohm load, the gain falls to -14 dB at ff_cold_high and to -31 dB at ff_hot_high with the IF node near 0.3 V, while ss_cold_low pushes the node above the supply. With a 10 kohm load, a bleeder error of 20 uA shifts the IF level by 0.2 V.
+     - critical
+     - A common-mode loop senses the mean of the IF nodes through rppd resistors and drives the bleeder gates. Its phase margin must be at least 45 degrees, and its settling is checked at the five CI corners.
+     - pending row ``mixer:spec:conversion_gain`` until the common-mode loop and its cmfb bench, an .ac loop gain and a start-up transient at the CI corners, exist
+   * - 3
+     - The tank does little for the distortion row. With lo_180 and lo_270 each moved by 2 degrees, the ratio at tt is -28.2 dBc with the tank tuned and -28.3 dBc with Le shorted. The RF pair's source of about 60 ohm loads a node whose reactance is about 150 ohm, so the network Q is near 1.5. The way the phase error is defined moves the figure by 3 dB on its own.
+     - critical
+     - The sizing aims for a network Q of at least 3 by trading C_e, Le and the RF transconductance together, and it predicts the ratio from a large-signal transient on the schematic before layout. The row's error is lo_180 alone, moved by 2 degrees, which is the phase that the planted 5 degree fault moves.
+     - row lo_ratio_cs, which already names lo_180 alone, open under ``mixer:spec:lo_ratio_cs`` until the conv bench exists, and the predicted ratio against the schematic run, open under ``sizing:mixer`` and ``proof:prediction`` until the sizing exists
+   * - 4
+     - Mismatch lets 2f_LO through to the IF port. The sigma of the VT difference in the RF pair is about 2.4 mV, and an offset of 2 mV already gives -20 dBc of 2f_LO at the IF, where the row asks for -30 dBc in each of the 30 samples.
+     - major
+     - A cap_cmim of 1 to 2 pF across the IF outputs brings the residue to about -34 dBc at an offset of 5 mV, for a gain loss of 0.2 dB.
+     - the IF cap_cmim of 30 by 30 um, drawn in the schematic and the layout, and rows if_2flo_mc and if_flo_mc, open under ``mixer:spec:if_2flo_mc`` and ``mixer:spec:if_flo_mc`` until the conv bench exists
+   * - 5
+     - The CI time does not close. With a calibration inside every bench, probe windows of 100 ns and separate decks for conversion and distortion, the mismatch stage alone takes about 81 minutes on 2 cores. A 200 ns transient of the full schematic costs 18 s of one core.
+     - critical
+     - One conv deck per corner and sample calibrates once and then measures every conversion figure. The probes use a test IF of 50 MHz with 20 ns windows, at most three per run, and only the probed nets are saved. The budget table is rebuilt from single-core times on the extracted netlist.
+     - the stage times in the CI log, once the conv bench exists. Until then its rows stay open, the mismatch stage's under ``mixer:spec:lo_ratio_cs_mc``, ``mixer:spec:if_flo_mc`` and ``mixer:spec:if_2flo_mc`` and the corner stage's under ``mixer:spec:conversion_gain``, ``mixer:spec:supply_current``, ``mixer:spec:lo_ratio_cs``, ``mixer:spec:if_flo`` and ``mixer:spec:if_2flo``.
+   * - 6
+     - The tank rule yields a spiral that cannot be built. Sized from the bare drain capacitance, about 105 fF with the bank, Le comes to about 42 nH and 298 um across, and the two spirals fill a box of 0.34 mm2. The same rule drives the quad into triode, and the gain peak lies about 17 percent away from the bare LC resonance.
+     - major
+     - A fixed cap_cmim of about 200 fF at each LO drain node brings Le near 10 nH, about 0.085 mm2 each and a box near 0.25 mm2 for the pair. The sizing works at the gain peak of the loaded L-section, and the bank spans plus and minus 13 percent.
+     - the fixed cap_cmim at e_p and e_n, 11.5 by 11.5 um and drawn in the schematic and the layout, the area row, which signoff measures at 139010 um2 against its limit of 300000 um2, and the spiral model's tests ``test_mohan_against_segment_sum`` and ``test_python_against_ngspice`` in ``tests/test_spiral.py``. The sizing at the gain peak stays open under ``sizing:mixer`` and ``proof:prediction`` until the sizing and its resonance test exist, and the bank's range under ``mixer:spec:trim_cap_step`` until the trim bench exists.
+   * - 7
+     - A planted fault can be absorbed or undone. The bank and the calibration recover an error in Le from -14 to +18 percent, and re-sizing Le from the extraction undoes a larger one. Halving the RF pair raised the gain at ff_hot_high through the IF level. The 5 degree fault fails at one corner only while that corner's margin lies between about 1 and 5 dB.
+     - major
+     - The patches apply after sizing and re-sizing, to the schematic and the layout, and each is sized from the tool's predicted effect at each CI corner, which is recorded. A fault that the design's margin defeats stays in as a listed miss, and the design is not weakened to catch it.
+     - signoff's faults check, with the predictions in each fault's report, open under ``faults:planted`` until the five fault entries exist
+   * - 8
+     - The trim bench cannot see register codes in .ac. d_cosim resets its outputs at the start of each analysis, so every cap code gave the same resonance. A register updating on the load strobe's own edge stayed at zero under Verilator. A step judged without its sign would pass a shorted bit whose code step reverses the resonance by about 7 percent.
+     - major
+     - The resonance of each cap code comes from .ac runs with the code set by alterparam. One transient loads every code through the register. The register is clocked on clk alone, with load as an enable, and every step keeps its sign.
+     - row trim_cap_step, which judges the step with its sign, open under ``mixer:spec:trim_cap_step`` until the trim bench exists, the shorted cap bit fault, open under ``faults:planted``, and the register's Icarus tests, open under ``trim:register`` until the register exists
+   * - 9
+     - The reference uses up the DAC range. An rppd resistor into a diode-connected NMOS gives 0.72 times the nominal current at ss_hot_low and 1.36 times at ff_cold_high, so even the top code only restores the nominal current at the slow corner.
+     - minor
+     - A constant-gm reference on rppd with a start-up circuit, and a DAC range set from the corner spread of the current with the LO applied.
+     - pending rows ``mixer:spec:supply_current`` and ``mixer:spec:trim_dac_step`` until the reference with its test over the CI corners and its start-up transient, the DAC and the trim bench exist
+   * - 10
+     - The spirals' substrate capacitance was counted twice in the own extraction, once in the model and once as wiring. That is about 45 fF at each end, and it moves the resonance by about -5 percent.
+     - minor
+     - The substrate branches stand in one place in each netlist. The own extraction sets the model's switch parameter that leaves them out and carries the same capacitance as wiring.
+     - ``test_substrate_branches_stand_once`` in ``tests/test_extract.py``, which asserts ``substrate=0`` on both spirals and the model's substrate capacitance as wiring at each of the four spiral ends. The .ac resonance check on the extracted netlist stays open under ``proof:prediction``.
+   * - 11
+     - The calibration could void its own run or pick the wrong code. Gain is not monotonic in the bias, with 2.35, 1.02 and -7.2 dB at 0.50, 0.55 and 0.60 V at tt. ngspice's ``fourier`` fails on a span of exactly one period, and signoff judges every value printed under a figure's name.
+     - major
+     - The calibration scans a bounded range around the predicted code and takes the FFT in Python from data saved from before the window. Probe readings are printed under ``cal_`` names, and the probe measurements are listed in ``may_fail``.
+     - pending row ``mixer:spec:conversion_gain`` until the calibration with its unit tests on a non-monotonic case and the conv bench exist
 
 Second review of the plan
 -------------------------

@@ -85,6 +85,8 @@ def test_substrate_branches_stand_once(tmp_path):
     assert all(words[-1] == "substrate=0" for words in spirals)
     le = spec["sizes"]["le"]
     expected = spiral.substrate_capacitance(w=le["w"], s=le["s"], d=le["d"], nr_r=le["nr_r"])
-    wiring = {words[1]: float(words[3]) for words in map(str.split, text.splitlines()) if words and words[0].startswith("Csub_")}
-    assert wiring == {net: pytest.approx(expected) for net in ("e_p", "cs_p", "e_n", "cs_n")}
+    wiring = [(words[1], float(words[3])) for words in map(str.split, text.splitlines()) if words and words[0].startswith("Csub_")]
+    # one capacitor per spiral end, so a second one on the same net fails too
+    assert sorted(net for net, _ in wiring) == sorted(("e_p", "cs_p", "e_n", "cs_n"))
+    assert all(value == pytest.approx(expected) for _, value in wiring)
     assert 20e-15 < expected < 60e-15

@@ -1,0 +1,206 @@
+"""Own layout-geometry check of shmixer: the guard ring, the quad's common centroid and the mirrored spirals.
+
+It reads the GDS through the klayout package in plain Python and needs no PCell library.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from aalsize.mixer.core import CONNECTIONS
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "Inductor": (27, 0),
+}
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
+TEXT_DATATYPE = 25
+# the spiral's conductors and its outline, compared shape for shape between the two spirals
+SPIRAL_LAYERS = ("TopMetal2", "TopVia2", "TopMetal1", "Inductor")
+CORE = "shmixer_core"
+TOP = "shmixer"
+QUAD_GATES = tuple(sorted(CONNECTIONS[device][1] for device in (1, 2, 3, 4)))
+RF_GATES = tuple(sorted({CONNECTIONS[device][1] for device in (5, 6, 7, 8)}))
+# Gate fingers sit on the 1 nm database grid, so centroids that differ by a database unit or more come from
+# a drawn asymmetry. The tolerance therefore lies below one unit, well inside the 5 nm layout grid.
+CENTROID_TOLERANCE = 0.0005
+
+
+class CheckError(Exception):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no layout at {path}; make layout writes it")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path} is not a readable GDS: {error}") from None
+    return layout
+
+
+def cell_named(layout, name):
+    cell = layout.cell(name)
+    if cell is None:
+        raise CheckError(f"the layout has no cell {name}")
+    return cell
+
+
+def shapes(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+class Extraction:
+    """The NMOS gate fingers and nets of one cell, with nets named by the labels on the metals' text layers."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        # a flat cell keeps every device and its position in the cell's own coordinates
+        cell.flatten(False)
+        self.netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        activ, poly, implant, well = (self._layer(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
+        ndiff = activ - implant - well
+        self.tap = activ & implant
+        source_drain = ndiff - poly
+        gate = poly & ndiff
+        for region, name in ((self.tap, "tap"), (source_drain, "source_drain"), (gate, "gate")):
+            self.netlister.register(region, name)
+        self.netlister.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"),
+                                       {"SD": source_drain, "G": gate, "P": poly})
+        contact = self._layer("Cont")
+        for lower in (poly, source_drain, self.tap):
+            self.netlister.connect(lower)
+            self.netlister.connect(lower, contact)
+        below = contact
+        for name in STACK:
+            layer = self._layer(name)
+            self.netlister.connect(layer)
+            self.netlister.connect(below, layer)
+            below = layer
+            if not name.startswith(("Via", "TopVia")):
+                text = self.netlister.make_text_layer(layout.layer(LAYERS[name][0], TEXT_DATATYPE), f"{name}.text")
+                self.netlister.connect(layer, text)
+        self.netlister.extract_netlist()
+        self.circuit = self.netlister.netlist().circuit_by_name(cell.name)
+
+    def _layer(self, name):
+        return self.netlister.make_layer(self.layout.layer(*LAYERS[name]), name)
+
+    def fingers(self):
+        """{gate net: [centre of each gate finger in um]}."""
+        found = {}
+        for device in self.circuit.each_device() if self.circuit is not None else ():
+            net = device.net_for_terminal(device.device_class().terminal_id("G"))
+            found.setdefault(net.name if net is not None and net.name else "(unnamed)", []).append(device.trans.disp)
+        return found
+
+    def tap_net(self, polygon):
+        inside = polygon.decompose_trapezoids()[0].bbox().center()
+        net = self.netlister.probe_net(self.tap, db.DPoint(inside.x, inside.y) * self.layout.dbu)
+        return net.name if net is not None and net.name else "(unnamed)"
+
+
+def guard_ring(layout, extraction):
+    """What is wrong with the ptap ring around the quad and the RF pairs, or an empty list."""
+    fingers = extraction.fingers()
+    guarded = [(net, point) for net in QUAD_GATES + RF_GATES for point in fingers.get(net, [])]
+    absent = [net for net in QUAD_GATES + RF_GATES if net not in fingers]
+    if absent:
+        return [f"guard ring: no NMOS finger on {', '.join(absent)}, so nothing can be held against the ring"]
+    points = [(net, db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu))) for net, point in guarded]
+    tap = (shapes(layout, extraction.cell, "Activ") & shapes(layout, extraction.cell, "pSD")).merged()
+    best = None
+    for ring in tap.each():
+        for index in range(ring.holes()):
+            hole = db.Polygon(list(ring.each_point_hole(index)))
+            outside = sorted({net for net, point in points if not hole.inside(point)})
+            if not outside:
+                net = extraction.tap_net(ring)
+                return [] if net == "vss" else [f"guard ring: the ring around the quad and the RF pairs lies on {net}, not vss"]
+            if best is None or len(outside) < len(best):
+                best = outside
+    if best is None:
+        return ["guard ring: no ptap diffusion (Activ under pSD) is closed around any area"]
+    return [f"guard ring: no closed ptap ring holds every finger of the quad and the RF pairs; "
+            f"the ring that holds most leaves out {', '.join(best)}"]
+
+
+def centroid(layout, extraction):
+    """What is wrong with the quad's common centroid, or an empty list."""
+    fingers = extraction.fingers()
+    absent = [net for net in QUAD_GATES if net not in fingers]
+    if absent:
+        return [f"centroid: no quad finger on {', '.join(absent)}"]
+    counts = {net: len(fingers[net]) for net in QUAD_GATES}
+    if len(set(counts.values())) != 1:
+        return [f"centroid: the quad's devices have unequal finger counts ({', '.join(f'{n} {c}' for n, c in counts.items())})"]
+    centres = {net: (sum(p.x for p in fingers[net]) / counts[net], sum(p.y for p in fingers[net]) / counts[net])
+               for net in QUAD_GATES}
+    reference = centres[QUAD_GATES[0]]
+    worst = max(QUAD_GATES, key=lambda net: max(abs(centres[net][0] - reference[0]), abs(centres[net][1] - reference[1])))
+    shift = max(abs(centres[worst][0] - reference[0]), abs(centres[worst][1] - reference[1]))
+    if shift >= CENTROID_TOLERANCE:
+        return [f"centroid: the centroid of {worst} lies {shift * 1000:.2f} nm from that of {QUAD_GATES[0]} "
+                f"(at {centres[worst][0]:.4f}, {centres[worst][1]:.4f} against {reference[0]:.4f}, {reference[1]:.4f} um)"]
+    return []
+
+
+def spirals(layout, top):
+    """What is wrong with the two spirals as mirror images of each other, or an empty list."""
+    outline = layout.find_layer(*LAYERS["Inductor"])
+    placed = []
+    for instance in top.each_inst():
+        child = instance.cell
+        if outline is not None and not db.Region(child.begin_shapes_rec(outline)).is_empty():
+            drawn = {name: shapes(layout, child, name).transformed(instance.cplx_trans) for name in SPIRAL_LAYERS}
+            placed.append(drawn)
+    if len(placed) != 2:
+        return [f"mirror: the top cell holds {len(placed)} spirals, not 2"]
+    left, right = sorted(placed, key=lambda drawn: drawn["Inductor"].bbox().center().x)
+    # the axis halfway between the outer edges of the two outlines
+    axis_twice = left["Inductor"].bbox().left + right["Inductor"].bbox().right
+    mirror = db.Trans(db.Trans.M90, axis_twice, 0)
+    differ = [name for name in SPIRAL_LAYERS if not (left[name].transformed(mirror) ^ right[name]).is_empty()]
+    if differ:
+        return [f"mirror: the spirals are not mirror images about x = {axis_twice / 2 * layout.dbu:.3f} um "
+                f"({', '.join(differ)} differ)"]
+    return []
+
+
+def check(path):
+    """Every finding on the GDS at path, as (name, problems) pairs."""
+    layout = read(path)
+    core = cell_named(layout, CORE)
+    top = cell_named(layout, TOP)
+    extraction = Extraction(layout, core)
+    return [("guard ring", guard_ring(layout, extraction)), ("centroid", centroid(layout, extraction)),
+            ("mirror", spirals(layout, top))]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m aalsize.layout.check")
+    parser.add_argument("gds", nargs="?", default="build/gds/shmixer.gds")
+    args = parser.parse_args(argv)
+    try:
+        found = check(args.gds)
+    except CheckError as error:
+        print(f"FAIL layout check: {error}")
+        return 2
+    for name, problems in found:
+        print(f"{'FAIL' if problems else 'PASS'} {name}")
+        for problem in problems:
+            print(f"    {problem}")
+    failed = [name for name, problems in found if problems]
+    print(f"layout check of {args.gds}: {'failed on ' + ', '.join(failed) if failed else 'passed'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,138 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from aalsize.layout import check
+
+BUILT = Path(__file__).resolve().parent.parent / "build" / "gds" / "shmixer.gds"
+STEP = 5  # the layout grid, 0.005 um, in database units
+
+
+@pytest.fixture
+def layout():
+    if not BUILT.is_file():
+        pytest.fail("build the layout first (make layout)")
+    return check.read(BUILT)
+
+
+def findings(layout, tmp_path):
+    path = tmp_path / "changed.gds"
+    layout.write(str(path))
+    return dict(check.check(path))
+
+
+def core_instances_of(layout, net):
+    """The core's transistor instances that hold a gate finger of net, found on an untouched copy."""
+    fresh = check.read(BUILT)
+    points = check.Extraction(fresh, fresh.cell(check.CORE)).fingers()[net]
+    core = layout.cell(check.CORE)
+    chosen = []
+    for instance in core.each_inst():
+        box = instance.dbbox()
+        if any(box.contains(db.DPoint(point.x, point.y)) for point in points):
+            chosen.append(instance)
+    return chosen
+
+
+def test_built_layout_passes(layout, tmp_path):
+    assert findings(layout, tmp_path) == {"guard ring": [], "centroid": [], "mirror": []}
+
+
+def test_ring_with_one_gap_fails(layout, tmp_path):
+    core = layout.cell(check.CORE)
+    activ = layout.layer(*check.LAYERS["Activ"])
+    ring = (check.shapes(layout, core, "Activ") & check.shapes(layout, core, "pSD")).merged().bbox()
+    gap = db.Box(ring.left - 10, ring.center().y, ring.left + 2000, ring.center().y + 200)
+    kept = db.Region(core.shapes(activ)) - db.Region(gap)
+    core.shapes(activ).clear()
+    core.shapes(activ).insert(kept)
+    found = findings(layout, tmp_path)
+    assert found["guard ring"] and "no ptap diffusion" in found["guard ring"][0]
+    assert found["centroid"] == [] and found["mirror"] == []
+
+
+def test_ring_that_leaves_out_the_rf_row_fails(layout, tmp_path):
+    core = layout.cell(check.CORE)
+    ring = (check.shapes(layout, core, "Activ") & check.shapes(layout, core, "pSD")).merged().bbox()
+    # a tapped bar across the ring just above the quad, clear of every contact
+    split = max(instance.bbox().top for instance in core_instances_of(layout, "lo_0")) + 200
+    activ, implant = layout.layer(*check.LAYERS["Activ"]), layout.layer(*check.LAYERS["pSD"])
+    core.shapes(activ).insert(db.Box(ring.left, split, ring.right, split + 400))
+    core.shapes(implant).insert(db.Box(ring.left - 100, split - 100, ring.right + 100, split + 500))
+    problems = findings(layout, tmp_path)["guard ring"]
+    assert problems and "leaves out rf_n, rf_p" in problems[0]
+
+
+@pytest.mark.parametrize("net", ["lo_0", "lo_270"])
+def test_quad_device_one_grid_step_off_fails(layout, tmp_path, net):
+    for instance in core_instances_of(layout, net):
+        instance.transform(db.Trans(STEP, 0))
+    problems = findings(layout, tmp_path)["centroid"]
+    assert problems and "5.00 nm" in problems[0]
+
+
+def test_one_unit_one_grid_step_off_fails(layout, tmp_path):
+    core_instances_of(layout, "lo_90")[0].transform(db.Trans(0, STEP))
+    problems = findings(layout, tmp_path)["centroid"]
+    assert problems and "lo_90" in problems[0] and "1.25 nm" in problems[0]
+
+
+def spiral_instances(layout):
+    top = layout.cell(check.TOP)
+    return sorted((instance for instance in top.each_inst() if instance.cell.name.startswith("inductor2")),
+                  key=lambda instance: instance.bbox().center().x)
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_unequal_spirals_fail_in_both_orders(layout, tmp_path, side):
+    instance = spiral_instances(layout)[side]
+    centre = db.Vector(instance.bbox().center().x, instance.bbox().center().y)
+    # two percent larger about its own centre
+    grown = db.ICplxTrans(centre) * db.ICplxTrans(1.02) * db.ICplxTrans(-centre) * instance.cplx_trans
+    instance.cplx_trans = grown
+    problems = findings(layout, tmp_path)["mirror"]
+    assert problems and "not mirror images" in problems[0]
+
+
+def test_spirals_side_by_side_unmirrored_fail(layout, tmp_path):
+    left, right = spiral_instances(layout)
+    box = right.bbox()
+    right.cplx_trans = db.ICplxTrans(db.Vector(box.left - left.bbox().left, 0)) * left.cplx_trans
+    problems = findings(layout, tmp_path)["mirror"]
+    assert problems and "TopMetal2" in problems[0]
+
+
+def test_one_spiral_missing_fails(layout, tmp_path):
+    spiral_instances(layout)[1].delete()
+    assert findings(layout, tmp_path)["mirror"] == ["mirror: the top cell holds 1 spirals, not 2"]
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    assert check.main([str(tmp_path / "absent.gds")]) == 2
+    assert "no layout" in capsys.readouterr().out
+
+
+def test_unreadable_gds_fails(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(BUILT.read_bytes()[:2000] if BUILT.is_file() else b"\x00\x06\x00\x02garbage")
+    assert check.main([str(path)]) == 2
+    assert "not a readable GDS" in capsys.readouterr().out
+
+
+def test_gds_without_the_core_fails(layout, tmp_path, capsys):
+    layout.rename_cell(layout.cell(check.CORE).cell_index(), "other")
+    path = tmp_path / "renamed.gds"
+    layout.write(str(path))
+    assert check.main([str(path)]) == 2
+    assert "no cell shmixer_core" in capsys.readouterr().out
+
+
+def test_failures_exit_one_and_name_the_check(layout, tmp_path, capsys):
+    for instance in core_instances_of(layout, "lo_0"):
+        instance.transform(db.Trans(STEP, 0))
+    path = tmp_path / "shifted.gds"
+    layout.write(str(path))
+    assert check.main([str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL centroid" in out and "PASS guard ring" in out and "PASS mirror" in out

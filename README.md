@@ -32,6 +32,7 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | `make netlist` | `build/netlist/shmixer_core.spice` and `build/netlist/shmixer.spice` from `templates/` |
 | `make model` | `build/models/inductor2.spice`, the lumped spiral model given to signoff through `spice.include` |
 | `make layout` | `build/gds/shmixer_core.gds` and `build/gds/shmixer.gds` from `aalsize/layout/` |
+| `make check-layout` | Runs the own layout-geometry check (`aalsize/layout/check.py`) on `build/gds/shmixer.gds`: the guard ring, the quad's common centroid and the mirrored spirals |
 | `make extract` | `build/extracted/shmixer_core.spice` from `signoff extract`, then `build/own/shmixer.spice`, the extracted netlist of the top cell with both spirals |
 | `make tables-slice` | `tests/cases/sg13_lv_nmos_tt_slice.csv`, the slice of the tt nmos table that the tests read |
 | `make benchmark-tables` | Prints the wall time of `make tables` and of 10,000 table lookups |

@@ -53,6 +53,18 @@ The nets `e_p`, `e_n`, `cs_p` and `cs_n` are labelled on their TopMetal1 feed li
 
 The figures come from `signoff run signoff/mixer.toml -v` on the views that `make views` builds from the default specification.
 
+## Layout-geometry check
+
+`make check-layout` runs `aalsize/layout/check.py` on the top cell's GDS in plain Python. It reads three properties that DRC and LVS do not judge and prints PASS or FAIL for each.
+
+| Check | Passes when |
+|---|---|
+| guard ring | one closed ptap diffusion (Activ under pSD) encloses every gate finger of the quad and the RF pairs, and it lies on `vss` |
+| centroid | the gate fingers of `lo_0`, `lo_90`, `lo_180` and `lo_270` are equal in number and their centroids agree to below one database unit (1 nm) |
+| mirror | the top cell holds two spirals, and the left one mirrored about the line halfway between their outer edges equals the right one on TopMetal2, TopVia2, TopMetal1 and the inductor outline |
+
+The check extracts the core's NMOS fingers with KLayout's netlist extractor and names their gate nets from the port labels, so a finger belongs to a device by its wiring, not by the placement data. The tolerance of the centroid lies well inside the 5 nm layout grid, because every finger sits on the 1 nm database grid and any real offset shows as a whole unit. The command exits with 1 when a check fails and with 2 when the GDS is missing, unreadable or without the two cells. The fault "no guard ring" (`tests/faults/no_guard_ring.patch`) draws the core without its ring, and signoff's faults check expects this command to fail on it.
+
 ## Extraction
 
 `signoff extract` writes the core's netlist with Magic's wire resistance and capacitance. `aalsize extract` builds the top cell's netlist from it, the two inductor2 instances with `substrate=0`, the spirals' substrate capacitance per end as plain capacitors to `vss`, and the TopMetal1 feed lines outside the core at the kit's Magic rates of 5.649 aF/um2 and 37.383 aF/um of edge. signoff's pex check accepts it on the top cell.
