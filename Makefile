@@ -12,7 +12,7 @@ OWN_EXTRACTED = build/own/shmixer.spice
 TABLES = build/tables/.done
 SETUP = build/.setup
 
-.PHONY: all setup tables tables-slice benchmark-tables views netlist model layout check-layout extract signoff test clean
+.PHONY: all setup tables tables-slice benchmark-tables lo-study views netlist model layout check-layout extract signoff test clean
 
 all: signoff
 
@@ -33,6 +33,9 @@ tables-slice: $(TABLES)
 
 benchmark-tables: | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) tables --to build/tables --plots doc --benchmark
+
+lo-study: | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) lo-study --to build/study/lo --plot doc/lo_distortion.png
 
 views: $(TABLES) $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED)
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 
 from aalsize import spec as specification
@@ -21,6 +22,9 @@ def main(argv=None):
     tables.add_argument("--plots", help="folder for the PNG plots at 27 C")
     tables.add_argument("--benchmark", action="store_true", help="time the build and 10,000 lookups")
     tables.add_argument("--slice", help="cut the tests' slice out of the tables already built, into this file")
+    study = commands.add_parser("lo-study", help="simulate the LO quad against the LO-distortion derivation")
+    study.add_argument("--to", default="build/study/lo")
+    study.add_argument("--plot", help="PNG of the ratio against phase error")
     args = parser.parse_args(argv)
     try:
         spec = specification.load(args.spec)
@@ -54,6 +58,23 @@ def main(argv=None):
         except transistor_tables.TableError as error:
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
+    elif args.command == "lo-study":
+        from aalsize import ngspice, quad
+        from aalsize.measure.spectrum import SpectrumError
+        frequency = spec["plan"]["f_lo_hz"]
+        try:
+            rows = quad.study(args.to, frequency, kit=spec["block"]["kit"])
+        except (ngspice.SimulationError, SpectrumError) as error:
+            print(f"aalsize: {error}", file=sys.stderr)
+            return 2
+        print("| Point | Error (deg) | Delta V (V) | a (V) | ngspice (dBc) | derivation (dBc) | cut-off model (dBc) | Eq. 4 (dBc) |")
+        print("|---|---|---|---|---|---|---|---|")
+        for row in rows:
+            figures = [row[name] for name in ("simulated_dbc", "square_law_dbc", "rectified_dbc", "eq4_dbc")]
+            cells = " | ".join("n/a" if math.isnan(value) else f"{value:.2f}" for value in figures)
+            print(f"| {row['point']} | {row['error_deg']:g} | {row['delta_v']:.3f} | {row['a']:.3f} | {cells} |")
+        if args.plot:
+            print(quad.plot(rows, args.plot, frequency))
     elif args.command == "extract":
         from aalsize import extract
         print(extract.shmixer(spec, args.core, args.gds, args.to))

@@ -2,8 +2,6 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -13,10 +11,11 @@ import numpy as np
 import pandas as pd
 from spicelib import RawRead
 
+from aalsize import ngspice
 from aalsize.netlist import render
 from aalsize.spec import ROOT
 
-KIT = "ihp-sg13g2"
+KIT = ngspice.KIT
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 LENGTHS = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0)
@@ -61,13 +60,10 @@ class Point:
 
 
 def kit_root(kit):
-    if kit != KIT:
-        raise TableError(f"kit {kit!r} is not on this machine; the tables know {KIT} only")
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
-    models = root / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    if not models.is_file():
-        raise TableError(f"no {models.name} under {root}")
-    return root
+    try:
+        return ngspice.kit_root(kit)
+    except ngspice.SimulationError as error:
+        raise TableError(str(error)) from None
 
 
 def file_name(device, corner):
@@ -93,31 +89,18 @@ def trace(raw, name):
 
 def simulate(device, corner, folder, kit=KIT):
     """Run one corner of one device in its own folder and return its table as a frame."""
-    root = kit_root(kit)
+    kit_root(kit)
     if device not in DEVICES:
         raise TableError(f"device {device!r} is not one of {', '.join(DEVICES)}")
     if corner not in CORNERS:
         raise TableError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     text, runs = deck(device, corner)
-    (folder / "deck.cir").write_text(text)
-    shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise TableError("ngspice is not installed")
-    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
-    run = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise TableError(f"ngspice failed on {device} at {corner} (exit {run.returncode}), see {folder / 'ngspice.log'}")
+    try:
+        raws = ngspice.run(text, folder, [run_values["raw"] for run_values in runs], kit)
+    except ngspice.SimulationError as error:
+        raise TableError(f"{device} at {corner}: {error}") from None
     frames = []
-    for run_values in runs:
-        path = folder / run_values["raw"]
-        if not path.is_file():
-            raise TableError(f"ngspice wrote no {path}, see {folder / 'ngspice.log'}")
+    for run_values, path in zip(runs, raws):
         raw = RawRead(str(path), verbose=False)
         gate, drain = np.abs(trace(raw, "v(g)")), np.abs(trace(raw, "v(d)"))
         for index, length in enumerate(LENGTHS):

@@ -35,6 +35,7 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | `make check-layout` | Runs the own layout-geometry check (`aalsize/layout/check.py`) on `build/gds/shmixer.gds`: the guard ring, the quad's common centroid and the mirrored spirals |
 | `make extract` | `build/extracted/shmixer_core.spice` from `signoff extract`, then `build/own/shmixer.spice`, the extracted netlist of the top cell with both spirals |
 | `make tables-slice` | `tests/cases/sg13_lv_nmos_tt_slice.csv`, the slice of the tt nmos table that the tests read |
+| `make lo-study` | Runs the LO quad alone in ngspice against the LO-distortion derivation, prints the table of `doc/lo_distortion.md` and writes its plot |
 | `make benchmark-tables` | Prints the wall time of `make tables` and of 10,000 table lookups |
 
 ## Open items
@@ -50,5 +51,5 @@ What is not met or not built yet stands in `signoff/pending`, one row each, and 
 | `specs/` | Block specifications |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest, the scripts that its tests run inside KLayout, and `tests/cases/` for own inputs |
-| `doc/` | The block description (`doc/shmixer.md`), the spiral model (`doc/spiral.md`), the transistor tables (`doc/tables.md`), the design-review table and reports |
+| `doc/` | The block description (`doc/shmixer.md`), the spiral model (`doc/spiral.md`), the transistor tables (`doc/tables.md`), the LO-distortion study (`doc/lo_distortion.md`), the design-review table and reports |
 | `build/` | Everything built, never committed |
