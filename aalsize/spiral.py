@@ -6,9 +6,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
-
-from aalsize.netlist import render
 
 FREQUENCY = 2.4e9
 MU0 = 4e-7 * math.pi
@@ -342,6 +339,8 @@ def smallest_inner(w, s, nr_r, target=TARGET, step=5.0):
     d = lowest
     while short(d + step) < 0:
         d += step
+    # scipy and jinja2 load here only, so that KLayout's own Python can read the geometry
+    from scipy.optimize import brentq
     return math.ceil(brentq(short, d, d + step, xtol=1e-3) * 10) / 10
 
 
@@ -375,6 +374,7 @@ def write_model(path):
                pcell_grid=PCELL_GRID, pcell_epsilon=PCELL_EPSILON, lead=LEAD, largest_outer=LARGEST_OUTER)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    from aalsize.netlist import render
     path.write_text(render("inductor2.spice.j2", **kit))
     return path
 

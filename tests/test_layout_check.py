@@ -22,17 +22,22 @@ def findings(layout, tmp_path):
     return dict(check.check(path))
 
 
-def core_instances_of(layout, net):
-    """The core's transistor instances that hold a gate finger of net, found on an untouched copy."""
+def device_gates(channel_nets):
+    """{gate net: gate centres} of the untouched layout's fingers on channel_nets, gate nets sorted."""
     fresh = check.read(BUILT)
-    points = check.Extraction(fresh, fresh.cell(check.CORE)).fingers()[net]
+    return dict(sorted(check.Extraction(fresh, fresh.cell(check.CORE)).groups(channel_nets).items()))
+
+
+def instances_holding(layout, points):
+    """The core's instances that hold one of the given gate centres."""
     core = layout.cell(check.CORE)
-    chosen = []
-    for instance in core.each_inst():
-        box = instance.dbbox()
-        if any(box.contains(db.DPoint(point.x, point.y)) for point in points):
-            chosen.append(instance)
-    return chosen
+    return [instance for instance in core.each_inst()
+            if any(instance.dbbox().contains(db.DPoint(point.x, point.y)) for point in points)]
+
+
+def quad_device(layout, index):
+    gates = device_gates(check.QUAD_DRAINS)
+    return instances_holding(layout, list(gates.values())[index])
 
 
 def test_built_layout_passes(layout, tmp_path):
@@ -56,26 +61,28 @@ def test_ring_that_leaves_out_the_rf_row_fails(layout, tmp_path):
     core = layout.cell(check.CORE)
     ring = (check.shapes(layout, core, "Activ") & check.shapes(layout, core, "pSD")).merged().bbox()
     # a tapped bar across the ring just above the quad, clear of every contact
-    split = max(instance.bbox().top for instance in core_instances_of(layout, "lo_0")) + 200
+    quad_points = [point for points in device_gates(check.QUAD_DRAINS).values() for point in points]
+    split = max(instance.bbox().top for instance in instances_holding(layout, quad_points)) + 200
     activ, implant = layout.layer(*check.LAYERS["Activ"]), layout.layer(*check.LAYERS["pSD"])
     core.shapes(activ).insert(db.Box(ring.left, split, ring.right, split + 400))
     core.shapes(implant).insert(db.Box(ring.left - 100, split - 100, ring.right + 100, split + 500))
     problems = findings(layout, tmp_path)["guard ring"]
-    assert problems and "leaves out rf_n, rf_p" in problems[0]
+    assert problems and "leaves out fingers of the RF pairs" in problems[0]
 
 
-@pytest.mark.parametrize("net", ["lo_0", "lo_270"])
-def test_quad_device_one_grid_step_off_fails(layout, tmp_path, net):
-    for instance in core_instances_of(layout, net):
+@pytest.mark.parametrize("index", [0, -1])
+def test_quad_device_one_grid_step_off_fails(layout, tmp_path, index):
+    """The first and the last device by gate net, so that the reference device and another one both move."""
+    for instance in quad_device(layout, index):
         instance.transform(db.Trans(STEP, 0))
     problems = findings(layout, tmp_path)["centroid"]
     assert problems and "5.00 nm" in problems[0]
 
 
 def test_one_unit_one_grid_step_off_fails(layout, tmp_path):
-    core_instances_of(layout, "lo_90")[0].transform(db.Trans(0, STEP))
+    quad_device(layout, 1)[0].transform(db.Trans(0, STEP))
     problems = findings(layout, tmp_path)["centroid"]
-    assert problems and "lo_90" in problems[0] and "1.25 nm" in problems[0]
+    assert problems and "1.25 nm" in problems[0]
 
 
 def spiral_instances(layout):
@@ -129,7 +136,7 @@ def test_gds_without_the_core_fails(layout, tmp_path, capsys):
 
 
 def test_failures_exit_one_and_name_the_check(layout, tmp_path, capsys):
-    for instance in core_instances_of(layout, "lo_0"):
+    for instance in quad_device(layout, 0):
         instance.transform(db.Trans(STEP, 0))
     path = tmp_path / "shifted.gds"
     layout.write(str(path))

@@ -22,8 +22,11 @@ TEXT_DATATYPE = 25
 SPIRAL_LAYERS = ("TopMetal2", "TopVia2", "TopMetal1", "Inductor")
 CORE = "shmixer_core"
 TOP = "shmixer"
-QUAD_GATES = tuple(sorted(CONNECTIONS[device][1] for device in (1, 2, 3, 4)))
-RF_GATES = tuple(sorted({CONNECTIONS[device][1] for device in (5, 6, 7, 8)}))
+# The quad's fingers have a drain on e_p or e_n and the RF pairs' a source on cs_p or cs_n. Gates are told
+# apart by their nets alone, since the gates sit behind coupling capacitors on nets that carry no label.
+QUAD_DRAINS = tuple(sorted({CONNECTIONS[device][0] for device in (1, 2, 3, 4)}))
+RF_SOURCES = tuple(sorted({CONNECTIONS[device][2] for device in (5, 6, 7, 8)}))
+QUAD_DEVICES = 4
 # Gate fingers sit on the 1 nm database grid, so centroids that differ by a database unit or more come from
 # a drawn asymmetry. The tolerance therefore lies below one unit, well inside the 5 nm layout grid.
 CENTROID_TOLERANCE = 0.0005
@@ -94,11 +97,21 @@ class Extraction:
         return self.netlister.make_layer(self.layout.layer(*LAYERS[name]), name)
 
     def fingers(self):
-        """{gate net: [centre of each gate finger in um]}."""
-        found = {}
+        """[(names of the source and drain nets, gate net, centre of the gate in um)] of every NMOS finger."""
+        found = []
         for device in self.circuit.each_device() if self.circuit is not None else ():
-            net = device.net_for_terminal(device.device_class().terminal_id("G"))
-            found.setdefault(net.name if net is not None and net.name else "(unnamed)", []).append(device.trans.disp)
+            terminal = device.device_class().terminal_id
+            nets = [device.net_for_terminal(terminal(name)) for name in ("S", "D", "G")]
+            names = [net.expanded_name() if net is not None else "(open)" for net in nets]
+            found.append(({names[0], names[1]}, names[2], device.trans.disp))
+        return found
+
+    def groups(self, channel_nets):
+        """{gate net: [gate centres]} of the fingers with a source or drain on one of channel_nets."""
+        found = {}
+        for channel, gate, centre in self.fingers():
+            if channel & set(channel_nets):
+                found.setdefault(gate, []).append(centre)
         return found
 
     def tap_net(self, polygon):
@@ -109,18 +122,20 @@ class Extraction:
 
 def guard_ring(layout, extraction):
     """What is wrong with the ptap ring around the quad and the RF pairs, or an empty list."""
-    fingers = extraction.fingers()
-    guarded = [(net, point) for net in QUAD_GATES + RF_GATES for point in fingers.get(net, [])]
-    absent = [net for net in QUAD_GATES + RF_GATES if net not in fingers]
-    if absent:
-        return [f"guard ring: no NMOS finger on {', '.join(absent)}, so nothing can be held against the ring"]
-    points = [(net, db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu))) for net, point in guarded]
+    quad, pairs = extraction.groups(QUAD_DRAINS), extraction.groups(RF_SOURCES)
+    if not quad or not pairs:
+        return ["guard ring: the core shows no NMOS finger on "
+                + " or ".join(nets for nets, found in ((", ".join(QUAD_DRAINS), quad), (", ".join(RF_SOURCES), pairs)) if not found)
+                + ", so nothing can be held against the ring"]
+    points = [(name, db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu)))
+              for name, found in (("the quad", quad), ("the RF pairs", pairs))
+              for centres in found.values() for point in centres]
     tap = (shapes(layout, extraction.cell, "Activ") & shapes(layout, extraction.cell, "pSD")).merged()
     best = None
     for ring in tap.each():
         for index in range(ring.holes()):
             hole = db.Polygon(list(ring.each_point_hole(index)))
-            outside = sorted({net for net, point in points if not hole.inside(point)})
+            outside = sorted({name for name, point in points if not hole.inside(point)})
             if not outside:
                 net = extraction.tap_net(ring)
                 return [] if net == "vss" else [f"guard ring: the ring around the quad and the RF pairs lies on {net}, not vss"]
@@ -129,26 +144,31 @@ def guard_ring(layout, extraction):
     if best is None:
         return ["guard ring: no ptap diffusion (Activ under pSD) is closed around any area"]
     return [f"guard ring: no closed ptap ring holds every finger of the quad and the RF pairs; "
-            f"the ring that holds most leaves out {', '.join(best)}"]
+            f"the ring that holds most leaves out fingers of {' and '.join(best)}"]
 
 
 def centroid(layout, extraction):
     """What is wrong with the quad's common centroid, or an empty list."""
-    fingers = extraction.fingers()
-    absent = [net for net in QUAD_GATES if net not in fingers]
-    if absent:
-        return [f"centroid: no quad finger on {', '.join(absent)}"]
-    counts = {net: len(fingers[net]) for net in QUAD_GATES}
+    devices = extraction.groups(QUAD_DRAINS)
+    if len(devices) != QUAD_DEVICES:
+        return [f"centroid: the fingers on {', '.join(QUAD_DRAINS)} have {len(devices)} gate nets, not {QUAD_DEVICES}"]
+    counts = {gate: len(centres) for gate, centres in devices.items()}
     if len(set(counts.values())) != 1:
-        return [f"centroid: the quad's devices have unequal finger counts ({', '.join(f'{n} {c}' for n, c in counts.items())})"]
-    centres = {net: (sum(p.x for p in fingers[net]) / counts[net], sum(p.y for p in fingers[net]) / counts[net])
-               for net in QUAD_GATES}
-    reference = centres[QUAD_GATES[0]]
-    worst = max(QUAD_GATES, key=lambda net: max(abs(centres[net][0] - reference[0]), abs(centres[net][1] - reference[1])))
-    shift = max(abs(centres[worst][0] - reference[0]), abs(centres[worst][1] - reference[1]))
-    if shift >= CENTROID_TOLERANCE:
-        return [f"centroid: the centroid of {worst} lies {shift * 1000:.2f} nm from that of {QUAD_GATES[0]} "
-                f"(at {centres[worst][0]:.4f}, {centres[worst][1]:.4f} against {reference[0]:.4f}, {reference[1]:.4f} um)"]
+        return [f"centroid: the quad's devices have unequal finger counts "
+                f"({', '.join(f'{gate} {count}' for gate, count in sorted(counts.items()))})"]
+    centres = {gate: (sum(p.x for p in found) / len(found), sum(p.y for p in found) / len(found))
+               for gate, found in devices.items()}
+    gates = sorted(centres)
+    reference = centres[gates[0]]
+
+    def offset(gate):
+        return max(abs(centres[gate][0] - reference[0]), abs(centres[gate][1] - reference[1]))
+
+    worst = max(gates, key=offset)
+    if offset(worst) >= CENTROID_TOLERANCE:
+        return [f"centroid: the centroid of the device on {worst} lies {offset(worst) * 1000:.2f} nm from that of "
+                f"the device on {gates[0]} (at {centres[worst][0]:.4f}, {centres[worst][1]:.4f} against "
+                f"{reference[0]:.4f}, {reference[1]:.4f} um)"]
     return []
 
 

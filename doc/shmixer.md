@@ -59,11 +59,11 @@ The figures come from `signoff run signoff/mixer.toml -v` on the views that `mak
 
 | Check | Passes when |
 |---|---|
-| guard ring | one closed ptap diffusion (Activ under pSD) encloses every gate finger of the quad and the RF pairs, and it lies on `vss` |
-| centroid | the gate fingers of `lo_0`, `lo_90`, `lo_180` and `lo_270` are equal in number and their centroids agree to below one database unit (1 nm) |
+| guard ring | one closed ptap diffusion (Activ under pSD) encloses every gate finger of the quad (a drain on `e_p` or `e_n`) and of the RF pairs (a source on `cs_p` or `cs_n`), and it lies on `vss` |
+| centroid | the fingers with a drain on `e_p` or `e_n` form four devices by gate net, equal in number of fingers, whose centroids agree to below one database unit (1 nm) |
 | mirror | the top cell holds two spirals, and the left one mirrored about the line halfway between their outer edges equals the right one on TopMetal2, TopVia2, TopMetal1 and the inductor outline |
 
-The check extracts the core's NMOS fingers with KLayout's netlist extractor and names their gate nets from the port labels, so a finger belongs to a device by its wiring, not by the placement data. The tolerance of the centroid lies well inside the 5 nm layout grid, because every finger sits on the 1 nm database grid and any real offset shows as a whole unit. The command exits with 1 when a check fails and with 2 when the GDS is missing, unreadable or without the two cells. The fault "no guard ring" (`tests/faults/no_guard_ring.patch`) draws the core without its ring, and signoff's faults check expects this command to fail on it.
+The check extracts the core's NMOS fingers with KLayout's netlist extractor and names their nets from the port labels, so a finger belongs to a device by its wiring, not by the placement data. The gates are told apart by net alone, which holds when they sit behind coupling capacitors on unlabelled nets. The tolerance of the centroid lies well inside the 5 nm layout grid, because every finger sits on the 1 nm database grid and any real offset shows as a whole unit. The command exits with 1 when a check fails and with 2 when the GDS is missing, unreadable or without the two cells. The fault "no guard ring" (`tests/faults/no_guard_ring.patch`) draws the core without its ring, and signoff's faults check expects this command to fail on it.
 
 ## Extraction
 
