@@ -31,6 +31,14 @@ TOPMETAL2_SIDEWALL = (227.323e-18, 1.893)
 TOPMETAL1_AREA = 5.649e-18
 TOPMETAL2_OVER_TOPMETAL1 = 13e-18
 
+# The series resistance rises by TC1 of the kit's parasitic aluminium resistor, Rparasitic in
+# libs.tech/ngspice/models/resistors_mod.lib (TC1=0.00353), from 27 C.
+TEMPERATURE_COEFFICIENT = 3.53e-3
+NOMINAL_TEMPERATURE = 27.0
+TEMPERATURE_RANGE = (-55.0, 150.0)
+# temperatures of the printed figures
+TEMPERATURES = (27.0, 125.0)
+
 # Bulk resistivity RSBLK, 50 ohm cm, process specification section 2.13 (page 14).
 SUBSTRATE_RESISTIVITY = 0.5
 SILICON_PERMITTIVITY = 11.9
@@ -102,6 +110,7 @@ class Elements:
     oxide: float
     substrate_resistance: float
     substrate_capacitance: float
+    temperature: float = NOMINAL_TEMPERATURE
 
 
 @dataclass(frozen=True)
@@ -130,6 +139,20 @@ def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise SpiralError(f"inductor2 parameter {name}={value!r} is not a length in um")
     return float(value)
+
+
+def _celsius(temperature):
+    if isinstance(temperature, bool) or not isinstance(temperature, numbers.Real) or not math.isfinite(temperature):
+        raise SpiralError(f"inductor2 temperature {temperature!r} is not a temperature in C")
+    lowest, highest = TEMPERATURE_RANGE
+    if not lowest <= temperature <= highest:
+        raise SpiralError(f"inductor2 temperature {temperature:g} C is outside {lowest:g} to {highest:g} C")
+    return float(temperature)
+
+
+def resistance_factor(temperature):
+    """Factor on the series resistance at the temperature in C over its value at 27 C."""
+    return 1 + TEMPERATURE_COEFFICIENT * (_celsius(temperature) - NOMINAL_TEMPERATURE)
 
 
 def geometry(w, s, d, nr_r):
@@ -245,13 +268,14 @@ def skin_factor(width, thickness, depth):
     return width * thickness / (width * thickness - core)
 
 
-def series_resistance(shape, frequency=FREQUENCY):
+def series_resistance(shape, frequency=FREQUENCY, temperature=NOMINAL_TEMPERATURE):
+    """Series resistance in ohm at the frequency and the temperature in C. The skin factor keeps its 27 C value."""
     w = shape.w * 1e-6
     topmetal2 = skin_factor(w, TOPMETAL2_THICKNESS, skin_depth(TOPMETAL2_SHEET, TOPMETAL2_THICKNESS, frequency))
     topmetal1 = skin_factor(w, TOPMETAL1_THICKNESS, skin_depth(TOPMETAL1_SHEET, TOPMETAL1_THICKNESS, frequency))
     vias = shape.via_arrays * TOPVIA2_CUT / shape.vias_per_array if shape.via_arrays else 0.0
     return (TOPMETAL2_SHEET * shape.topmetal2_length / shape.w * topmetal2
-            + TOPMETAL1_SHEET * shape.topmetal1_length / shape.w * topmetal1 + vias)
+            + TOPMETAL1_SHEET * shape.topmetal1_length / shape.w * topmetal1 + vias) * resistance_factor(temperature)
 
 
 def oxide_capacitance(shape):
@@ -291,12 +315,13 @@ def substrate_branch(shape):
     return resistance, capacitance
 
 
-def elements(w, s, d, nr_r, frequency=FREQUENCY):
+def elements(w, s, d, nr_r, frequency=FREQUENCY, temperature=NOMINAL_TEMPERATURE):
     shape = geometry(w, s, d, nr_r)
     substrate_resistance, substrate_capacitance = substrate_branch(shape)
-    return Elements(inductance=mohan(shape), resistance=series_resistance(shape, frequency),
+    return Elements(inductance=mohan(shape), resistance=series_resistance(shape, frequency, temperature),
                     winding=winding_capacitance(shape), oxide=oxide_capacitance(shape),
-                    substrate_resistance=substrate_resistance, substrate_capacitance=substrate_capacitance)
+                    substrate_resistance=substrate_resistance, substrate_capacitance=substrate_capacitance,
+                    temperature=_celsius(temperature))
 
 
 def substrate_capacitance(w, s, d, nr_r):
@@ -304,25 +329,33 @@ def substrate_capacitance(w, s, d, nr_r):
     return oxide_capacitance(geometry(w, s, d, nr_r))
 
 
-def impedance(values, frequency=FREQUENCY, substrate=1):
-    """Impedance at the LA end with LB and the substrate terminal grounded."""
+def impedance(values, frequency=FREQUENCY, substrate=1, temperature=None):
+    """Impedance at the LA end with LB and the substrate terminal grounded.
+
+    A temperature in C moves the series resistance to it from the temperature of the values. Without one the
+    values stand as they are, so values from elements() at 125 C are not scaled twice.
+    """
     omega = 2 * math.pi * frequency
-    admittance = 1 / (values.resistance + 1j * omega * values.inductance) + 1j * omega * values.winding
+    resistance = values.resistance
+    if temperature is not None:
+        resistance *= resistance_factor(temperature) / resistance_factor(values.temperature)
+    admittance = 1 / (resistance + 1j * omega * values.inductance) + 1j * omega * values.winding
     if substrate:
         bulk = values.substrate_resistance / (1 + 1j * omega * values.substrate_resistance * values.substrate_capacitance)
         admittance += 1 / (1 / (1j * omega * values.oxide) + bulk)
     return 1 / admittance
 
 
-def figures(w, s, d, nr_r, frequency=FREQUENCY):
-    """Inductance, resistance and Q at the frequency as the one-port at LA sees them, and the PCell's box."""
-    z = impedance(elements(w, s, d, nr_r, frequency), frequency)
+def figures(w, s, d, nr_r, frequency=FREQUENCY, temperature=NOMINAL_TEMPERATURE):
+    """Inductance, resistance and Q at the frequency and the temperature in C as the one-port at LA sees them,
+    and the PCell's box."""
+    z = impedance(elements(w, s, d, nr_r, frequency, temperature), frequency)
     return Figures(inductance=z.imag / (2 * math.pi * frequency), resistance=z.real, quality=z.imag / z.real,
                    box=geometry(w, s, d, nr_r).box)
 
 
-def quality(w, s, d, nr_r, frequency=FREQUENCY):
-    return figures(w, s, d, nr_r, frequency).quality
+def quality(w, s, d, nr_r, frequency=FREQUENCY, temperature=NOMINAL_TEMPERATURE):
+    return figures(w, s, d, nr_r, frequency, temperature).quality
 
 
 def smallest_inner(w, s, nr_r, target=TARGET, step=5.0):
@@ -371,7 +404,8 @@ def write_model(path):
                topmetal1_area=TOPMETAL1_AREA, topmetal2_over_topmetal1=TOPMETAL2_OVER_TOPMETAL1,
                resistivity=SUBSTRATE_RESISTIVITY, permittivity=SILICON_PERMITTIVITY,
                mohan=MOHAN, minimum_width=MINIMUM_WIDTH, minimum_space=MINIMUM_SPACE, grid=GRID,
-               pcell_grid=PCELL_GRID, pcell_epsilon=PCELL_EPSILON, lead=LEAD, largest_outer=LARGEST_OUTER)
+               pcell_grid=PCELL_GRID, pcell_epsilon=PCELL_EPSILON, lead=LEAD, largest_outer=LARGEST_OUTER,
+               temperature_coefficient=TEMPERATURE_COEFFICIENT)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     from aalsize.netlist import render
@@ -389,18 +423,21 @@ def table(rows):
 
 
 def main():
-    print(f"inductor2 candidates for {TARGET * 1e9:g} nH at {FREQUENCY / 1e9:g} GHz, one-port at LA")
+    print(f"inductor2 candidates for {TARGET * 1e9:g} nH at {FREQUENCY / 1e9:g} GHz and {NOMINAL_TEMPERATURE:g} C, "
+          f"one-port at LA")
     print(table(candidates()))
     w, s, d, nr_r = CHOSEN
     shape = geometry(*CHOSEN)
     values = elements(*CHOSEN)
-    found = figures(*CHOSEN)
     print(f"\nchosen w={w:g}u s={s:g}u d={d:g}u nr_r={nr_r}")
     print(f"  box {shape.box_width:.2f} x {shape.box_height:.2f} um, outer {shape.outer:.2f} um, "
           f"conductor {shape.length:.0f} um")
-    print(f"  L {found.inductance * 1e9:.2f} nH, R {found.resistance:.2f} ohm, Q {found.quality:.2f} at {FREQUENCY / 1e9:g} GHz")
-    print(f"  series L {values.inductance * 1e9:.2f} nH (segment sum {greenhouse(shape) * 1e9:.2f} nH), "
-          f"series R {values.resistance:.2f} ohm")
+    for temperature in TEMPERATURES:
+        found = figures(*CHOSEN, temperature=temperature)
+        print(f"  at {temperature:g} C, L {found.inductance * 1e9:.2f} nH, R {found.resistance:.2f} ohm, "
+              f"Q {found.quality:.2f} at {FREQUENCY / 1e9:g} GHz, "
+              f"series R {series_resistance(shape, temperature=temperature):.2f} ohm")
+    print(f"  series L {values.inductance * 1e9:.2f} nH (segment sum {greenhouse(shape) * 1e9:.2f} nH)")
     print(f"  across the ends {values.winding * 1e15:.1f} fF, each end {values.oxide * 1e15:.1f} fF oxide, "
           f"{values.substrate_resistance:.0f} ohm and {values.substrate_capacitance * 1e15:.1f} fF substrate")
     return 0

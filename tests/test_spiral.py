@@ -41,11 +41,12 @@ def tool(name):
     return path
 
 
-def ngspice(folder, instances):
-    """Drive the LA end of each instance from a 1 A AC source at 2.4 GHz, LB and substrate grounded."""
+def ngspice(folder, instances, temperature=spiral.NOMINAL_TEMPERATURE):
+    """Drive the LA end of each instance from a 1 A AC source at 2.4 GHz and the temperature in C, LB and
+    substrate grounded."""
     model = spiral.write_model(folder / "inductor2.spice")
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    lines = ["* inductor2 at 2.4 GHz", f".include {model.name}"]
+    lines = ["* inductor2 at 2.4 GHz", f".include {model.name}", f".temp {temperature}"]
     for index, parameters in enumerate(instances):
         lines += [f"I{index} 0 end{index} dc 0 ac 1", f"X{index} end{index} 0 0 inductor2 {parameters}"]
     probes = " ".join(f"real(v(end{index})) imag(v(end{index}))" for index in range(len(instances)))
@@ -99,19 +100,47 @@ def test_mohan_against_segment_sum():
     assert spiral.greenhouse(shape) == pytest.approx(spiral.mohan(shape), rel=0.10)
 
 
-def test_python_against_ngspice(tmp_path):
+@pytest.mark.parametrize("temperature", [27, 125])
+def test_python_against_ngspice(tmp_path, temperature):
     cases = [(spiral.CHOSEN, 1), (spiral.CHOSEN, 0), (KIT_NOTES, 1), ((8.0, 2.1, 80.0, 2), 1), ((2.0, 2.1, 30.0, 1), 1)]
-    run, found = ngspice(tmp_path, [instance(*geometry, substrate) for geometry, substrate in cases])
+    run, found = ngspice(tmp_path, [instance(*geometry, substrate) for geometry, substrate in cases], temperature)
     assert run.returncode == 0, run.stdout + run.stderr
     assert len(found) == len(cases)
     omega = 2 * math.pi * spiral.FREQUENCY
     for (geometry, substrate), simulated in zip(cases, found):
-        expected = spiral.impedance(spiral.elements(*geometry), substrate=substrate)
+        expected = spiral.impedance(spiral.elements(*geometry, temperature=temperature), substrate=substrate)
         # L, R and Q within 1 percent
         assert simulated.imag / omega == pytest.approx(expected.imag / omega, rel=0.01)
         assert simulated.real == pytest.approx(expected.real, rel=0.01)
         assert simulated.imag / simulated.real == pytest.approx(expected.imag / expected.real, rel=0.01)
-    assert spiral.quality(*spiral.CHOSEN) == pytest.approx(found[0].imag / found[0].real, rel=0.01)
+    chosen = found[0]
+    assert spiral.quality(*spiral.CHOSEN, temperature=temperature) == pytest.approx(chosen.imag / chosen.real, rel=0.01)
+
+
+def test_series_resistance_at_125():
+    shape = spiral.geometry(*spiral.CHOSEN)
+    hand = spiral.series_resistance(shape) * (1 + 3.53e-3 * 98)
+    assert spiral.series_resistance(shape, temperature=125) == pytest.approx(hand, rel=1e-9)
+    assert spiral.elements(*spiral.CHOSEN, temperature=125).resistance == pytest.approx(hand, rel=1e-9)
+    assert spiral.quality(*spiral.CHOSEN, temperature=125) < spiral.quality(*spiral.CHOSEN)
+
+
+def test_impedance_moves_the_values_to_a_temperature():
+    cold, hot = (spiral.elements(*spiral.CHOSEN, temperature=temperature) for temperature in (27, 125))
+    assert spiral.impedance(cold, temperature=125) == pytest.approx(spiral.impedance(hot))
+    assert spiral.impedance(hot, temperature=27) == pytest.approx(spiral.impedance(cold))
+
+
+@pytest.mark.parametrize("temperature", [-55, 150])
+def test_temperature_at_the_ends_of_the_range(temperature):
+    assert spiral.figures(*spiral.CHOSEN, temperature=temperature).quality > 0
+
+
+@pytest.mark.parametrize("temperature", [math.nextafter(-55.0, -math.inf), math.nextafter(150.0, math.inf),
+                                         float("nan"), None])
+def test_temperature_outside_the_range_raises(temperature):
+    with pytest.raises(spiral.SpiralError, match="temperature"):
+        spiral.figures(*spiral.CHOSEN, temperature=temperature)
 
 
 def test_chosen_geometry():

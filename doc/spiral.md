@@ -34,6 +34,10 @@ The series inductance is Mohan's current-sheet expression for an octagon, L = mu
 
 R is the sum of the TopMetal2 and TopMetal1 lengths in squares times their sheet resistances, each multiplied by a skin-effect factor, and the TopVia2 arrays. The factor takes the current to flow in a skin of depth delta = sqrt(rho_metal/(pi f mu0)) on all four faces of the bar. Each face carries a layer 2 delta (1 - exp(-x/(2 delta))) deep for a side of length x, and the factor is the bar's area over the area that layer covers. At 2.4 GHz the skin depth is 1.87 um in TopMetal2 and 1.95 um in TopMetal1. The proximity effect between turns is not modelled.
 
+R rises with temperature as R(T) = R(27 C)(1 + TC1 (T - 27 C)), where TC1 is the kit's first-order coefficient for aluminium, so R is about 35 percent higher at 125 C. The term scales the whole of R, TopVia2 arrays included. The skin-effect factor keeps its 27 C value, which overstates R at 125 C by about 2 percent, since the skin deepens as the metal warms.
+
+In Python, `series_resistance`, `elements`, `impedance`, `figures` and `quality` take `temperature` in degrees Celsius, 27 by default. They raise `SpiralError` for a temperature that is not a finite number or lies outside -55 to 150 C. `impedance` without a temperature keeps the temperature at which `elements` computed its values, and with one it moves R from there. In the subcircuit R1 carries `tc1`, so the simulation's own temperature, set by `.temp` or `option temp=`, moves it. ngspice counts tc1 from tnom, which is 27 C unless the deck sets `option tnom`, and it does not check the range.
+
 ## Capacitances and substrate
 
 C_ox at each end is half of the spiral's area capacitance to the substrate, TopMetal2 and TopMetal1, plus half the fringe capacitance of the winding's outer and inner edges, which no neighbouring turn screens. `spiral.substrate_capacitance(w, s, d, nr_r)` returns this value per end in farads. The project's own extraction sets `substrate=0` on both spirals and carries it as plain capacitors from each end to `vss`, so the schematic and the extracted netlist each count it once.
@@ -51,17 +55,18 @@ The bulk under the spiral is taken as a disc of the outer octagon's area on a ha
 | TopVia2 resistance RTV2 | 1.1 ohm per cut | process specification, section 2.14 |
 | TopMetal2 over TopMetal1 CATOPMET2 | 13 aF/um2 | process specification, section 2.17 |
 | Bulk resistivity RSBLK | 50 ohm cm | process specification, section 2.13 |
+| Temperature coefficient TC1 of aluminium | 3.53e-3 per K from 27 C | `libs.tech/ngspice/models/resistors_mod.lib`, parasitic resistor subcircuit Rparasitic, TC1=0.00353 |
 | TopMetal2 to substrate | 3.233 aF/um2, 31.175 aF/um of edge | `libs.tech/magic/ihp-sg13g2-extract.tech`, typical style, metal7 |
 | TopMetal2 side wall | 227.323/(s + 1.893 um) aF/um | as above |
 | TopMetal1 to substrate | 5.649 aF/um2 | as above, metal6 |
 
 ## Figures at 2.4 GHz
 
-L, R and Q are those of the one-port at la with lb and sub grounded, L = Im(Z)/omega, R = Re(Z) and Q = Im(Z)/Re(Z). They include the capacitances, so L and R lie above the series values. `spiral.figures()` and `spiral.quality()` give them, and a test holds them to an ngspice .ac of the written model within 1 percent.
+L, R and Q are those of the one-port at la with lb and sub grounded, L = Im(Z)/omega, R = Re(Z) and Q = Im(Z)/Re(Z). They include the capacitances, so L and R lie above the series values. `spiral.figures()` and `spiral.quality()` give them, and a test holds them to an ngspice .ac of the written model within 1 percent at 27 C and at 125 C.
 
 ## Chosen geometry
 
-`python3 -m aalsize.spiral` sizes each candidate to the smallest inner size, in 0.1 um steps, that reaches 10 nH at 2.4 GHz and prints the table below and the chosen geometry's figures.
+`python3 -m aalsize.spiral` sizes each candidate to the smallest inner size, in 0.1 um steps, that reaches 10 nH at 2.4 GHz and 27 C. It prints the table below, made at 27 C, and the figures of the chosen geometry at 27 C and 125 C, which the table after it lists.
 
 | w (um) | s (um) | d (um) | nr_r | L (nH) | R (ohm) | Q | box (um) |
 |---|---|---|---|---|---|---|---|
@@ -74,13 +79,14 @@ L, R and Q are those of the one-port at la with lb and sub grounded, L = Im(Z)/o
 | 5 | 2.1 | 90.9 | 7 | 10.01 | 20.9 | 7.2 | 247.2 |
 | 6 | 2.1 | 121.4 | 6 | 10.01 | 17.3 | 8.7 | 275.5 |
 
-The box column is the taller side. More turns on a smaller inner size give the smallest box until the PCell's minimum inner size stops them, which happens at eight turns for w of 3 to 4 um. At w = 3 um each via array has a single TopVia2 cut, and the sixteen cuts alone add 17.6 ohm, so Q falls under 4. From w = 3.86 um the PCell puts four cuts in each array. The chosen geometry is therefore w = 3.9u, s = 2.1u, d = 70.4u, nr_r = 8, the smallest box that keeps Q above 6.
+The box column is the taller side. More turns on a smaller inner size give the smallest box until the PCell's minimum inner size stops them, which happens at eight turns for w of 3 to 4 um. At w = 3 um each via array has a single TopVia2 cut, and the sixteen cuts alone add 17.6 ohm, so Q falls under 4. From w = 3.86 um the PCell puts four cuts in each array. The chosen geometry is therefore w = 3.9u, s = 2.1u, d = 70.4u, nr_r = 8, the smallest box that keeps Q above 6 at 27 C.
 
 | Figure | Value |
 |---|---|
-| L, R, Q at 2.4 GHz | 10.11 nH, 22.96 ohm, 6.64 |
+| L, R, Q at 2.4 GHz and 27 C | 10.11 nH, 22.96 ohm, 6.64 |
+| L, R, Q at 2.4 GHz and 125 C | 10.08 nH, 29.86 ohm, 5.09 |
 | Series L (segment sum) | 8.95 nH (8.56 nH) |
-| Series R | 15.53 ohm |
+| Series R at 27 C, 125 C | 15.53 ohm, 20.90 ohm |
 | C_w | 44.8 fF |
 | C_ox per end | 34.27 fF |
 | R_sub, C_sub per end | 3.00 kohm, 17.6 fF |
