@@ -1,4 +1,5 @@
 SPEC ?= specs/shmixer.toml
+SIZES = build/sizes/shmixer.json
 PYTHON ?= python3
 KLAYOUT ?= klayout
 export PDK = ihp-sg13g2
@@ -12,7 +13,7 @@ OWN_EXTRACTED = build/own/shmixer.spice
 TABLES = build/tables/.done
 SETUP = build/.setup
 
-.PHONY: all setup tables tables-slice benchmark-tables lo-study views netlist model layout check-layout extract signoff test clean
+.PHONY: all setup tables size tables-slice benchmark-tables lo-study views netlist model layout check-layout extract signoff test clean
 
 all: signoff
 
@@ -23,6 +24,11 @@ $(SETUP): pyproject.toml
 	mkdir -p build && touch $@
 
 tables: $(TABLES)
+
+size: $(SIZES)
+
+$(SIZES): $(SPEC) $(TABLES) $(wildcard aalsize/mixer/*.py) aalsize/corners.py aalsize/spiral.py $(wildcard templates/*.j2 templates/benches/*.j2) | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) size --tables build/tables --to build/sizes
 
 $(TABLES): templates/tables.spice.j2 aalsize/tables.py | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) tables --to build/tables --plots doc
@@ -44,14 +50,14 @@ model: $(MODEL)
 layout: $(LAYOUTS)
 extract: $(OWN_EXTRACTED)
 
-$(NETLISTS) &: $(SPEC) templates/shmixer_core.spice.j2 templates/shmixer.spice.j2 $(wildcard aalsize/*.py aalsize/mixer/*.py) | $(SETUP)
-	$(PYTHON) -m aalsize --spec $(SPEC) netlist --to build/netlist
+$(NETLISTS) &: $(SIZES) templates/shmixer_core.spice.j2 templates/shmixer.spice.j2 $(wildcard aalsize/*.py aalsize/mixer/*.py) | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) netlist --sizes $(SIZES) --to build/netlist
 
 $(MODEL): templates/inductor2.spice.j2 aalsize/spiral.py | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) model --to $@
 
-$(LAYOUTS) &: $(SPEC) $(wildcard aalsize/layout/*.py aalsize/mixer/*.py)
-	$(KLAYOUT) -zz -r aalsize/layout/build.py -rd spec=$(SPEC) -rd out=build/gds
+$(LAYOUTS) &: $(SIZES) $(wildcard aalsize/layout/*.py aalsize/mixer/*.py)
+	$(KLAYOUT) -zz -r aalsize/layout/build.py -rd sizes=$(SIZES) -rd out=build/gds
 
 check-layout: $(LAYOUTS) | $(SETUP)
 	$(PYTHON) -m aalsize.layout.check build/gds/shmixer.gds
@@ -59,13 +65,13 @@ check-layout: $(LAYOUTS) | $(SETUP)
 $(CORE_EXTRACTED): $(LAYOUTS) $(NETLISTS) $(MODEL) signoff/mixer.toml
 	signoff extract signoff/mixer.toml shmixer_core
 
-$(OWN_EXTRACTED): $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/spiral.py
-	$(PYTHON) -m aalsize --spec $(SPEC) extract --core $(CORE_EXTRACTED) --gds build/gds/shmixer.gds --to $@
+$(OWN_EXTRACTED): $(SIZES) $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/spiral.py
+	$(PYTHON) -m aalsize --spec $(SPEC) extract --sizes $(SIZES) --core $(CORE_EXTRACTED) --gds build/gds/shmixer.gds --to $@
 
 signoff: views check-layout
 	signoff run signoff/mixer.toml
 
-test: $(TABLES) $(NETLISTS) $(MODEL) $(LAYOUTS)
+test: $(TABLES) $(SIZES) $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
 clean:

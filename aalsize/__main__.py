@@ -10,10 +10,12 @@ def main(argv=None):
     parser.add_argument("--spec", help="block specification (default: specs/shmixer.toml)")
     commands = parser.add_subparsers(dest="command", required=True)
     netlist = commands.add_parser("netlist", help="write the schematic of every cell")
+    netlist.add_argument("--sizes", default="build/sizes/shmixer.json")
     netlist.add_argument("--to", default="build/netlist")
     model = commands.add_parser("model", help="write the inductor2 model for spice.include")
     model.add_argument("--to", default="build/models/inductor2.spice")
     extract = commands.add_parser("extract", help="write the extracted netlist of shmixer")
+    extract.add_argument("--sizes", default="build/sizes/shmixer.json")
     extract.add_argument("--core", default="build/extracted/shmixer_core.spice")
     extract.add_argument("--gds", default="build/gds/shmixer.gds")
     extract.add_argument("--to", default="build/own/shmixer.spice")
@@ -22,6 +24,10 @@ def main(argv=None):
     tables.add_argument("--plots", help="folder for the PNG plots at 27 C")
     tables.add_argument("--benchmark", action="store_true", help="time the build and 10,000 lookups")
     tables.add_argument("--slice", help="cut the tests' slice out of the tables already built, into this file")
+    size = commands.add_parser("size", help="size the mixer from the tables and write build/sizes/shmixer.json")
+    size.add_argument("--tables", default="build/tables")
+    size.add_argument("--to", default="build/sizes")
+    size.add_argument("--no-steer", action="store_true", help="skip the transient steering of each corner's bias")
     study = commands.add_parser("lo-study", help="simulate the LO quad against the LO-distortion derivation")
     study.add_argument("--to", default="build/study/lo")
     study.add_argument("--plot", help="PNG of the ratio against phase error")
@@ -33,7 +39,13 @@ def main(argv=None):
         return 2
     if args.command == "netlist":
         from aalsize import netlist
-        for path in netlist.mixer(spec, args.to):
+        from aalsize.mixer.sizes import SizesError
+        try:
+            written = netlist.mixer(args.to, args.sizes)
+        except SizesError as error:
+            print(f"aalsize: {error}", file=sys.stderr)
+            return 2
+        for path in written:
             print(path)
     elif args.command == "model":
         from aalsize import spiral
@@ -58,6 +70,18 @@ def main(argv=None):
         except transistor_tables.TableError as error:
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
+    elif args.command == "size":
+        from aalsize import corners, ngspice, tables as transistor_tables
+        from aalsize.mixer import benches, size as sizing
+        from aalsize.mixer.sizes import SizesError
+        from aalsize.measure.spectrum import SpectrumError
+        try:
+            path, report = sizing.run(spec, args.tables, args.to, steer=not args.no_steer)
+        except (sizing.SizingError, SizesError, transistor_tables.TableError, corners.CornerError,
+                benches.BenchError, ngspice.SimulationError, SpectrumError) as error:
+            print(f"aalsize: {error}", file=sys.stderr)
+            return 2
+        print(sizing.summary(report, path))
     elif args.command == "lo-study":
         from aalsize import ngspice, quad
         from aalsize.measure.spectrum import SpectrumError
@@ -77,7 +101,12 @@ def main(argv=None):
             print(quad.plot(rows, args.plot, frequency))
     elif args.command == "extract":
         from aalsize import extract
-        print(extract.shmixer(spec, args.core, args.gds, args.to))
+        from aalsize.mixer import sizes
+        try:
+            print(extract.shmixer(sizes.read(args.sizes), args.core, args.gds, args.to))
+        except (sizes.SizesError, extract.ExtractionError) as error:
+            print(f"aalsize: {error}", file=sys.stderr)
+            return 2
     return 0
 
 

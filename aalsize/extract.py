@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from aalsize import spiral
-from aalsize.mixer.core import SPIRAL_ENDS
+from aalsize.mixer.core import CORE_PORTS, PROBED, SPIRAL_ENDS, TOP_PORTS
 
 # TopMetal1 to substrate in the kit's Magic extraction rules (ihp-sg13g2-extract.tech, typical style), aF/um2 and aF/um
 TOPMETAL1_AREA = 5.649e-18
@@ -60,19 +60,34 @@ def core_subcircuit(path):
     return match.group(0)
 
 
-def shmixer(spec, core, gds, target):
-    le = spec["sizes"]["le"]
+def core_ports(subcircuit):
+    """The port names on the .subckt line, continuation lines included."""
+    lines = subcircuit.splitlines()
+    words = lines[0].split()[2:]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def shmixer(sizes, core, gds, target):
+    """Write the extracted netlist of shmixer from the core's extracted netlist, the checked sizes record and the GDS."""
+    le = sizes["le"]
     geometry = dict(w=le["w"], s=le["s"], d=le["d"], nr_r=le["nr_r"])
     body = core_subcircuit(core)
+    ports = tuple(core_ports(body))
+    if ports != CORE_PORTS:
+        raise ExtractionError(f"{core}: shmixer_core has the ports {' '.join(ports)}, not {' '.join(CORE_PORTS)}")
     lines = [f"* shmixer, extracted by aalsize from {core} and {gds}",
              body,
-             ".subckt shmixer vdd vss rf_p rf_n lo_0 lo_90 lo_180 lo_270 if_p if_n",
-             "Xcore vdd vss rf_p rf_n lo_0 lo_90 lo_180 lo_270 if_p if_n e_p e_n cs_p cs_n shmixer_core"]
+             f".subckt shmixer {' '.join(TOP_PORTS)}",
+             f"Xcore {' '.join(CORE_PORTS)} shmixer_core"]
     for index, (left, right) in enumerate(SPIRAL_ENDS, 1):
         lines.append(f"XLE{index} {left} {right} vss inductor2 w={le['w']}u s={le['s']}u d={le['d']}u nr_r={le['nr_r']} substrate=0")
     # the spirals' substrate branches, as wiring
     substrate = spiral.substrate_capacitance(**geometry)
-    for net in (net for pair in SPIRAL_ENDS for net in pair):
+    for net in PROBED:
         lines.append(f"Csub_{net} {net} vss {substrate:.6g}")
     # feed lines
     for net, (area, perimeter) in sorted(feed_lines(gds).items()):

@@ -217,15 +217,23 @@ class Table:
         return upper - 1, fraction
 
     def curves(self, temp, length, vds, vsb=0.0):
-        """Every figure against VGS at one bias, bilinear in VDS and VSB between grid points."""
-        li, ti = self._index("l_um", length, "L"), self._index("temp_c", temp, "temperature")
+        """Every figure against VGS at one bias, linear in temperature, VDS and VSB between grid points."""
+        li = self._index("l_um", length, "L")
+        if len(self.axes[GRID.index("temp_c")]) == 1:
+            ti, tf = self._index("temp_c", temp, "temperature"), 0.0
+        else:
+            ti, tf = self._bracket("temp_c", temp, "temperature")
         bi, bf = self._bracket("vsb", vsb, "VSB")
         di, df = self._bracket("vds", vds, "VDS")
-        weights = (((bi, di), (1 - bf) * (1 - df)), ((bi, di + 1), (1 - bf) * df),
-                   ((bi + 1, di), bf * (1 - df)), ((bi + 1, di + 1), bf * df))
+        weights = []
+        for t, t_weight in ((ti, 1 - tf), (ti + 1, tf)):
+            for b, b_weight in ((bi, 1 - bf), (bi + 1, bf)):
+                for d, d_weight in ((di, 1 - df), (di + 1, df)):
+                    if t_weight * b_weight * d_weight:
+                        weights.append(((t, b, d), t_weight * b_weight * d_weight))
 
         def blend(array):
-            return sum(weight * array[li, ti, b, d] for (b, d), weight in weights if weight)
+            return sum(weight * array[li, t, b, d] for (t, b, d), weight in weights)
 
         found = {name: blend(array) for name, array in self.values.items()}
         # gm/ID and fT are blended through gm, ID and cgg so that a bias between grid points stays consistent

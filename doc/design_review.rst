@@ -112,3 +112,43 @@ These cases came from a reading of the plan and the specification, without simul
      - major
      - Each process corner and sample is calibrated once at 27 C and 1.2 V, and the conv and twotone rows are measured at the extremes with that code held.
      - pending row ``mixer:spec:conversion_gain`` until the conv bench exists
+
+Review of the sizing step
+-------------------------
+
+The plan for the sizing step was reviewed once more, with short ngspice probes of the core at its first sizes. The plan was fixed as the table states, and no requirement or limit was eased. ``doc/sizing.md`` gives the figures of the sizing that answers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 12
+     - A network Q of 3 does nothing for the distortion row. The probe read -33.5 dBc tuned against -32.9 dBc with Le shorted at tt, and the tank raised the tail's 2f_LO amplitude to 2.6 mA on a mean of 1.46 mA, so the current into the RF pair reversed every cycle and v(cs) clipped the 2f_LO swing.
+     - critical
+     - Q of 3 is no target. The sizing holds the 2f_LO amplitude into the RF common source below its mean at every CI corner with a stated margin, steers by the large-signal transient, and measures the tank with Le tuned against Le shorted.
+     - ``aalsize size`` aims each corner's quad bias at a modulation of 0.8 and reports the simulated modulation against the bound of 0.9 at the five CI corners (``test_modulation_and_headroom_are_reported_at_every_corner``, ``test_rules_break_just_past_each_limit``), and the Le-shorted ratio at tt and ss_hot_low. The network_q target left the specification.
+   * - 13
+     - The tank's swing takes the quad out of saturation. v(e_p) fell to 0.15 V at tt, 0.21 V at ss hot and 0.11 V at ff cold against a VDSAT of 0.28 V, and the swing cut the mean current by 8 to 14 percent, which a table lookup at a fixed VDS misses.
+     - major
+     - The quad is judged as a switch, by its current loss at the LO peak. The RF pair and the bleeders must stay in saturation. The modulation bound also bounds the swing, and the current prediction includes it.
+     - the headroom columns of ``aalsize size`` at the five CI corners (lowest v(e_p) and v(cs_p), IF level, VDS less VDSAT of the RF pair and the bleeder, the quad's loss against a VDS of 0.5 V with its bound of 35 percent), and ``test_predicted_current_against_ngspice``, whose table prediction carries the swing at e_p
+   * - 14
+     - The Q formula overstates the network. An .ac run peaked at a current gain of 2.20 where the formula gave 2.98, and doubling the RF width gave 2.18 against 3.9. The spiral model had no temperature term, while aluminium gains about 35 percent of resistance at 125 C.
+     - major
+     - The network's current gain comes from an LO-on .ac with the common-source capacitance. The spiral model takes the kit's TC1 and states Q at 27 C and 125 C.
+     - the .ac at tt in ``aalsize size`` and ``test_predicted_resonance_against_ngspice``, the spiral tests at 125 C in ``tests/test_spiral.py`` and the figures in ``doc/spiral.md``
+   * - 15
+     - A fixed bleeder gate leaves the IF level undefined. A PMOS sized for 1.22 mA at tt carried 0.43 mA at ss hot and 3.3 mA at ff cold on the same gate voltage, and at tt a current error of 15 percent moves the IF by about 0.45 V.
+     - major
+     - Until the common-mode loop exists the benches drive vb_bleed from an ideal common-mode servo and print the vb_bleed that each corner needs, which becomes the loop's range.
+     - the servo of ``templates/benches/mixer_tran.spice.j2`` and the vb_bleed column of ``aalsize size``; the loop itself stays open under ``mixer:spec:conversion_gain``
+   * - 16
+     - The sizing had no line in the CI budget. Its operating points, headroom runs and LO-ratio transients cost about 250 to 330 s of one core, and a retarget test repeats them.
+     - minor
+     - A sizing stage of 5 minutes on 2 cores joins the budget, the retarget test sizes without the transient steering, and CI reports the stage's time.
+     - the sizing stage of ``.ci/run`` with its time, and ``tests/test_retarget.py``, which sizes ``specs/shmixer_narrow.toml`` with ``--no-steer``

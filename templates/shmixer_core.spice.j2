@@ -1,14 +1,28 @@
-* shmixer_core, written by aalsize from templates/shmixer_core.spice.j2 and {{ spec_path }}
-.subckt shmixer_core vdd vss rf_p rf_n lo_0 lo_90 lo_180 lo_270 if_p if_n e_p e_n cs_p cs_n
+* shmixer_core, written by aalsize from templates/shmixer_core.spice.j2 and {{ sizes_path }}
+.subckt shmixer_core {{ core_ports | join(" ") }}
 {% for device in transistors %}
 X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} vss sg13_lv_nmos w={{ device.w }}u l={{ device.l }}u ng={{ device.ng }}
 {% endfor %}
+* input coupling, plus terminal on the pad
+{% for input in inputs %}
+{% set size = sizes[input.coupling] %}
+XCC_{{ input.port }} {{ input.port }} {{ input.gate }} cap_cmim w={{ size.w }}u l={{ size.l }}u
+{% endfor %}
+* LO terminations and RF bias resistors
+{% for input in inputs %}
+{% set size = sizes[input.bias] %}
+XRB_{{ input.port }} {{ input.gate }} {{ input.bias_port }} vss rppd w={{ size.w }}u l={{ size.l }}u b=0
+{% endfor %}
 * loads
-XRL1 vdd if_p vss rppd w={{ load.w }}u l={{ load.l }}u b=0
-XRL2 vdd if_n vss rppd w={{ load.w }}u l={{ load.l }}u b=0
+XRL1 vdd if_p vss rppd w={{ sizes.load.w }}u l={{ sizes.load.l }}u b=0
+XRL2 vdd if_n vss rppd w={{ sizes.load.w }}u l={{ sizes.load.l }}u b=0
+* bleeders
+{% for device in bleeders %}
+X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} vdd sg13_lv_pmos w={{ device.w }}u l={{ device.l }}u ng={{ device.ng }}
+{% endfor %}
 * fixed capacitance at the LO drain nodes
-XCE1 e_p vss cap_cmim w={{ tank_cap.w }}u l={{ tank_cap.l }}u
-XCE2 e_n vss cap_cmim w={{ tank_cap.w }}u l={{ tank_cap.l }}u
+XCE1 e_p vss cap_cmim w={{ sizes.tank_cap.w }}u l={{ sizes.tank_cap.l }}u
+XCE2 e_n vss cap_cmim w={{ sizes.tank_cap.w }}u l={{ sizes.tank_cap.l }}u
 * IF filter
-XCIF if_p if_n cap_cmim w={{ if_cap.w }}u l={{ if_cap.l }}u
+XCIF if_p if_n cap_cmim w={{ sizes.if_cap.w }}u l={{ sizes.if_cap.l }}u
 .ends shmixer_core

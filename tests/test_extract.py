@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from aalsize import extract, spiral
-from aalsize import spec as specification
+from aalsize.mixer import core as mixer, sizes as record
+
+SECOND = Path(__file__).resolve().parent / "cases" / "shmixer_sizes_second.json"
 
 
 def feed_gds(path, labels=(("e_p", 10.0, 2.5),), rectangles=((0.0, 0.0, 100.0, 5.0),), core=None):
@@ -71,22 +75,65 @@ def test_core_netlist_without_subcircuit_fails(tmp_path):
         extract.core_subcircuit(path)
 
 
+def core_netlist(path, ports=mixer.CORE_PORTS):
+    # the core's ports run onto a continuation line, as a long .subckt line may
+    path.write_text(f".subckt shmixer_core {' '.join(ports[:10])}\n+ {' '.join(ports[10:])}\n"
+                    "X0 e_p g_lo_0 vss vss sg13_lv_nmos w=2.5u l=0.13u\n"
+                    "X1 lo_0 g_lo_0 cap_cmim w=30u l=30u\n.ends\n")
+    return path
+
+
+def top_gds(path):
+    return feed_gds(path, labels=(("e_p", 2.5, 30.0), ("cs_n", 12.5, 30.0)),
+                    rectangles=((0, 0, 5, 40), (10, 0, 15, 40)), core=(0, 0, 60, 20))
+
+
+def test_top_cell_takes_the_ports_of_the_block(tmp_path):
+    text = extract.shmixer(record.read(SECOND), core_netlist(tmp_path / "core.spice"), top_gds(tmp_path / "top.gds"),
+                           tmp_path / "shmixer.spice").read_text()
+    lines = text.splitlines()
+    assert f".subckt shmixer {' '.join(mixer.TOP_PORTS)}" in lines
+    assert f"Xcore {' '.join(mixer.CORE_PORTS)} shmixer_core" in lines
+    assert not any(word.lower().startswith("m=") for line in lines for word in line.split())
+
+
+def test_core_with_other_ports_fails(tmp_path):
+    core = core_netlist(tmp_path / "core.spice", ports=mixer.CORE_PORTS[:-3])
+    with pytest.raises(extract.ExtractionError, match="vb_bleed"):
+        extract.shmixer(record.read(SECOND), core, top_gds(tmp_path / "top.gds"), tmp_path / "shmixer.spice")
+
+
 def test_substrate_branches_stand_once(tmp_path):
-    spec = specification.load()
-    core = tmp_path / "core.spice"
-    core.write_text(".subckt shmixer_core vdd vss rf_p rf_n lo_0 lo_90 lo_180 lo_270 if_p if_n e_p e_n cs_p cs_n\n"
-                    "X0 e_p lo_0 vss vss sg13_lv_nmos w=2.5u l=0.13u\n.ends\n")
-    gds = feed_gds(tmp_path / "top.gds", labels=(("e_p", 2.5, 30.0), ("cs_n", 12.5, 30.0)),
-                   rectangles=((0, 0, 5, 40), (10, 0, 15, 40)), core=(0, 0, 60, 20))
-    text = extract.shmixer(spec, core, gds, tmp_path / "shmixer.spice").read_text()
+    sizes = record.read(SECOND)
+    text = extract.shmixer(sizes, core_netlist(tmp_path / "core.spice"), top_gds(tmp_path / "top.gds"),
+                           tmp_path / "shmixer.spice").read_text()
     spirals = [line.split() for line in text.splitlines() if line.startswith("XLE")]
     assert [words[1:4] for words in spirals] == [["e_p", "cs_p", "vss"], ["cs_n", "e_n", "vss"]]
     # the model's substrate branches are off, and each spiral end carries the same capacitance as wiring
     assert all(words[-1] == "substrate=0" for words in spirals)
-    le = spec["sizes"]["le"]
+    le = sizes["le"]
     expected = spiral.substrate_capacitance(w=le["w"], s=le["s"], d=le["d"], nr_r=le["nr_r"])
     wiring = [(words[1], float(words[3])) for words in map(str.split, text.splitlines()) if words and words[0].startswith("Csub_")]
     # one capacitor per spiral end, so a second one on the same net fails too
     assert sorted(net for net, _ in wiring) == sorted(("e_p", "cs_p", "e_n", "cs_n"))
     assert all(value == pytest.approx(expected) for _, value in wiring)
     assert 20e-15 < expected < 60e-15
+
+
+def test_top_cell_carries_every_device_of_the_core(tmp_path):
+    # the schematic of the core stands in for its extracted netlist, which holds the same devices
+    from aalsize import netlist
+    core = netlist.mixer(tmp_path / "netlist", SECOND)[0]
+    text = extract.shmixer(record.read(SECOND), core, top_gds(tmp_path / "top.gds"), tmp_path / "shmixer.spice").read_text()
+    lines = [line.split() for line in text.splitlines() if line and line[0] not in "*.+"]
+    kinds = {}
+    for words in lines:
+        kind = next((word for word in words if word in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "inductor2",
+                                                        "shmixer_core")), None)
+        kinds[kind] = kinds.get(kind, 0) + 1
+    plain = [words for words in lines if not words[0].upper().startswith("X")]
+    assert kinds.pop(None) == len(plain)
+    assert kinds == {"sg13_lv_nmos": 38, "sg13_lv_pmos": 2, "rppd": 8, "cap_cmim": 9, "inductor2": 2, "shmixer_core": 1}
+    # nothing ideal but the spirals' substrate capacitance and the feed lines, both wiring to vss
+    assert all(words[0].startswith(("Csub_", "Cfeed_")) and words[2] == "vss" for words in plain), plain
+    assert not any(word.lower().startswith("m=") for words in lines for word in words)

@@ -40,6 +40,15 @@ def quad_device(layout, index):
     return instances_holding(layout, list(gates.values())[index])
 
 
+def ring_box(layout):
+    """The box of the one ptap diffusion with a hole, the guard ring; P+ of the PMOS bleeders has none."""
+    core = layout.cell(check.CORE)
+    tap = (check.shapes(layout, core, "Activ") & check.shapes(layout, core, "pSD")).merged()
+    rings = [polygon for polygon in tap.each() if polygon.holes()]
+    assert len(rings) == 1, "the built core should hold exactly one closed ptap ring"
+    return rings[0].bbox()
+
+
 def test_built_layout_passes(layout, tmp_path):
     assert findings(layout, tmp_path) == {"guard ring": [], "centroid": [], "mirror": []}
 
@@ -47,7 +56,7 @@ def test_built_layout_passes(layout, tmp_path):
 def test_ring_with_one_gap_fails(layout, tmp_path):
     core = layout.cell(check.CORE)
     activ = layout.layer(*check.LAYERS["Activ"])
-    ring = (check.shapes(layout, core, "Activ") & check.shapes(layout, core, "pSD")).merged().bbox()
+    ring = ring_box(layout)
     gap = db.Box(ring.left - 10, ring.center().y, ring.left + 2000, ring.center().y + 200)
     kept = db.Region(core.shapes(activ)) - db.Region(gap)
     core.shapes(activ).clear()
@@ -59,7 +68,7 @@ def test_ring_with_one_gap_fails(layout, tmp_path):
 
 def test_ring_that_leaves_out_the_rf_row_fails(layout, tmp_path):
     core = layout.cell(check.CORE)
-    ring = (check.shapes(layout, core, "Activ") & check.shapes(layout, core, "pSD")).merged().bbox()
+    ring = ring_box(layout)
     # a tapped bar across the ring just above the quad, clear of every contact
     quad_points = [point for points in device_gates(check.QUAD_DRAINS).values() for point in points]
     split = max(instance.bbox().top for instance in instances_holding(layout, quad_points)) + 200

@@ -198,3 +198,13 @@ def test_built_threshold_falls_with_temperature_and_rises_with_body_bias(device)
     assert table.at_vgs(0.6, temp=27, vsb=0.4, **bias).vth > table.at_vgs(0.6, temp=27, vsb=0.0, **bias).vth
     assert math.isclose(table.width, tables.WIDTH)
     assert np.all(np.diff(table.axes[0]) > 0) and tuple(table.axes[1]) == tables.TEMPERATURES
+
+
+def test_built_temperature_between_grid_points_is_interpolated():
+    table = built("sg13_lv_nmos", "tt")
+    bias = {"length": 0.13, "vds": 0.6, "vsb": 0.0}
+    at = {temp: table.at_vgs(0.6, temp=temp, **bias).id_w for temp in (27, 85, 125)}
+    assert min(at[27], at[125]) < at[85] < max(at[27], at[125])
+    for temp in (125.001, -40.001):
+        with pytest.raises(tables.TableError):
+            table.at_vgs(0.6, temp=temp, **bias)

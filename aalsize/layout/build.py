@@ -1,6 +1,5 @@
-# Run inside KLayout: klayout -zz -r aalsize/layout/build.py -rd spec=specs/shmixer.toml -rd out=build/gds
+# Run inside KLayout: klayout -zz -r aalsize/layout/build.py -rd sizes=build/sizes/shmixer.json -rd out=build/gds
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -8,14 +7,19 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from aalsize.layout import core, top  # noqa: E402
+from aalsize.mixer import sizes as record  # noqa: E402
 
-spec = tomllib.loads(Path(spec).read_text())  # noqa: F821 (set by -rd)
+try:
+    checked = record.read(sizes)  # noqa: F821 (set by -rd)
+except record.SizesError as error:
+    print(f"aalsize layout: {error}", file=sys.stderr)
+    sys.exit(2)
 folder = Path(out)  # noqa: F821
 folder.mkdir(parents=True, exist_ok=True)
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
-core_cell = core.draw(layout, spec)
+core_cell = core.draw(layout, checked)
 core_cell.write(str(folder / "shmixer_core.gds"))
-top.draw(layout, core_cell, spec).write(str(folder / "shmixer.gds"))
+top.draw(layout, core_cell, checked).write(str(folder / "shmixer.gds"))

@@ -3,9 +3,10 @@ import types
 import klayout.db as db
 
 from aalsize.layout import draw as drawing
-from aalsize.mixer.core import transistors
+from aalsize.mixer.core import BLEED_GATE, BLEEDERS, INPUTS, bleeders, gate, inputs, transistors
 
 PAD = 6.0
+PAD_PITCH = 8.0
 RING = 1.0
 CLEAR = 1.5
 COLUMN_GAP = 1.0
@@ -17,7 +18,15 @@ RUNNER = 1.0
 RUNNER_PITCH = 8.0
 STACK = 2.0
 LINE = 1.0
-LOAD_OFFSET = 6.0
+LINE_PITCH = 2.0
+GAP = 2.0
+# the bleeders' well ties, and their distance from the bleeder's active
+TAP_LENGTH = 1.0
+TAP_GAP = 1.0
+GATE_PAD = 0.6
+LANDING_GAP = 0.3
+# the narrowest resistor head that carries a via stack, for the metals' smallest area
+HEAD = 0.6
 # Space between the two spirals' outlines. Touching outlines merge their no-fill markers past the 400 um of
 # rule GFil.i and join the two inductors into one device in the kit's LVS deck.
 SPIRAL_GAP = 10.0
@@ -25,18 +34,24 @@ SPIRAL_GAP = 10.0
 # Metal2 tracks: the gate channels from the bottom up, the source/drain tracks from the side away from the gate.
 # e_p and e_n swap places between the quad rows so that each has one middle and one inner track. The RF row has
 # no vss track; its dummies' stripes run straight into the ring.
-GATE_TRACKS = {"quad": ("lo_0", "lo_180", "vss", "lo_90", "lo_270"), "rf": ("rf_p", "vss", "rf_n")}
+GATE_TRACKS = {"quad": (gate("lo_0"), gate("lo_180"), "vss", gate("lo_90"), gate("lo_270")),
+               "rf": (gate("rf_p"), "vss", gate("rf_n"))}
 DRAIN_TRACKS = {("quad", 0): ("vss", "e_p", "e_n"), ("quad", 1): ("vss", "e_n", "e_p"), ("rf", 0): ("if_p", "cs", "if_n")}
 TRACK_OF = {"cs_p": "cs", "cs_n": "cs"}
-# Metal3 runners to the bottom pads, from the guard ring outward, each with its mirror image.
-DOWN = (("if_p", "if_n"), ("rf_p", "rf_n"), ("lo_180", "lo_270"), ("lo_0", "lo_90"))
+# Metal3 runners out of the ring, from the ring outward, each with its mirror image. They end on Metal4 tracks
+# of a channel below the ring, the lowest track first, which carry them to the bias network.
+DOWN = (BLEEDERS, (gate("rf_p"), gate("rf_n")), (gate("lo_180"), gate("lo_270")), (gate("lo_0"), gate("lo_90")))
+# The input columns, from the middle outward, left side first: each gate net's column below its runner's side.
+PORT_OF = {gate(port): port for port in INPUTS}
+COLUMNS = tuple(tuple(PORT_OF[net] for net in side) for side in zip(*DOWN[1:]))
+# bias ports with a pad at the outer end of their bus, and the side of that pad
+BUS_PADS = {"vb_lo": -1, "vb_rf": 1}
 # The tank nets leave the ring on TopMetal1 for the pads under the spiral leads.
 TANK = ("e_p", "e_n", "cs_p", "cs_n")
 
 
-def draw(layout, spec):
-    """Draw shmixer_core into layout and return the cell."""
-    sizes = spec["sizes"]
+def draw(layout, sizes):
+    """Draw shmixer_core into layout from the checked sizes record and return the cell."""
     cell = layout.create_cell("shmixer_core")
     units = transistors(sizes)
     parts = _parts(layout, sizes, units)
@@ -48,8 +63,11 @@ def draw(layout, spec):
     tracks = _tracks(cell, plan, taps)
     ports = {}
     _tank(cell, parts, plan, tracks, ports)
-    supply = _filter_and_loads(cell, parts, plan)
-    _bottom_pads(cell, plan, tracks, supply, ports)
+    _if_block(cell, parts, plan, ports)
+    _bleeders(cell, parts, plan, ports)
+    _inputs(cell, parts, plan, ports)
+    _channel(cell, plan, tracks)
+    _supplies(cell, plan, ports)
     for net, area in ports.items():
         drawing.pad(cell, "TopMetal1", net, area)
     drawing.boundary(cell, drawing.box(0.0, 0.0, plan.width, plan.height))
@@ -62,20 +80,48 @@ def _guard_ring(cell, outer):
 
 
 def _parts(layout, sizes, units):
-    parts = types.SimpleNamespace(nmos={}, active={})
+    parts = types.SimpleNamespace(nmos={}, active={}, coupling={}, bias={})
     for unit in units:
         key = _key(unit)
         if key not in parts.nmos:
             parts.nmos[key] = drawing.pcell(layout, "nmos", {"w": f"{unit['w']}u", "l": f"{unit['l']}u", "ng": unit["ng"]})
             parts.active[key] = _extent(parts.nmos[key], "Activ")
     parts.tank = drawing.pcell(layout, "cmim", _size(sizes["tank_cap"]))
-    parts.filter = drawing.pcell(layout, "cmim", _size(sizes["if_cap"]))
-    parts.load = drawing.pcell(layout, "rppd", {**_size(sizes["load"]), "b": 0})
     parts.tank_plate = _extent(parts.tank, "Metal5")
-    parts.filter_plate = _extent(parts.filter, "Metal5")
-    parts.heads = sorted(drawing.shapes(parts.load, "Metal1"), key=lambda area: area.bottom)
-    parts.body = _extent(parts.load, "PolyRes")
+    parts.filter = _capacitor(layout, sizes["if_cap"])
+    parts.load = _resistor(layout, sizes["load"])
+    for item in inputs():
+        if item["coupling"] not in parts.coupling:
+            parts.coupling[item["coupling"]] = _capacitor(layout, sizes[item["coupling"]])
+        if item["bias"] not in parts.bias:
+            parts.bias[item["bias"]] = _resistor(layout, sizes[item["bias"]])
+    parts.pieces = [piece for piece in bleeders(sizes) if piece["drain"] == BLEEDERS[0]]
+    parts.pmos = {}
+    for piece in parts.pieces:
+        if _key(piece) not in parts.pmos:
+            parts.pmos[_key(piece)] = _bleeder_part(layout, piece)
     return parts
+
+
+def _bleeder_part(layout, piece):
+    """A bleeder instance's PCell and the ntap strip of its width."""
+    variant = drawing.pcell(layout, "pmos", {"w": f"{piece['w']}u", "l": f"{piece['l']}u", "ng": piece["ng"]})
+    active = _extent(variant, "Activ")
+    tap = drawing.pcell(layout, "ntap1", {"w": f"{drawing.snap(active.width())}u", "l": f"{TAP_LENGTH}u"})
+    return types.SimpleNamespace(cell=variant, active=active, poly=_extent(variant, "GatPoly"), well=_extent(variant, "NWell"),
+                                 tap=tap, tap_active=_extent(tap, "Activ"), tap_metal=_extent(tap, "Metal1"),
+                                 tap_well=_extent(tap, "NWell"))
+
+
+def _capacitor(layout, size):
+    variant = drawing.pcell(layout, "cmim", _size(size))
+    return types.SimpleNamespace(cell=variant, plate=_extent(variant, "Metal5"), top=_extent(variant, "TopMetal1"))
+
+
+def _resistor(layout, size):
+    variant = drawing.pcell(layout, "rppd", {**_size(size), "b": 0})
+    heads = sorted(drawing.shapes(variant, "Metal1"), key=lambda area: area.bottom)
+    return types.SimpleNamespace(cell=variant, heads=(heads[0], heads[-1]), outline=variant.dbbox())
 
 
 def _plan(parts, sizes, units):
@@ -99,19 +145,27 @@ def _plan(parts, sizes, units):
     if e_offset - tank_half < first_down or e_offset - cs_offset < tank_half + STACK / 2 + drawing.RULES["TM1_b"]:
         raise ValueError(f"the spiral leads at {e_offset} and {cs_offset} um from the centre line leave no room "
                          f"for the tank capacitors between the cs runners and the ring, {ring_half} um from that line")
-    plan.centre = drawing.ceil(max(e_offset + tank_half + 1.0, last_down + PAD))
+    _across(plan, parts, ring_half)
+    plan.centre = drawing.ceil(max(e_offset + tank_half + 1.0, last_down + RUNNER / 2 + GAP, plan.outer + GAP))
     plan.width = 2 * plan.centre
     centre = plan.centre
+    plan.column = {port: drawing.snap(centre + (-1 if port in COLUMNS[0] else 1) * offset)
+                   for port, offset in plan.column_x.items()}
 
-    filter_bottom = PAD + 3.0
-    ring_bottom = filter_bottom + parts.filter_plate.height() + 3.0
+    _band(plan, parts, PAD + GAP)
+    plan.bus_y = {"vb_rf": drawing.snap(plan.band_top + LINE / 2), "vb_lo": drawing.snap(plan.band_top + LINE / 2 + LINE_PITCH)}
+    plan.channel_y = [drawing.snap(plan.bus_y["vb_lo"] + LINE_PITCH * (n + 1)) for n in range(len(DOWN))]
+    # bleeder rows alternate below and above the ring, which keeps them balanced about it
+    _bleeder_heights(plan, parts)
+    ring_bottom = _stack_rows(plan, range(0, len(plan.rows), 2), plan.channel_y[-1] + RUNNER / 2 + GAP)
+
     quad_bottom = ring_bottom + RING + CLEAR
     channel = quad_bottom + plan.finger["quad"]
     upper_quad = channel + TRACK_PITCH * (len(GATE_TRACKS["quad"]) + 1)
     quad_top = upper_quad + plan.finger["quad"]
     rf_bottom = quad_top + TRACK_PITCH * (len(GATE_TRACKS["rf"]) + 1)
     ring_top = rf_bottom + plan.finger["rf"] + CLEAR + RING
-    plan.filter_bottom = filter_bottom
+    rows_top = _stack_rows(plan, range(1, len(plan.rows), 2), ring_top + GAP)
     plan.ring = drawing.box(centre - ring_half, ring_bottom, centre + ring_half, ring_top)
     plan.row_bottom = {("quad", 0): quad_bottom, ("quad", 1): upper_quad, ("rf", 0): rf_bottom}
     plan.gate_side = {("quad", 0): "above", ("quad", 1): "below", ("rf", 0): "below"}
@@ -133,14 +187,104 @@ def _plan(parts, sizes, units):
     plan.slot = {"left": drawing.snap(centre - ring_half - slot), "right": drawing.snap(centre + ring_half + slot)}
 
     # The tank capacitors clear the TopMetal1 from the e stacks and reach the height of the ring's top corners,
-    # where their bottom plates are tied to vss.
+    # where their bottom plates are tied to vss. Their top plates and the pads above keep TopMetal1's spacing
+    # even where they share a net, since a small plate's TopMetal1 reaches almost to its Metal5 edge.
+    space = drawing.RULES["TM1_b"]
     tank_floor = drawing.ceil(max(plan.drain_y[row][net][0] for row in plan.drain_y if row[0] == "quad" for net in ("e_p", "e_n"))
-                              + STACK / 2 + 1.0)
+                              + STACK / 2 + space)
     if tank_floor > ring_top - RING:
         raise ValueError("the tank capacitors cannot reach the guard ring's top corners")
     plan.tank_bottom = max(tank_floor, drawing.ceil(ring_top - parts.tank_plate.height()))
-    plan.height = drawing.ceil(max(ring_top, plan.tank_bottom + parts.tank_plate.height()) + 1.0 + PAD)
+    # the top pads lie outside the ring's width, beside the rows above it
+    plan.height = drawing.ceil(max(max(ring_top + 1.0, plan.tank_bottom + parts.tank_plate.height() + space) + PAD, rows_top))
     return plan
+
+
+def _across(plan, parts, ring_half):
+    """Distances from the centre line, outward, of the bleeders under the ring and of everything in the band
+    above the pads: the IF block in the middle, then the input columns and the pads of the bias buses."""
+    filter_half = parts.filter.plate.width() / 2
+    load = parts.load.outline.width()
+    # the vb_bleed pad on the centre line between vdd and vss, and the IF pads under the IF capacitor's landings
+    plan.supply_x = PAD_PITCH
+    plan.if_x = drawing.ceil(max(filter_half + 1.0 + STACK / 2, 2 * PAD_PITCH))
+    plan.load_x = drawing.snap(plan.if_x + STACK / 2 + GAP + load / 2)
+    _bleeder_rows(plan, parts, ring_half)
+    middle = max(plan.load_x + load / 2, plan.if_x + PAD / 2) + GAP
+    plan.column_x = {}
+    for side in COLUMNS:
+        start = middle
+        for port in side:
+            width = _column_width(parts, port)
+            plan.column_x[port] = drawing.snap(start + GAP + width / 2)
+            start += GAP + width
+    plan.bus_pad_x = drawing.ceil(start + GAP + PAD / 2)
+    plan.outer = plan.bus_pad_x + PAD / 2
+
+
+def _bleeder_rows(plan, parts, ring_half):
+    """Rows of bleeder instances within the ring's width, each row holding if_p's instances left of the centre line and
+    if_n's mirrored on the right, from the middle outward. Every active stays within the ring's width."""
+    start = GAP + STACK / 2
+    limit = ring_half - GAP
+    plan.rows = [[]]
+    x = start
+    for piece in parts.pieces:
+        width = parts.pmos[_key(piece)].active.width()
+        if start + width > limit:
+            raise ValueError(f"a bleeder instance, {width:g} um wide, does not fit beside the centre line under the "
+                             f"guard ring, {2 * ring_half:g} um wide")
+        if x + width > limit:
+            plan.rows.append([])
+            x = start
+        plan.rows[-1].append((piece, drawing.snap(x)))
+        x += width + GAP
+
+
+def _column_width(parts, port):
+    coupling, bias, _ = INPUTS[port]
+    return max(parts.coupling[coupling].plate.width(), parts.bias[bias].outline.width(), PAD)
+
+
+def _band(plan, parts, band):
+    """Heights in the band above the pads: the IF block and the input columns."""
+    load = parts.load
+    plan.vdd_y = drawing.snap(band + LINE / 2)
+    load_top = plan.vdd_y - load.heads[0].center().y + load.outline.top
+    plan.if_y = drawing.ceil(load_top + GAP + LINE / 2)
+    plate = parts.filter.plate
+    plan.filter_y = drawing.snap(max(plan.if_y, band + plate.height() / 2))
+    block_top = max(plan.filter_y + plate.height() / 2, plan.if_y + STACK / 2)
+
+    plan.plate_bottom = band
+    plan.bias_bottom = drawing.ceil(band + max(capacitor.plate.height() for capacitor in parts.coupling.values()) + GAP)
+    columns_top = plan.bias_bottom + max(resistor.outline.height() for resistor in parts.bias.values())
+    plan.band_top = drawing.ceil(max(block_top, columns_top) + GAP)
+
+
+def _bleeder_heights(plan, parts):
+    """The parts of a bleeder row's height that every row shares."""
+    variants = parts.pmos.values()
+    plan.bar = drawing.RULES["Cnt_a"] + 2 * drawing.RULES["Cnt_c"]
+    plan.endcap = max(part.active.bottom - part.poly.bottom for part in variants)
+    plan.bleeder_finger = max(part.active.height() for part in variants)
+    plan.tap_well = max(part.tap_well.top - part.tap_active.center().y for part in variants)
+    # the drain track within the fingers, an even number of grid steps wide
+    plan.drain_width = drawing.floor(min(plan.bleeder_finger - 0.3, LINE) / 2) * 2
+    plan.row_y = [None] * len(plan.rows)
+
+
+def _stack_rows(plan, rows, bottom):
+    """Heights of the given bleeder rows stacked up from bottom, each a vb_bleed line under the gate bars'
+    landings, the devices, and their well ties on a vdd line. Returns the top of the stack."""
+    for row in rows:
+        bar_y = bottom + LINE + LANDING_GAP + GATE_PAD / 2
+        active = drawing.ceil(bar_y + plan.bar / 2 + plan.endcap)
+        tap = drawing.snap(active + plan.bleeder_finger + TAP_GAP + TAP_LENGTH / 2)
+        plan.row_y[row] = types.SimpleNamespace(bleed=drawing.snap(bottom + LINE / 2), active=active,
+                                                drain=drawing.snap(active + plan.bleeder_finger / 2), tap=tap)
+        bottom = drawing.ceil(tap + plan.tap_well + GAP)
+    return bottom
 
 
 def _device(cell, parts, plan, unit, taps):
@@ -151,8 +295,9 @@ def _device(cell, parts, plan, unit, taps):
     device = drawing.Device(cell, parts.nmos[key], (x - parts.active[key].width() / 2, plan.row_bottom[(group, row)]))
     side = plan.gate_side[(group, row)]
     bar = drawing.gate_tie(cell, device, side)
-    # the two quad rows share one gate channel, so their stubs sit apart
+    # the two quad rows share one gate channel, so their stubs sit apart, within the gate bar
     stub = x + (STUB_OFFSET if row else -STUB_OFFSET) if group == "quad" else x
+    stub = min(max(stub, bar.left + STUB / 2), bar.right - STUB / 2)
     track = plan.gate_y[group][unit["gate"]]
     start = bar.top if side == "above" else bar.bottom
     drawing.rect(cell, "Metal1", drawing.box(stub - STUB / 2, min(start, track), stub + STUB / 2, max(start, track)))
@@ -225,55 +370,186 @@ def _tank(cell, parts, plan, tracks, ports):
         drawing.rect(cell, "Metal5", drawing.box(min(edge, corner.left), corner.bottom, max(edge, corner.right), corner.top))
 
 
-def _filter_and_loads(cell, parts, plan):
-    """The IF capacitor and the two loads below the ring. Returns the height of the vdd line under them."""
-    plate = parts.filter_plate
-    shift = drawing.place(cell, parts.filter, (plan.centre - plate.center().x, plan.filter_bottom - plate.bottom))
-    plate = plate.transformed(shift)
-    body = parts.body
-    supply = []
-    for net, sign in (("if_p", -1), ("if_n", 1)):
-        x = plan.centre + sign * (plate.width() / 2 + LOAD_OFFSET)
-        shift = drawing.place(cell, parts.load, (x - body.center().x, plate.center().y - body.center().y))
-        low, high = (head.transformed(shift) for head in (parts.heads[0], parts.heads[-1]))
-        drawing.via(cell, low, "Metal1", "Metal2")
-        drawing.via(cell, high, "Metal1", "Metal2")
-        supply.append(low)
-        y = high.center().y
-        landing = drawing.centred(plan.centre + sign * (plate.width() / 2 + 1.0 + STACK / 2), y, STACK, STACK)
-        runner = plan.exit_x[net]
-        drawing.rect(cell, "Metal2", drawing.box(min(runner - RUNNER / 2, landing.left), y - LINE / 2,
-                                                 max(runner + RUNNER / 2, landing.right), y + LINE / 2))
-        drawing.via(cell, drawing.centred(runner, y, RUNNER, LINE), "Metal2", "Metal3")
-        if net == "if_p":
-            # if_p is the plus terminal, the top plate
+def _if_block(cell, parts, plan, ports):
+    """The IF capacitor in the middle of the band, and on each side its load from a vdd line below to the side's
+    IF line above, both on Metal2. The IF nets come down from the channel to their pads through the landings."""
+    centre = plan.centre
+    capacitor = parts.filter
+    shift = drawing.place(cell, capacitor.cell, (centre - capacitor.plate.center().x, plan.filter_y - capacitor.plate.center().y))
+    plate = capacitor.plate.transformed(shift)
+    load = parts.load
+    heads = []
+    for net, sign in zip(BLEEDERS, (-1, 1)):
+        # landing of the IF line on the capacitor; if_p is the plus terminal, the top plate
+        x = drawing.snap(centre + sign * plan.if_x)
+        landing = drawing.centred(x, plan.if_y, STACK, STACK)
+        if sign < 0:
             drawing.stack(cell, landing, "Metal2", "TopMetal1")
             drawing.rect(cell, "TopMetal1", drawing.box(landing.left, landing.bottom, plate.left + 2 * STACK, landing.top))
         else:
             drawing.stack(cell, landing, "Metal2", "Metal5")
             drawing.rect(cell, "Metal5", drawing.box(plate.right - 1.0, landing.bottom, landing.right, landing.top))
-    y = supply[0].center().y
-    drawing.rect(cell, "Metal2", drawing.box(supply[0].left, y - LINE / 2, supply[1].right, y + LINE / 2))
-    return y
+        _pad(cell, ports, net, x)
+        drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, PAD / 2, x + RUNNER / 2, plan.channel_y[0] + RUNNER / 2))
+        # load, its low head on the vdd line and its high head up to the IF line
+        load_x = drawing.snap(centre + sign * plan.load_x)
+        shift = drawing.place(cell, load.cell, (load_x - load.outline.center().x, plan.vdd_y - load.heads[0].center().y))
+        low, high = (head.transformed(shift) for head in load.heads)
+        drawing.via(cell, low, "Metal1", "Metal2")
+        drawing.via(cell, high, "Metal1", "Metal2")
+        heads.append(low)
+        drawing.rect(cell, "Metal2", drawing.box(load_x - LINE / 2, high.bottom, load_x + LINE / 2, plan.if_y + LINE / 2))
+        drawing.rect(cell, "Metal2", drawing.box(min(landing.left, load_x - LINE / 2), plan.if_y - LINE / 2,
+                                                 max(landing.right, load_x + LINE / 2), plan.if_y + LINE / 2))
+    drawing.rect(cell, "Metal2", drawing.box(heads[0].left, plan.vdd_y - LINE / 2, heads[1].right, plan.vdd_y + LINE / 2))
 
 
-def _bottom_pads(cell, plan, tracks, supply, ports):
-    """Pads on the bottom edge with their Metal3 runners."""
-    places = {"vdd": plan.centre - PAD, "vss": plan.centre + PAD}
-    places.update({net: plan.exit_x[net] for pair in DOWN for net in pair})
-    for net, x in places.items():
-        ports[net] = drawing.box(x - PAD / 2, 0.0, x + PAD / 2, PAD)
-        drawing.stack(cell, drawing.centred(x, PAD / 2, STACK, STACK), "Metal3", "TopMetal1")
-        if net == "vdd":
-            top = supply + LINE / 2
-            drawing.via(cell, drawing.centred(x, supply, RUNNER, LINE), "Metal2", "Metal3")
-        elif net == "vss":
-            tie = drawing.box(x - STACK / 2, plan.ring.bottom, x + STACK / 2, plan.ring.bottom + RING)
-            drawing.stack(cell, tie, "Metal1", "Metal3")
-            top = tie.top
-        else:
+def _bleeders(cell, parts, plan, ports):
+    """The bleeder rows about the ring, in one NWell a row with an ntap strip over each instance. Sources run up
+    to the taps on the row's vdd line, drains out on one Metal2 track a side to the IF runner, and each gate bar
+    to a landing beside its instance, above the row's vb_bleed line, which its pad reaches on Metal3."""
+    centre = plan.centre
+    for placed_row, heights in zip(plan.rows, plan.row_y):
+        well = db.DBox()
+        taps = []
+        landings = []
+        for net, sign in zip(BLEEDERS, (-1, 1)):
+            drains = []
+            for piece, offset in placed_row:
+                part = parts.pmos[_key(piece)]
+                active = part.active
+                left = centre + offset if sign > 0 else centre - offset - active.width()
+                origin = (drawing.snap(left - active.left), heights.active - active.bottom)
+                device = drawing.Device(cell, part.cell, origin)
+                placed = active.moved(*origin)
+                tap_origin = (drawing.snap(placed.center().x - part.tap_active.center().x),
+                              heights.tap - part.tap_active.center().y)
+                drawing.place(cell, part.tap, tap_origin)
+                well += part.well.moved(*origin) + part.tap_well.moved(*tap_origin)
+                # the tap's Metal1 widened to the outer stripes, and a via to the vdd line
+                tap = part.tap_metal.moved(*tap_origin)
+                tap = drawing.rect(cell, "Metal1", drawing.box(placed.left, tap.bottom, placed.right, tap.top))
+                line = drawing.box(tap.left, heights.tap - LINE / 2, tap.right, heights.tap + LINE / 2)
+                drawing.via(cell, line & tap, "Metal1", "Metal2")
+                taps.append(tap)
+                for number, stripe in enumerate(device.stripes):
+                    if number % 2 == 0:
+                        drawing.rect(cell, "Metal1", drawing.box(stripe.left, stripe.top, stripe.right, tap.bottom + 0.1))
+                    else:
+                        drawing.via1_pad(cell, stripe.center().x, heights.drain)
+                        drains.append(stripe.center().x)
+                # gate bar below, carried outward to its landing
+                bar = drawing.gate_tie(cell, device, "below")
+                x = drawing.snap(placed.right + GAP / 2 if sign > 0 else placed.left - GAP / 2)
+                drawing.rect(cell, "Metal1", drawing.box(min(bar.left, x), bar.bottom, max(bar.right, x), bar.top))
+                landing = drawing.centred(x, bar.center().y, GATE_PAD, GATE_PAD)
+                drawing.via(cell, landing, "Metal1", "Metal2")
+                drawing.rect(cell, "Metal2", drawing.box(landing.left, heights.bleed, landing.right, landing.top))
+                landings.append(landing)
+            # one drain track a side, out to the IF runner
+            runner = plan.exit_x[net]
+            drawing.rect(cell, "Metal2", drawing.box(min(runner, min(drains) - 0.2), heights.drain - plan.drain_width / 2,
+                                                     max(runner, max(drains) + 0.2), heights.drain + plan.drain_width / 2))
+            drawing.via(cell, drawing.centred(runner, heights.drain, RUNNER, LINE), "Metal2", "Metal3")
+        drawing.rect(cell, "NWell", well)
+        reach = max(centre - min(tap.left for tap in taps), plan.supply_x + RUNNER / 2)
+        drawing.rect(cell, "Metal2", drawing.box(centre - reach, heights.tap - LINE / 2, centre + reach, heights.tap + LINE / 2))
+        drawing.rect(cell, "Metal2", drawing.box(min(landing.left for landing in landings), heights.bleed - LINE / 2,
+                                                 max(landing.right for landing in landings), heights.bleed + LINE / 2))
+        drawing.via(cell, drawing.centred(centre, heights.bleed, RUNNER, LINE), "Metal2", "Metal3")
+    # The vb_bleed pad's runner, and vdd's in _supplies, cross the ring on Metal3 to reach rows above it.
+    _pad(cell, ports, BLEED_GATE, centre)
+    top = max(heights.bleed for heights in plan.row_y) + LINE / 2
+    drawing.rect(cell, "Metal3", drawing.box(centre - RUNNER / 2, PAD / 2, centre + RUNNER / 2, top))
+
+
+def _inputs(cell, parts, plan, ports):
+    """Each input's column: its pad, the coupling capacitor over it and the bias resistor above that, with a
+    Metal5 spine from the capacitor's bottom plate (the gate net) up to the channel; then the bias buses."""
+    centre = plan.centre
+    reach = {}
+    for item in inputs():
+        port = item["port"]
+        x = plan.column[port]
+        capacitor, resistor = parts.coupling[item["coupling"]], parts.bias[item["bias"]]
+        shift = drawing.place(cell, capacitor.cell, (x - capacitor.plate.center().x, plan.plate_bottom - capacitor.plate.bottom))
+        plate, top = capacitor.plate.transformed(shift), capacitor.top.transformed(shift)
+        # the pad on the plus terminal, the top plate
+        _pad(cell, ports, port, x, stacked=False)
+        strip = max(drawing.minimum_width("TopMetal1"), min(PAD, top.width()))
+        drawing.rect(cell, "TopMetal1", drawing.box(x - strip / 2, PAD / 2, x + strip / 2, top.bottom + min(STACK, top.height() / 2)))
+        shift = drawing.place(cell, resistor.cell, (x - resistor.outline.center().x, plan.bias_bottom - resistor.outline.bottom))
+        low, high = (_landing(head.transformed(shift)) for head in resistor.heads)
+        drawing.stack(cell, low, "Metal1", "Metal5")
+        drawing.stack(cell, high, "Metal1", "Metal3")
+        bus = plan.bus_y[item["bias_port"]]
+        drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, high.bottom, x + RUNNER / 2, bus + LINE / 2))
+        drawing.via(cell, drawing.centred(x, bus, RUNNER, LINE), "Metal2", "Metal3")
+        reach.setdefault(item["bias_port"], []).append(x)
+        drawing.rect(cell, "Metal5", drawing.box(x - RUNNER / 2, plate.top - RUNNER, x + RUNNER / 2,
+                                                 plan.channel_y[_track(item["gate"])] + RUNNER / 2))
+    for port, sign in BUS_PADS.items():
+        x = drawing.snap(centre + sign * plan.bus_pad_x)
+        y = plan.bus_y[port]
+        _pad(cell, ports, port, x)
+        drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, PAD / 2, x + RUNNER / 2, y + LINE / 2))
+        drawing.via(cell, drawing.centred(x, y, RUNNER, LINE), "Metal2", "Metal3")
+        xs = reach[port] + [x]
+        drawing.rect(cell, "Metal2", drawing.box(min(xs) - RUNNER / 2, y - LINE / 2, max(xs) + RUNNER / 2, y + LINE / 2))
+
+
+def _channel(cell, plan, tracks):
+    """Metal4 tracks below the ring from each runner to its gate spine or, for the IF nets, to their drops."""
+    for n, pair in enumerate(DOWN):
+        y = plan.channel_y[n]
+        for net in pair:
+            x = plan.exit_x[net]
+            # the runner from its ring track, or the bleeder rows above the ring, down to the channel
             top = max(track.top for track in tracks[net])
-        drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, PAD / 2, x + RUNNER / 2, top))
+            if net in BLEEDERS:
+                top = max(top, *(heights.drain + LINE / 2 for heights in plan.row_y))
+            drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, y - RUNNER / 2, x + RUNNER / 2, top))
+            drawing.via(cell, drawing.centred(x, y, RUNNER, RUNNER), "Metal3", "Metal4")
+            if net in BLEEDERS:
+                end = drawing.snap(plan.centre + (plan.if_x if x > plan.centre else -plan.if_x))
+                drawing.via(cell, drawing.centred(end, y, RUNNER, RUNNER), "Metal3", "Metal4")
+            else:
+                end = plan.column[PORT_OF[net]]
+                drawing.via(cell, drawing.centred(end, y, RUNNER, RUNNER), "Metal4", "Metal5")
+            drawing.rect(cell, "Metal4", drawing.box(min(x, end) - RUNNER / 2, y - RUNNER / 2, max(x, end) + RUNNER / 2, y + RUNNER / 2))
+
+
+def _supplies(cell, plan, ports):
+    """The vdd pad up to the loads' vdd line and on to the bleeders' taps, and the vss pad up to the bottom of
+    the guard ring."""
+    vdd = drawing.snap(plan.centre - plan.supply_x)
+    _pad(cell, ports, "vdd", vdd)
+    taps = [heights.tap for heights in plan.row_y]
+    drawing.rect(cell, "Metal3", drawing.box(vdd - RUNNER / 2, PAD / 2, vdd + RUNNER / 2, max(taps) + LINE / 2))
+    for y in (plan.vdd_y, *taps):
+        drawing.via(cell, drawing.centred(vdd, y, RUNNER, LINE), "Metal2", "Metal3")
+    vss = drawing.snap(plan.centre + plan.supply_x)
+    _pad(cell, ports, "vss", vss)
+    tie = drawing.box(vss - STACK / 2, plan.ring.bottom, vss + STACK / 2, plan.ring.bottom + RING)
+    drawing.stack(cell, tie, "Metal1", "Metal3")
+    drawing.rect(cell, "Metal3", drawing.box(vss - RUNNER / 2, PAD / 2, vss + RUNNER / 2, tie.top))
+
+
+def _pad(cell, ports, net, x, stacked=True):
+    """A pad on the bottom edge, over a via stack from Metal3 unless its net arrives on TopMetal1."""
+    ports[net] = drawing.box(x - PAD / 2, 0.0, x + PAD / 2, PAD)
+    if stacked:
+        drawing.stack(cell, drawing.centred(x, PAD / 2, STACK, STACK), "Metal3", "TopMetal1")
+
+
+def _landing(head):
+    """A resistor head widened where it is too narrow for the smallest metal area of a via stack."""
+    grow = max(0.0, (HEAD - head.width()) / 2)
+    return drawing.box(head.left - grow, head.bottom, head.right + grow, head.top)
+
+
+def _track(net):
+    return next(n for n, pair in enumerate(DOWN) if net in pair)
 
 
 def _drain_tracks(bottom, finger, gate_side, nets):

@@ -7,7 +7,7 @@ import sg13g2_pycell_lib
 
 GRID = 0.005
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0), "prBoundary": (189, 0),
@@ -158,8 +158,14 @@ class Device:
 
     def __init__(self, cell, variant, origin):
         shift = place(cell, variant, origin)
-        self.stripes = sorted((area.transformed(shift) for area in shapes(variant, "Metal1")), key=lambda area: area.left)
-        self.fingers = sorted((area.transformed(shift) for area in shapes(variant, "GatPoly")), key=lambda area: area.left)
+        self.stripes = _distinct(area.transformed(shift) for area in shapes(variant, "Metal1"))
+        self.fingers = _distinct(area.transformed(shift) for area in shapes(variant, "GatPoly"))
+
+
+def _distinct(areas):
+    """The boxes from left to right, each once: the pmos PCell draws its first stripe and finger twice."""
+    found = {(area.left, area.bottom, area.right, area.top): area for area in areas}
+    return sorted(found.values(), key=lambda area: area.left)
 
 
 def gate_tie(cell, device, side):

@@ -2,13 +2,12 @@ import klayout.db as db
 
 from aalsize.layout import draw as drawing
 from aalsize.layout.core import SPIRAL_GAP
-from aalsize.mixer.core import SPIRAL_ENDS
+from aalsize.mixer.core import PROBED, SPIRAL_ENDS
 
 TOPMETAL1_PIN = drawing.PIN["TopMetal1"]
 INDUCTOR = (27, 0)
 FEED_WIDTH = 5.0
 CORE_GAP = 4.0
-PROBED = tuple(net for ends in SPIRAL_ENDS for net in ends)
 
 
 def um(value):
@@ -42,8 +41,8 @@ def spiral_leads(layout, spiral):
     return pins
 
 
-def draw(layout, core, spec):
-    le = spec["sizes"]["le"]
+def draw(layout, core, sizes):
+    le = sizes["le"]
     top = layout.create_cell("shmixer")
     spiral = drawing.pcell(layout, "inductor2", {"w": f"{le['w']}u", "s": f"{le['s']}u", "d": f"{le['d']}u", "nr_r": le["nr_r"]})
     core_box = core.bbox()

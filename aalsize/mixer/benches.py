@@ -1,0 +1,242 @@
+"""The sizing's own benches of shmixer on the schematic: conversion, LO ratio, .ac of the tank, device points."""
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from aalsize import ngspice, spiral
+from aalsize.measure import spectrum
+from aalsize.mixer import core
+from aalsize.netlist import render
+
+STEP = 10e-12
+CONV_SETTLE, CONV_WINDOW = 100e-9, 100e-9
+RATIO_SETTLE, RATIO_WINDOW = 40e-9, 20e-9
+# integrator gain of the ideal common-mode servo, in A/V into 1 pF
+SERVO_GAIN = 100e-6
+AC_POINTS = 451
+AC_START, AC_STOP = 0.5e9, 5e9
+# a short in place of each spiral for the Le-shorted variant
+SHORT_OHM = 1e-3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Plan:
+    f_lo: float
+    f_rf: float
+    f_if: float
+    lo_emf: float
+    rf_emf: float
+    source_ohm: float
+    load_ohm: float
+
+
+def plan(spec):
+    """The stimulus of the specification's LO and RF plans, EMFs as peak volts."""
+    try:
+        values = spec["plan"]
+        f_lo, f_rf, f_if = (float(values[key]) for key in ("f_lo_hz", "f_rf_hz", "f_if_hz"))
+        source, load = float(values["source_ohm"]), float(values["if_load_ohm"])
+        lo_dbm, rf_dbm = float(values["lo_dbm"]), float(values["rf_dbm"])
+    except KeyError as error:
+        raise BenchError(f"the specification has no plan.{error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"a plan value is not a number: {error}") from None
+    if not abs(2 * f_lo - f_rf) == f_if or min(f_lo, f_rf, f_if, source, load) <= 0:
+        raise BenchError(f"the plan must give f_RF - 2 f_LO = f_IF with positive values, not {f_rf:g} - 2 x {f_lo:g} "
+                         f"against {f_if:g}")
+    return Plan(f_lo, f_rf, f_if, emf(lo_dbm, source), emf(rf_dbm, source), source, load)
+
+
+def emf(dbm, source_ohm):
+    """Peak open-circuit voltage of a source with this available power, P = V^2 / (8 R)."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
+
+
+def lo_phases(error_degrees=0.0):
+    """Sine phases of the four LO sources, lo_180 moved by the error."""
+    return {"lo_0": 90.0, "lo_90": 180.0, "lo_180": 270.0 + error_degrees, "lo_270": 360.0}
+
+
+def shorted_top(path):
+    """shmixer with a short in place of each spiral, the Le-shorted bench variant."""
+    lines = [f"* shmixer with Le shorted, a bench variant written by aalsize.mixer.benches",
+             f".subckt shmixer_le_shorted {' '.join(core.TOP_PORTS)}",
+             f"Xcore {' '.join(core.CORE_PORTS)} shmixer_core"]
+    for index, (left, right) in enumerate(core.SPIRAL_ENDS, 1):
+        lines.append(f"RLE{index} {left} {right} {SHORT_OHM}")
+    lines += [".ends shmixer_le_shorted", ""]
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
+@dataclass(frozen=True)
+class Netlists:
+    """The files a bench includes: the spiral model, the cells, and the Le-shorted variant if there is one."""
+    model: Path
+    cells: tuple
+    shorted: Path = None
+
+
+def prepare(folder, sizes_path):
+    """Schematic netlists, the Le-shorted variant and the spiral model for the benches, in folder."""
+    from aalsize import netlist
+    folder = Path(folder)
+    cells = tuple(path.resolve() for path in netlist.mixer(folder, sizes_path))
+    return Netlists(spiral.write_model(folder / "inductor2.spice").resolve(), cells,
+                    shorted_top(folder / "shmixer_le_shorted.spice").resolve())
+
+
+def extracted(folder, own):
+    """The benches' view of the own extracted netlist of shmixer, which holds the core and the top cell."""
+    own = Path(own)
+    if not own.is_file():
+        raise BenchError(f"no extracted netlist at {own}; make extract writes it")
+    return Netlists(spiral.write_model(Path(folder) / "inductor2.spice").resolve(), (own.resolve(),))
+
+
+def _saves(devices):
+    nets = ["v(if_p)", "v(if_n)", "v(vb_bleed)", "i(vdd)", "v(xdut.e_p)", "v(xdut.e_n)", "v(xdut.cs_p)", "v(xdut.cs_n)",
+            "v(xdut.xcore.g_lo_0)", "i(l.xdut.xle1.l1)"]
+    for name, model in devices:
+        nets.append(f"@n.xdut.xcore.{name.lower()}.n{model}[vdss]")
+    return nets
+
+
+HEADROOM_DEVICES = (("XM1_1", "sg13_lv_nmos"), ("XM5_1", "sg13_lv_nmos"), ("XMB1_1", "sg13_lv_pmos"))
+
+
+def _tran(spec, corner, bias, folder, netlists, rf_on, error_degrees, stop, shorted=False, kit=ngspice.KIT):
+    stimulus = plan(spec)
+    if shorted and netlists.shorted is None:
+        raise BenchError("these netlists have no Le-shorted variant")
+    includes = (netlists.cells[0], netlists.shorted) if shorted else netlists.cells
+    deck = render("benches/mixer_tran.spice.j2", title="conversion" if rf_on else "LO ratio", corner=corner,
+                  model=netlists.model, includes=includes, cell="shmixer_le_shorted" if shorted else "shmixer", lo_phases=lo_phases(error_degrees),
+                  lo_emf=f"{stimulus.lo_emf:.6g}", f_lo=f"{stimulus.f_lo:.10g}", f_rf=f"{stimulus.f_rf:.10g}",
+                  source_ohm=stimulus.source_ohm, load_ohm=stimulus.load_ohm,
+                  rf_half=f"{stimulus.rf_emf / 2 if rf_on else 0.0:.6g}", vb_lo=f"{bias['vb_lo']:.6g}",
+                  vb_rf=f"{bias['vb_rf']:.6g}", if_target=f"{bias['if_target']:.6g}", servo_gain=SERVO_GAIN,
+                  saves=_saves(HEADROOM_DEVICES), step=f"{STEP:.6g}", stop=f"{stop:.10g}")
+    raw_path, = ngspice.run(deck, folder, ["bench.raw"], kit)
+    raw = RawRead(str(raw_path), verbose=False)
+    names = {name.lower(): name for name in raw.get_trace_names()}
+
+    def trace(name):
+        key = name.lower()
+        for candidate in (key, f"v({key})", f"i({key})"):
+            if candidate in names:
+                return np.asarray(raw.get_trace(names[candidate]).get_wave(), dtype=float)
+        raise BenchError(f"{name} is missing from {raw_path}")
+    return np.abs(trace("time")), trace, stimulus
+
+
+def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
+    """Conversion transient: gain, supply current, IF level, residues, node minima and headroom."""
+    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, True, 0.0, CONV_SETTLE + CONV_WINDOW, kit=kit)
+    start, stop = CONV_SETTLE, CONV_SETTLE + CONV_WINDOW
+    window = time >= start
+    differential = trace("v(if_p)") - trace("v(if_n)")
+    intermediate, first, second = spectrum.tones(time, differential, (stimulus.f_if, stimulus.f_lo, 2 * stimulus.f_lo),
+                                                 start, stop)
+    supply = -trace("i(vdd)")
+    found = {
+        "cg_db": 20 * math.log10(abs(intermediate) / stimulus.rf_emf),
+        "idd_ma": 1e3 * float(np.trapezoid(supply[window], time[window]) / (stop - start)),
+        "vif_dc_v": float(np.mean((trace("v(if_p)") + trace("v(if_n)"))[window]) / 2),
+        "flo_if_dbc": 20 * math.log10(abs(first) / abs(intermediate)),
+        "f2lo_if_dbc": 20 * math.log10(abs(second) / abs(intermediate)),
+        "vb_bleed_v": float(np.mean(trace("v(vb_bleed)")[window])),
+        "e_min_v": float(trace("v(xdut.e_p)")[window].min()),
+        "cs_min_v": float(trace("v(xdut.cs_p)")[window].min()),
+    }
+    # the current through the spiral from e_p into the RF pair's common source
+    tail = np.abs(trace("i(l.xdut.xle1.l1)"))
+    _, tail_second = spectrum.tones(time, tail, (stimulus.f_lo, 2 * stimulus.f_lo), start, stop)
+    found["modulation"] = float(abs(tail_second) / np.mean(tail[window]))
+    e_p, cs_p, if_p = trace("v(xdut.e_p)"), trace("v(xdut.cs_p)"), trace("v(if_p)")
+    margins = {
+        "quad": e_p - trace("@n.xdut.xcore.xm1_1.nsg13_lv_nmos[vdss]"),
+        "rf": if_p - cs_p - trace("@n.xdut.xcore.xm5_1.nsg13_lv_nmos[vdss]"),
+        "bleeder": corner.vdd - if_p - np.abs(trace("@n.xdut.xcore.xmb1_1.nsg13_lv_pmos[vdss]")),
+    }
+    for name, margin in margins.items():
+        found[f"{name}_vds_margin_v"] = float(margin[window].min())
+    # the quad as a switch, judged at the peaks of lo_0 on its own gate
+    gate = trace("v(xdut.xcore.g_lo_0)")[window]
+    peaks = np.flatnonzero((gate[1:-1] > gate[:-2]) & (gate[1:-1] >= gate[2:])) + 1
+    if len(peaks) == 0:
+        raise BenchError(f"no LO peak on g_lo_0 in {folder}")
+    found["quad_peak_gate_v"] = float(np.mean(gate[peaks]))
+    found["quad_peak_vds_v"] = float(np.mean(e_p[window][peaks]))
+    return found
+
+
+def ratio(spec, corner, bias, folder, netlists, error_degrees, shorted=False, kit=ngspice.KIT):
+    """f_LO over 2f_LO in v(cs_p) - v(cs_n) in dBc, RF off, lo_180 moved by error_degrees."""
+    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, False, error_degrees,
+                                  RATIO_SETTLE + RATIO_WINDOW, shorted=shorted, kit=kit)
+    common = trace("v(xdut.cs_p)") - trace("v(xdut.cs_n)")
+    first, second = spectrum.tones(time, common, (stimulus.f_lo, 2 * stimulus.f_lo), RATIO_SETTLE,
+                                   RATIO_SETTLE + RATIO_WINDOW)
+    return 20 * math.log10(abs(first) / abs(second))
+
+
+def ac(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
+    """Current gain from the quad's drains into the spirals, with the LO off and the quad biased at its
+    LO-on mean current: peak frequency and gain, and the gain at f_LO and 2f_LO."""
+    stimulus = plan(spec)
+    deck = render("benches/mixer_ac.spice.j2", corner=corner, model=netlists.model, includes=netlists.cells,
+                  source_ohm=stimulus.source_ohm, load_ohm=stimulus.load_ohm,
+                  vb_lo=f"{bias['vb_lo_dc']:.6g}", vb_rf=f"{bias['vb_rf']:.6g}", if_target=f"{bias['if_target']:.6g}",
+                  servo_gain=SERVO_GAIN, points=AC_POINTS, start=f"{AC_START:.6g}", stop=f"{AC_STOP:.6g}",
+                  spiral=f"l.xdut.xle1.l1")
+    raw_path, = ngspice.run(deck, folder, ["ac.raw"], kit)
+    raw = RawRead(str(raw_path), verbose=False)
+    names = {name.lower(): name for name in raw.get_trace_names()}
+    frequency = np.abs(np.asarray(raw.get_trace(names["frequency"]).get_wave()))
+    key = next((name for name in names if "xle1.l1" in name), None)
+    if key is None:
+        raise BenchError(f"the spiral current is missing from {raw_path}")
+    gain = np.abs(np.asarray(raw.get_trace(names[key]).get_wave()))
+    peak = int(np.argmax(gain))
+    if peak in (0, len(gain) - 1):
+        raise BenchError(f"the current gain peaks at the edge of the sweep, {frequency[peak]:g} Hz, in {folder}")
+    return {"peak_hz": float(frequency[peak]), "gain_peak": float(gain[peak]),
+            "gain_2flo": float(np.interp(2 * stimulus.f_lo, frequency, gain)),
+            "gain_flo": float(np.interp(stimulus.f_lo, frequency, gain)),
+            "idd_ma": _op_value(Path(folder) / "ngspice.log", "idd") * 1e3}
+
+
+def _op_value(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", Path(log).read_text(), re.M)
+    if not match:
+        raise BenchError(f"{name} is missing from {log}")
+    return abs(float(match.group(1)))
+
+
+def devices(corner, points, folder, kit=ngspice.KIT):
+    """Operating-point values of one unit of each named device at its bias.
+
+    points maps a name to (model, w, l, ng, vgs, vds, vsb) with magnitudes; returns {name: {value: number}}.
+    """
+    deck = render("benches/devices_op.spice.j2", corner=corner, points=points)
+    ngspice.run(deck, folder, [], kit)
+    text = (Path(folder) / "ngspice.log").read_text()
+    found = {}
+    for name, point in points.items():
+        values = {}
+        for quantity in ("ids", "gm", "gmb", "gds", "cgs", "cgd", "cgsol", "cgdol", "cjs", "cjd", "cgg"):
+            match = re.search(rf"^@n\.x{name.lower()}\.n{point[0]}\[{quantity}\]\s*=\s*(\S+)", text, re.M)
+            if not match:
+                raise BenchError(f"{quantity} of {name} is missing from {folder}/ngspice.log")
+            values[quantity] = float(match.group(1))
+        found[name] = values
+    return found

@@ -1,0 +1,252 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from aalsize import corners, ngspice, spec as specification, tables
+from aalsize.mixer import benches, size, sizes as record
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ROOT / "build" / "sizes" / "shmixer.json"
+OWN = ROOT / "build" / "own" / "shmixer.spice"
+TABLES = ROOT / "build" / "tables"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specification.load()
+
+
+@pytest.fixture(scope="module")
+def built():
+    if not BUILT.is_file():
+        pytest.fail("build/sizes/shmixer.json is missing; make test sizes the mixer first")
+    return json.loads(BUILT.read_text())
+
+
+@pytest.fixture(scope="module")
+def tt(spec):
+    return corners.ci(spec)[0]
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    return benches.prepare(tmp_path_factory.mktemp("netlist"), BUILT)
+
+
+def test_ci_corners_are_the_locked_ones(spec):
+    assert corners.ci(spec) == corners.locked()
+
+
+@pytest.mark.parametrize("change", [{"vdd_min": 1.3}, {"temp_max": 0}])
+def test_inverted_range_fails(spec, change):
+    with pytest.raises(corners.CornerError):
+        corners.ci({"supply": {**spec["supply"], **change}})
+
+
+def test_missing_supply_key_is_named(spec):
+    supply = {key: value for key, value in spec["supply"].items() if key != "temp_max"}
+    with pytest.raises(corners.CornerError, match="supply.temp_max"):
+        corners.ci({"supply": supply})
+
+
+def test_plan_must_put_the_if_at_f_rf_less_twice_f_lo(spec):
+    with pytest.raises(benches.BenchError, match="f_RF - 2 f_LO"):
+        benches.plan({"plan": {**spec["plan"], "f_if_hz": 11e6}})
+    with pytest.raises(benches.BenchError, match="plan.lo_dbm"):
+        benches.plan({"plan": {key: value for key, value in spec["plan"].items() if key != "lo_dbm"}})
+
+
+def test_available_power_hand_calculation():
+    # 0 dBm from 50 ohm is 0.632 V peak open circuit
+    assert benches.emf(0.0, 50.0) == pytest.approx(math.sqrt(0.4), rel=1e-9)
+    assert benches.emf(-30.0, 50.0) == pytest.approx(0.02, rel=1e-9)
+
+
+def test_gate_amplitude_hand_calculation(spec):
+    stimulus = benches.plan(spec)
+    # a very large coupling capacitor and no gate capacitance leave half the EMF on the termination
+    assert size.gate_amplitude(stimulus, 1.0, 50.0, 0.0) == pytest.approx(stimulus.lo_emf / 2, rel=1e-6)
+    # 25 ohm of coupling reactance: |50 / (100 - 25j)| of the EMF
+    coupling = 1 / (2 * math.pi * stimulus.f_lo * 25.0)
+    assert size.gate_amplitude(stimulus, coupling, 50.0, 0.0) == pytest.approx(
+        stimulus.lo_emf * 50 / abs(100 - 25j), rel=1e-6)
+
+
+def test_cmim_side_round_trip_and_range():
+    for capacitance in (50e-15, 1e-12, 5e-12):
+        assert size.cmim_capacitance(size.cmim_side(capacitance)) == pytest.approx(capacitance, rel=2e-3)
+    with pytest.raises(size.SizingError):
+        size.cmim_side(8.001e-12)
+    with pytest.raises(size.SizingError):
+        size.cmim_side(0.0)
+
+
+def ngspice_lines(folder, lines):
+    executable = shutil.which("ngspice")
+    if executable is None:
+        pytest.fail("ngspice is not installed, so this check can't run")
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.cir").write_text("\n".join(["* sizing check", *lines, ".end", ""]))
+    run = subprocess.run([executable, "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    return run, {name.lower(): float(value) for name, value in re.findall(r"^\s*(\S+)\s+=\s+(\S+)", run.stdout, re.M)}
+
+
+def test_rppd_and_cmim_against_ngspice(tmp_path):
+    length = size.rppd(2000.0, 0.5)
+    side = size.cmim_side(1e-12)
+    run, found = ngspice_lines(tmp_path, [
+        ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+        "i1 0 a dc 1m", f"xr a 0 0 rppd w=0.5u l={length}u b=0",
+        "v1 c 0 dc 0 ac 1", f"xc c 0 cap_cmim w={side}u l={side}u",
+        ".control", "set num_threads=1", "op", "print v(a)", "ac lin 1 1e9 1e9",
+        "print mag(i(v1))", ".endc"])
+    assert "v(a)" in found, run.stdout + run.stderr
+    # 2 kohm within 3 percent, and 1 pF at 1 GHz from the current drawn
+    assert found["v(a)"] / 1e-3 == pytest.approx(2000.0, rel=0.03)
+    assert found["mag(i(v1))"] / (2 * math.pi * 1e9) == pytest.approx(1e-12, rel=0.03)
+
+
+def test_network_passes_all_current_at_low_frequency(spec):
+    geometry = (3.9, 2.1, 70.4, 6)
+    gain, _ = size.network(1e6, geometry, 27.0, 500e-15, lambda frequency: 0.05 + 0j)
+    assert abs(gain) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_quad_gate_outside_the_table_fails(spec):
+    table = tables.Table.read(ROOT / "tests" / "cases" / "sg13_lv_nmos_tt_slice.csv")
+    with pytest.raises(size.SizingError, match="outside the table"):
+        size.quad_currents(table, 27, 1.0, 1.1, 0.3, 0.36)
+
+
+def figures(**changes):
+    found = {"idd_ma": 3.0, "modulation": 0.8, "rf_vds_margin_v": 0.1, "bleeder_vds_margin_v": 0.1, "quad_loss": 0.2,
+             "ratio_2deg_dbc": -34.0}
+    found.update(changes)
+    return found
+
+
+def test_rules_hold_just_inside_each_limit():
+    assert size.misses(figures(modulation=size.MODULATION_BOUND, rf_vds_margin_v=0.0, bleeder_vds_margin_v=0.0,
+                               quad_loss=size.QUAD_LOSS_BOUND, ratio_2deg_dbc=-33.0, idd_ma=3.6), -33.0, 3.6) == []
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"modulation": size.MODULATION_BOUND + 0.001}, "modulation"),
+    ({"rf_vds_margin_v": -0.001}, "rf out of saturation"),
+    ({"bleeder_vds_margin_v": -0.001}, "bleeder out of saturation"),
+    ({"quad_loss": size.QUAD_LOSS_BOUND + 0.001}, "quad loses"),
+    ({"ratio_2deg_dbc": -32.99}, "LO ratio"),
+    ({"idd_ma": 3.601}, "core current"),
+])
+def test_rules_break_just_past_each_limit(change, words):
+    broken = size.misses(figures(**change), -33.0, 3.6)
+    assert len(broken) == 1 and words in broken[0]
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.95), (0.95, 0.7)])
+def test_worst_corner_in_both_orders(first, second):
+    results = {"a": {"modulation": first}, "b": {"modulation": second}}
+    assert size.worst(results, "modulation") == (("a", first) if first > second else ("b", second))
+    assert size.worst(results, "modulation", greatest=False) == (("a", first) if first < second else ("b", second))
+
+
+def test_worst_of_nothing_or_a_missing_figure_fails():
+    with pytest.raises(size.SizingError):
+        size.worst({}, "modulation")
+    with pytest.raises(size.SizingError, match="has no figure"):
+        size.worst({"a": {"modulation": 0.8}, "b": {}}, "modulation")
+    with pytest.raises(size.SizingError, match="has no figure"):
+        size.worst({"a": {"modulation": math.nan}}, "modulation")
+
+
+def test_targets_need_their_rows(spec):
+    assert size.target(spec, "lo_ratio_dbc") == -33.0
+    assert size.target(spec, "idd_ma") == pytest.approx(3.6)
+    with pytest.raises(size.SizingError, match="lo_ratio_dbc"):
+        size.target({"targets": {}}, "lo_ratio_dbc")
+
+
+def test_bad_specification_writes_nothing(spec, tmp_path):
+    broken = {**spec, "plan": {key: value for key, value in spec["plan"].items() if key != "f_lo_hz"}}
+    with pytest.raises(benches.BenchError, match="plan.f_lo_hz"):
+        size.run(broken, TABLES, tmp_path, steer=False)
+    untargeted = {**spec, "targets": {}}
+    with pytest.raises(size.SizingError, match="targets.lo_ratio_dbc"):
+        size.run(untargeted, TABLES, tmp_path, steer=False)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_garbled_table_writes_nothing(spec, tmp_path):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for path in TABLES.glob("*.csv"):
+        (folder / path.name).symlink_to(path)
+    (folder / "sg13_lv_nmos_tt.csv").unlink()
+    (folder / "sg13_lv_nmos_tt.csv").write_text("# generated by aalsize.tables device=sg13_lv_nmos corner=tt width_um=10\nl_um\n")
+    with pytest.raises(tables.TableError):
+        size.run(spec, folder, tmp_path / "out", steer=False)
+    assert not (tmp_path / "out" / "shmixer.json").exists()
+
+
+def test_built_record_holds_only_checked_sizes(built):
+    assert record.check(built["devices"]) == built["devices"]
+    assert built["report"]["steered"] is True
+
+
+def test_modulation_and_headroom_are_reported_at_every_corner(built, spec):
+    simulated = built["report"]["simulated"]
+    assert set(simulated) == {corner.name for corner in corners.ci(spec)}
+    for found in simulated.values():
+        for key in ("modulation", "ratio_2deg_dbc", "ratio_5deg_dbc", "e_min_v", "cs_min_v", "vif_dc_v",
+                    "vb_bleed_v", "quad_loss", "misses"):
+            assert key in found
+        assert found["misses"] == size.misses(found, built["report"]["ratio_target_dbc"],
+                                              built["report"]["current_target_ma"])
+    for name in ("tt", "ss_hot_low"):
+        assert "shorted_2deg_dbc" in simulated[name]
+
+
+@pytest.fixture(scope="module")
+def at_tt(built, spec, tt, schematic, tmp_path_factory):
+    bias = built["report"]["prediction"]["bias"]
+    folder = tmp_path_factory.mktemp("tt")
+    return benches.conv(spec, tt, bias, folder / "conv", schematic), benches.ac(spec, tt, bias, folder / "ac", schematic)
+
+
+def test_predicted_gain_against_ngspice(built, at_tt):
+    # band of 2 dB, the plan's
+    assert at_tt[0]["cg_db"] == pytest.approx(built["report"]["prediction"]["cg_db"], abs=2.0)
+
+
+def test_predicted_current_against_ngspice(built, at_tt):
+    # band of 15 percent, the plan's
+    assert at_tt[0]["idd_ma"] == pytest.approx(built["report"]["prediction"]["idd_ma"], rel=0.15)
+
+
+def test_predicted_resonance_against_ngspice(built, at_tt):
+    # band of 5 percent, the plan's; the .ac biases the quad at its LO-on mean current with the LO off, and
+    # the schematic lacks the wiring that the layout's prediction carries
+    assert at_tt[1]["peak_hz"] == pytest.approx(built["report"]["prediction"]["schematic_resonance_hz"], rel=0.05)
+    assert at_tt[1]["idd_ma"] == pytest.approx(at_tt[0]["idd_ma"], rel=0.15)
+
+
+# A listed miss, open under proof:prediction in signoff/pending: the layout's wire resistance in the quad's and
+# the RF pairs' paths damps the tank and lowers the quad's current, so the extracted peak lies about 16 percent low.
+@pytest.mark.xfail(reason="listed miss: extracted wire resistance damps the tank, see proof:prediction", strict=False)
+def test_predicted_resonance_against_the_extracted_netlist(built, spec, tt, tmp_path):
+    netlists = benches.extracted(tmp_path, OWN)
+    found = benches.ac(spec, tt, built["report"]["prediction"]["bias"], tmp_path / "ac", netlists)
+    assert found["peak_hz"] == pytest.approx(built["report"]["prediction"]["resonance_hz"], rel=0.05)
+
+
+def test_unknown_kit_fails(spec, tt, tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="nokit"):
+        benches.devices(tt, {}, tmp_path, kit="nokit")

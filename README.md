@@ -1,6 +1,6 @@
 # aalsize
 
-aalsize turns a block specification into sized, simulated, laid-out and signed-off RF cells on the IHP SG13G2 process. The first block is `shmixer`, the stacked double-balanced sub-harmonic Gilbert mixer with tuning inductors, for a 2.41 GHz RF input, a 1.2 GHz LO and a 10 MHz IF. Its specification is `specs/shmixer.toml`, which is also the embedded default.
+aalsize turns a block specification into sized, simulated, laid-out and signed-off RF cells on the IHP SG13G2 process. The first block is `shmixer`, the stacked double-balanced sub-harmonic Gilbert mixer with tuning inductors, for a 2.41 GHz RF input, a 1.2 GHz LO and a 10 MHz IF. Its specification is `specs/shmixer.toml`, which is also the embedded default. `specs/shmixer_narrow.toml` retargets it to 0 to 85 C at 1.14 to 1.26 V.
 
 ## Set-up and use
 
@@ -8,7 +8,7 @@ Two commands do all the set-up on a machine that has the tools listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the transistor tables, writes the netlists and the spiral model, draws the layouts, extracts them and runs `signoff run signoff/mixer.toml` on the default specification |
+| `make` | Builds the transistor tables, sizes the mixer, writes the netlists and the spiral model, draws the layouts, extracts them, runs the layout-geometry check and runs `signoff run signoff/mixer.toml` on the default specification |
 | `make test` | Runs the unit tests with pytest |
 
 Both first install the Python package and its dependencies with `python3 -m pip install -e ".[test]"` (`make setup`). `make SPEC=path/to/spec.toml` runs the same job on another specification.
@@ -29,9 +29,10 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | Target | Output |
 |---|---|
 | `make tables` | `build/tables/`, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every cornerMOSlv corner, and their plots in `doc/` (`doc/tables.md`) |
-| `make netlist` | `build/netlist/shmixer_core.spice` and `build/netlist/shmixer.spice` from `templates/` |
+| `make size` | `build/sizes/shmixer.json`, every device size with each CI corner's bias, the predictions at tt and the figures of the sizing's own transients (`doc/sizing.md`). The netlists, the layout and the extraction read it |
+| `make netlist` | `build/netlist/shmixer_core.spice` and `build/netlist/shmixer.spice` from `templates/` and the sizes |
 | `make model` | `build/models/inductor2.spice`, the lumped spiral model given to signoff through `spice.include` |
-| `make layout` | `build/gds/shmixer_core.gds` and `build/gds/shmixer.gds` from `aalsize/layout/` |
+| `make layout` | `build/gds/shmixer_core.gds` and `build/gds/shmixer.gds` from `aalsize/layout/` and the sizes |
 | `make check-layout` | Runs the own layout-geometry check (`aalsize/layout/check.py`) on `build/gds/shmixer.gds`: the guard ring, the quad's common centroid and the mirrored spirals |
 | `make extract` | `build/extracted/shmixer_core.spice` from `signoff extract`, then `build/own/shmixer.spice`, the extracted netlist of the top cell with both spirals |
 | `make tables-slice` | `tests/cases/sg13_lv_nmos_tt_slice.csv`, the slice of the tt nmos table that the tests read |
@@ -47,9 +48,9 @@ What is not met or not built yet stands in `signoff/pending`, one row each, and 
 | Path | Contents |
 |---|---|
 | `aalsize/` | The Python package |
-| `templates/` | Jinja2 templates of cells, models and benches |
+| `templates/` | Jinja2 templates of cells and models, and of the sizing's benches in `templates/benches/` |
 | `specs/` | Block specifications |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest, the scripts that its tests run inside KLayout, and `tests/cases/` for own inputs |
-| `doc/` | The block description (`doc/shmixer.md`), the spiral model (`doc/spiral.md`), the transistor tables (`doc/tables.md`), the LO-distortion study (`doc/lo_distortion.md`), the design-review table and reports |
+| `doc/` | The block description (`doc/shmixer.md`), the spiral model (`doc/spiral.md`), the transistor tables (`doc/tables.md`), the sizing (`doc/sizing.md`), the LO-distortion study (`doc/lo_distortion.md`), the design-review table and reports |
 | `build/` | Everything built, never committed |

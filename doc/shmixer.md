@@ -1,30 +1,56 @@
 # shmixer
 
-`shmixer` is the stacked, double-balanced sub-harmonic Gilbert mixer of the tuning-inductor paper (Analysis and Evaluation of Using a Tuning Inductance on the Performance of Gilbert Cell-Based CMOS Sub-Harmonic Mixer, section Mixer Structure and Design Criteria). Its RF input is at 2.41 GHz, its LO at 1.2 GHz in four phases and its IF at 10 MHz. This release holds the mixing core and the two tuning inductors. The bias reference, the trim DAC and cap bank, the LO terminations, the bleeders with their common-mode loop and the benches are not built yet and stand in `signoff/pending`.
+`shmixer` is the stacked, double-balanced sub-harmonic Gilbert mixer of the tuning-inductor paper (Analysis and Evaluation of Using a Tuning Inductance on the Performance of Gilbert Cell-Based CMOS Sub-Harmonic Mixer, section Mixer Structure and Design Criteria). Its RF input is at 2.41 GHz, its LO at 1.2 GHz in four phases and its IF at 10 MHz. This release holds the mixing core with its passive bias network and the two tuning inductors. The bias reference, the trim DAC and cap bank, the common-mode loop and the benches are not built yet and stand in `signoff/pending`, so the three bias voltages enter as ports.
 
 ## Circuit
 
-The LO quad M1 to M4 sits on `vss`. M1 and M2 take `lo_0` and `lo_180` and share the drain node `e_p`. M3 and M4 take `lo_90` and `lo_270` and share `e_n`. Their summed currents carry 2f_LO in antiphase between the two nodes. A tuning inductor Le joins `e_p` to `cs_p`, the common source of the RF pair M5 and M6, and a second one joins `e_n` to `cs_n`, the common source of M7 and M8. M5 and M8 take `rf_p`, M6 and M7 take `rf_n`, and their drains cross onto `if_p` and `if_n` so that the DC transconductance cancels and only the 2f_LO modulation of the tails mixes. An rppd load runs from `vdd` to each IF node. A cap_cmim at each LO drain node sets most of C_e, and a cap_cmim across the IF outputs filters the f_LO and 2f_LO residue.
+The LO quad M1 to M4 sits on `vss`. M1 and M2 are driven by `lo_0` and `lo_180` and share the drain node `e_p`. M3 and M4 are driven by `lo_90` and `lo_270` and share `e_n`. Their summed currents carry 2f_LO in antiphase between the two nodes. A tuning inductor Le joins `e_p` to `cs_p`, the common source of the RF pair M5 and M6, and a second one joins `e_n` to `cs_n`, the common source of M7 and M8. M5 and M8 are driven by `rf_p`, M6 and M7 by `rf_n`, and their drains cross onto `if_p` and `if_n` so that the DC transconductance cancels and only the 2f_LO modulation of the tails mixes. An rppd load runs from `vdd` to each IF node, and a PMOS bleeder beside it carries most of the core current into that node, with its gate on `vb_bleed`. A cap_cmim at each LO drain node sets most of C_e, and a cap_cmim across the IF outputs filters the f_LO and 2f_LO residue.
 
-Every transistor is a repeated unit instance of sg13_lv_nmos, so the schematic and the layout hold the same devices one for one.
+No gate sits on a pad. Each input reaches its own gate net (`g_lo_0`, `g_lo_90`, `g_lo_180`, `g_lo_270`, `g_rf_p`, `g_rf_n`) through a cap_cmim. An rppd from each LO gate net to `vb_lo` terminates the LO line and sets the quad's gate bias, and an rppd from each RF gate net to `vb_rf` biases the RF pair.
 
-| Device | Units | Unit size | Nets (drain, gate, source) |
+Every transistor is a repeated unit instance, so the schematic and the layout hold the same devices one for one. Every size comes from the sizes record `build/sizes/shmixer.json`, which `aalsize size` writes and `aalsize/mixer/sizes.py` checks against the kit's limits. The table names the record's entry of each device.
+
+| Device | Units | Entry | Nets |
 |---|---|---|---|
-| M1 | 4 | w 10 um, l 0.13 um, 4 fingers | e_p, lo_0, vss |
-| M2 | 4 | as M1 | e_p, lo_180, vss |
-| M3 | 4 | as M1 | e_n, lo_90, vss |
-| M4 | 4 | as M1 | e_n, lo_270, vss |
-| M5 | 4 | w 40 um, l 0.13 um, 8 fingers | if_p, rf_p, cs_p |
-| M6 | 4 | as M5 | if_n, rf_n, cs_p |
-| M7 | 4 | as M5 | if_p, rf_n, cs_n |
-| M8 | 4 | as M5 | if_n, rf_p, cs_n |
-| Dummies | 4 quad, 2 RF | as their row | all on vss |
-| Loads | 2 | rppd, w 2 um, l 4 um | vdd to if_p, vdd to if_n |
-| C_e | 2 | cap_cmim, 11.5 by 11.5 um | e_p and e_n to vss |
-| IF filter | 1 | cap_cmim, 30 by 30 um | if_p to if_n |
-| Le | 2 | inductor2, w 3.9 um, s 2.1 um, d 70.4 um, 8 turns | e_p to cs_p, cs_n to e_n |
+| M1 | 4 | quad | e_p, g_lo_0, vss (drain, gate, source) |
+| M2 | 4 | quad | e_p, g_lo_180, vss |
+| M3 | 4 | quad | e_n, g_lo_90, vss |
+| M4 | 4 | quad | e_n, g_lo_270, vss |
+| M5 | 4 | rf | if_p, g_rf_p, cs_p |
+| M6 | 4 | rf | if_n, g_rf_n, cs_p |
+| M7 | 4 | rf | if_p, g_rf_n, cs_n |
+| M8 | 4 | rf | if_n, g_rf_p, cs_n |
+| Dummies | 4 and 2 | quad and rf | all on vss |
+| Bleeders | 1 or more a side | bleeder | if_p or if_n, vb_bleed, vdd, with the bulk on vdd |
+| Loads | 2 | load | vdd to if_p, vdd to if_n |
+| LO coupling | 4 | lo_coupling | each LO pad to its gate net |
+| LO terminations | 4 | lo_termination | each LO gate net to vb_lo |
+| RF coupling | 2 | rf_coupling | each RF pad to its gate net |
+| RF bias | 2 | rf_bias | each RF gate net to vb_rf |
+| C_e | 2 | tank_cap | e_p and e_n to vss |
+| IF filter | 1 | if_cap | if_p to if_n |
+| Le | 2 | le | e_p to cs_p, cs_n to e_n |
 
-These are the first sizes of `specs/shmixer.toml`, taken from the plan's starting point, and the sizing tool replaces them. With the spiral's 15.5 ohm of series resistance at 2.4 GHz (doc/spiral.md) and C_e near 450 fF, whose reactance is 147 ohm, the network Q reaches 3 only when gm5 + gm6 is at least about 30 mS. The plan's 15 mS per RF device therefore leaves no margin for that row.
+The NMOS and PMOS entries give w, l and the finger count ng, the rppd and cap_cmim entries w and l, and le the inductor2 parameters w, s, d and nr_r. Each resistor's third terminal is on `vss`, the bleeders' bulk on `vdd`, and each coupling capacitor's plus terminal, its top plate, is on the pad. The bleeder entry is the whole device of one side. A bleeder of more than 16 fingers (`BLEEDER_FINGERS`) becomes as few instances as keep each within that count, with finger counts that differ by one at most and the same finger width, so that together they hold the entry's w and ng. A bleeder of 71 fingers, for example, becomes instances of 15, 14, 14, 14 and 14 fingers.
+
+With the spiral's 15.5 ohm of series resistance at 2.4 GHz (doc/spiral.md) and C_e near 450 fF, whose reactance is 147 ohm, the network Q reaches 3 only when gm5 + gm6 is at least about 30 mS. The plan's 15 mS per RF device therefore leaves no margin for that row.
+
+## Sizes record
+
+`build/sizes/shmixer.json` holds one entry per device kind under `devices`, each with the parameters of its PCell and lengths in um. `aalsize/mixer/sizes.py` reads it for the netlists (`aalsize netlist --sizes`), the layout (`-rd sizes=` to `aalsize/layout/build.py`) and the own extraction, and rejects a record that breaks one of the limits below with an error that names the bad entry or field. `make` rebuilds the netlists, the layout and the extraction when the record changes.
+
+| Check | Limit |
+|---|---|
+| MOS finger width, w over ng | 0.15 to 10 um |
+| MOS length | 0.13 to 10 um |
+| MOS fingers | 1 to 100 |
+| rppd w and l | at least 0.5 um |
+| cap_cmim w and l | at least 1.14 um |
+| any length | above 0 and at most 1000 um, rounded to whole nanometres |
+| ng, nr_r | whole numbers |
+| le | a geometry that the inductor2 PCell draws |
+
+A missing entry or field, an unknown field, a value that is not a number, a missing file and garbled JSON are rejected the same way, and `sizes.write` writes nothing for a record that fails.
 
 ## Ports
 
@@ -32,26 +58,35 @@ These are the first sizes of `specs/shmixer.toml`, taken from the plan's startin
 |---|---|---|
 | vdd | supply | 1.08 V to 1.32 V |
 | vss | supply | ground and substrate |
-| rf_p, rf_n | input | RF, biased from outside in this release |
-| lo_0, lo_90, lo_180, lo_270 | input | LO phases, biased from outside in this release |
+| rf_p, rf_n | input | RF, AC-coupled on chip and biased from `vb_rf` |
+| lo_0, lo_90, lo_180, lo_270 | input | LO phases, AC-coupled on chip and terminated to `vb_lo` |
 | if_p, if_n | output | IF |
+| vb_lo | input | LO gate bias, the AC ground of the LO terminations |
+| vb_rf | input | RF gate bias |
+| vb_bleed | input | gate voltage of the bleeders, driven by the common-mode loop once it exists |
 
-The nets `e_p`, `e_n`, `cs_p` and `cs_n` are labelled on their TopMetal1 feed lines in the top cell so that benches can probe them.
+`shmixer_core` has these ports and also `e_p`, `e_n`, `cs_p` and `cs_n`, which the top cell joins to the spirals. They are labelled on their TopMetal1 feed lines in the top cell so that benches can probe them. Both port lists stand once, as `CORE_PORTS` and `TOP_PORTS` in `aalsize/mixer/core.py`, and the templates, the own extraction and the tests read them from there.
 
 ## Layout
 
-`aalsize/layout/` draws both cells with klayout.db and the SG13_dev PCells. The two spirals sit side by side above the core, the right one the mirror image of the left, with 10 um between their outlines so that their no-fill markers stay separate. The core lies centred below them, and its TopMetal1 pads for `e_p`, `cs_p`, `cs_n` and `e_n` sit straight under the spiral leads, so each feed line is a short vertical strip. Inside the core a closed ptap guard ring holds the LO quad in two common-centroid rows (M1 M2 M3 M4 M4 M3 M2 M1 over M4 M3 M2 M1 M1 M2 M3 M4, a dummy at each end) and the RF units interdigitated in one row. The IF capacitor and the loads sit below the ring, the tank capacitors at the top corners, and the other ports on pads along the bottom edge.
+`aalsize/layout/` draws both cells with klayout.db and the SG13_dev PCells. It places everything from the sizes record and the PCells' own extents, so a new record moves the devices and their wiring without any hand-set coordinate. The two spirals sit side by side above the core, the right one the mirror image of the left, with 10 um between their outlines so that their no-fill markers stay separate. The core lies centred below them, and its TopMetal1 pads for `e_p`, `cs_p`, `cs_n` and `e_n` sit straight under the spiral leads, so each feed line is a short vertical strip.
+
+Inside the core a closed ptap guard ring holds the LO quad in two common-centroid rows (M1 M2 M3 M4 M4 M3 M2 M1 over M4 M3 M2 M1 M1 M2 M3 M4, a dummy at each end) and the RF units interdigitated in one row. The tank capacitors sit at the ring's top corners. Every new device lies outside the ring. The bleeders sit next to it within its width, in rows that hold `if_p`'s instances left of the centre line and `if_n`'s mirrored on the right. A bleeder that fits takes one row below the ring. A wider one takes as many rows as it needs, placed alternately below and above the ring so that they stay balanced about it, and the `vdd` and `vb_bleed` runners then cross the ring on Metal3 to reach the rows above. Each row lies in one NWell, and an ntap strip on `vdd` runs along every instance, which meets the kit's latch-up rules LU.a and LU.b. The drains of a side run out on one track to its IF runner, and the gates reach a `vb_bleed` line under each row.
+
+Below the lower bleeder row a Metal4 channel carries the gate and IF runners that leave the ring to a band above the bottom edge. The band holds the IF capacitor with the loads in its middle and an input column on each side for every input, the RF columns nearest the middle. Each column stacks the pad, the coupling capacitor and the bias resistor, with a Metal5 spine from the capacitor's bottom plate, the gate net, up to the channel. The bias resistors reach Metal2 lines for `vb_lo` and `vb_rf`, whose pads sit at the two outer ends of the bottom edge. The other ports, `vdd`, `vss`, `vb_bleed`, `if_p` and `if_n`, have their pads on the bottom edge between the columns. Every port is a labelled TopMetal1 pad in the core, and the top cell labels a copy of each pin.
+
+The figures below are those of the provisional record that stands in for the sizing's output in this release.
 
 | Figure | Value |
 |---|---|
-| shmixer box | 454.72 by 305.71 um |
-| shmixer.area_um2 | 139010 |
-| shmixer_core box | 272.35 by 78.35 um |
-| shmixer_core.area_um2 | 21339 |
-| shmixer.wiring_fF | 578.1 |
-| shmixer_core.wiring_fF | 425.9 |
+| shmixer box | 454.72 by 372.38 um |
+| shmixer.area_um2 | 169329 |
+| shmixer_core box | 407.20 by 145.02 um |
+| shmixer_core.area_um2 | 59052 |
+| shmixer.wiring_fF | 973.2 |
+| shmixer_core.wiring_fF | 832.2 |
 
-The figures come from `signoff run signoff/mixer.toml -v` on the views that `make views` builds from the default specification.
+The figures come from `signoff run signoff/mixer.toml --only drc,lvs,pex -v` on the views that `make views` builds from that record. The core is wider than before but stays inside the spirals' width, so the band and the bleeders add only height.
 
 ## Layout-geometry check
 
@@ -63,12 +98,12 @@ The figures come from `signoff run signoff/mixer.toml -v` on the views that `mak
 | centroid | the fingers with a drain on `e_p` or `e_n` form four devices by gate net, equal in number of fingers, whose centroids agree to below one database unit (1 nm) |
 | mirror | the top cell holds two spirals, and the left one mirrored about the line halfway between their outer edges equals the right one on TopMetal2, TopVia2, TopMetal1 and the inductor outline |
 
-The check extracts the core's NMOS fingers with KLayout's netlist extractor and names their nets from the port labels, so a finger belongs to a device by its wiring, not by the placement data. The gates are told apart by net alone, which holds when they sit behind coupling capacitors on unlabelled nets. The tolerance of the centroid lies well inside the 5 nm layout grid, because every finger sits on the 1 nm database grid and any real offset shows as a whole unit. The command exits with 1 when a check fails and with 2 when the GDS is missing, unreadable or without the two cells. The fault "no guard ring" (`tests/faults/no_guard_ring.patch`) draws the core without its ring, and signoff's faults check expects this command to fail on it.
+The check extracts the core's NMOS fingers with KLayout's netlist extractor and names their nets from the port labels, so a finger belongs to a device by its wiring, not by the placement data. The gates are told apart by net alone. Each gate net sits behind its coupling capacitor without a label, and its bias resistor does not join it to the other gate nets in this extraction, because the rppd PCell draws its body on PolyRes and not on GatPoly. The bleeders lie in NWell, which the check leaves out of its NMOS fingers. The tolerance of the centroid lies well inside the 5 nm layout grid, because every finger sits on the 1 nm database grid and any real offset shows as a whole unit. The command exits with 1 when a check fails and with 2 when the GDS is missing, unreadable or without the two cells. The fault "no guard ring" (`tests/faults/no_guard_ring.patch`) draws the core without its ring, and signoff's faults check expects this command to fail on it.
 
 ## Extraction
 
-`signoff extract` writes the core's netlist with Magic's wire resistance and capacitance. `aalsize extract` builds the top cell's netlist from it, the two inductor2 instances with `substrate=0`, the spirals' substrate capacitance per end as plain capacitors to `vss`, and the TopMetal1 feed lines outside the core at the kit's Magic rates of 5.649 aF/um2 and 37.383 aF/um of edge. signoff's pex check accepts it on the top cell.
+`signoff extract` writes the core's netlist with Magic's wire resistance and capacitance. `aalsize extract --sizes build/sizes/shmixer.json` builds the top cell's netlist from it, the two inductor2 instances with `substrate=0`, the spirals' substrate capacitance per end as plain capacitors to `vss`, and the TopMetal1 feed lines outside the core at the kit's Magic rates of 5.649 aF/um2 and 37.383 aF/um of edge. It refuses a core netlist whose ports differ from `CORE_PORTS`, since its own instance of the core lists them in that order. signoff's pex check accepts it on the top cell.
 
 ## Sign-off
 
-DRC, LVS and pex pass on both cells. LVS of `shmixer` runs through the kit's KLayout deck, which extracts each spiral as an inductor2 with its substrate terminal and orders its two ends by x. For that reason the right spiral's instance lists `cs_n` first. Every specification row but the area stands open in `signoff/pending` until its bench exists.
+DRC, LVS and pex pass on both cells, and `make check-layout` passes, with the provisional record and with the second record of the tests, `tests/cases/shmixer_sizes_second.json`, which moves every size but the spiral's (for example coupling capacitors of 30 by 30 um, bleeders of w 10 um, l 0.3 um and 2 fingers, and an RF unit of w 32 um). Both were checked with `signoff run signoff/mixer.toml --only drc,lvs,pex` in this release, and the other checks of a whole run were not. LVS of `shmixer` runs through the kit's KLayout deck, which extracts each spiral as an inductor2 with its substrate terminal and orders its two ends by x. For that reason the right spiral's instance lists `cs_n` first. Every specification row but the area stands open in `signoff/pending` until its bench exists.

@@ -40,7 +40,7 @@ PSP reports its gate capacitances without the overlap terms. At L = 0.13 um and 
 
 ## Lookups
 
-`tables.load(device, corner)` returns a `Table`. Its lookups take the temperature and L, which must be table values, and VDS and VSB, which are interpolated bilinearly between grid points. Each returns a `Point` with VGS, gm/ID, ID/W, fT, gm/gds, VTH, VDSAT and the capacitances per width.
+`tables.load(device, corner)` returns a `Table`. Its lookups take L, which must be a table value, and the temperature, VDS and VSB, which are interpolated linearly between grid points. Each returns a `Point` with VGS, gm/ID, ID/W, fT, gm/gds, VTH, VDSAT and the capacitances per width.
 
 | Call | Answers at |
 |---|---|
@@ -48,7 +48,7 @@ PSP reports its gate capacitances without the overlap terms. At L = 0.13 um and 
 | `at_vgs(vgs, temp, length, vds, vsb)` | a given VGS |
 | `at_id_w(id_w, temp, length, vds, vsb)` | a given current density |
 
-gm/ID peaks in weak inversion and falls again at the lowest gate voltages, where leakage takes over the drain current. `at_gmid` therefore answers on the branch above the peak. Any value outside the table, whether a length or temperature that is not on the grid, a bias beyond its edge, or a gm/ID or current density that the curve does not reach, raises `TableError`. Nothing is extrapolated.
+gm/ID peaks in weak inversion and falls again at the lowest gate voltages, where leakage takes over the drain current. `at_gmid` therefore answers on the branch above the peak. Any value outside the table, whether a length that is not on the grid, a temperature or bias beyond its edge, or a gm/ID or current density that the curve does not reach, raises `TableError`. Nothing is extrapolated.
 
 ## Plots
 
