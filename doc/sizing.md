@@ -35,3 +35,84 @@ Unless `--no-steer` is given, the sizing runs at every CI corner a conversion tr
 | Core current with the LO applied | at most 3.6 mA, the target of the supply-current row |
 
 A corner that breaks a rule is printed with the rule as a miss.
+
+## Chosen sizes
+
+These are the sizes that `make size` wrote for the default specification on this build. Each transistor entry is one of the four units of its device, and the bleeder entry is the PMOS of one IF node, which the layout repeats in instances of 16 fingers.
+
+| Entry | Device | Size |
+|---|---|---|
+| quad | sg13_lv_nmos | w 3.93 um, l 0.13 um, 2 fingers |
+| rf | sg13_lv_nmos | w 76.57 um, l 0.13 um, 15 fingers |
+| bleeder | sg13_lv_pmos | w 399.02 um, l 1 um, 80 fingers |
+| load | rppd | w 1 um, l 30.68 um |
+| lo_termination | rppd | w 10 um, l 1.65 um |
+| rf_bias | rppd | w 0.5 um, l 3.62 um |
+| tank_cap (C_e) | cap_cmim | 22.64 um square |
+| if_cap | cap_cmim | 22.25 um square |
+| lo_coupling | cap_cmim | 59.42 um square |
+| rf_coupling | cap_cmim | 43.63 um square |
+| le | inductor2 | w 3.9 um, s 2.1 um, d 70.4 um, 6 turns, 5.2 nH |
+
+Of the three spiral candidates, only the one near 5 nH keeps the current gain of the loaded L-section near 1.45 at 2f_LO. The 7.5 and 10 nH spirals, with C_e of 18.9 and 16.1 um, reach 1.95 and 2.47, which at the quad's modulation would reverse the current into the RF pair.
+
+| Corner | vb_lo (V) | vb_rf (V) | IF target (V) | vb_lo for the .ac (V) |
+|---|---|---|---|---|
+| tt | 0.5805 | 0.7646 | 0.744 | 0.6649 |
+| ss_hot_low | 0.5299 | 0.7422 | 0.6696 | 0.6386 |
+| ss_cold_low | 0.7157 | 0.8770 | 0.6696 | 0.7694 |
+| ff_cold_high | 0.6041 | 0.7586 | 0.8184 | 0.6612 |
+| ff_hot_high | 0.4110 | 0.6108 | 0.8184 | 0.5229 |
+
+The vb_lo column is the steered bias. At tt the steering raised it by 20 mV from the sizing's 0.5605 V, at which the predictions below were made.
+
+## Predictions against ngspice
+
+The predictions are made at tt at the sizing's bias before steering. `tests/test_sizing.py` runs the conversion transient and the .ac on the schematic at the same bias, and the figures below come from that run on this build.
+
+| Figure | Predicted | ngspice on the schematic | Band of the test |
+|---|---|---|---|
+| Conversion gain | 5.73 dB | 6.19 dB | 2 dB |
+| Supply current | 2.42 mA | 2.13 mA | 15 percent |
+| Gain peak of the loaded L-section | 2.414 GHz without wiring | 2.39 GHz | 5 percent |
+| 2f_LO modulation into the RF pair | 0.79 | 0.90 | none, the steering acts on the simulated value |
+
+With the layout's wiring the model puts the peak at 2.406 GHz. The .ac on the own extracted netlist peaks at 2.03 GHz with a current gain of only 1.06, and draws 1.49 mA where the schematic draws 2.05 mA at the same bias. Divided by 1000, the extracted wire resistors give 2.35 GHz, a gain of 1.53 and 2.05 mA, so the wire resistance in the quad's and the RF pairs' paths, and not the wiring capacitance, moves the extracted tank. The test stands as a listed miss under `proof:prediction`.
+
+## Corner figures
+
+The figures come from the sizing's own transients in `make size` on this build, at each corner's steered bias. The ratio columns are the f_LO to 2f_LO ratio in v(cs_p) - v(cs_n) with `lo_180` shifted, RF off.
+
+| Corner | CG (dB) | IDD (mA) | Modulation | Ratio 2 deg (dBc) | Ratio 5 deg (dBc) | Le shorted, 2 deg (dBc) | vb_bleed (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 6.12 | 2.36 | 0.87 | -32.3 | -24.3 | -30.8 | 0.589 |
+| ss_hot_low | 2.27 | 1.56 | 0.72 | -32.2 | -24.2 | -30.7 | 0.504 |
+| ss_cold_low | 8.09 | 3.33 | 0.89 | -31.6 | -23.7 | | 0.370 |
+| ff_cold_high | 7.53 | 3.09 | 0.87 | -31.9 | -24.0 | | 0.722 |
+| ff_hot_high | 2.31 | 1.41 | 0.71 | -32.2 | -24.2 | | 0.868 |
+
+| Corner | min v(e_p) (V) | min v(cs_p) (V) | IF DC (V) | RF VDS - VDSAT (mV) | Bleeder VDS - VDSAT (mV) | Quad loss at the LO peak |
+|---|---|---|---|---|---|---|
+| tt | 0.224 | 0.283 | 0.744 | 231 | 196 | 21 percent |
+| ss_hot_low | 0.258 | 0.289 | 0.670 | 156 | 147 | 15 percent |
+| ss_cold_low | 0.186 | 0.278 | 0.670 | 185 | 144 | 26 percent |
+| ff_cold_high | 0.199 | 0.281 | 0.818 | 320 | 249 | 27 percent |
+| ff_hot_high | 0.269 | 0.294 | 0.818 | 287 | 255 | 15 percent |
+
+The modulation stays below its bound of 0.9 and the RF pair and the bleeders stay in saturation at every corner. The quad loses at most 27 percent of its current at the LO peak, inside its bound of 35 percent. The servo needs vb_bleed from 0.37 V to 0.87 V over the corners, which is the range the common-mode loop must cover.
+
+The LO ratio at 2 degrees lies between -31.6 and -32.3 dBc. That passes the row's limit of -30 dBc at every corner, but misses the sizing's target of -33 dBc, and each corner prints that miss. The steering cannot lower the quad's bias further without breaking the modulation bound at the cold corners or the current floor at the hot ones. At 5 degrees the ratio lies between -23.7 and -24.3 dBc at every corner, so the planted 5 degree fault fails the row everywhere.
+
+The tank improves the ratio by 1.5 dB at tt and at ss_hot_low against the Le-shorted variant. That is the tank's measured effect, far from the factor of 4 (6 dB) of Eq. 5 of the paper (`doc/lo_distortion.md`).
+
+The conversion gain at the two hot corners, 2.3 dB, lies below the row's 3 dB. An .ac at each corner's bias on this build shows why.
+
+| Corner | Peak of the L-section (GHz) | Current gain at the peak | At 2f_LO |
+|---|---|---|---|
+| tt | 2.39 | 1.54 | 1.54 |
+| ss_hot_low | 2.12 | 1.08 | 1.06 |
+| ss_cold_low | 2.31 | 1.83 | 1.82 |
+| ff_cold_high | 2.56 | 1.96 | 1.91 |
+| ff_hot_high | 2.53 | 1.16 | 1.15 |
+
+At 125 C the spiral's resistance is 35 percent higher and the quad, held at the current floor, feeds an RF pair of lower transconductance, so the tank is damped to a current gain near 1.1. The peak also moves by 6 to 12 percent, which the cap bank of the next build step can retune, but retuning alone does not restore the damped gain. The conversion row stays open in `signoff/pending` until its bench, with the bank and the calibration, exists, and the hot corners are the first place where that step must find margin, through more current at 125 C within the 3.6 mA target or a spiral of higher Q.
