@@ -90,7 +90,7 @@ def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0
     """One side's current over an LO period from the table, M1 at the LO phase and M2 opposite.
 
     drain is the mean of e_p and swing the 2f_LO amplitude on it, falling as the current peaks.
-    Returns the mean and the 2f_LO amplitude of the side's current and the samples of one device.
+    Returns the mean and the 2f_LO amplitude of the side's current.
     """
     x = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
     vds = drain - swing * np.cos(2 * x + phase)
@@ -99,19 +99,15 @@ def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0
     lookup = {value: table.curves(temp, QUAD_LENGTH, value)[1]["id_w"] for value in grid_vds}
     vgs_axis = table.axes[tables.GRID.index("vgs")]
     current = np.zeros(SAMPLES)
-    first = np.zeros(SAMPLES)
     for index in range(SAMPLES):
         curve = lookup[round(float(vds[index]), 3)]
-        for number, gate in enumerate(gates):
+        for gate in gates:
             value = float(gate[index])
             if not vgs_axis[0] <= value <= vgs_axis[-1]:
                 raise SizingError(f"the quad's gate reaches {value:.3f} V, outside the table")
-            density = float(np.interp(value, vgs_axis, curve)) * width
-            current[index] += density
-            if number == 0:
-                first[index] = density
+            current[index] += float(np.interp(value, vgs_axis, curve)) * width
     spectrum = np.fft.rfft(current) / SAMPLES
-    return float(current.mean()), float(2 * abs(spectrum[2])), first
+    return float(current.mean()), float(2 * abs(spectrum[2]))
 
 
 def threshold(table, temp, length, vds):
@@ -210,7 +206,7 @@ class Design:
         amplitude = self.stimulus.lo_emf / 2
         lo_coupling = 1 / (2 * math.pi * self.stimulus.f_lo * LO_COUPLING_OHM)
         for _ in range(3):
-            mean, _, _ = quad_currents(quad_table, tt.temp, 1.0, bias, amplitude, DRAIN_LEVEL)
+            mean, _ = quad_currents(quad_table, tt.temp, 1.0, bias, amplitude, DRAIN_LEVEL)
             quad_width = self._unit(side / mean / UNITS, QUAD_FINGER)
             gate_cap = quad_width["w"] * UNITS * quad_table.at_vgs(bias, temp=tt.temp, length=QUAD_LENGTH,
                                                                    vds=DRAIN_LEVEL).cgg_w
@@ -340,10 +336,10 @@ class Design:
         side = round(brentq(offset, sides[crossing[0] - 1], sides[crossing[0]], xtol=0.01), 2)
         drain = devices_drain + cmim_capacitance(side)
         gain, impedance = network(target, geometry, tt.temp, drain, source)
-        mean, second, _ = quad_currents(self.nmos(tt), tt.temp, self.devices["quad"]["w"] * UNITS, self.bias_tt,
+        mean, second = quad_currents(self.nmos(tt), tt.temp, self.devices["quad"]["w"] * UNITS, self.bias_tt,
                                         self.amplitude, DRAIN_LEVEL)
         swing = abs(impedance) * second
-        mean, second, _ = quad_currents(self.nmos(tt), tt.temp, self.devices["quad"]["w"] * UNITS, self.bias_tt,
+        mean, second = quad_currents(self.nmos(tt), tt.temp, self.devices["quad"]["w"] * UNITS, self.bias_tt,
                                         self.amplitude, DRAIN_LEVEL, swing, cmath.phase(impedance))
         return {"geometry": geometry, "side": side, "drain_capacitance": drain, "gain_2flo": abs(gain),
                 "modulation": abs(gain) * second / mean, "quad_modulation": second / mean,
@@ -360,9 +356,9 @@ class Design:
         gain, impedance = network(2 * self.stimulus.f_lo, geometry, corner.temp, drain, source)
 
         def modulation(bias):
-            mean, second, _ = quad_currents(table, corner.temp, width, bias, self.amplitude, DRAIN_LEVEL)
+            mean, second = quad_currents(table, corner.temp, width, bias, self.amplitude, DRAIN_LEVEL)
             swing = abs(impedance) * second
-            mean, second, _ = quad_currents(table, corner.temp, width, bias, self.amplitude, DRAIN_LEVEL, swing,
+            mean, second = quad_currents(table, corner.temp, width, bias, self.amplitude, DRAIN_LEVEL, swing,
                                             cmath.phase(impedance))
             return abs(gain) * second / mean, mean, swing
         # the gate must stay inside the table over the whole LO swing
@@ -396,7 +392,7 @@ class Design:
         bias = self.corner_bias["tt"]
         table = self.nmos(tt)
         width = self.devices["quad"]["w"] * UNITS
-        mean, second, _ = quad_currents(table, tt.temp, width, bias["vb_lo"], self.amplitude, DRAIN_LEVEL, bias["swing"])
+        mean, second = quad_currents(table, tt.temp, width, bias["vb_lo"], self.amplitude, DRAIN_LEVEL, bias["swing"])
         tail = abs(gain) * second
         # each RF device carries half its tail; gm from the table at that density
         self.cs_points = points

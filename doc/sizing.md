@@ -115,4 +115,4 @@ The conversion gain at the two hot corners, 2.3 dB, lies below the row's 3 dB. A
 | ff_cold_high | 2.56 | 1.96 | 1.91 |
 | ff_hot_high | 2.53 | 1.16 | 1.15 |
 
-At 125 C the spiral's resistance is 35 percent higher and the quad, held at the current floor, feeds an RF pair of lower transconductance, so the tank is damped to a current gain near 1.1. The peak also moves by 6 to 12 percent, which the cap bank of the next build step can retune, but retuning alone does not restore the damped gain. The conversion row stays open in `signoff/pending` until its bench, with the bank and the calibration, exists, and the hot corners are the first place where that step must find margin, through more current at 125 C within the 3.6 mA target or a spiral of higher Q.
+At 125 C the spiral's resistance is 35 percent higher and the quad, held at the current floor, feeds an RF pair of lower transconductance, so the tank is damped to a current gain near 1.1. The peak also moves by 6 to 12 percent, which the cap bank of the next build step can retune, but retuning alone does not restore the damped gain. A current floor that rises with absolute temperature, as a constant-gm reference would set it, was tried in a sizing run of this build. It raised the hot corners' current to 2.06 mA at ss_hot_low and 1.90 mA at ff_hot_high, but their gain only to 2.32 and 2.82 dB, since the modulation fell to 0.68, so the floor stays at the design current. The conversion row stays open in `signoff/pending` until its bench, with the bank and the calibration, exists, and the hot corners are the first place where that step must find margin, through more current at 125 C within the 3.6 mA target or a spiral of higher Q.
