@@ -21,7 +21,7 @@ The plan went through one review before any design work began. The reviewers wor
      - The LO drive sets the core current. A 0 dBm source of 50 ohm on an unterminated gate swings it by 0.63 V peak, and at tt the core then draws 2.4 mA instead of its quiescent 0.46 mA. The IF node drops to 0.29 V and the gain to -12 dB. Across the DAC's range of 0.6 to 1.4 times nominal, one step moves the LO-driven current by only 0.4 percent.
      - critical
      - Each LO input is terminated on chip in 50 ohm, which leaves about 0.32 V peak on the gate. The quad, the load, the bleeder and the DAC range are sized from the mean current with the LO applied. For each CI corner the sizing prints the lowest node voltages and the IF DC level at the LO peak.
-     - pending rows ``sizing:mixer`` and ``mixer:spec:supply_current`` until the LO terminations, the sizing at the LO-applied operating point and the conv bench, which prints idd_ma and vif_dc_v, exist
+     - the LO terminations of ``shmixer_core`` and the sizing at the LO-applied operating point, which prints the lowest node voltages and the IF level at each CI corner (``doc/sizing.md``, ``test_predicted_current_against_ngspice``); the conv bench that prints idd_ma and vif_dc_v stays open under ``mixer:spec:supply_current``
    * - 2
      - Nothing holds the IF DC level. With the bleeder in open loop and a 5 kohm load, the gain falls to -14 dB at ff_cold_high and to -31 dB at ff_hot_high with the IF node near 0.3 V, while ss_cold_low pushes the node above the supply. With a 10 kohm load, a bleeder error of 20 uA shifts the IF level by 0.2 V.
      - critical
@@ -31,12 +31,12 @@ The plan went through one review before any design work began. The reviewers wor
      - The tank does little for the distortion row. With lo_180 and lo_270 each moved by 2 degrees, the ratio at tt is -28.2 dBc with the tank tuned and -28.3 dBc with Le shorted. The RF pair's source of about 60 ohm loads a node whose reactance is about 150 ohm, so the network Q is near 1.5. The way the phase error is defined moves the figure by 3 dB on its own.
      - critical
      - The sizing aims for a network Q of at least 3 by trading C_e, Le and the RF transconductance together, and it predicts the ratio from a large-signal transient on the schematic before layout. The row's error is lo_180 alone, moved by 2 degrees, which is the phase that the planted 5 degree fault moves.
-     - row lo_ratio_cs, which already names lo_180 alone, open under ``mixer:spec:lo_ratio_cs`` until the conv bench exists, and the predicted ratio against the schematic run, open under ``sizing:mixer`` and ``proof:prediction`` until the sizing exists
+     - row lo_ratio_cs, which already names lo_180 alone, open under ``mixer:spec:lo_ratio_cs`` until the conv bench exists, and the LO ratio from the sizing's transient on the schematic at the five CI corners, printed beside its target by ``aalsize size`` (``doc/sizing.md``)
    * - 4
      - Mismatch lets 2f_LO through to the IF port. The sigma of the VT difference in the RF pair is about 2.4 mV, and an offset of 2 mV already gives -20 dBc of 2f_LO at the IF, where the row asks for -30 dBc in each of the 30 samples.
      - major
      - A cap_cmim of 1 to 2 pF across the IF outputs brings the residue to about -34 dBc at an offset of 5 mV, for a gain loss of 0.2 dB.
-     - the IF cap_cmim of 30 by 30 um, drawn in the schematic and the layout, and rows if_2flo_mc and if_flo_mc, open under ``mixer:spec:if_2flo_mc`` and ``mixer:spec:if_flo_mc`` until the conv bench exists
+     - the IF cap_cmim, sized by ``aalsize size`` for a differential pole at 120 MHz and drawn in the schematic and the layout, and rows if_2flo_mc and if_flo_mc, open under ``mixer:spec:if_2flo_mc`` and ``mixer:spec:if_flo_mc`` until the conv bench exists
    * - 5
      - The CI time does not close. With a calibration inside every bench, probe windows of 100 ns and separate decks for conversion and distortion, the mismatch stage alone takes about 81 minutes on 2 cores. A 200 ns transient of the full schematic costs 18 s of one core.
      - critical
@@ -46,7 +46,7 @@ The plan went through one review before any design work began. The reviewers wor
      - The tank rule yields a spiral that cannot be built. Sized from the bare drain capacitance, about 105 fF with the bank, Le comes to about 42 nH and 298 um across, and the two spirals fill a box of 0.34 mm2. The same rule drives the quad into triode, and the gain peak lies about 17 percent away from the bare LC resonance.
      - major
      - A fixed cap_cmim of about 200 fF at each LO drain node brings Le near 10 nH, about 0.085 mm2 each and a box near 0.25 mm2 for the pair. The sizing works at the gain peak of the loaded L-section, and the bank spans plus and minus 13 percent.
-     - the fixed cap_cmim at e_p and e_n, 11.5 by 11.5 um and drawn in the schematic and the layout, the area row, which signoff measures at 139010 um2 against its limit of 300000 um2, and the spiral model's tests ``test_mohan_against_segment_sum`` and ``test_python_against_ngspice`` in ``tests/test_spiral.py``. The sizing at the gain peak stays open under ``sizing:mixer`` and ``proof:prediction`` until the sizing and its resonance test exist, and the bank's range under ``mixer:spec:trim_cap_step`` until the trim bench exists.
+     - the fixed cap_cmim at e_p and e_n, now sized by ``aalsize size`` for the gain peak of the loaded L-section at 2f_LO, the area row, which signoff measures against its limit of 300000 um2, the spiral model's tests ``test_mohan_against_segment_sum`` and ``test_python_against_ngspice`` in ``tests/test_spiral.py``, and ``test_predicted_resonance_against_ngspice`` and ``test_predicted_resonance_against_the_extracted_netlist``. The bank's range stays open under ``mixer:spec:trim_cap_step`` until the trim bench exists.
    * - 7
      - A planted fault can be absorbed or undone. The bank and the calibration recover an error in Le from -14 to +18 percent, and re-sizing Le from the extraction undoes a larger one. Halving the RF pair raised the gain at ff_hot_high through the IF level. The 5 degree fault fails at one corner only while that corner's margin lies between about 1 and 5 dB.
      - major
@@ -66,7 +66,7 @@ The plan went through one review before any design work began. The reviewers wor
      - The spirals' substrate capacitance was counted twice in the own extraction, once in the model and once as wiring. That is about 45 fF at each end, and it moves the resonance by about -5 percent.
      - minor
      - The substrate branches stand in one place in each netlist. The own extraction sets the model's switch parameter that leaves them out and carries the same capacitance as wiring.
-     - ``test_substrate_branches_stand_once`` in ``tests/test_extract.py``, which asserts ``substrate=0`` on both spirals and the model's substrate capacitance as wiring at each of the four spiral ends. The .ac resonance check on the extracted netlist stays open under ``proof:prediction``.
+     - ``test_substrate_branches_stand_once`` in ``tests/test_extract.py``, which asserts ``substrate=0`` on both spirals and the model's substrate capacitance as wiring at each of the four spiral ends. The .ac on the extracted netlist is ``test_predicted_resonance_against_the_extracted_netlist`` in ``tests/test_sizing.py``.
    * - 11
      - The calibration could void its own run or pick the wrong code. Gain is not monotonic in the bias, with 2.35, 1.02 and -7.2 dB at 0.50, 0.55 and 0.60 V at tt. ngspice's ``fourier`` fails on a span of exactly one period, and signoff judges every value printed under a figure's name.
      - major
@@ -101,7 +101,7 @@ These cases came from a reading of the plan and the specification, without simul
      - The .ac runs (common-mode loop gain, tank resonance) linearise the mixer with the LO off, where the core current is a fraction of its LO-on mean. The bleeders may then be off and the RF pair's transconductance, and with it the network Q and the resonance, far from their working values.
      - major
      - Every .ac run first shifts the LO gate bias until the core current equals the LO-on mean at that corner and code. The common-mode loop is also checked with a current step in a transient with the LO applied.
-     - pending rows ``mixer:spec:trim_cap_step``, ``mixer:spec:conversion_gain`` and ``proof:prediction``
+     - the .ac benches of ``aalsize size`` and ``tests/test_sizing.py``, which set the quad's gate to the bias that draws the LO-on mean current; the trim bench's .ac and the loop's current step stay open under ``mixer:spec:trim_cap_step`` and ``mixer:spec:conversion_gain``
    * - 4
      - DAC monotonicity and DNL are judged only at the corners, where the binary mirror legs match perfectly. With 8 percent sigma on a unit leg, the step from code 7 to 8 has a sigma of about 0.31 LSB.
      - major

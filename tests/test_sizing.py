@@ -238,13 +238,13 @@ def test_predicted_resonance_against_ngspice(built, at_tt):
     assert at_tt[1]["idd_ma"] == pytest.approx(at_tt[0]["idd_ma"], rel=0.15)
 
 
-# A listed miss, open under proof:prediction in signoff/pending: the layout's wire resistance in the quad's and
-# the RF pairs' paths damps the tank and lowers the quad's current, so the extracted peak lies about 16 percent low.
-@pytest.mark.xfail(reason="listed miss: extracted wire resistance damps the tank, see proof:prediction", strict=False)
-def test_predicted_resonance_against_the_extracted_netlist(built, spec, tt, tmp_path):
+def test_predicted_resonance_against_the_extracted_netlist(built, spec, tt, tmp_path, at_tt):
     netlists = benches.extracted(tmp_path, OWN)
     found = benches.ac(spec, tt, built["report"]["prediction"]["bias"], tmp_path / "ac", netlists)
     assert found["peak_hz"] == pytest.approx(built["report"]["prediction"]["resonance_hz"], rel=0.05)
+    # the layout's wire resistance must neither starve the quad nor damp the tank
+    assert found["idd_ma"] == pytest.approx(at_tt[1]["idd_ma"], rel=0.05)
+    assert found["gain_peak"] == pytest.approx(at_tt[1]["gain_peak"], rel=0.10)
 
 
 def test_unknown_kit_fails(spec, tt, tmp_path):

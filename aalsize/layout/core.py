@@ -125,8 +125,7 @@ def _resistor(layout, size):
 
 
 def _plan(parts, sizes, units):
-    plan = types.SimpleNamespace(pitch={}, finger={}, shared={}, middle={})
-    half = 0.0
+    plan = types.SimpleNamespace(pitch={}, finger={}, shared={}, middle={}, half={})
     for group in ("quad", "rf"):
         members = [unit for unit in units if unit["place"][0] == group]
         boxes = [parts.active[_key(unit)] for unit in members]
@@ -135,8 +134,8 @@ def _plan(parts, sizes, units):
         plan.finger[group] = max(area.height() for area in boxes)
         plan.shared[group] = min(area.height() for area in boxes)
         plan.middle[group] = (min(columns) + max(columns)) / 2
-        half = max(half, (max(columns) - plan.middle[group]) * plan.pitch[group] + max(area.width() for area in boxes) / 2)
-    ring_half = drawing.ceil(half + CLEAR + RING)
+        plan.half[group] = (max(columns) - plan.middle[group]) * plan.pitch[group] + max(area.width() for area in boxes) / 2
+    ring_half = drawing.ceil(max(plan.half.values()) + CLEAR + RING)
 
     e_offset, cs_offset = _spiral_leads(sizes["le"])
     first_down = ring_half + 4.0
@@ -174,6 +173,10 @@ def _plan(parts, sizes, units):
     # units of one row share their bottom edge, so the tracks keep to the height that every unit covers
     plan.drain_y = {row: _drain_tracks(bottom, plan.shared[row[0]], plan.gate_side[row], DRAIN_TRACKS[row])
                     for row, bottom in plan.row_bottom.items()}
+    # the vss runner fills the room between the vb_bleed and if_n runners, and the plate over the quad takes it
+    plan.vss_span = (drawing.snap(centre + RUNNER / 2 + GAP / 2), drawing.snap(centre + plan.if_x - RUNNER / 2 - GAP / 2))
+    plate_half = drawing.ceil(max(plan.half["quad"], plan.vss_span[1] - centre))
+    plan.plate = drawing.box(centre - plate_half, ring_bottom, centre + plate_half, quad_top)
 
     plan.exit_x = {}
     for n, (left, right) in enumerate(DOWN):
@@ -254,6 +257,7 @@ def _band(plan, parts, band):
     plan.if_y = drawing.ceil(load_top + GAP + LINE / 2)
     plate = parts.filter.plate
     plan.filter_y = drawing.snap(max(plan.if_y, band + plate.height() / 2))
+    plan.filter_top = plan.filter_y + plate.height() / 2
     block_top = max(plan.filter_y + plate.height() / 2, plan.if_y + STACK / 2)
 
     plan.plate_bottom = band
@@ -309,13 +313,17 @@ def _device(cell, parts, plan, unit, taps):
         if net == "vss" and "vss" not in tracks:
             drawing.rect(cell, "Metal1", drawing.box(stripe.left, stripe.top, stripe.right, plan.ring.top - RING / 2))
             continue
-        y, _ = tracks[TRACK_OF.get(net, net)]
-        drawing.via1_pad(cell, stripe.center().x, y)
+        # the row on the ring's bottom side also takes its vss stripes straight into the ring
+        if net == "vss" and side == "above":
+            drawing.rect(cell, "Metal1", drawing.box(stripe.left, plan.ring.bottom + RING / 2, stripe.right, stripe.bottom))
+        y, thickness = tracks[TRACK_OF.get(net, net)]
+        drawing.via1_pad(cell, stripe.center().x, y, thickness)
         taps.setdefault(("drain", (group, row), net), []).append(stripe.center().x)
 
 
 def _tracks(cell, plan, taps):
-    """Metal2 tracks from the vias to the ring (vss), the tank stacks or the runners. Returns {net: [track boxes]}."""
+    """Metal2 tracks from the vias to the ring (vss), the tank stacks or the runners. Returns {net: [boxes]}, the
+    tracks of the runners' nets and the TopMetal1 landings of the tank nets."""
     ring = plan.ring
     tracks = {}
     for (kind, place, net), xs in taps.items():
@@ -337,37 +345,65 @@ def _tracks(cell, plan, taps):
             reach = RUNNER / 2
         track = drawing.box(min(x - reach, min(xs) - 0.2), bottom, max(x + reach, max(xs) + 0.2), top)
         drawing.rect(cell, "Metal2", track)
-        drawing.via(cell, drawing.box(x - reach, bottom, x + reach, top), "Metal2", "Metal3")
         if net in TANK:
-            drawing.stack(cell, drawing.centred(x, y, STACK, STACK), "Metal3", "TopMetal1")
+            tracks.setdefault(net, []).append(_tank_stack(cell, plan, place, track, x))
+            continue
+        drawing.via(cell, drawing.box(x - reach, bottom, x + reach, top), "Metal2", "Metal3")
         tracks.setdefault(net, []).append(track)
     return tracks
 
 
+def _tank_stack(cell, plan, row, track, slot):
+    """The via stack from a tank net's track up to TopMetal1 at its slot, whose box is returned. An RF pair's cs
+    track also gets a Metal3 strap as high as the row, and the stack runs along it up to the room that the
+    runners over the ring need, on both sides alike. The drains keep to their track alone, since a strap there
+    would add to C_e."""
+    y = track.center().y
+    if row[0] == "quad":
+        drawing.via(cell, drawing.box(slot - STACK / 2, track.bottom, slot + STACK / 2, track.top), "Metal2", "Metal3")
+        landing = drawing.centred(slot, y, STACK, STACK)
+        drawing.stack(cell, landing, "Metal3", "TopMetal1")
+        return landing
+    bottom = min(plan.row_bottom[row], y - STACK / 2)
+    top = max(plan.row_bottom[row] + plan.shared[row[0]], y + STACK / 2)
+    drawing.rect(cell, "Metal3", drawing.box(track.left, bottom, track.right, top))
+    drawing.via(cell, track, "Metal2", "Metal3")
+    clear = plan.supply_x + RUNNER / 2 + GAP / 2
+    if slot < plan.centre:
+        landing = drawing.box(slot - STACK / 2, bottom, min(track.right, plan.centre - clear), top)
+    else:
+        landing = drawing.box(max(track.left, plan.centre + clear), bottom, slot + STACK / 2, top)
+    drawing.stack(cell, landing, "Metal3", "TopMetal1")
+    return landing
+
+
 def _tank(cell, parts, plan, tracks, ports):
-    """TopMetal1 from the tank stacks to the top pads, and the tank capacitors on the e runners,
-    their bottom plates tied to the ring's top corners on Metal5."""
+    """TopMetal1 from the tank stacks to the top pads, and the tank capacitors on the e runners, their bottom
+    plates joined on Metal5 over the ring's top side and tied to its top corners."""
     ring = plan.ring
     for net in TANK:
         x = plan.exit_x[net]
         slot = plan.slot["left" if x < plan.centre else "right"]
-        ys = [track.center().y for track in tracks[net]]
-        for y in ys:
-            drawing.rect(cell, "TopMetal1", drawing.box(min(slot, x) - STACK / 2, y - STACK / 2,
-                                                        max(slot, x) + STACK / 2, y + STACK / 2))
-        drawing.rect(cell, "TopMetal1", drawing.box(x - STACK / 2, min(ys) - STACK / 2, x + STACK / 2, plan.height))
+        landings = tracks[net]
+        for landing in landings:
+            drawing.rect(cell, "TopMetal1", drawing.box(min(slot, x) - STACK / 2, landing.bottom,
+                                                        max(slot, x) + STACK / 2, landing.top))
+        bottom = min(landing.bottom for landing in landings)
+        drawing.rect(cell, "TopMetal1", drawing.box(x - STACK / 2, bottom, x + STACK / 2, plan.height))
         ports[net] = drawing.box(x - PAD / 2, plan.height - PAD, x + PAD / 2, plan.height)
     plate = parts.tank_plate
+    placed = []
     for net in ("e_p", "e_n"):
         x = plan.exit_x[net]
         shift = drawing.place(cell, parts.tank, (x - plate.center().x, plan.tank_bottom - plate.bottom))
-        placed = plate.transformed(shift)
-        left = x < plan.centre
-        corner = drawing.box(ring.left, ring.top - RING, ring.left + RING, ring.top) if left else \
-            drawing.box(ring.right - RING, ring.top - RING, ring.right, ring.top)
+        placed.append(plate.transformed(shift))
+    for corner in (drawing.box(ring.left, ring.top - RING, ring.left + RING, ring.top),
+                   drawing.box(ring.right - RING, ring.top - RING, ring.right, ring.top)):
         drawing.stack(cell, corner, "Metal1", "Metal5")
-        edge = placed.right if left else placed.left
-        drawing.rect(cell, "Metal5", drawing.box(min(edge, corner.left), corner.bottom, max(edge, corner.right), corner.top))
+    # The tank current between the two sides flows from one bottom plate to the other, so a Metal5 strap as
+    # high as the plates reach above the ring joins them directly rather than through the ring's Metal1.
+    left, right = placed
+    drawing.rect(cell, "Metal5", drawing.box(left.right - 1.0, ring.top - RING, right.left + 1.0, left.top))
 
 
 def _if_block(cell, parts, plan, ports):
@@ -436,7 +472,7 @@ def _bleeders(cell, parts, plan, ports):
                     if number % 2 == 0:
                         drawing.rect(cell, "Metal1", drawing.box(stripe.left, stripe.top, stripe.right, tap.bottom + 0.1))
                     else:
-                        drawing.via1_pad(cell, stripe.center().x, heights.drain)
+                        drawing.via1_pad(cell, stripe.center().x, heights.drain, plan.drain_width)
                         drains.append(stripe.center().x)
                 # gate bar below, carried outward to its landing
                 bar = drawing.gate_tie(cell, device, "below")
@@ -456,11 +492,8 @@ def _bleeders(cell, parts, plan, ports):
         drawing.rect(cell, "Metal2", drawing.box(centre - reach, heights.tap - LINE / 2, centre + reach, heights.tap + LINE / 2))
         drawing.rect(cell, "Metal2", drawing.box(min(landing.left for landing in landings), heights.bleed - LINE / 2,
                                                  max(landing.right for landing in landings), heights.bleed + LINE / 2))
-        drawing.via(cell, drawing.centred(centre, heights.bleed, RUNNER, LINE), "Metal2", "Metal3")
-    # The vb_bleed pad's runner, and vdd's in _supplies, cross the ring on Metal3 to reach rows above it.
     _pad(cell, ports, BLEED_GATE, centre)
-    top = max(heights.bleed for heights in plan.row_y) + LINE / 2
-    drawing.rect(cell, "Metal3", drawing.box(centre - RUNNER / 2, PAD / 2, centre + RUNNER / 2, top))
+    _riser(cell, plan, centre, [heights.bleed for heights in plan.row_y])
 
 
 def _inputs(cell, parts, plan, ports):
@@ -475,7 +508,7 @@ def _inputs(cell, parts, plan, ports):
         shift = drawing.place(cell, capacitor.cell, (x - capacitor.plate.center().x, plan.plate_bottom - capacitor.plate.bottom))
         plate, top = capacitor.plate.transformed(shift), capacitor.top.transformed(shift)
         # the pad on the plus terminal, the top plate
-        _pad(cell, ports, port, x, stacked=False)
+        _pad(cell, ports, port, x, width=None)
         strip = max(drawing.minimum_width("TopMetal1"), min(PAD, top.width()))
         drawing.rect(cell, "TopMetal1", drawing.box(x - strip / 2, PAD / 2, x + strip / 2, top.bottom + min(STACK, top.height() / 2)))
         shift = drawing.place(cell, resistor.cell, (x - resistor.outline.center().x, plan.bias_bottom - resistor.outline.bottom))
@@ -520,26 +553,53 @@ def _channel(cell, plan, tracks):
 
 
 def _supplies(cell, plan, ports):
-    """The vdd pad up to the loads' vdd line and on to the bleeders' taps, and the vss pad up to the bottom of
-    the guard ring."""
+    """The vdd pad up to the loads' vdd line and on to the bleeders' taps, and the vss pad up to the plate over
+    the quad, which holds the quad's vss tracks and the guard ring's bottom side."""
     vdd = drawing.snap(plan.centre - plan.supply_x)
     _pad(cell, ports, "vdd", vdd)
-    taps = [heights.tap for heights in plan.row_y]
-    drawing.rect(cell, "Metal3", drawing.box(vdd - RUNNER / 2, PAD / 2, vdd + RUNNER / 2, max(taps) + LINE / 2))
-    for y in (plan.vdd_y, *taps):
-        drawing.via(cell, drawing.centred(vdd, y, RUNNER, LINE), "Metal2", "Metal3")
+    _riser(cell, plan, vdd, [plan.vdd_y] + [heights.tap for heights in plan.row_y])
+    # The quad's whole current returns here, on Metal3 as wide as the runners beside it allow and on Metal4 above
+    # the IF capacitor. Metal4 under the capacitor would load only if_n, whose bottom plate faces it.
     vss = drawing.snap(plan.centre + plan.supply_x)
-    _pad(cell, ports, "vss", vss)
-    tie = drawing.box(vss - STACK / 2, plan.ring.bottom, vss + STACK / 2, plan.ring.bottom + RING)
-    drawing.stack(cell, tie, "Metal1", "Metal3")
-    drawing.rect(cell, "Metal3", drawing.box(vss - RUNNER / 2, PAD / 2, vss + RUNNER / 2, tie.top))
+    _pad(cell, ports, "vss", vss, PAD)
+    plate = plan.plate
+    ring = plan.ring
+    left, right = plan.vss_span
+    drawing.rect(cell, "Metal3", drawing.box(left, PAD / 2, right, plate.bottom))
+    bottom = drawing.ceil(plan.filter_top + GAP / 2)
+    drawing.via(cell, drawing.box(left, bottom, right, bottom + STACK), "Metal3", "Metal4")
+    drawing.via(cell, drawing.box(left, plate.bottom - STACK, right, plate.bottom), "Metal3", "Metal4")
+    drawing.rect(cell, "Metal4", drawing.box(left, bottom, right, plate.bottom))
+    drawing.rect(cell, "Metal3", plate)
+    drawing.stack(cell, drawing.box(plate.left, ring.bottom, plate.right, ring.bottom + RING), "Metal1", "Metal3")
+    for row, tracks in plan.drain_y.items():
+        if "vss" in tracks:
+            y, thickness = tracks["vss"]
+            drawing.via(cell, drawing.box(plate.left, y - thickness / 2, plate.right, y + thickness / 2), "Metal2", "Metal3")
 
 
-def _pad(cell, ports, net, x, stacked=True):
-    """A pad on the bottom edge, over a via stack from Metal3 unless its net arrives on TopMetal1."""
+def _riser(cell, plan, x, lines):
+    """A runner from its pad up to the Metal2 lines at the heights lines, on Metal3 to those below the ring and
+    on Metal4 over it to those above, since the vss plate and the cs straps hold Metal3 inside the ring."""
+    below = [y for y in lines if y < plan.ring.bottom]
+    above = [y for y in lines if y > plan.ring.top]
+    top = max(below)
+    drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, PAD / 2, x + RUNNER / 2, top + LINE / 2))
+    for y in below:
+        drawing.via(cell, drawing.centred(x, y, RUNNER, LINE), "Metal2", "Metal3")
+    if above:
+        drawing.via(cell, drawing.centred(x, top, RUNNER, LINE), "Metal3", "Metal4")
+        drawing.rect(cell, "Metal4", drawing.box(x - RUNNER / 2, top - LINE / 2, x + RUNNER / 2, max(above) + LINE / 2))
+        for y in above:
+            drawing.stack(cell, drawing.centred(x, y, RUNNER, LINE), "Metal2", "Metal4")
+
+
+def _pad(cell, ports, net, x, width=STACK):
+    """A pad on the bottom edge, over a via stack of the given width from Metal3, or none (width None) where its
+    net arrives on TopMetal1."""
     ports[net] = drawing.box(x - PAD / 2, 0.0, x + PAD / 2, PAD)
-    if stacked:
-        drawing.stack(cell, drawing.centred(x, PAD / 2, STACK, STACK), "Metal3", "TopMetal1")
+    if width:
+        drawing.stack(cell, drawing.centred(x, PAD / 2, width, width), "Metal3", "TopMetal1")
 
 
 def _landing(head):

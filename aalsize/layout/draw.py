@@ -191,11 +191,15 @@ def gate_tie(cell, device, side):
     return rect(cell, "Metal1", metal)
 
 
-def via1_pad(cell, x, y):
-    """A Metal1 landing and one Via1 at (x, y), for a narrow Metal1 stripe under a Metal2 track."""
-    size, _, enclosure, _ = _cut_rules("Via1")
-    rect(cell, "Metal1", centred(x, y, size + 2 * SIDE, size + 2 * enclosure))
-    rect(cell, "Via1", centred(x, y, size, size))
+def via1_pad(cell, x, y, height=0.0):
+    """A Metal1 landing with a column of Via1 at (x, y), for a narrow Metal1 stripe under a Metal2 track: as many
+    cuts as the track's height holds, and at least one."""
+    size, space, enclosure, _ = _cut_rules("Via1")
+    count = max(1, int(math.floor((height - 2 * enclosure - size) / (size + space) + 1e-9)) + 1)
+    span = size + (count - 1) * (size + space)
+    rect(cell, "Metal1", centred(x, y, size + 2 * SIDE, span + 2 * enclosure))
+    for number in range(count):
+        rect(cell, "Via1", centred(x, y - span / 2 + size / 2 + number * (size + space), size, size))
 
 
 def guard_ring(cell, outer, ring_width):

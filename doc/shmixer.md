@@ -33,7 +33,7 @@ Every transistor is a repeated unit instance, so the schematic and the layout ho
 
 The NMOS and PMOS entries give w, l and the finger count ng, the rppd and cap_cmim entries w and l, and le the inductor2 parameters w, s, d and nr_r. Each resistor's third terminal is on `vss`, the bleeders' bulk on `vdd`, and each coupling capacitor's plus terminal, its top plate, is on the pad. The bleeder entry is the whole device of one side. A bleeder of more than 16 fingers (`BLEEDER_FINGERS`) becomes as few instances as keep each within that count, with finger counts that differ by one at most and the same finger width, so that together they hold the entry's w and ng. A bleeder of 71 fingers, for example, becomes instances of 15, 14, 14, 14 and 14 fingers.
 
-With the spiral's 15.5 ohm of series resistance at 2.4 GHz (doc/spiral.md) and C_e near 450 fF, whose reactance is 147 ohm, the network Q reaches 3 only when gm5 + gm6 is at least about 30 mS. The plan's 15 mS per RF device therefore leaves no margin for that row.
+`aalsize size` (`doc/sizing.md`) chooses every size. It puts the gain peak of the loaded L-section at 2f_LO and holds the 2f_LO modulation of the current into the RF pair below its mean, rather than aiming at a network Q. It also rounds the bleeder up to whole instances of 16 fingers, so that the layout repeats one instance.
 
 ## Sizes record
 
@@ -71,22 +71,47 @@ A missing entry or field, an unknown field, a value that is not a number, a miss
 
 `aalsize/layout/` draws both cells with klayout.db and the SG13_dev PCells. It places everything from the sizes record and the PCells' own extents, so a new record moves the devices and their wiring without any hand-set coordinate. The two spirals sit side by side above the core, the right one the mirror image of the left, with 10 um between their outlines so that their no-fill markers stay separate. The core lies centred below them, and its TopMetal1 pads for `e_p`, `cs_p`, `cs_n` and `e_n` sit straight under the spiral leads, so each feed line is a short vertical strip.
 
-Inside the core a closed ptap guard ring holds the LO quad in two common-centroid rows (M1 M2 M3 M4 M4 M3 M2 M1 over M4 M3 M2 M1 M1 M2 M3 M4, a dummy at each end) and the RF units interdigitated in one row. The tank capacitors sit at the ring's top corners. Every new device lies outside the ring. The bleeders sit next to it within its width, in rows that hold `if_p`'s instances left of the centre line and `if_n`'s mirrored on the right. A bleeder that fits takes one row below the ring. A wider one takes as many rows as it needs, placed alternately below and above the ring so that they stay balanced about it, and the `vdd` and `vb_bleed` runners then cross the ring on Metal3 to reach the rows above. Each row lies in one NWell, and an ntap strip on `vdd` runs along every instance, which meets the kit's latch-up rules LU.a and LU.b. The drains of a side run out on one track to its IF runner, and the gates reach a `vb_bleed` line under each row.
+Inside the core a closed ptap guard ring holds the LO quad in two common-centroid rows (M1 M2 M3 M4 M4 M3 M2 M1 over M4 M3 M2 M1 M1 M2 M3 M4, a dummy at each end) and the RF units interdigitated in one row. The tank capacitors sit at the ring's top corners. Every new device lies outside the ring. The bleeders sit next to it within its width, in rows that hold `if_p`'s instances left of the centre line and `if_n`'s mirrored on the right. A bleeder that fits takes one row below the ring. A wider one takes as many rows as it needs, placed alternately below and above the ring so that they stay balanced about it, and the `vdd` and `vb_bleed` runners then cross the ring on Metal4 to reach the rows above. Each row lies in one NWell, and an ntap strip on `vdd` runs along every instance, which meets the kit's latch-up rules LU.a and LU.b. The drains of a side run out on one track to its IF runner, and the gates reach a `vb_bleed` line under each row.
 
 Below the lower bleeder row a Metal4 channel carries the gate and IF runners that leave the ring to a band above the bottom edge. The band holds the IF capacitor with the loads in its middle and an input column on each side for every input, the RF columns nearest the middle. Each column stacks the pad, the coupling capacitor and the bias resistor, with a Metal5 spine from the capacitor's bottom plate, the gate net, up to the channel. The bias resistors reach Metal2 lines for `vb_lo` and `vb_rf`, whose pads sit at the two outer ends of the bottom edge. The other ports, `vdd`, `vss`, `vb_bleed`, `if_p` and `if_n`, have their pads on the bottom edge between the columns. Every port is a labelled TopMetal1 pad in the core, and the top cell labels a copy of each pin.
 
-The figures below are those of the provisional record that stands in for the sizing's output in this release.
+### Wiring of the tank and the quad
+
+The quad's return, the RF pairs' sources and the tank capacitors carry the core current or the tank's circulating current, and resistance there lowers the quad's current and damps the tank. Their wiring is therefore short and wide.
+
+| Net | Wiring |
+|---|---|
+| vss | The pad's via stack is as wide as the pad. A Metal3 runner fills the room between the `vb_bleed` and `if_n` runners, with Metal4 in parallel above the IF capacitor, and ends in a Metal3 plate over the whole quad. The plate reaches both rows' `vss` tracks through rows of Via2 and the ring's bottom side through a via stack, and the lower row's source stripes also run straight into that side. |
+| cs_p, cs_n | Each cs track carries a Metal3 strap as high as the RF row, stacked up to TopMetal1 along the row except within 9.5 um of the centre line, which the `vdd` and `vb_bleed` runners need where they cross the ring. |
+| C_e return | A Metal5 strap over the ring's top side joins the two tank capacitors' bottom plates, so the tank current between the two sides does not pass through the ring's Metal1. |
+| e_p, e_n | The drain tracks stay on Metal2 alone. Their resistance lies in series with the quad's drains, which act as current sources, whereas a strap would add to C_e and lower the peak. |
+
+Every source/drain stripe reaches its Metal2 track through as many Via1 as the track's height holds. Metal4 runs over the ring only for the `vdd` and `vb_bleed` runners, so Metal3 inside the ring is free for the plate and the straps.
+
+### Figures
+
+The figures below are those of the sizes record that `make size` writes.
 
 | Figure | Value |
 |---|---|
-| shmixer box | 454.72 by 372.38 um |
-| shmixer.area_um2 | 169329 |
-| shmixer_core box | 407.20 by 145.02 um |
-| shmixer_core.area_um2 | 59052 |
-| shmixer.wiring_fF | 973.2 |
-| shmixer_core.wiring_fF | 832.2 |
+| shmixer box | 408.94 by 351.70 um |
+| shmixer.area_um2 | 143824 |
+| shmixer_core box | 408.94 by 148.38 um |
+| shmixer_core.area_um2 | 60679 |
+| shmixer.wiring_fF | 1457.1 |
+| shmixer_core.wiring_fF | 1348.9 |
 
-The figures come from `signoff run signoff/mixer.toml --only drc,lvs,pex -v` on the views that `make views` builds from that record. The core is wider than before but stays inside the spirals' width, so the band and the bleeders add only height.
+The figures come from `signoff run signoff/mixer.toml --only drc,lvs,pex -v` on the views that `make views` builds from that record. The core stays within the spirals' width, so the band and the bleeder rows add only height.
+
+The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and the quad at the prediction's bias, gives the figures below on the schematic and on the own extracted netlist. The sizing predicts the peak at 2.406 GHz with its estimate of the wiring.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Peak of the current gain into the spiral | 2.39 GHz | 2.35 GHz |
+| Current gain at the peak | 1.54 | 1.47 |
+| Supply current | 2.05 mA | 1.98 mA |
+
+With every wire resistor of the extracted netlist divided by 1000, the peak moves to 2.37 GHz, the gain to 1.54 and the supply current to 2.05 mA, so the remaining shift of the peak comes from the wiring's capacitance.
 
 ## Layout-geometry check
 
@@ -106,4 +131,4 @@ The check extracts the core's NMOS fingers with KLayout's netlist extractor and 
 
 ## Sign-off
 
-DRC, LVS and pex pass on both cells, and `make check-layout` passes, with the provisional record and with the second record of the tests, `tests/cases/shmixer_sizes_second.json`, which moves every size but the spiral's (for example coupling capacitors of 30 by 30 um, bleeders of w 10 um, l 0.3 um and 2 fingers, and an RF unit of w 32 um). Both were checked with `signoff run signoff/mixer.toml --only drc,lvs,pex` in this release, and the other checks of a whole run were not. LVS of `shmixer` runs through the kit's KLayout deck, which extracts each spiral as an inductor2 with its substrate terminal and orders its two ends by x. For that reason the right spiral's instance lists `cs_n` first. Every specification row but the area stands open in `signoff/pending` until its bench exists.
+DRC, LVS and pex pass on both cells, and `make check-layout` passes, with the record that `make size` writes and with the second record of the tests, `tests/cases/shmixer_sizes_second.json`, which moves every size but the spiral's (for example coupling capacitors of 30 by 30 um, bleeders of w 10 um, l 0.3 um and 2 fingers, and an RF unit of w 32 um). The second record was checked with `signoff run signoff/mixer.toml --only drc,lvs,pex`, and the sized record with a whole `signoff run` in CI. LVS of `shmixer` runs through the kit's KLayout deck, which extracts each spiral as an inductor2 with its substrate terminal and orders its two ends by x. For that reason the right spiral's instance lists `cs_n` first. Every specification row but the area stands open in `signoff/pending` until its bench exists.

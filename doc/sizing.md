@@ -77,7 +77,7 @@ The predictions are made at tt at the sizing's bias before steering. `tests/test
 | Gain peak of the loaded L-section | 2.414 GHz without wiring | 2.39 GHz | 5 percent |
 | 2f_LO modulation into the RF pair | 0.79 | 0.90 | none, the steering acts on the simulated value |
 
-With the layout's wiring the model puts the peak at 2.406 GHz. The .ac on the own extracted netlist peaks at 2.03 GHz with a current gain of only 1.06, and draws 1.49 mA where the schematic draws 2.05 mA at the same bias. Divided by 1000, the extracted wire resistors give 2.35 GHz, a gain of 1.53 and 2.05 mA, so the wire resistance in the quad's and the RF pairs' paths, and not the wiring capacitance, moves the extracted tank. The test stands as a listed miss under `proof:prediction`.
+With the layout's wiring the model puts the peak at 2.406 GHz. The .ac on the own extracted netlist, at the same bias, peaks at 2.35 GHz (2.3 percent low) with a current gain of 1.47 against the schematic's 1.54, and draws 1.98 mA against 2.05 mA. The test holds the peak within 5 percent of the prediction, and the current and the gain within 5 and 10 percent of the schematic's, since the first layout's wire resistance in the vss return, the cs tracks and the tank capacitors' return had moved the extracted peak to 2.03 GHz, its gain to 1.06 and its current to 1.49 mA.
 
 ## Corner figures
 
