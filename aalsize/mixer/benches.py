@@ -49,7 +49,7 @@ def plan(spec):
         raise BenchError(f"the specification has no plan.{error.args[0]}") from None
     except (TypeError, ValueError) as error:
         raise BenchError(f"a plan value is not a number: {error}") from None
-    if not abs(2 * f_lo - f_rf) == f_if or min(f_lo, f_rf, f_if, source, load) <= 0:
+    if not math.isclose(abs(f_rf - 2 * f_lo), f_if, rel_tol=1e-9) or min(f_lo, f_rf, f_if, source, load) <= 0:
         raise BenchError(f"the plan must give f_RF - 2 f_LO = f_IF with positive values, not {f_rf:g} - 2 x {f_lo:g} "
                          f"against {f_if:g}")
     return Plan(f_lo, f_rf, f_if, emf(lo_dbm, source), emf(rf_dbm, source), source, load)

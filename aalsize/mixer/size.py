@@ -2,6 +2,7 @@
 import cmath
 import json
 import math
+import os
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
@@ -23,11 +24,11 @@ BLEEDER_LENGTH, BLEEDER_FINGER = 1.0, 5.0
 # each corner's bias keeps, and leaves the specification's 3.6 mA (4 mA less its margin) room for the bias
 # cell and DAC of the next build step.
 CORE_CURRENT = 1.7e-3
-# The quad's gate bias above its threshold at tt. It sets how far the quad switches, and with it the
-# 2f_LO modulation depth and the LO ratio. The transient steering moves it.
+# The quad's gate bias above its threshold at tt, from which its width is sized. Each corner's bias is then
+# set for the modulation target and moved by the transient steering.
 QUAD_OVERDRIVE = 0.06
-OVERDRIVE_STEP = 0.015
 STEERING_ROUNDS = 3
+BIAS_STEP = 0.02
 # mean of e_p at tt, set through vb_rf
 DRAIN_LEVEL = 0.30
 RF_GMID = 22.0
@@ -192,7 +193,7 @@ class Design:
         tt = self.tt
         side = CORE_CURRENT / 2
         spirals = [spiral_geometry(candidate) for candidate in SPIRALS]
-        # first estimate of the spiral's DC drop, refined with the chosen spiral
+        # the DC drop of the smallest candidate; the larger ones add a few millivolts
         le_dc = spiral.elements(*spirals[0], frequency=1.0).resistance
         cs = DRAIN_LEVEL + side * le_dc
         if_level = IF_SHARE * tt.vdd
@@ -482,8 +483,6 @@ def target(spec, name):
         raise SizingError(f"the specification has no targets.{name} with max and margin") from None
 
 
-BIAS_STEP = 0.02
-
 
 def _evaluate(job):
     spec, corner, bias, folder, netlists, tables_folder = job
@@ -523,7 +522,7 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
         bias = {name: dict(values) for name, values in design.corner_bias.items()}
         results = {}
         pending = [corner for corner in design.corners]
-        workers = workers or len(__import__("os").sched_getaffinity(0))
+        workers = workers or len(os.sched_getaffinity(0))
         with ProcessPoolExecutor(max_workers=workers) as pool:
             for round_index in range(STEERING_ROUNDS + 1):
                 jobs = [(spec, corner, bias[corner.name], work / f"{corner.name}_{round_index}", netlists,
