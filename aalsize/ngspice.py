@@ -1,5 +1,6 @@
 """One ngspice run in its own folder, on one thread, with the kit's OSDI models."""
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -44,3 +45,12 @@ def run(deck, folder, outputs, kit=KIT):
         if not path.is_file():
             raise SimulationError(f"ngspice wrote no {path.name} in {folder}, see {log}")
     return paths
+
+
+def printed(folder):
+    """Every 'name = value' line that the run in folder printed, names in lower case."""
+    log = Path(folder) / "ngspice.log"
+    if not log.is_file():
+        raise SimulationError(f"no ngspice.log in {folder}")
+    return {name.lower(): float(value)
+            for name, value in re.findall(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+)\s*$", log.read_text(), re.M)}

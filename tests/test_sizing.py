@@ -1,9 +1,5 @@
 import json
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -15,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "sizes" / "shmixer.json"
 OWN = ROOT / "build" / "own" / "shmixer.spice"
 TABLES = ROOT / "build" / "tables"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 @pytest.fixture(scope="module")
@@ -89,26 +84,20 @@ def test_cmim_side_round_trip_and_range():
 
 
 def ngspice_lines(folder, lines):
-    executable = shutil.which("ngspice")
-    if executable is None:
-        pytest.fail("ngspice is not installed, so this check can't run")
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.cir").write_text("\n".join(["* sizing check", *lines, ".end", ""]))
-    run = subprocess.run([executable, "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    return run, {name.lower(): float(value) for name, value in re.findall(r"^\s*(\S+)\s+=\s+(\S+)", run.stdout, re.M)}
+    ngspice.run("\n".join(["* sizing check", *lines, ".end", ""]), folder / "run", [])
+    return ngspice.printed(folder / "run")
 
 
 def test_rppd_and_cmim_against_ngspice(tmp_path):
     length = size.rppd(2000.0, 0.5)
     side = size.cmim_side(1e-12)
-    run, found = ngspice_lines(tmp_path, [
+    found = ngspice_lines(tmp_path, [
         ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
         "i1 0 a dc 1m", f"xr a 0 0 rppd w=0.5u l={length}u b=0",
         "v1 c 0 dc 0 ac 1", f"xc c 0 cap_cmim w={side}u l={side}u",
         ".control", "set num_threads=1", "op", "print v(a)", "ac lin 1 1e9 1e9",
         "print mag(i(v1))", ".endc"])
-    assert "v(a)" in found, run.stdout + run.stderr
+    assert "v(a)" in found
     # 2 kohm within 3 percent, and 1 pF at 1 GHz from the current drawn
     assert found["v(a)"] / 1e-3 == pytest.approx(2000.0, rel=0.03)
     assert found["mag(i(v1))"] / (2 * math.pi * 1e9) == pytest.approx(1e-12, rel=0.03)

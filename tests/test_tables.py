@@ -1,17 +1,13 @@
 import math
-import os
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from aalsize import __main__ as cli, tables
+from aalsize import __main__ as cli, ngspice as simulator, tables
 
 SLICE = Path(__file__).parent / "cases" / "sg13_lv_nmos_tt_slice.csv"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 BUILT = tables.FOLDER
 
 
@@ -28,39 +24,32 @@ def built(device, corner):
 
 def ngspice(folder, lines):
     """Run a deck of the given lines against mos_tt and return every 'name = value' it prints."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        pytest.fail("ngspice is not installed, so this check can't run")
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     deck = ["* tables check", ".lib cornerMOSlv.lib mos_tt", *lines, ".end", ""]
-    (folder / "deck.cir").write_text("\n".join(deck))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run([executable, "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True, text=True)
-    found = {name.lower(): float(value) for name, value in re.findall(r"^\s*(\S+)\s+=\s+(\S+)", run.stdout, re.M)}
-    return run, found
+    simulator.run("\n".join(deck), folder / "run", [])
+    return simulator.printed(folder / "run")
 
 
 def test_point_against_direct_op(table, tmp_path):
     point = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.2)
-    run, found = ngspice(tmp_path, [
+    found = ngspice(tmp_path, [
         "* gate and drain 0.6 V above the source, the body 0.2 V below it",
         "vg g 0 0.8", "vd d 0 0.8", "vs s 0 0.2", "vb b 0 0",
         f"xm1 d g s b sg13_lv_nmos w={tables.WIDTH}u l=0.13u ng={tables.FINGERS}",
         ".control", "set num_threads=1", "op",
         "print @n.xm1.nsg13_lv_nmos[ids] @n.xm1.nsg13_lv_nmos[gm]", ".endc"])
-    assert "@n.xm1.nsg13_lv_nmos[ids]" in found, run.stdout + run.stderr
+    assert "@n.xm1.nsg13_lv_nmos[ids]" in found
     assert point.id_w * tables.WIDTH == pytest.approx(found["@n.xm1.nsg13_lv_nmos[ids]"], rel=0.01)
     assert point.gmid * point.id_w * tables.WIDTH == pytest.approx(found["@n.xm1.nsg13_lv_nmos[gm]"], rel=0.01)
 
 
 def test_ft_against_unity_current_gain(table, tmp_path):
     point = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.0)
-    run, found = ngspice(tmp_path, [
+    found = ngspice(tmp_path, [
         "vg bias 0 0.6", "lg bias g 1", "ig 0 g dc 0 ac 1", "vd d 0 0.6",
         f"xm1 d g 0 0 sg13_lv_nmos w={tables.WIDTH}u l=0.13u ng={tables.FINGERS}",
         ".control", "set num_threads=1", "ac dec 100 1e8 1e12", "let gain = mag(i(vd))",
         "meas ac crossing when gain=1", ".endc"])
-    assert "crossing" in found, run.stdout + run.stderr
+    assert "crossing" in found
     # The drain short lets the gate-drain capacitance carry current forward, which puts the crossing about
     # 12 percent above gm/(2 pi cgg). A missing 2 pi is a factor of 6.3, and PSP's intrinsic cgg alone,
     # without the overlap capacitances, a factor of 3.4.

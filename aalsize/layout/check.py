@@ -8,16 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from aalsize.layout.layers import LAYERS, TEXT_DATATYPE
 from aalsize.mixer.core import CONNECTIONS
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "Inductor": (27, 0),
-}
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
-TEXT_DATATYPE = 25
 # the spiral's conductors and its outline, compared shape for shape between the two spirals
 SPIRAL_LAYERS = ("TopMetal2", "TopVia2", "TopMetal1", "Inductor")
 CORE = "shmixer_core"

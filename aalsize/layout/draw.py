@@ -5,16 +5,12 @@ from pathlib import Path
 import klayout.db as db
 import sg13g2_pycell_lib
 
+from aalsize.layout.layers import LAYERS, PIN_DATATYPE, TEXT_DATATYPE
+
 GRID = 0.005
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0), "prBoundary": (189, 0),
-}
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-TEXT = {metal: (LAYERS[metal][0], 25) for metal in METALS}
-PIN = {metal: (LAYERS[metal][0], 2) for metal in METALS}
+TEXT = {metal: (LAYERS[metal][0], TEXT_DATATYPE) for metal in METALS}
+PIN = {metal: (LAYERS[metal][0], PIN_DATATYPE) for metal in METALS}
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 # Metal1 past a cut on the sides that are not endcaps, where the rules ask for 0 (Cont) or 0.01 um (Via1).
 SIDE = 0.02

@@ -1,6 +1,5 @@
 """The sizing's own benches of shmixer on the schematic: conversion, LO ratio, .ac of the tank, device points."""
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -67,7 +66,7 @@ def lo_phases(error_degrees=0.0):
 
 def shorted_top(path):
     """shmixer with a short in place of each spiral, the Le-shorted bench variant."""
-    lines = [f"* shmixer with Le shorted, a bench variant written by aalsize.mixer.benches",
+    lines = ["* shmixer with Le shorted, a bench variant written by aalsize.mixer.benches",
              f".subckt shmixer_le_shorted {' '.join(core.TOP_PORTS)}",
              f"Xcore {' '.join(core.CORE_PORTS)} shmixer_core"]
     for index, (left, right) in enumerate(core.SPIRAL_ENDS, 1):
@@ -197,7 +196,7 @@ def ac(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
                   source_ohm=stimulus.source_ohm, load_ohm=stimulus.load_ohm,
                   vb_lo=f"{bias['vb_lo_dc']:.6g}", vb_rf=f"{bias['vb_rf']:.6g}", if_target=f"{bias['if_target']:.6g}",
                   servo_gain=SERVO_GAIN, points=AC_POINTS, start=f"{AC_START:.6g}", stop=f"{AC_STOP:.6g}",
-                  spiral=f"l.xdut.xle1.l1")
+                  spiral="l.xdut.xle1.l1")
     raw_path, = ngspice.run(deck, folder, ["ac.raw"], kit)
     raw = RawRead(str(raw_path), verbose=False)
     names = {name.lower(): name for name in raw.get_trace_names()}
@@ -212,14 +211,13 @@ def ac(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
     return {"peak_hz": float(frequency[peak]), "gain_peak": float(gain[peak]),
             "gain_2flo": float(np.interp(2 * stimulus.f_lo, frequency, gain)),
             "gain_flo": float(np.interp(stimulus.f_lo, frequency, gain)),
-            "idd_ma": _op_value(Path(folder) / "ngspice.log", "idd") * 1e3}
+            "idd_ma": abs(_value(ngspice.printed(folder), "idd", folder)) * 1e3}
 
 
-def _op_value(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", Path(log).read_text(), re.M)
-    if not match:
-        raise BenchError(f"{name} is missing from {log}")
-    return abs(float(match.group(1)))
+def _value(printed, name, folder):
+    if name not in printed:
+        raise BenchError(f"{name} is missing from {Path(folder) / 'ngspice.log'}")
+    return printed[name]
 
 
 def devices(corner, points, folder, kit=ngspice.KIT):
@@ -229,14 +227,11 @@ def devices(corner, points, folder, kit=ngspice.KIT):
     """
     deck = render("benches/devices_op.spice.j2", corner=corner, points=points)
     ngspice.run(deck, folder, [], kit)
-    text = (Path(folder) / "ngspice.log").read_text()
+    printed = ngspice.printed(folder)
     found = {}
     for name, point in points.items():
         values = {}
         for quantity in ("ids", "gm", "gmb", "gds", "cgs", "cgd", "cgsol", "cgdol", "cjs", "cjd", "cgg"):
-            match = re.search(rf"^@n\.x{name.lower()}\.n{point[0]}\[{quantity}\]\s*=\s*(\S+)", text, re.M)
-            if not match:
-                raise BenchError(f"{quantity} of {name} is missing from {folder}/ngspice.log")
-            values[quantity] = float(match.group(1))
+            values[quantity] = _value(printed, f"@n.x{name.lower()}.n{point[0]}[{quantity}]", folder)
         found[name] = values
     return found

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from aalsize import corners as corner_rows, ngspice, spiral, tables
+from aalsize import corners as corner_rows, spiral, tables
 from aalsize.mixer import benches, core, sizes as record
 from aalsize.spec import ROOT
 
