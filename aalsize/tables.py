@@ -18,24 +18,28 @@ from aalsize.spec import ROOT
 KIT = ngspice.KIT
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-LENGTHS = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0)
+# the lengths that the sizing, the plots and the tests read; each costs one instance per finger width
+LENGTHS = (0.13, 0.25, 0.5, 1.0)
 TEMPERATURES = (-40, 27, 125)
 SOURCE_BODY = (0.0, 0.2, 0.4, 0.6)
 GATE = {"start": 0.0, "stop": 1.325, "step": 0.025}
 DRAIN = {"start": 0.04, "stop": 1.32, "step": 0.04}
-# 5 um fingers, near the unit devices of the mixer; every figure is divided by the width
-WIDTH = 10.0
+# At one bias PSP's ID/W rises nearly threefold from 1 um to 20 um fingers, so the finger widths that the
+# sizing may choose are an axis. Every instance has FINGERS fingers and each figure is divided by its own width.
+FINGER_WIDTHS = (2.0, 5.0)
 FINGERS = 2
 # PSP's cgg, cgs and cgd are intrinsic; the overlap capacitances cgsol and cgdol are reported apart
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd", "vth", "vdss")
 MAGNITUDES = ("ids", "gm", "gds", "vth", "vdss")
-GRID = ("l_um", "temp_c", "vsb", "vds", "vgs")
+GRID = ("finger_um", "l_um", "temp_c", "vsb", "vds", "vgs")
 COLUMNS = GRID + QUANTITIES
 FOLDER = ROOT / "build" / "tables"
-SLICE = {"device": "sg13_lv_nmos", "corner": "tt", "lengths": (0.13, 0.5), "temp": 27, "vsb": (0.0, 0.2),
-         "vds": tuple(round(0.04 + 0.08 * index, 2) for index in range(17))}
+# every fourth VDS and 0.6 V, which keep the slice with both finger widths near 0.6 MB
+SLICE = {"device": "sg13_lv_nmos", "corner": "tt", "finger_widths": FINGER_WIDTHS, "lengths": (0.13, 0.5), "temp": 27,
+         "vsb": (0.0, 0.2), "vds": tuple(sorted({0.6, *(round(0.04 + 0.16 * index, 2) for index in range(9))}))}
 PLOT_LENGTHS = (0.13, 0.25, 0.5, 1.0)
 PLOT_DRAIN = 0.6
+PLOT_FINGER = 5.0
 # a lookup closer than this to a grid edge is taken as on it
 EDGE = 1e-9
 
@@ -74,10 +78,12 @@ def deck(device, corner):
     sign = -1 if device.endswith("pmos") else 1
     runs = [{"temp": temp, "vb": round(-sign * body, 6), "raw": f"t{index}.raw"}
             for index, (temp, body) in enumerate((t, b) for t in TEMPERATURES for b in SOURCE_BODY)]
+    instances = [{"finger": finger, "length": length, "width": f"{finger * FINGERS:g}u", "fingers": FINGERS}
+                 for finger in FINGER_WIDTHS for length in LENGTHS]
     sweep = lambda grid: {key: round(sign * value, 6) for key, value in grid.items()}  # noqa: E731
-    text = render("tables.spice.j2", device=device, corner=corner, lengths=LENGTHS, width=WIDTH, fingers=FINGERS,
-                  quantities=QUANTITIES, runs=runs, vg=sweep(GATE), vd=sweep(DRAIN))
-    return text, runs
+    text = render("tables.spice.j2", device=device, corner=corner, instances=instances, quantities=QUANTITIES,
+                  runs=runs, vg=sweep(GATE), vd=sweep(DRAIN))
+    return text, runs, instances
 
 
 def trace(raw, name):
@@ -94,36 +100,40 @@ def simulate(device, corner, folder, kit=KIT):
         raise TableError(f"device {device!r} is not one of {', '.join(DEVICES)}")
     if corner not in CORNERS:
         raise TableError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    text, runs = deck(device, corner)
+    text, runs, instances = deck(device, corner)
     try:
-        raws = ngspice.run(text, folder, [run_values["raw"] for run_values in runs], kit)
+        paths = ngspice.run(text, folder, [run_values["raw"] for run_values in runs], kit)
     except ngspice.SimulationError as error:
         raise TableError(f"{device} at {corner}: {error}") from None
+    # spicelib reads the whole file again for each trace that was not asked for when it opened the file
+    raws = [RawRead(str(path), traces_to_read="*", verbose=False) for path in paths]
     frames = []
-    for run_values, path in zip(runs, raws):
-        raw = RawRead(str(path), verbose=False)
-        gate, drain = np.abs(trace(raw, "v(g)")), np.abs(trace(raw, "v(d)"))
-        for index, length in enumerate(LENGTHS):
+    for index, instance in enumerate(instances):
+        for run_values, raw in zip(runs, raws):
+            gate, drain = np.abs(trace(raw, "v(g)")), np.abs(trace(raw, "v(d)"))
             values = {name: trace(raw, f"@n.x{index}.n{device}[{name}]") for name in QUANTITIES}
             # the pmos reports its currents, gm and threshold with either sign; capacitances keep theirs
             for name in MAGNITUDES:
                 values[name] = np.abs(values[name])
-            frames.append(pd.DataFrame({"l_um": length, "temp_c": run_values["temp"],
-                                        "vsb": abs(run_values["vb"]), "vds": drain.round(6),
-                                        "vgs": gate.round(6), **values}))
+            frames.append(pd.DataFrame({"finger_um": instance["finger"], "l_um": instance["length"],
+                                        "temp_c": run_values["temp"], "vsb": abs(run_values["vb"]),
+                                        "vds": drain.round(6), "vgs": gate.round(6), **values}))
     return pd.concat(frames, ignore_index=True)[list(COLUMNS)]
 
 
-def header(device, corner, generator):
-    return f"# generated by {generator} device={device} corner={corner} width_um={WIDTH:g} fingers={FINGERS}\n"
+def header(device, corner, generator, fingers=FINGERS):
+    return f"# generated by {generator} device={device} corner={corner} fingers={fingers}\n"
 
 
-def write(frame, path, device, corner, generator="aalsize.tables (make tables)"):
+def write(frame, path, device, corner, generator="aalsize.tables (make tables)", fingers=FINGERS):
+    """The text of pandas' to_csv(index=False, float_format="%.6g") in a quarter of its time."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    line = ",".join(["%.6g"] * len(frame.columns)) + "\n"
     with path.open("w") as file:
-        file.write(header(device, corner, generator))
-        frame.to_csv(file, index=False, float_format="%.6g")
+        file.write(header(device, corner, generator, fingers))
+        file.write(",".join(frame.columns) + "\n")
+        file.writelines(map(line.__mod__, map(tuple, frame.to_numpy(dtype=float).tolist())))
     return path
 
 
@@ -144,10 +154,10 @@ def build(folder=FOLDER, kit=KIT, devices=DEVICES, corners=CORNERS, workers=None
 
 
 class Table:
-    """One device at one corner, on a full grid of length, temperature, VSB, VDS and VGS."""
+    """One device at one corner, on a full grid of finger width, length, temperature, VSB, VDS and VGS."""
 
-    def __init__(self, frame, device, corner, width, fingers=FINGERS, source="table"):
-        self.device, self.corner, self.width, self.fingers, self.source = device, corner, width, fingers, source
+    def __init__(self, frame, device, corner, fingers=FINGERS, source="table"):
+        self.device, self.corner, self.fingers, self.source = device, corner, fingers, source
         missing = [name for name in COLUMNS if name not in frame.columns]
         if missing:
             raise TableError(f"{source}: column {', '.join(missing)} is missing")
@@ -162,10 +172,14 @@ class Table:
         shape = tuple(len(axis) for axis in self.axes)
         if len(frame) != math.prod(shape) or frame.duplicated(list(GRID)).any():
             raise TableError(f"{source}: {len(frame)} rows do not fill the grid of {' x '.join(map(str, shape))}")
-        if any(len(axis) < 2 for axis in self.axes[2:]):
+        if any(len(axis) < 2 for axis in self.axes[3:]):
             raise TableError(f"{source}: VSB, VDS and VGS each need two values or more")
+        if self.axes[0][0] <= 0 or fingers < 1:
+            raise TableError(f"{source}: a finger width or the finger count is not positive")
         frame = frame.sort_values(list(GRID))
         values = {name: frame[name].to_numpy().reshape(shape) for name in QUANTITIES}
+        # each row divided by the width of its own instance
+        width = (self.axes[0] * fingers).reshape((-1,) + (1,) * (len(GRID) - 1))
         gate = values["cgg"] + values["cgsol"] + values["cgdol"]
         if (values["ids"] <= 0).any() or (values["gds"] <= 0).any() or (gate <= 0).any():
             raise TableError(f"{source}: a drain current, gds or gate capacitance is not positive")
@@ -191,21 +205,21 @@ class Table:
         with path.open() as file:
             first = file.readline()
         fields = dict(re.findall(r"(\w+)=(\S+)", first))
-        if not first.startswith("# generated by aalsize.tables") or not {"device", "corner", "width_um"} <= fields.keys():
-            raise TableError(f"{path}: the first line does not name its generator, device, corner and width")
+        if not first.startswith("# generated by aalsize.tables") or not {"device", "corner", "fingers"} <= fields.keys():
+            raise TableError(f"{path}: the first line does not name its generator, device, corner and fingers")
         try:
             frame = pd.read_csv(path, comment="#")
-            width = float(fields["width_um"])
-            fingers = int(fields.get("fingers", FINGERS))
+            fingers = int(fields["fingers"])
         except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
             raise TableError(f"{path}: {error}") from None
-        return cls(frame, fields["device"], fields["corner"], width, fingers, source=str(path))
+        return cls(frame, fields["device"], fields["corner"], fingers, source=str(path))
 
-    def _index(self, axis, value, name):
+    def _index(self, axis, value, name, unit):
         grid = self.axes[GRID.index(axis)]
         match = np.flatnonzero(np.abs(grid - value) < EDGE)
         if len(match) != 1:
-            raise TableError(f"{self.source}: {name} {value:g} is not in the table ({', '.join(f'{v:g}' for v in grid)})")
+            raise TableError(f"{self.source}: {name} {value:.10g} {unit} is not in the table "
+                             f"({', '.join(f'{v:g}' for v in grid)} {unit})")
         return int(match[0])
 
     def _bracket(self, axis, value, name):
@@ -216,11 +230,12 @@ class Table:
         fraction = float(np.clip((value - grid[upper - 1]) / (grid[upper] - grid[upper - 1]), 0.0, 1.0))
         return upper - 1, fraction
 
-    def curves(self, temp, length, vds, vsb=0.0):
+    def curves(self, temp, length, vds, vsb=0.0, *, finger):
         """Every figure against VGS at one bias, linear in temperature, VDS and VSB between grid points."""
-        li = self._index("l_um", length, "L")
+        fi = self._index("finger_um", finger, "finger width", "um")
+        li = self._index("l_um", length, "L", "um")
         if len(self.axes[GRID.index("temp_c")]) == 1:
-            ti, tf = self._index("temp_c", temp, "temperature"), 0.0
+            ti, tf = self._index("temp_c", temp, "temperature", "C"), 0.0
         else:
             ti, tf = self._bracket("temp_c", temp, "temperature")
         bi, bf = self._bracket("vsb", vsb, "VSB")
@@ -233,7 +248,7 @@ class Table:
                         weights.append(((t, b, d), t_weight * b_weight * d_weight))
 
         def blend(array):
-            return sum(weight * array[li, t, b, d] for (t, b, d), weight in weights)
+            return sum(weight * array[fi, li, t, b, d] for (t, b, d), weight in weights)
 
         found = {name: blend(array) for name, array in self.values.items()}
         # gm/ID and fT are blended through gm, ID and cgg so that a bias between grid points stays consistent
@@ -248,18 +263,19 @@ class Table:
             return float(array[lower] + fraction * (array[lower + 1] - array[lower]))
         return Point(vgs=at(vgs), **{name: at(array) for name, array in found.items()})
 
-    def at_vgs(self, vgs, temp, length, vds, vsb=0.0):
-        grid, found = self.curves(temp, length, vds, vsb)
+    def at_vgs(self, vgs, temp, length, vds, vsb=0.0, *, finger):
+        grid, found = self.curves(temp, length, vds, vsb, finger=finger)
         lower, fraction = self._bracket("vgs", vgs, "VGS")
         return self._point(grid, found, lower, fraction)
 
-    def at_gmid(self, gmid, temp, length, vds, vsb=0.0):
+    def at_gmid(self, gmid, temp, length, vds, vsb=0.0, *, finger):
         """The bias in strong or moderate inversion, on the falling side of the gm/ID curve."""
-        grid, found = self.curves(temp, length, vds, vsb)
+        grid, found = self.curves(temp, length, vds, vsb, finger=finger)
         curve = found["gmid"]
         peak = int(np.argmax(curve))
         if not curve[-1] <= gmid <= curve[peak]:
-            raise TableError(f"{self.source}: gm/ID {gmid:g} is outside the table at L {length:g}, VDS {vds:g}, "
+            raise TableError(f"{self.source}: gm/ID {gmid:g} is outside the table at {finger:g} um fingers, "
+                             f"L {length:g}, VDS {vds:g}, "
                              f"VSB {vsb:g}, {temp:g} C ({curve[-1]:.3g} to {curve[peak]:.3g})")
         upper = peak + int(np.argmax(curve[peak:] <= gmid))
         if upper == peak:
@@ -267,11 +283,12 @@ class Table:
         fraction = (curve[upper - 1] - gmid) / (curve[upper - 1] - curve[upper])
         return self._point(grid, found, upper - 1, fraction)
 
-    def at_id_w(self, id_w, temp, length, vds, vsb=0.0):
-        grid, found = self.curves(temp, length, vds, vsb)
+    def at_id_w(self, id_w, temp, length, vds, vsb=0.0, *, finger):
+        grid, found = self.curves(temp, length, vds, vsb, finger=finger)
         curve = found["id_w"]
         if not curve[0] <= id_w <= curve[-1]:
-            raise TableError(f"{self.source}: ID/W {id_w:g} A/um is outside the table at L {length:g}, VDS {vds:g}, "
+            raise TableError(f"{self.source}: ID/W {id_w:g} A/um is outside the table at {finger:g} um fingers, "
+                             f"L {length:g}, VDS {vds:g}, "
                              f"VSB {vsb:g}, {temp:g} C ({curve[0]:.3g} to {curve[-1]:.3g})")
         upper = int(np.argmax(curve >= id_w))
         if upper == 0:
@@ -287,49 +304,51 @@ def load(device, corner, folder=FOLDER):
     return table
 
 
-def write_slice(folder, path, device, corner, lengths, temp, vsb, vds):
+def write_slice(folder, path, device, corner, finger_widths, lengths, temp, vsb, vds):
     """Cut a small slice out of a built table, for the tests."""
-    table = Path(folder) / file_name(device, corner)
-    if not table.is_file():
-        raise TableError(f"no table at {table}; make tables writes it")
-    fields = dict(re.findall(r"(\w+)=(\S+)", table.open().readline()))
-    frame = pd.read_csv(table, comment="#")
-    keep = (frame["l_um"].isin(lengths) & (frame["temp_c"] == temp) & frame["vsb"].isin(vsb)
-            & np.isin(frame["vds"].round(6), np.round(vds, 6)))
-    generator = f"aalsize.tables.write_slice (make tables-slice) from {table.name}"
-    return write(frame[keep], path, fields["device"], fields["corner"], generator)
+    table = load(device, corner, folder)
+    frame = pd.read_csv(table.source, comment="#")
+    keep = (frame["finger_um"].isin(finger_widths) & frame["l_um"].isin(lengths) & (frame["temp_c"] == temp)
+            & frame["vsb"].isin(vsb) & np.isin(frame["vds"].round(6), np.round(vds, 6)))
+    generator = f"aalsize.tables.write_slice (make tables-slice) from {Path(table.source).name}"
+    return write(frame[keep], path, device, corner, generator, table.fingers)
 
 
-def plot(folder=FOLDER, doc=ROOT / "doc", corners=CORNERS):
-    """gm/ID against ID/W and fT against gm/ID at 27 C, one PNG per corner."""
+def plot_corner(folder, doc, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    written = []
-    for corner in corners:
-        figure, axes = plt.subplots(2, 2, figsize=(10, 8), constrained_layout=True)
-        for row, device in enumerate(DEVICES):
-            table = load(device, corner, folder)
-            for length in PLOT_LENGTHS:
-                _, found = table.curves(27, length, PLOT_DRAIN)
-                # only the branch above the gm/ID peak, the one that at_gmid answers on
-                branch = slice(int(np.argmax(found["gmid"])), None)
-                gmid = found["gmid"][branch]
-                axes[row, 0].semilogy(gmid, found["id_w"][branch] * 1e6, label=f"L {length:g} um")
-                axes[row, 1].semilogy(gmid, found["ft"][branch] / 1e9, label=f"L {length:g} um")
-            axes[row, 0].set(xlabel="gm/ID (1/V)", ylabel="ID/W (uA/um)", title=f"{device}, mos_{corner}, 27 C")
-            axes[row, 1].set(xlabel="gm/ID (1/V)", ylabel="fT (GHz)", title=f"{device}, mos_{corner}, 27 C")
-            for axis in axes[row]:
-                axis.grid(True, which="both", alpha=0.3)
-                axis.legend(fontsize=8)
-        figure.suptitle(f"|VDS| = {PLOT_DRAIN:g} V, VSB = 0, W = {WIDTH:g} um in {FINGERS} fingers")
-        path = Path(doc) / f"tables_{corner}.png"
-        figure.savefig(path, dpi=80, metadata={"Software": "aalsize.tables (make tables)",
-                                               "Description": "generated by make tables from build/tables"})
-        plt.close(figure)
-        written.append(path)
-    return written
+    # a fixed layout, since constrained_layout draws every figure twice
+    figure, axes = plt.subplots(2, 2, figsize=(10, 8))
+    figure.subplots_adjust(left=0.08, right=0.98, bottom=0.07, top=0.91, hspace=0.32, wspace=0.22)
+    for row, device in enumerate(DEVICES):
+        table = load(device, corner, folder)
+        for length in PLOT_LENGTHS:
+            _, found = table.curves(27, length, PLOT_DRAIN, finger=PLOT_FINGER)
+            # only the branch above the gm/ID peak, the one that at_gmid answers on
+            branch = slice(int(np.argmax(found["gmid"])), None)
+            gmid = found["gmid"][branch]
+            axes[row, 0].semilogy(gmid, found["id_w"][branch] * 1e6, label=f"L {length:g} um")
+            axes[row, 1].semilogy(gmid, found["ft"][branch] / 1e9, label=f"L {length:g} um")
+        axes[row, 0].set(xlabel="gm/ID (1/V)", ylabel="ID/W (uA/um)", title=f"{device}, mos_{corner}, 27 C")
+        axes[row, 1].set(xlabel="gm/ID (1/V)", ylabel="fT (GHz)", title=f"{device}, mos_{corner}, 27 C")
+        for axis in axes[row]:
+            axis.grid(True, which="both", alpha=0.3)
+            axis.legend(fontsize=8)
+    figure.suptitle(f"|VDS| = {PLOT_DRAIN:g} V, VSB = 0, {FINGERS} fingers of {PLOT_FINGER:g} um")
+    path = Path(doc) / f"tables_{corner}.png"
+    figure.savefig(path, dpi=80, metadata={"Software": "aalsize.tables (make tables)",
+                                           "Description": "generated by make tables from build/tables"})
+    plt.close(figure)
+    return path
+
+
+def plot(folder=FOLDER, doc=ROOT / "doc", corners=CORNERS, workers=None):
+    """gm/ID against ID/W and fT against gm/ID at 27 C, one PNG per corner, the corners drawn in parallel."""
+    workers = workers or min(len(corners), len(os.sched_getaffinity(0)))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(plot_corner, [folder] * len(corners), [doc] * len(corners), corners))
 
 
 def benchmark(folder=FOLDER, kit=KIT, plots=None, count=10_000):
@@ -344,7 +363,7 @@ def benchmark(folder=FOLDER, kit=KIT, plots=None, count=10_000):
     drains = np.linspace(0.2, 1.2, count)
     started = time.perf_counter()
     for gmid, vds in zip(targets, drains):
-        table.at_gmid(gmid, 27, 0.13, vds, 0.1)
+        table.at_gmid(gmid, 27, 0.13, vds, 0.1, finger=FINGER_WIDTHS[0])
     looked = time.perf_counter() - started
     workers = min(len(CORNERS) * len(DEVICES), len(os.sched_getaffinity(0)))
     return {"build_s": built, "workers": workers, "lookups": count, "lookup_s": looked}

@@ -1,8 +1,9 @@
-import math
+import re
 import shutil
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from aalsize import __main__ as cli, ngspice as simulator, tables
@@ -29,24 +30,61 @@ def ngspice(folder, lines):
     return simulator.printed(folder / "run")
 
 
+def on_grid(table, axis, value):
+    return bool(np.isclose(table.axes[tables.GRID.index(axis)], value, rtol=0, atol=1e-9).any())
+
+
 def test_point_against_direct_op(table, tmp_path):
-    point = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.2)
+    point = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.2, finger=5.0)
+    width = 5.0 * tables.FINGERS
     found = ngspice(tmp_path, [
         "* gate and drain 0.6 V above the source, the body 0.2 V below it",
         "vg g 0 0.8", "vd d 0 0.8", "vs s 0 0.2", "vb b 0 0",
-        f"xm1 d g s b sg13_lv_nmos w={tables.WIDTH}u l=0.13u ng={tables.FINGERS}",
+        f"xm1 d g s b sg13_lv_nmos w={width:g}u l=0.13u ng={tables.FINGERS}",
         ".control", "set num_threads=1", "op",
         "print @n.xm1.nsg13_lv_nmos[ids] @n.xm1.nsg13_lv_nmos[gm]", ".endc"])
     assert "@n.xm1.nsg13_lv_nmos[ids]" in found
-    assert point.id_w * tables.WIDTH == pytest.approx(found["@n.xm1.nsg13_lv_nmos[ids]"], rel=0.01)
-    assert point.gmid * point.id_w * tables.WIDTH == pytest.approx(found["@n.xm1.nsg13_lv_nmos[gm]"], rel=0.01)
+    assert point.id_w * width == pytest.approx(found["@n.xm1.nsg13_lv_nmos[ids]"], rel=0.01, abs=0)
+    assert point.gmid * point.id_w * width == pytest.approx(found["@n.xm1.nsg13_lv_nmos[gm]"], rel=0.01, abs=0)
+
+
+def test_two_micron_fingers_against_direct_op(table, tmp_path):
+    assert on_grid(table, "vgs", 0.45) and on_grid(table, "vds", 0.6)
+    point = table.at_vgs(0.45, temp=27, length=0.13, vds=0.6, vsb=0.0, finger=2.0)
+    found = ngspice(tmp_path, [
+        "vg g 0 0.45", "vd d 0 0.6",
+        "xm1 d g 0 0 sg13_lv_nmos w=4u l=0.13u ng=2",
+        ".control", "set num_threads=1", "op",
+        "print @n.xm1.nsg13_lv_nmos[ids] @n.xm1.nsg13_lv_nmos[gm]", ".endc"])
+    assert "@n.xm1.nsg13_lv_nmos[ids]" in found and "@n.xm1.nsg13_lv_nmos[gm]" in found
+    assert point.id_w * 4.0 == pytest.approx(found["@n.xm1.nsg13_lv_nmos[ids]"], rel=0.01, abs=0)
+    assert point.gmid * point.id_w * 4.0 == pytest.approx(found["@n.xm1.nsg13_lv_nmos[gm]"], rel=0.01, abs=0)
+
+
+def test_finger_width_moves_the_current_density(table):
+    bias = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0}
+    narrow = table.at_vgs(0.45, finger=2.0, **bias).id_w
+    wide = table.at_vgs(0.45, finger=5.0, **bias).id_w
+    # the kit's PSP gives about 2.8 and 3.8 uA/um for single fingers of 2 and 5 um
+    assert wide > 1.1 * narrow
+
+
+@pytest.mark.parametrize("finger", [3.0, 2.001])
+def test_finger_width_off_the_table_fails(table, finger):
+    bias = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0, "finger": finger}
+    named = re.escape(f"finger width {finger:g} um is not in the table (2, 5 um)")
+    with pytest.raises(tables.TableError, match=named):
+        table.curves(**bias)
+    for call, value in ((table.at_vgs, 0.45), (table.at_gmid, 12.0), (table.at_id_w, 1e-6)):
+        with pytest.raises(tables.TableError, match=named):
+            call(value, **bias)
 
 
 def test_ft_against_unity_current_gain(table, tmp_path):
-    point = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.0)
+    point = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.0, finger=5.0)
     found = ngspice(tmp_path, [
         "vg bias 0 0.6", "lg bias g 1", "ig 0 g dc 0 ac 1", "vd d 0 0.6",
-        f"xm1 d g 0 0 sg13_lv_nmos w={tables.WIDTH}u l=0.13u ng={tables.FINGERS}",
+        f"xm1 d g 0 0 sg13_lv_nmos w={5.0 * tables.FINGERS:g}u l=0.13u ng={tables.FINGERS}",
         ".control", "set num_threads=1", "ac dec 100 1e8 1e12", "let gain = mag(i(vd))",
         "meas ac crossing when gain=1", ".endc"])
     assert "crossing" in found
@@ -56,20 +94,23 @@ def test_ft_against_unity_current_gain(table, tmp_path):
     assert point.ft == pytest.approx(found["crossing"], rel=0.2)
 
 
-def test_lookups_agree_with_each_other(table):
-    point = table.at_gmid(12.0, temp=27, length=0.5, vds=0.5, vsb=0.1)
+@pytest.mark.parametrize("finger", tables.FINGER_WIDTHS)
+def test_lookups_agree_with_each_other(table, finger):
+    bias = {"temp": 27, "length": 0.5, "vds": 0.5, "vsb": 0.1, "finger": finger}
+    point = table.at_gmid(12.0, **bias)
     assert point.gmid == pytest.approx(12.0)
-    again = table.at_vgs(point.vgs, temp=27, length=0.5, vds=0.5, vsb=0.1)
-    assert again.id_w == pytest.approx(point.id_w, rel=1e-6)
-    assert table.at_id_w(point.id_w, temp=27, length=0.5, vds=0.5, vsb=0.1).vgs == pytest.approx(point.vgs, rel=1e-6)
+    again = table.at_vgs(point.vgs, **bias)
+    assert again.id_w == pytest.approx(point.id_w, rel=1e-6, abs=0)
+    assert table.at_id_w(point.id_w, **bias).vgs == pytest.approx(point.vgs, rel=1e-6)
     # a lower gm/ID needs a higher VGS and current density
-    stronger = table.at_gmid(8.0, temp=27, length=0.5, vds=0.5, vsb=0.1)
+    stronger = table.at_gmid(8.0, **bias)
     assert stronger.vgs > point.vgs and stronger.id_w > point.id_w
 
 
-def test_body_bias_raises_the_threshold(table):
-    low = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.0)
-    high = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.2)
+@pytest.mark.parametrize("finger", tables.FINGER_WIDTHS)
+def test_body_bias_raises_the_threshold(table, finger):
+    low = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.0, finger=finger)
+    high = table.at_vgs(0.6, temp=27, length=0.13, vds=0.6, vsb=0.2, finger=finger)
     assert high.vth > low.vth and high.id_w < low.id_w
 
 
@@ -78,19 +119,19 @@ def test_body_bias_raises_the_threshold(table):
     {"temp": 28}, {"temp": 125},
 ])
 def test_just_past_each_edge_fails(table, bias):
-    inside = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0, **bias}
+    inside = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0, "finger": 2.0, **bias}
     with pytest.raises(tables.TableError):
         table.at_vgs(0.6, **inside)
 
 
 def test_edges_themselves_answer(table):
-    for vds, vsb in ((0.04, 0.0), (1.32, 0.2)):
-        table.at_vgs(1.325, temp=27, length=0.5, vds=vds, vsb=vsb)
-        table.at_vgs(0.0, temp=27, length=0.5, vds=vds, vsb=vsb)
+    for vds, vsb, finger in ((0.04, 0.0, 2.0), (1.32, 0.2, 5.0)):
+        table.at_vgs(1.325, temp=27, length=0.5, vds=vds, vsb=vsb, finger=finger)
+        table.at_vgs(0.0, temp=27, length=0.5, vds=vds, vsb=vsb, finger=finger)
 
 
 def test_gate_and_target_just_past_the_table_fail(table):
-    bias = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0}
+    bias = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0, "finger": 2.0}
     _, curves = table.curves(**bias)
     peak, lowest = curves["gmid"].max(), curves["gmid"][-1]
     for call, value in ((table.at_vgs, 1.326), (table.at_vgs, -0.001), (table.at_gmid, peak * 1.001),
@@ -124,6 +165,10 @@ def garble(text, how):
     if how == "column missing":
         return "".join(",".join(line.rstrip("\n").split(",")[:-1]) + "\n" if index else line
                        for index, line in enumerate(lines))
+    if how == "finger column missing":
+        return "".join(line.split(",", 1)[1] if index else line for index, line in enumerate(lines))
+    if how == "finger count missing":
+        return re.sub(r" fingers=\d+", "", lines[0]) + "".join(lines[1:])
     if how == "cut mid-line":
         return text[: len(text) // 2]
     if how == "empty value":
@@ -136,12 +181,25 @@ def garble(text, how):
 
 
 @pytest.mark.parametrize("how", ["no header", "word for a number", "row missing", "row twice", "column missing",
-                                 "cut mid-line", "empty value", "header only"])
+                                 "finger column missing", "finger count missing", "cut mid-line", "empty value",
+                                 "header only"])
 def test_garbled_table_fails(tmp_path, how):
     path = tmp_path / "garbled.csv"
-    path.write_text(garble(SLICE.read_text(), how))
-    with pytest.raises(tables.TableError):
+    text = SLICE.read_text()
+    garbled = garble(text, how)
+    assert garbled != text
+    path.write_text(garbled)
+    with pytest.raises(tables.TableError, match={"finger column missing": "finger_um", "finger count missing": "fingers"}
+                       .get(how)):
         tables.Table.read(path)
+
+
+def test_writer_matches_pandas(tmp_path):
+    frame = pd.read_csv(SLICE, comment="#")
+    path = tables.write(frame, tmp_path / "written.csv", "sg13_lv_nmos", "tt")
+    first, rest = path.read_text().split("\n", 1)
+    assert first == "# generated by aalsize.tables (make tables) device=sg13_lv_nmos corner=tt fingers=2"
+    assert rest == frame.to_csv(index=False, float_format="%.6g")
 
 
 def test_wrong_table_under_a_name_fails(tmp_path):
@@ -171,7 +229,7 @@ def test_unknown_corner_or_device_fails(tmp_path):
 @pytest.mark.parametrize("device", tables.DEVICES)
 def test_built_corners_order_the_current(device):
     """ss below tt below ff, and sf and fs each slow for the device type its first letter names."""
-    bias = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0}
+    bias = {"temp": 27, "length": 0.13, "vds": 0.6, "vsb": 0.0, "finger": 2.0}
     current = {corner: built(device, corner).at_vgs(0.6, **bias).id_w for corner in tables.CORNERS}
     assert current["ss"] < current["tt"] < current["ff"]
     slow, fast = ("sf", "fs") if device.endswith("nmos") else ("fs", "sf")
@@ -181,17 +239,17 @@ def test_built_corners_order_the_current(device):
 @pytest.mark.parametrize("device", tables.DEVICES)
 def test_built_threshold_falls_with_temperature_and_rises_with_body_bias(device):
     table = built(device, "tt")
-    bias = {"length": 0.5, "vds": 0.6}
+    bias = {"length": 0.5, "vds": 0.6, "finger": 5.0}
     cold, hot = (table.at_vgs(0.6, temp=temp, vsb=0.0, **bias).vth for temp in (-40, 125))
     assert cold > hot
     assert table.at_vgs(0.6, temp=27, vsb=0.4, **bias).vth > table.at_vgs(0.6, temp=27, vsb=0.0, **bias).vth
-    assert math.isclose(table.width, tables.WIDTH)
-    assert np.all(np.diff(table.axes[0]) > 0) and tuple(table.axes[1]) == tables.TEMPERATURES
+    assert table.fingers == tables.FINGERS and tuple(table.axes[0]) == tables.FINGER_WIDTHS
+    assert tuple(table.axes[1]) == tables.LENGTHS and tuple(table.axes[2]) == tables.TEMPERATURES
 
 
 def test_built_temperature_between_grid_points_is_interpolated():
     table = built("sg13_lv_nmos", "tt")
-    bias = {"length": 0.13, "vds": 0.6, "vsb": 0.0}
+    bias = {"length": 0.13, "vds": 0.6, "vsb": 0.0, "finger": 2.0}
     at = {temp: table.at_vgs(0.6, temp=temp, **bias).id_w for temp in (27, 85, 125)}
     assert min(at[27], at[125]) < at[85] < max(at[27], at[125])
     for temp in (125.001, -40.001):

@@ -4,24 +4,46 @@ The sizing reads the kit's low-voltage devices, sg13_lv_nmos and sg13_lv_pmos, f
 
 ## Simulation
 
-Each corner is one ngspice run with one model load. The deck, from `templates/tables.spice.j2`, holds one instance per channel length, all on the same gate, drain and body nodes, with the source on ground. Inside that session a nested DC sweep of VGS and VDS runs for every pair of temperature and VSB, stepped with `option temp` and `alter`. Each sweep is written to its own raw file and read back with spicelib. The ten runs (five corners, two devices) go to a pool of worker processes, one per core, each in its own folder under `build/tables/run/` and each ngspice run on one thread.
+Each corner is one ngspice run with one model load. The deck, from `templates/tables.spice.j2`, holds one instance per finger width and channel length, all on the same gate, drain and body nodes, with the source on ground. Inside that session a nested DC sweep of VGS and VDS runs for every pair of temperature and VSB, stepped with `option temp` and `alter`. Each sweep is written to its own raw file and read back with spicelib. The ten runs (five corners, two devices) go to a pool of worker processes, one per core, each in its own folder under `build/tables/run/` and each ngspice run on one thread.
 
 | Axis | Values |
 |---|---|
-| L | 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 2 and 4 um |
+| Finger width | 2 and 5 um, 2 fingers per instance |
+| L | 0.13, 0.25, 0.5 and 1 um |
 | Temperature | -40, 27 and 125 C |
 | VSB | 0, 0.2, 0.4 and 0.6 V |
 | VDS | 0.04 to 1.32 V in 40 mV steps |
 | VGS | 0 to 1.325 V in 25 mV steps |
 
-The pmos is swept with the same magnitudes and opposite signs, and its table holds magnitudes. Every device is 10 um wide in 2 fingers, so the fingers are 5 um like the mixer's unit devices, and every figure is divided by that width.
+The pmos is swept with the same magnitudes and opposite signs, and its table holds magnitudes. Every instance is drawn with 2 fingers, so it is 4 um or 10 um wide, and every figure of a row is divided by the width of that row's instance.
+
+The deck sets reltol to 0.2. Every node is held by a source, so the second Newton pass of each point already evaluates the devices at their exact bias, and the default reltol of 1e-3 only adds a third pass at the same bias. Against the default, the tt tables of both devices change in 15 of 3.8 million values, each by one count in the sixth digit, and the Newton passes fall by 30 percent.
+
+### Finger width
+
+The kit's PSP model depends strongly on the finger width. At VGS 0.45 V and VDS 0.6 V (tt, 27 C, L 0.13 um) a single finger of sg13_lv_nmos gives the current densities below, which an ngspice .op of one finger of each width reproduces.
+
+| Finger width (um) | ID/W (uA/um) |
+|---|---|
+| 1 | 2.3 |
+| 2 | 2.8 |
+| 5 | 3.8 |
+| 10 | 4.9 |
+| 20 | 6.2 |
+
+A table of one width would therefore misjudge a device of other fingers by tens of percent. The mixer's quad is drawn with fingers of about 2 um and its other devices with fingers of about 5 um, so both devices carry the finger widths 2 and 5 um as the first axis of the grid.
+
+### Lengths
+
+The tables hold the four lengths that something reads. The sizing reads 0.13 um for the nmos and 1 um for the pmos, the plots read 0.13, 0.25, 0.5 and 1 um, and the tests read 0.13 and 0.5 um. The earlier lengths 0.15, 0.18, 0.35, 0.75, 2 and 4 um were dropped, since each length costs one instance per finger width in every run and the build must stay within its time (see Performance).
 
 ## Table contents
 
-Each table is a CSV file whose first line names its generator, device, corner and width. Its columns are the grid (`l_um`, `temp_c`, `vsb`, `vds`, `vgs`) and the operating-point values of the PSP model as ngspice reports them.
+Each table is a CSV file whose first line names its generator, device, corner and the number of fingers per instance. Its columns are the grid (`finger_um`, `l_um`, `temp_c`, `vsb`, `vds`, `vgs`) and the operating-point values of the PSP model as ngspice reports them, written with 6 significant digits.
 
 | Column | Meaning |
 |---|---|
+| finger_um | width of one finger in um |
 | ids, gm, gds | drain current, transconductance and output conductance |
 | cgg, cgs, cgd | intrinsic gate capacitances |
 | cgsol, cgdol | gate-source and gate-drain overlap capacitances |
@@ -29,6 +51,8 @@ Each table is a CSV file whose first line names its generator, device, corner an
 | vth, vdss | threshold voltage and saturation voltage |
 
 PSP reports its gate capacitances without the overlap terms. At L = 0.13 um and gm/ID = 10 the overlaps are about three quarters of the gate capacitance, so the tables take the total, cgg + cgsol + cgdol, for fT. Without them fT read 3.4 times too high against the current-gain simulation below.
+
+In the derived figures W is the width of the row's instance, finger_um times the number of fingers.
 
 | Derived figure | Definition |
 |---|---|
@@ -40,19 +64,20 @@ PSP reports its gate capacitances without the overlap terms. At L = 0.13 um and 
 
 ## Lookups
 
-`tables.load(device, corner)` returns a `Table`. Its lookups take L, which must be a table value, and the temperature, VDS and VSB, which are interpolated linearly between grid points. Each returns a `Point` with VGS, gm/ID, ID/W, fT, gm/gds, VTH, VDSAT and the capacitances per width.
+`tables.load(device, corner)` returns a `Table`. Its lookups take the finger width and L, which must each be a table value, and the temperature, VDS and VSB, which are interpolated linearly between grid points. The finger width is a keyword argument without a default, so every call names it. Each lookup returns a `Point` with VGS, gm/ID, ID/W, fT, gm/gds, VTH, VDSAT and the capacitances per width.
 
 | Call | Answers at |
 |---|---|
-| `at_gmid(gmid, temp, length, vds, vsb)` | a given gm/ID |
-| `at_vgs(vgs, temp, length, vds, vsb)` | a given VGS |
-| `at_id_w(id_w, temp, length, vds, vsb)` | a given current density |
+| `at_gmid(gmid, temp, length, vds, vsb=0, *, finger)` | a given gm/ID |
+| `at_vgs(vgs, temp, length, vds, vsb=0, *, finger)` | a given VGS |
+| `at_id_w(id_w, temp, length, vds, vsb=0, *, finger)` | a given current density |
+| `curves(temp, length, vds, vsb=0, *, finger)` | every figure against the VGS axis |
 
-gm/ID peaks in weak inversion and falls again at the lowest gate voltages, where leakage takes over the drain current. `at_gmid` therefore answers on the branch above the peak. Any value outside the table, whether a length that is not on the grid, a temperature or bias beyond its edge, or a gm/ID or current density that the curve does not reach, raises `TableError`. Nothing is extrapolated.
+gm/ID peaks in weak inversion and falls again at the lowest gate voltages, where leakage takes over the drain current. `at_gmid` therefore answers on the branch above the peak. Any value outside the table raises `TableError`, whether a finger width or length that is not on the grid, a temperature or bias beyond its edge, or a gm/ID or current density that the curve does not reach. A finger width is matched exactly like the length, and the error names the width asked and the widths the table holds. Nothing is extrapolated.
 
 ## Plots
 
-Each plot shows gm/ID against ID/W and fT against gm/ID at 27 C, |VDS| = 0.6 V and VSB = 0 for four lengths, the nmos above and the pmos below, on the branch that `at_gmid` uses.
+Each plot shows gm/ID against ID/W and fT against gm/ID at 27 C, |VDS| = 0.6 V, VSB = 0 and 5 um fingers for four lengths, the nmos above and the pmos below, on the branch that `at_gmid` uses.
 
 | Corner | Plot |
 |---|---|
@@ -64,20 +89,33 @@ Each plot shows gm/ID against ID/W and fT against gm/ID at 27 C, |VDS| = 0.6 V a
 
 ## Verification
 
-`tests/test_tables.py` runs on a slice of the tt nmos table (27 C, L of 0.13 and 0.5 um, VSB of 0 and 0.2 V, every other VDS), committed as `tests/cases/sg13_lv_nmos_tt_slice.csv` and cut by `make tables-slice`, and on the tables that `make tables` builds.
+`tests/test_tables.py` runs on a slice of the tt nmos table and on the tables that `make tables` builds. The slice, committed as `tests/cases/sg13_lv_nmos_tt_slice.csv` and cut by `make tables-slice`, holds both finger widths, 27 C, L of 0.13 and 0.5 um, VSB of 0 and 0.2 V, every VGS, and the VDS values 0.04 to 1.32 V in 0.16 V steps and 0.6 V. It is 0.63 MB.
 
 | Check | Second source | Result on this build |
 |---|---|---|
-| ID and gm at L 0.13 um, VGS 0.6 V, VDS 0.6 V, VSB 0.2 V | ngspice .op of one device | within 1 percent, as the test requires |
-| fT at L 0.13 um, VGS and VDS 0.6 V, VSB 0 | frequency where the AC current gain of one device falls to 1, drain AC-shorted | 27.9 GHz from the table, 31.3 GHz simulated |
+| ID and gm at 2 um fingers, L 0.13 um, VGS 0.45 V, VDS 0.6 V, VSB 0 | ngspice .op of one device, w 4 um in 2 fingers | ID 11.2037 uA from the table, 11.20371 uA simulated, gm 206.076 uS and 206.0763 uS |
+| ID and gm at 5 um fingers, L 0.13 um, VGS 0.6 V, VDS 0.6 V, VSB 0.2 V | ngspice .op of one device, w 10 um in 2 fingers | ID 206.910 uA and 206.9099 uA, gm 2.12031 mS and 2.120306 mS |
+| fT at 5 um fingers, L 0.13 um, VGS and VDS 0.6 V, VSB 0 | frequency where the AC current gain of one device falls to 1, drain AC-shorted | 27.9 GHz from the table, 31.3 GHz simulated |
 
-The current-gain crossing lies 11 percent above gm/(2 pi Cgg) because the shorted drain lets the gate-drain capacitance carry current forward. The test's band of 20 percent holds that and still fails a missing 2 pi or the intrinsic capacitance alone. Other tests check that each corner orders the current as its name says, that the threshold falls with temperature and rises with VSB, that each table edge and each unreachable target fails just past it, that a missing, garbled or misnamed table fails, and that the kit name nokit fails.
+Both .op checks require agreement within 1 percent. The table and the simulation agree to the table's sixth digit, since both points lie on the grid. At the 2 um point the table gives 2.80 uA/um and at 5 um fingers 3.78 uA/um, and a test requires the two to differ by more than 10 percent so that a table which ignored its finger axis would fail.
+
+The current-gain crossing lies 12 percent above gm/(2 pi Cgg) because the shorted drain lets the gate-drain capacitance carry current forward. The test's band of 20 percent holds that and still fails a missing 2 pi or the intrinsic capacitance alone. Other tests check that each corner orders the current as its name says, that the threshold falls with temperature and rises with VSB, that each table edge and each unreachable target fails just past it, that a finger width off the axis (3 um and 2.001 um) fails with both widths named, that a missing, garbled or misnamed table fails, a table without its finger column among them, that the CSV writer gives the same text as pandas, and that the kit name nokit fails.
 
 ## Performance
 
-`make benchmark-tables` times a whole `make tables` run, plots included, and 10,000 gm/ID lookups. It was run here under `taskset -c 0,1`, on two cores of an eight-core machine.
+`make benchmark-tables` times a whole `make tables` run, plots included, and 10,000 gm/ID lookups. The figures below are from `taskset -c 0,1 make benchmark-tables` on this machine, two cores of an eight-core machine that other jobs share.
 
 | Figure | Value |
 |---|---|
-| Tables of 5 corners and 2 devices, with plots, 2 workers | 47.2 s |
-| 10,000 gm/ID lookups | 1.31 s |
+| Tables of 5 corners and 2 devices, with plots, 2 workers | 48.5 s |
+| 10,000 gm/ID lookups | 4.28 s |
+
+One run of the nmos at tt, timed on one core, shows where the time goes. The first column is the build before the finger axis, with ten lengths at one width.
+
+| Stage | Ten lengths, one width | Four lengths, two widths |
+|---|---|---|
+| ngspice | 7.7 to 9.8 s | 4.8 to 5.8 s |
+| Reading the raw files | 1.5 to 1.7 s | 0.2 s |
+| Writing the CSV | 6.2 to 8.9 s | 2.0 to 2.1 s |
+
+Five changes hold the build within 60 s with twice the widths. The tables keep only the four lengths in use, and the deck's reltol saves the third Newton pass. spicelib reads every trace of a raw file in one pass, where it used to read the whole file again for each trace. The CSV is written by formatting each row with Python's `%` operator, which gives the same text as pandas' `to_csv` with `float_format="%.6g"` in about a quarter of the time. The plots are drawn one corner per worker with a fixed layout, since a constrained layout draws each figure twice, and take about 7 s of the wall time against 18 s before. The lookups are unchanged, and the code before and after the finger axis took the same time for the same lookups on this machine.
