@@ -1,5 +1,22 @@
 SPEC ?= specs/shmixer.toml
-SIZES = build/sizes/shmixer.json
+# options of aalsize size, such as --no-steer for a quick sizing without the transients
+SIZE_OPTIONS ?=
+SIZES = build/sizes/$(basename $(notdir $(SPEC))).json
+# The specification in use and the digest of this one's text are kept in two files, rewritten when they
+# change, so a change of SPEC or of its text rebuilds what depends on it whatever the file times say.
+IN_USE = build/specification
+DIGEST = $(SIZES:.json=.sha256)
+digest := $(firstword $(shell sha256sum '$(SPEC)' 2>/dev/null))
+ifeq ($(digest),)
+$(error no specification at $(SPEC))
+endif
+$(shell mkdir -p build/sizes)
+ifneq ($(file < $(DIGEST)),$(digest))
+$(file > $(DIGEST),$(digest))
+endif
+ifneq ($(file < $(IN_USE)),$(SPEC) $(digest))
+$(file > $(IN_USE),$(SPEC) $(digest))
+endif
 PYTHON ?= python3
 KLAYOUT ?= klayout
 export PDK = ihp-sg13g2
@@ -27,8 +44,11 @@ tables: $(TABLES)
 
 size: $(SIZES)
 
-$(SIZES): $(SPEC) $(TABLES) $(wildcard aalsize/mixer/*.py) aalsize/corners.py aalsize/spiral.py $(wildcard templates/*.j2 templates/benches/*.j2) | $(SETUP)
-	$(PYTHON) -m aalsize --spec $(SPEC) size --tables build/tables --to build/sizes
+SIZING = $(wildcard aalsize/mixer/*.py aalsize/measure/*.py) aalsize/corners.py aalsize/netlist.py aalsize/ngspice.py \
+	aalsize/spec.py aalsize/spiral.py aalsize/tables.py
+
+$(SIZES): $(SPEC) $(DIGEST) $(TABLES) $(SIZING) $(wildcard templates/*.j2 templates/benches/*.j2) | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) size --tables build/tables --to build/sizes $(SIZE_OPTIONS)
 
 $(TABLES): templates/tables.spice.j2 aalsize/tables.py | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) tables --to build/tables --plots doc
@@ -50,14 +70,14 @@ model: $(MODEL)
 layout: $(LAYOUTS)
 extract: $(OWN_EXTRACTED)
 
-$(NETLISTS) &: $(SIZES) templates/shmixer_core.spice.j2 templates/shmixer.spice.j2 $(wildcard aalsize/*.py aalsize/mixer/*.py) | $(SETUP)
+$(NETLISTS) &: $(SIZES) $(IN_USE) templates/shmixer_core.spice.j2 templates/shmixer.spice.j2 $(wildcard aalsize/*.py aalsize/mixer/*.py) | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) netlist --sizes $(SIZES) --to build/netlist
 
 $(MODEL): templates/inductor2.spice.j2 aalsize/spiral.py | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) model --to $@
 
-$(LAYOUTS) &: $(SIZES) $(wildcard aalsize/layout/*.py aalsize/mixer/*.py)
-	$(KLAYOUT) -zz -r aalsize/layout/build.py -rd sizes=$(SIZES) -rd out=build/gds
+$(LAYOUTS) &: $(SIZES) $(IN_USE) $(wildcard aalsize/layout/*.py aalsize/mixer/*.py) aalsize/spec.py
+	$(KLAYOUT) -zz -r aalsize/layout/build.py -rd spec=$(SPEC) -rd sizes=$(SIZES) -rd out=build/gds
 
 check-layout: $(LAYOUTS) | $(SETUP)
 	$(PYTHON) -m aalsize.layout.check build/gds/shmixer.gds
@@ -65,7 +85,7 @@ check-layout: $(LAYOUTS) | $(SETUP)
 $(CORE_EXTRACTED): $(LAYOUTS) $(NETLISTS) $(MODEL) signoff/mixer.toml
 	signoff extract signoff/mixer.toml shmixer_core
 
-$(OWN_EXTRACTED): $(SIZES) $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/spiral.py
+$(OWN_EXTRACTED): $(SIZES) $(IN_USE) $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/spiral.py
 	$(PYTHON) -m aalsize --spec $(SPEC) extract --sizes $(SIZES) --core $(CORE_EXTRACTED) --gds build/gds/shmixer.gds --to $@
 
 signoff: views check-layout

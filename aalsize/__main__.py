@@ -10,12 +10,12 @@ def main(argv=None):
     parser.add_argument("--spec", help="block specification (default: specs/shmixer.toml)")
     commands = parser.add_subparsers(dest="command", required=True)
     netlist = commands.add_parser("netlist", help="write the schematic of every cell")
-    netlist.add_argument("--sizes", default="build/sizes/shmixer.json")
+    netlist.add_argument("--sizes", help="sizes record (default: build/sizes/ named after the specification)")
     netlist.add_argument("--to", default="build/netlist")
     model = commands.add_parser("model", help="write the inductor2 model for spice.include")
     model.add_argument("--to", default="build/models/inductor2.spice")
     extract = commands.add_parser("extract", help="write the extracted netlist of shmixer")
-    extract.add_argument("--sizes", default="build/sizes/shmixer.json")
+    extract.add_argument("--sizes", help="sizes record (default: build/sizes/ named after the specification)")
     extract.add_argument("--core", default="build/extracted/shmixer_core.spice")
     extract.add_argument("--gds", default="build/gds/shmixer.gds")
     extract.add_argument("--to", default="build/own/shmixer.spice")
@@ -24,7 +24,8 @@ def main(argv=None):
     tables.add_argument("--plots", help="folder for the PNG plots at 27 C")
     tables.add_argument("--benchmark", action="store_true", help="time the build and 10,000 lookups")
     tables.add_argument("--slice", help="cut the tests' slice out of the tables already built, into this file")
-    size = commands.add_parser("size", help="size the mixer from the tables and write build/sizes/shmixer.json")
+    size = commands.add_parser("size", help="size the mixer from the tables and write its record, named after the "
+                                            "specification")
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--to", default="build/sizes")
     size.add_argument("--no-steer", action="store_true", help="skip the transient steering of each corner's bias")
@@ -37,11 +38,15 @@ def main(argv=None):
     except specification.SpecError as error:
         print(f"aalsize: {error}", file=sys.stderr)
         return 2
+    sizes_path = getattr(args, "sizes", None)
+    if sizes_path is None:
+        from aalsize.mixer import sizes
+        sizes_path = sizes.path_for(spec)
     if args.command == "netlist":
-        from aalsize import netlist
+        from aalsize.mixer import netlist
         from aalsize.mixer.sizes import SizesError
         try:
-            written = netlist.mixer(args.to, args.sizes)
+            written = netlist.write(args.to, sizes_path, spec)
         except SizesError as error:
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
@@ -103,7 +108,7 @@ def main(argv=None):
         from aalsize import extract
         from aalsize.mixer import sizes
         try:
-            print(extract.shmixer(sizes.read(args.sizes), args.core, args.gds, args.to))
+            print(extract.shmixer(sizes.read(sizes_path, spec), args.core, args.gds, args.to))
         except (sizes.SizesError, extract.ExtractionError) as error:
             print(f"aalsize: {error}", file=sys.stderr)
             return 2

@@ -1,23 +1,108 @@
+import hashlib
+import numbers
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "specs" / "shmixer.toml"
+KIT = "ihp-sg13g2"
+
+TEXT, NUMBER = "text", "number"
+# every section, its keys and their kinds; every key is required
+SECTIONS = {
+    "block": {"name": TEXT, "kit": TEXT, "about": TEXT},
+    "supply": {key: NUMBER for key in ("vdd_min", "vdd_typ", "vdd_max", "temp_min", "temp_typ", "temp_max")},
+    "plan": {key: NUMBER for key in ("f_lo_hz", "f_rf_hz", "f_if_hz", "lo_dbm", "rf_dbm", "source_ohm",
+                                     "if_load_ohm")},
+}
+# each target row is a limit, min or max, with the margin that the sizing aims for
+TARGETS = ("cg_db", "iip3_dbm", "lo_ratio_dbc", "flo_if_dbc", "f2lo_if_dbc", "idd_ma", "area_um2")
 
 
 class SpecError(ValueError):
     pass
 
 
+def _kind(value, kind):
+    if kind == TEXT:
+        return isinstance(value, str)
+    return isinstance(value, numbers.Real) and not isinstance(value, bool)
+
+
+def _table(source, name, table, keys):
+    if not isinstance(table, dict):
+        raise SpecError(f"{source}: {name} is not a table")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise SpecError(f"{source}: unknown key {name}.{unknown[0]}; {name} takes {', '.join(keys)}")
+    for key, kind in keys.items():
+        if key not in table:
+            raise SpecError(f"{source}: {name}.{key} is missing")
+        if not _kind(table[key], kind):
+            raise SpecError(f"{source}: {name}.{key} is {table[key]!r}, not a {kind}")
+
+
+def _targets(source, targets):
+    if not isinstance(targets, dict):
+        raise SpecError(f"{source}: targets is not a table")
+    unknown = sorted(set(targets) - set(TARGETS))
+    if unknown:
+        raise SpecError(f"{source}: unknown target targets.{unknown[0]}; the targets are {', '.join(TARGETS)}")
+    for name in TARGETS:
+        row = targets.get(name)
+        if row is None:
+            raise SpecError(f"{source}: targets.{name} is missing")
+        limit = [key for key in ("min", "max") if isinstance(row, dict) and key in row]
+        if len(limit) != 1:
+            raise SpecError(f"{source}: targets.{name} needs one limit, min or max, and a margin")
+        _table(source, f"targets.{name}", row, {limit[0]: NUMBER, "margin": NUMBER})
+        if row["margin"] < 0:
+            raise SpecError(f"{source}: targets.{name}.margin is {row['margin']!r}, below zero")
+
+
+def check(spec, source="specification"):
+    """Refuse an unknown section or key, a missing one and a value of the wrong kind, naming it."""
+    unknown = sorted(set(spec) - set(SECTIONS) - {"targets"})
+    if unknown:
+        raise SpecError(f"{source}: unknown section [{unknown[0]}]; the sections are "
+                        f"{', '.join(f'[{name}]' for name in (*SECTIONS, 'targets'))}")
+    block = spec.get("block")
+    if not isinstance(block, dict) or "kit" not in block:
+        raise SpecError(f"{source}: block.kit is missing")
+    if block["kit"] != KIT:
+        raise SpecError(f"{source}: kit {block['kit']!r} is not on this machine; aalsize knows {KIT} only")
+    for name, keys in SECTIONS.items():
+        if name not in spec:
+            raise SpecError(f"{source}: section [{name}] is missing")
+        _table(source, name, spec[name], keys)
+    if "targets" not in spec:
+        raise SpecError(f"{source}: section [targets] is missing")
+    _targets(source, spec["targets"])
+    return spec
+
+
+def shown(path):
+    """A specification's path as records name it, relative to the project where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def load(path=None):
     path = Path(path or DEFAULT)
     try:
-        spec = tomllib.loads(path.read_text())
+        text = path.read_bytes()
     except FileNotFoundError:
         raise SpecError(f"no specification at {path}") from None
-    except tomllib.TOMLDecodeError as error:
+    try:
+        spec = tomllib.loads(text.decode())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: {error}") from None
-    if spec.get("block", {}).get("kit") != "ihp-sg13g2":
-        raise SpecError(f"{path}: kit {spec.get('block', {}).get('kit')!r} is not on this machine; aalsize knows ihp-sg13g2 only")
+    check(spec, str(path))
     spec["path"] = str(path)
+    spec["identity"] = {"path": shown(path), "sha256": hashlib.sha256(text).hexdigest()}
     return spec
+
+
+def sizes_name(spec):
+    """The sizes file of a specification, named after it."""
+    return f"{Path(spec['path']).stem}.json"

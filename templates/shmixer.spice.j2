@@ -1,4 +1,4 @@
-* shmixer, written by aalsize from templates/shmixer.spice.j2 and {{ sizes_path }}
+* shmixer, written by aalsize from templates/shmixer.spice.j2 and {{ sizes_path }}, sized from {{ specification }}
 .subckt shmixer {{ top_ports | join(" ") }}
 Xcore {{ core_ports | join(" ") }} shmixer_core
 * tuning inductors, left lead first

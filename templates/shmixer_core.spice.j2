@@ -1,4 +1,4 @@
-* shmixer_core, written by aalsize from templates/shmixer_core.spice.j2 and {{ sizes_path }}
+* shmixer_core, written by aalsize from templates/shmixer_core.spice.j2 and {{ sizes_path }}, sized from {{ specification }}
 .subckt shmixer_core {{ core_ports | join(" ") }}
 {% for device in transistors %}
 X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} vss sg13_lv_nmos w={{ device.w }}u l={{ device.l }}u ng={{ device.ng }}

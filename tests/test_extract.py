@@ -3,10 +3,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from aalsize import extract, spiral
+from aalsize import extract, spec as specification, spiral
 from aalsize.mixer import core as mixer, sizes as record
 
 SECOND = Path(__file__).resolve().parent / "cases" / "shmixer_sizes_second.json"
+SECOND_SPEC = specification.load(SECOND.with_name("shmixer_second.toml"))
 
 
 def feed_gds(path, labels=(("e_p", 10.0, 2.5),), rectangles=((0.0, 0.0, 100.0, 5.0),), core=None):
@@ -89,7 +90,7 @@ def top_gds(path):
 
 
 def test_top_cell_takes_the_ports_of_the_block(tmp_path):
-    text = extract.shmixer(record.read(SECOND), core_netlist(tmp_path / "core.spice"), top_gds(tmp_path / "top.gds"),
+    text = extract.shmixer(record.read(SECOND, SECOND_SPEC), core_netlist(tmp_path / "core.spice"), top_gds(tmp_path / "top.gds"),
                            tmp_path / "shmixer.spice").read_text()
     lines = text.splitlines()
     assert f".subckt shmixer {' '.join(mixer.TOP_PORTS)}" in lines
@@ -100,11 +101,11 @@ def test_top_cell_takes_the_ports_of_the_block(tmp_path):
 def test_core_with_other_ports_fails(tmp_path):
     core = core_netlist(tmp_path / "core.spice", ports=mixer.CORE_PORTS[:-3])
     with pytest.raises(extract.ExtractionError, match="vb_bleed"):
-        extract.shmixer(record.read(SECOND), core, top_gds(tmp_path / "top.gds"), tmp_path / "shmixer.spice")
+        extract.shmixer(record.read(SECOND, SECOND_SPEC), core, top_gds(tmp_path / "top.gds"), tmp_path / "shmixer.spice")
 
 
 def test_substrate_branches_stand_once(tmp_path):
-    sizes = record.read(SECOND)
+    sizes = record.read(SECOND, SECOND_SPEC)
     text = extract.shmixer(sizes, core_netlist(tmp_path / "core.spice"), top_gds(tmp_path / "top.gds"),
                            tmp_path / "shmixer.spice").read_text()
     spirals = [line.split() for line in text.splitlines() if line.startswith("XLE")]
@@ -122,9 +123,9 @@ def test_substrate_branches_stand_once(tmp_path):
 
 def test_top_cell_carries_every_device_of_the_core(tmp_path):
     # the schematic of the core stands in for its extracted netlist, which holds the same devices
-    from aalsize import netlist
-    core = netlist.mixer(tmp_path / "netlist", SECOND)[0]
-    text = extract.shmixer(record.read(SECOND), core, top_gds(tmp_path / "top.gds"), tmp_path / "shmixer.spice").read_text()
+    from aalsize.mixer import netlist
+    core = netlist.write(tmp_path / "netlist", SECOND, SECOND_SPEC)[0]
+    text = extract.shmixer(record.read(SECOND, SECOND_SPEC), core, top_gds(tmp_path / "top.gds"), tmp_path / "shmixer.spice").read_text()
     lines = [line.split() for line in text.splitlines() if line and line[0] not in "*.+"]
     kinds = {}
     for words in lines:

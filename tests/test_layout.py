@@ -8,12 +8,14 @@ import pytest
 
 from aalsize.layout import check
 from aalsize.mixer import core, sizes as record
+from aalsize import spec as specification
 from aalsize.spec import ROOT
 
 PORTS = set(core.TOP_PORTS)
 PROBED = set(core.PROBED)
 BUILT = ROOT / "build" / "gds"
 SECOND = ROOT / "tests" / "cases" / "shmixer_sizes_second.json"
+SECOND_SPEC = SECOND.with_name("shmixer_second.toml")
 
 
 def expected_pcells(sizes):
@@ -92,23 +94,23 @@ def test_every_port_of_the_core_is_labelled_once():
 
 
 def test_core_draws_every_device_once():
-    assert pcells(built("shmixer_core")) == expected_pcells(record.read(record.FILE))
+    assert pcells(built("shmixer_core")) == expected_pcells(record.read(record.path_for(specification.load()), specification.load()))
 
 
 def test_device_count_of_the_second_record():
-    assert expected_pcells(record.read(SECOND)) == {"nmos": 38, "cmim": 9, "rppd": 8, "pmos": 2, "ntap1": 2}
+    assert expected_pcells(record.read(SECOND, specification.load(SECOND_SPEC))) == {"nmos": 38, "cmim": 9, "rppd": 8, "pmos": 2, "ntap1": 2}
 
 
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
     folder = tmp_path_factory.mktemp("second")
-    run = klayout(ROOT / "aalsize" / "layout" / "build.py", sizes=SECOND, out=folder)
+    run = klayout(ROOT / "aalsize" / "layout" / "build.py", spec=SECOND_SPEC, sizes=SECOND, out=folder)
     assert run.returncode == 0, run.stdout + run.stderr
     return folder
 
 
 def test_second_record_draws_the_same_devices_and_ports(second):
-    assert pcells(second / "shmixer_core.gds") == expected_pcells(record.read(SECOND))
+    assert pcells(second / "shmixer_core.gds") == expected_pcells(record.read(SECOND, specification.load(SECOND_SPEC)))
     assert set(labels(second / "shmixer.gds", "shmixer")) == PORTS | PROBED
 
 
@@ -121,7 +123,7 @@ def test_layout_of_a_bad_record_fails_and_names_the_key(tmp_path):
     written["devices"]["bleeder"]["ng"] = 0
     path = tmp_path / "shmixer.json"
     path.write_text(json.dumps(written))
-    run = klayout(ROOT / "aalsize" / "layout" / "build.py", sizes=path, out=tmp_path / "gds")
+    run = klayout(ROOT / "aalsize" / "layout" / "build.py", spec=SECOND_SPEC, sizes=path, out=tmp_path / "gds")
     assert run.returncode == 2 and "bleeder.ng" in run.stderr, run.stdout + run.stderr
     assert not (tmp_path / "gds").exists()
 
@@ -131,9 +133,9 @@ def test_wide_bleeder_folds_into_rows_about_the_ring(tmp_path):
     written["devices"]["bleeder"] = {"w": 354.13, "l": 1.0, "ng": 71}
     path = tmp_path / "shmixer.json"
     path.write_text(json.dumps(written))
-    run = klayout(ROOT / "aalsize" / "layout" / "build.py", sizes=path, out=tmp_path / "gds")
+    run = klayout(ROOT / "aalsize" / "layout" / "build.py", spec=SECOND_SPEC, sizes=path, out=tmp_path / "gds")
     assert run.returncode == 0, run.stdout + run.stderr
-    assert pcells(tmp_path / "gds" / "shmixer_core.gds") == expected_pcells(record.read(path))
+    assert pcells(tmp_path / "gds" / "shmixer_core.gds") == expected_pcells(record.read(path, specification.load(SECOND_SPEC)))
     assert dict(check.check(tmp_path / "gds" / "shmixer.gds")) == {"guard ring": [], "centroid": [], "mirror": []}
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / "shmixer_core.gds"))

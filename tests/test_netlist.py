@@ -5,22 +5,23 @@ from pathlib import Path
 
 import pytest
 
-from aalsize import netlist, spec as specification
-from aalsize.mixer import core, sizes as record
+from aalsize import spec as specification
+from aalsize.mixer import core, netlist, sizes as record
 
 CASES = Path(__file__).resolve().parent / "cases"
 SECOND = CASES / "shmixer_sizes_second.json"
+SECOND_SPEC = specification.load(CASES / "shmixer_second.toml")
 
 
 @pytest.fixture(scope="module")
 def sizes():
-    return record.read(SECOND)
+    return record.read(SECOND, SECOND_SPEC)
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    return {path.stem: path.read_text() for path in netlist.mixer(folder, SECOND)}
+    return {path.stem: path.read_text() for path in netlist.write(folder, SECOND, SECOND_SPEC)}
 
 
 def instances(text):
@@ -181,7 +182,7 @@ def test_record_without_a_size_fails_and_writes_nothing(tmp_path):
     path = tmp_path / "shmixer.json"
     path.write_text(json.dumps(written))
     with pytest.raises(record.SizesError, match="load"):
-        netlist.mixer(tmp_path / "netlist", path)
+        netlist.write(tmp_path / "netlist", path, SECOND_SPEC)
     assert not (tmp_path / "netlist").exists()
 
 
@@ -196,7 +197,7 @@ def test_wide_bleeder_splits_into_near_equal_instances(tmp_path):
     written["devices"]["bleeder"] = {"w": 354.13, "l": 1.0, "ng": 71}
     path = tmp_path / "shmixer.json"
     path.write_text(json.dumps(written))
-    text = {file.stem: file.read_text() for file in netlist.mixer(tmp_path / "netlist", path)}["shmixer_core"]
+    text = {file.stem: file.read_text() for file in netlist.write(tmp_path / "netlist", path, SECOND_SPEC)}["shmixer_core"]
     for drain in ("if_p", "if_n"):
         pieces = [parameters(words) for words in instances(text) if "sg13_lv_pmos" in words and words[1] == drain]
         fingers = [int(piece["ng"]) for piece in pieces]

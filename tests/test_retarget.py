@@ -4,11 +4,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from aalsize import corners, netlist, spec as specification
+from aalsize import corners, spec as specification
 from aalsize.layout import check
-from aalsize.mixer import size
+from aalsize.measure import spectrum
+from aalsize.mixer import benches, netlist, size
 
 ROOT = Path(__file__).resolve().parent.parent
 NARROW = ROOT / "specs" / "shmixer_narrow.toml"
@@ -33,14 +35,14 @@ def test_narrow_corners_follow_its_ranges(sized):
 
 def test_narrow_sizes_write_netlists_and_draw(sized):
     _, folder, path, report = sized
-    written = netlist.mixer(folder / "netlist", path)
+    written = netlist.write(folder / "netlist", path, specification.load(NARROW))
     assert [file.name for file in written] == ["shmixer_core.spice", "shmixer.spice"]
     klayout = shutil.which("klayout")
     if klayout is None:
         pytest.fail("klayout is not installed, so this check can't run")
     environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
     run = subprocess.run([klayout, "-zz", "-r", str(ROOT / "aalsize" / "layout" / "build.py"),
-                          "-rd", f"sizes={path}", "-rd", f"out={folder / 'gds'}"],
+                          "-rd", f"spec={NARROW}", "-rd", f"sizes={path}", "-rd", f"out={folder / 'gds'}"],
                          env=environment, capture_output=True, text=True)
     gds = folder / "gds" / "shmixer.gds"
     assert gds.is_file(), run.stdout + run.stderr
@@ -52,3 +54,71 @@ def test_narrow_and_default_sizings_differ_where_the_ranges_do(sized):
     default = corners.ci(specification.load())
     assert [corner.temp for corner in default] != [row["temp"] for row in report["corners"]]
     assert json.loads(Path(path).read_text())["devices"]["quad"]["l"] == size.QUAD_LENGTH
+
+
+LO_1235 = ROOT / "tests" / "cases" / "shmixer_lo_1235.toml"
+
+
+def retargeted(f_lo, f_rf):
+    spec = specification.load()
+    return {**spec, "plan": {**spec["plan"], "f_lo_hz": f_lo, "f_rf_hz": f_rf}}
+
+
+def test_windows_of_two_plans_against_a_hand_calculation():
+    # 1.2, 2.41 GHz and 10 MHz have a greatest common divisor of 10 MHz, a grid of 100 ns
+    default = benches.plan(specification.load())
+    assert default.conversion_grid == pytest.approx(100e-9, rel=1e-12, abs=0)
+    assert default.conversion_times() == pytest.approx((100e-9, 100e-9), rel=1e-12, abs=0)
+    # RF off, the LO alone: 48 and 24 periods of 1.2 GHz
+    assert default.ratio_times() == pytest.approx((48 / 1.2e9, 24 / 1.2e9), rel=1e-12, abs=0)
+    # 1.235, 2.48 GHz and 10 MHz: 5 MHz, a grid of 200 ns; 40 ns and 20 ns of LO round up to 50 and 25 periods
+    shifted = benches.plan(specification.load(LO_1235))
+    assert shifted.conversion_grid == pytest.approx(200e-9, rel=1e-12, abs=0)
+    assert shifted.conversion_times() == pytest.approx((200e-9, 200e-9), rel=1e-12, abs=0)
+    assert shifted.ratio_times() == pytest.approx((50 / 1.235e9, 25 / 1.235e9), rel=1e-12, abs=0)
+
+
+def test_grid_of_four_if_periods_passes_and_of_five_fails():
+    # 1.2025 GHz: a 2.5 MHz grid of 400 ns; 1.202 GHz: a 2 MHz grid of 500 ns
+    assert benches.plan(retargeted(1.2025e9, 2.415e9)).conversion_grid == pytest.approx(400e-9, rel=1e-12, abs=0)
+    with pytest.raises(benches.BenchError, match="grid period is 5e-07 s, 5 IF periods"):
+        benches.plan(retargeted(1.202e9, 2.414e9))
+
+
+def test_frequency_off_the_hertz_grid_fails():
+    with pytest.raises(benches.BenchError, match="not a whole number of hertz"):
+        benches.plan(retargeted(1.2e9 + 0.5, 2.41e9 + 1.0))
+
+
+@pytest.fixture(scope="module")
+def shifted(tmp_path_factory):
+    """The 1.235 GHz plan sized without the transient steering."""
+    folder = tmp_path_factory.mktemp("lo_1235")
+    spec = specification.load(LO_1235)
+    path, report = size.run(spec, TABLES, folder / "sizes", steer=False)
+    return spec, folder, path, report
+
+
+def test_plan_on_a_five_megahertz_grid_sizes(shifted):
+    spec, _, path, report = shifted
+    assert path.name == "shmixer_lo_1235.json"
+    # the tank is tuned to the new 2f_LO
+    assert report["prediction"]["schematic_resonance_hz"] == pytest.approx(2.47e9, rel=0.02, abs=0)
+
+
+def test_conversion_window_of_the_plan_holds_every_tone_whole():
+    stimulus = benches.plan(specification.load(LO_1235))
+    settle, span = stimulus.conversion_times()
+    tones = (stimulus.f_if, stimulus.f_lo, 2 * stimulus.f_lo, stimulus.f_rf)
+    time = np.linspace(0, settle + span, 200001)
+    values = sum((index + 1) * 1e-3 * np.cos(2 * np.pi * frequency * (time - settle))
+                 for index, frequency in enumerate(tones))
+    found = spectrum.tones(time, values, tones, settle, settle + span)
+    assert np.abs(found) == pytest.approx([1e-3, 2e-3, 3e-3, 4e-3], rel=1e-3, abs=0)
+
+
+def test_plan_on_a_five_megahertz_grid_runs_the_ratio_transient(shifted):
+    spec, folder, path, report = shifted
+    netlists = benches.prepare(folder / "netlist", path, spec)
+    tt = corners.ci(spec)[0]
+    assert benches.ratio(spec, tt, report["prediction"]["bias"], folder / "ratio", netlists, 2.0) < -20

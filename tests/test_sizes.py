@@ -4,9 +4,12 @@ from pathlib import Path
 
 import pytest
 
+from aalsize import spec as specification
 from aalsize.mixer import sizes as record
 
-SECOND = Path(__file__).resolve().parent / "cases" / "shmixer_sizes_second.json"
+CASES = Path(__file__).resolve().parent / "cases"
+SECOND = CASES / "shmixer_sizes_second.json"
+SECOND_SPEC = specification.load(CASES / "shmixer_second.toml")
 
 
 @pytest.fixture
@@ -20,7 +23,7 @@ def changed(devices, entry, **fields):
 
 
 def test_second_record_reads_back(devices):
-    checked = record.read(SECOND)
+    checked = record.read(SECOND, SECOND_SPEC)
     assert set(checked) == set(record.ENTRIES)
     assert checked["quad"] == {"w": 8.0, "l": 0.13, "ng": 4}
     assert isinstance(checked["le"]["nr_r"], int)
@@ -100,40 +103,80 @@ def test_entry_that_is_no_table_fails(devices):
 def test_missing_file_fails(tmp_path):
     path = tmp_path / "absent.json"
     with pytest.raises(record.SizesError, match=f"no sizes at {path}"):
-        record.read(path)
+        record.read(path, SECOND_SPEC)
 
 
 def test_garbled_json_fails(tmp_path):
     path = tmp_path / "garbled.json"
     path.write_text('{"devices": {"quad": {"w": 10.0,')
     with pytest.raises(record.SizesError, match=str(path)):
-        record.read(path)
+        record.read(path, SECOND_SPEC)
 
 
 def test_file_without_devices_fails(tmp_path):
     path = tmp_path / "bare.json"
     path.write_text('{"quad": {"w": 10.0, "l": 0.13, "ng": 4}}')
     with pytest.raises(record.SizesError, match="no devices table"):
-        record.read(path)
+        record.read(path, SECOND_SPEC)
 
 
 def test_write_then_read(tmp_path, devices):
-    path = record.write(devices, tmp_path / "sizes" / "shmixer.json", generator="test")
+    path = record.write(devices, tmp_path / "sizes" / "shmixer.json", SECOND_SPEC, generator="test")
     written = json.loads(path.read_text())
     assert written["generated_by"] == "test"
-    assert record.read(path) == record.check(devices)
+    assert record.read(path, SECOND_SPEC) == record.check(devices)
 
 
 def test_write_leaves_nothing_on_a_bad_record(tmp_path, devices):
     path = tmp_path / "sizes" / "shmixer.json"
     with pytest.raises(record.SizesError, match=r"quad\.l"):
-        record.write(changed(devices, "quad", l=0.1), path)
+        record.write(changed(devices, "quad", l=0.1), path, SECOND_SPEC)
     assert not path.exists() and not path.parent.exists()
 
 
 def test_write_keeps_the_old_record_on_a_bad_one(tmp_path, devices):
-    path = record.write(devices, tmp_path / "shmixer.json")
+    path = record.write(devices, tmp_path / "shmixer.json", SECOND_SPEC)
     before = path.read_text()
     with pytest.raises(record.SizesError, match="bleeder"):
-        record.write({name: entry for name, entry in devices.items() if name != "bleeder"}, path)
+        record.write({name: entry for name, entry in devices.items() if name != "bleeder"}, path, SECOND_SPEC)
     assert path.read_text() == before
+
+
+def rewritten(tmp_path, **identity):
+    written = json.loads(SECOND.read_text())
+    written["specification"].update(identity)
+    if not identity:
+        del written["specification"]
+    path = tmp_path / "shmixer.json"
+    path.write_text(json.dumps(written))
+    return path
+
+
+def test_record_of_another_version_fails_naming_both(tmp_path):
+    digest = SECOND_SPEC["identity"]["sha256"]
+    wrong = ("0" if digest[0] != "0" else "1") + digest[1:]
+    path = rewritten(tmp_path, sha256=wrong)
+    with pytest.raises(record.SizesError, match=f"another version of tests/cases/shmixer_second.toml "
+                                                f"\\(sha256 {wrong[:12]}\\).*\\(sha256 {digest[:12]}\\)"):
+        record.read(path, SECOND_SPEC)
+
+
+def test_record_of_another_specification_fails_naming_both(tmp_path):
+    with pytest.raises(record.SizesError, match="sized from tests/cases/shmixer_second.toml, not from "
+                                                "specs/shmixer.toml"):
+        record.read(SECOND, specification.load())
+    path = rewritten(tmp_path, path="specs/shmixer_narrow.toml")
+    with pytest.raises(record.SizesError, match="sized from specs/shmixer_narrow.toml, not from "
+                                                "tests/cases/shmixer_second.toml"):
+        record.read(path, SECOND_SPEC)
+
+
+def test_record_that_names_no_specification_fails(tmp_path):
+    with pytest.raises(record.SizesError, match="does not name the specification"):
+        record.read(rewritten(tmp_path), SECOND_SPEC)
+
+
+def test_written_record_names_its_specification(tmp_path, devices):
+    path = record.write(devices, record.path_for(SECOND_SPEC, tmp_path), SECOND_SPEC)
+    assert path.name == "shmixer_second.json"
+    assert json.loads(path.read_text())["specification"] == SECOND_SPEC["identity"]

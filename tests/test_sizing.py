@@ -8,7 +8,7 @@ from aalsize import corners, ngspice, spec as specification, tables
 from aalsize.mixer import benches, size, sizes as record
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ROOT / "build" / "sizes" / "shmixer.json"
+BUILT = record.path_for(specification.load())
 OWN = ROOT / "build" / "own" / "shmixer.spice"
 TABLES = ROOT / "build" / "tables"
 
@@ -32,7 +32,7 @@ def tt(spec):
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
-    return benches.prepare(tmp_path_factory.mktemp("netlist"), BUILT)
+    return benches.prepare(tmp_path_factory.mktemp("netlist"), BUILT, specification.load())
 
 
 def test_ci_corners_are_the_locked_ones(spec):
@@ -201,6 +201,15 @@ def test_modulation_and_headroom_are_reported_at_every_corner(built, spec):
                                               built["report"]["current_target_ma"])
     for name in ("tt", "ss_hot_low"):
         assert "shorted_2deg_dbc" in simulated[name]
+
+
+def test_summary_says_which_runs_were_not_made(built):
+    text = size.summary(built["report"], BUILT)
+    assert "nan" not in text
+    rows = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+    for name, found in built["report"]["simulated"].items():
+        assert ("not run" in rows[name]) == ("shorted_2deg_dbc" not in found)
+    assert "not run" in rows["ss_cold_low"] and "not run" not in rows["tt"]
 
 
 @pytest.fixture(scope="module")

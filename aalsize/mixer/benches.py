@@ -12,8 +12,12 @@ from aalsize.mixer import core
 from aalsize.netlist import render
 
 STEP = 10e-12
+# Shortest settling and window of each transient. Each is lengthened to a whole number of periods of the
+# grid of the tones that the bench drives.
 CONV_SETTLE, CONV_WINDOW = 100e-9, 100e-9
 RATIO_SETTLE, RATIO_WINDOW = 40e-9, 20e-9
+# a plan whose grid period is longer than this many IF periods is refused
+GRID_IF_PERIODS = 4
 # integrator gain of the ideal common-mode servo, in A/V into 1 pF
 SERVO_GAIN = 100e-6
 AC_POINTS = 451
@@ -36,6 +40,40 @@ class Plan:
     source_ohm: float
     load_ohm: float
 
+    @property
+    def conversion_grid(self):
+        """Grid period of the conversion transient, which drives the LO and the RF."""
+        return grid_period((self.f_lo, self.f_rf, self.f_if))
+
+    @property
+    def ratio_grid(self):
+        """Grid period of the LO-distortion transient, which drives the LO alone."""
+        return grid_period((self.f_lo,))
+
+    def conversion_times(self):
+        """Settling and window of the conversion transient."""
+        return whole(CONV_SETTLE, self.conversion_grid), whole(CONV_WINDOW, self.conversion_grid)
+
+    def ratio_times(self):
+        """Settling and window of the LO-distortion transient."""
+        return whole(RATIO_SETTLE, self.ratio_grid), whole(RATIO_WINDOW, self.ratio_grid)
+
+
+def grid_period(frequencies):
+    """The reciprocal of the greatest common divisor of the frequencies, each a whole number of hertz."""
+    hertz = []
+    for frequency in frequencies:
+        count = round(frequency)
+        if count < 1 or abs(frequency - count) > 1e-6:
+            raise BenchError(f"{frequency:.10g} Hz is not a whole number of hertz, so the plan has no grid")
+        hertz.append(count)
+    return 1 / math.gcd(*hertz)
+
+
+def whole(shortest, period):
+    """The shortest whole number of periods that lasts at least shortest."""
+    return max(1, math.ceil(shortest / period * (1 - 1e-9))) * period
+
 
 def plan(spec):
     """The stimulus of the specification's LO and RF plans, EMFs as peak volts."""
@@ -51,7 +89,12 @@ def plan(spec):
     if not math.isclose(abs(f_rf - 2 * f_lo), f_if, rel_tol=1e-9) or min(f_lo, f_rf, f_if, source, load) <= 0:
         raise BenchError(f"the plan must give f_RF - 2 f_LO = f_IF with positive values, not {f_rf:g} - 2 x {f_lo:g} "
                          f"against {f_if:g}")
-    return Plan(f_lo, f_rf, f_if, emf(lo_dbm, source), emf(rf_dbm, source), source, load)
+    found = Plan(f_lo, f_rf, f_if, emf(lo_dbm, source), emf(rf_dbm, source), source, load)
+    periods = found.conversion_grid * f_if
+    if periods > GRID_IF_PERIODS * (1 + 1e-9):
+        raise BenchError(f"the plan's grid period is {found.conversion_grid:.6g} s, {periods:.6g} IF periods, longer "
+                         f"than the {GRID_IF_PERIODS} IF periods that a window may take")
+    return found
 
 
 def emf(dbm, source_ohm):
@@ -84,11 +127,11 @@ class Netlists:
     shorted: Path = None
 
 
-def prepare(folder, sizes_path):
+def prepare(folder, sizes_path, spec):
     """Schematic netlists, the Le-shorted variant and the spiral model for the benches, in folder."""
-    from aalsize import netlist
+    from aalsize.mixer import netlist
     folder = Path(folder)
-    cells = tuple(path.resolve() for path in netlist.mixer(folder, sizes_path))
+    cells = tuple(path.resolve() for path in netlist.write(folder, sizes_path, spec))
     return Netlists(spiral.write_model(folder / "inductor2.spice").resolve(), cells,
                     shorted_top(folder / "shmixer_le_shorted.spice").resolve())
 
@@ -139,8 +182,9 @@ def _tran(spec, corner, bias, folder, netlists, rf_on, error_degrees, stop, shor
 
 def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
     """Conversion transient: gain, supply current, IF level, residues, node minima and headroom."""
-    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, True, 0.0, CONV_SETTLE + CONV_WINDOW, kit=kit)
-    start, stop = CONV_SETTLE, CONV_SETTLE + CONV_WINDOW
+    settle, span = plan(spec).conversion_times()
+    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, True, 0.0, settle + span, kit=kit)
+    start, stop = settle, settle + span
     window = time >= start
     differential = trace("v(if_p)") - trace("v(if_n)")
     intermediate, first, second = spectrum.tones(time, differential, (stimulus.f_if, stimulus.f_lo, 2 * stimulus.f_lo),
@@ -180,11 +224,11 @@ def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
 
 def ratio(spec, corner, bias, folder, netlists, error_degrees, shorted=False, kit=ngspice.KIT):
     """f_LO over 2f_LO in v(cs_p) - v(cs_n) in dBc, RF off, lo_180 moved by error_degrees."""
-    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, False, error_degrees,
-                                  RATIO_SETTLE + RATIO_WINDOW, shorted=shorted, kit=kit)
+    settle, span = plan(spec).ratio_times()
+    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, False, error_degrees, settle + span,
+                                  shorted=shorted, kit=kit)
     common = trace("v(xdut.cs_p)") - trace("v(xdut.cs_n)")
-    first, second = spectrum.tones(time, common, (stimulus.f_lo, 2 * stimulus.f_lo), RATIO_SETTLE,
-                                   RATIO_SETTLE + RATIO_WINDOW)
+    first, second = spectrum.tones(time, common, (stimulus.f_lo, 2 * stimulus.f_lo), settle, settle + span)
     return 20 * math.log10(abs(first) / abs(second))
 
 

@@ -1,5 +1,6 @@
 """Sizing of shmixer from the transistor tables, with the LO applied at every CI corner."""
 import cmath
+import functools
 import json
 import math
 import os
@@ -17,7 +18,8 @@ from aalsize.spec import ROOT
 FOLDER = ROOT / "build" / "sizes"
 # every device has four units, the placement patterns of aalsize.mixer.core
 UNITS = 4
-QUAD_LENGTH, QUAD_FINGER = 0.13, 2.5
+# Each device is drawn with fingers of exactly one of the tables' finger widths and looked up at it.
+QUAD_LENGTH, QUAD_FINGER = 0.13, 2.0
 RF_LENGTH, RF_FINGER = 0.13, 5.0
 BLEEDER_LENGTH, BLEEDER_FINGER = 1.0, 5.0
 # The core current with the LO applied at tt, from which the devices are sized. It is also the floor that
@@ -58,6 +60,7 @@ SPIRALS = ((3.9, 2.1, 6, 5e-9), (3.9, 2.1, 7, 7.5e-9), (3.9, 2.1, 8, 10e-9))
 CMIM_AREA, CMIM_EDGE = 1.5e-15, 40e-18
 CMIM_LARGEST = 8e-12
 SAMPLES = 128
+PEAK_POINTS = 121
 
 
 class SizingError(ValueError):
@@ -97,7 +100,7 @@ def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0
     vds = drain - swing * np.cos(2 * x + phase)
     gates = (bias + amplitude * np.cos(x), bias - amplitude * np.cos(x))
     grid_vds = np.unique(np.round(vds, 3))
-    lookup = {value: table.curves(temp, QUAD_LENGTH, value)[1]["id_w"] for value in grid_vds}
+    lookup = {value: table.curves(temp, QUAD_LENGTH, value, finger=QUAD_FINGER)[1]["id_w"] for value in grid_vds}
     vgs_axis = table.axes[tables.GRID.index("vgs")]
     current = np.zeros(SAMPLES)
     for index in range(SAMPLES):
@@ -111,8 +114,8 @@ def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0
     return float(current.mean()), float(2 * abs(spectrum[2]))
 
 
-def threshold(table, temp, length, vds):
-    return table.at_vgs(0.5, temp=temp, length=length, vds=vds).vth
+def threshold(table, temp, length, vds, finger):
+    return table.at_vgs(0.5, temp=temp, length=length, vds=vds, finger=finger).vth
 
 
 def gate_amplitude(stimulus, coupling, termination, gate_capacitance):
@@ -122,6 +125,7 @@ def gate_amplitude(stimulus, coupling, termination, gate_capacitance):
     return stimulus.lo_emf * abs(load / (stimulus.source_ohm + 1 / (1j * omega * coupling) + load))
 
 
+@functools.lru_cache(maxsize=4096)
 def spiral_branch(geometry, frequency, temperature):
     values = spiral.elements(*geometry, frequency=frequency, temperature=temperature)
     omega = 2 * math.pi * frequency
@@ -146,12 +150,17 @@ def network(frequency, geometry, temperature, drain_capacitance, source_admittan
 
 
 def peak(geometry, temperature, drain_capacitance, source_admittance, low=0.2e9, high=12e9):
-    frequencies = np.geomspace(low, high, 1201)
-    gains = [abs(network(f, geometry, temperature, drain_capacitance, source_admittance)[0]) for f in frequencies]
-    index = int(np.argmax(gains))
-    if index in (0, len(gains) - 1):
+    def gains(frequencies):
+        return [abs(network(f, geometry, temperature, drain_capacitance, source_admittance)[0]) for f in frequencies]
+    # a coarse sweep, then a fine one between the neighbours of its highest point
+    coarse = np.geomspace(low, high, PEAK_POINTS)
+    index = int(np.argmax(gains(coarse)))
+    if index in (0, len(coarse) - 1):
         raise SizingError(f"the loaded L-section has no gain peak between {low / 1e9:g} and {high / 1e9:g} GHz")
-    return float(frequencies[index]), float(gains[index])
+    fine = np.geomspace(coarse[index - 1], coarse[index + 1], PEAK_POINTS)
+    found = gains(fine)
+    index = int(np.argmax(found))
+    return float(fine[index]), float(found[index])
 
 
 def spiral_geometry(candidate):
@@ -199,18 +208,19 @@ class Design:
         if_level = IF_SHARE * tt.vdd
         # RF pair at its gm/ID with the tail split between the two devices
         rf_table = self.nmos(tt)
-        rf_point = rf_table.at_gmid(RF_GMID, temp=tt.temp, length=RF_LENGTH, vds=if_level - cs, vsb=cs)
+        rf_point = rf_table.at_gmid(RF_GMID, temp=tt.temp, length=RF_LENGTH, vds=if_level - cs, vsb=cs,
+                                    finger=RF_FINGER)
         rf_width = self._unit(side / 2 / rf_point.id_w / UNITS, RF_FINGER)
         # quad from its LO-on mean current at the chosen overdrive
         quad_table = self.nmos(tt)
-        bias = threshold(quad_table, tt.temp, QUAD_LENGTH, DRAIN_LEVEL) + self.overdrive
+        bias = threshold(quad_table, tt.temp, QUAD_LENGTH, DRAIN_LEVEL, QUAD_FINGER) + self.overdrive
         amplitude = self.stimulus.lo_emf / 2
         lo_coupling = 1 / (2 * math.pi * self.stimulus.f_lo * LO_COUPLING_OHM)
         for _ in range(3):
             mean, _ = quad_currents(quad_table, tt.temp, 1.0, bias, amplitude, DRAIN_LEVEL)
             quad_width = self._unit(side / mean / UNITS, QUAD_FINGER)
             gate_cap = quad_width["w"] * UNITS * quad_table.at_vgs(bias, temp=tt.temp, length=QUAD_LENGTH,
-                                                                   vds=DRAIN_LEVEL).cgg_w
+                                                                   vds=DRAIN_LEVEL, finger=QUAD_FINGER).cgg_w
             amplitude = gate_amplitude(self.stimulus, lo_coupling, self.stimulus.source_ohm, gate_cap)
         # RF coupling from the gate capacitance of the two devices on each input
         rf_gate = 2 * UNITS * rf_width["w"] * rf_point.cgg_w
@@ -259,29 +269,29 @@ class Design:
 
     @staticmethod
     def _unit(width, finger):
+        """The whole number of fingers of this width nearest to the width asked."""
         fingers = max(1, round(width / finger))
-        width = round(max(width, fingers * record.MOS_FINGER[0]), 2)
-        fingers = max(1, math.ceil(width / record.MOS_FINGER[1] - 1e-9), fingers)
-        return {"w": width, "ng": int(fingers)}
+        return {"w": round(fingers * finger, record.DIGITS), "ng": int(fingers)}
 
     def _bleeder(self, side, if_level):
         """Width from gm/ID at tt, widened until the weakest corner needs a gate no lower than the floor."""
         tt = self.tt
         load_current = (tt.vdd - if_level) / LOAD_OHM
-        point = self.pmos(tt).at_gmid(BLEEDER_GMID, temp=tt.temp, length=BLEEDER_LENGTH, vds=tt.vdd - if_level)
+        point = self.pmos(tt).at_gmid(BLEEDER_GMID, temp=tt.temp, length=BLEEDER_LENGTH, vds=tt.vdd - if_level,
+                                      finger=BLEEDER_FINGER)
         width = (side - load_current) / point.id_w
         for corner in self.corners:
             level = IF_SHARE * corner.vdd
             need = side - (corner.vdd - level) / LOAD_OHM
             table = self.pmos(corner)
             strongest = table.at_vgs(corner.vdd - BLEEDER_GATE_FLOOR, temp=corner.temp, length=BLEEDER_LENGTH,
-                                     vds=corner.vdd - level).id_w
+                                     vds=corner.vdd - level, finger=BLEEDER_FINGER).id_w
             width = max(width, need / strongest)
         unit = self._unit(width, BLEEDER_FINGER)
         # whole instances of the layout's largest bleeder, so that it repeats one instance
         row = core.BLEEDER_FINGERS
         fingers = math.ceil(unit["ng"] / row) * row if unit["ng"] > row else unit["ng"]
-        return {"w": round(unit["w"] / unit["ng"] * fingers, 2), "ng": fingers, "l": BLEEDER_LENGTH}
+        return {"w": round(BLEEDER_FINGER * fingers, record.DIGITS), "ng": fingers, "l": BLEEDER_LENGTH}
 
     def _device_points(self, corner, bias_dc):
         """The quad and RF units' small-signal values at the LO-on mean current, from ngspice .op."""
@@ -297,13 +307,13 @@ class Design:
         table = self.nmos(corner)
         density = current / 4 / UNITS / rf["w"]
         return table.at_id_w(density, temp=corner.temp, length=RF_LENGTH, vds=IF_SHARE * corner.vdd - self.cs_level,
-                             vsb=self.cs_level).vgs
+                             vsb=self.cs_level, finger=RF_FINGER).vgs
 
     def dc_bias(self, corner, current=CORE_CURRENT):
         """The quad's gate bias with the LO off that draws the LO-on mean current, for the .ac runs."""
         width = self.devices["quad"]["w"] * UNITS
         return self.nmos(corner).at_id_w(current / 4 / width, temp=corner.temp, length=QUAD_LENGTH,
-                                         vds=DRAIN_LEVEL).vgs
+                                         vds=DRAIN_LEVEL, finger=QUAD_FINGER).vgs
 
     def admittances(self, corner, points, wiring=True):
         quad, rf = points["quad"], points["rf"]
@@ -400,7 +410,7 @@ class Design:
         rf = self.devices["rf"]
         rf_width = rf["w"] * UNITS
         if_level = IF_SHARE * tt.vdd
-        _, curves = table.curves(tt.temp, RF_LENGTH, if_level - self.cs_level, self.cs_level)
+        _, curves = table.curves(tt.temp, RF_LENGTH, if_level - self.cs_level, self.cs_level, finger=RF_FINGER)
         x = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
 
         def transconductance(current):
@@ -417,11 +427,12 @@ class Design:
         node = 1 / (1 / RF_BIAS_OHM + 1j * omega * gate_cap)
         share = abs(node / (self.stimulus.source_ohm / 2 + 1 / (1j * omega * coupling) + node))
         bleeder = self.pmos(tt).at_id_w((mean - (tt.vdd - if_level) / LOAD_OHM) / self.devices["bleeder"]["w"],
-                                        temp=tt.temp, length=BLEEDER_LENGTH, vds=tt.vdd - if_level)
+                                        temp=tt.temp, length=BLEEDER_LENGTH, vds=tt.vdd - if_level,
+                                        finger=BLEEDER_FINGER)
         bleeder_gds = bleeder.id_w * self.devices["bleeder"]["w"] * bleeder.gmid / bleeder.gm_gds
         # each IF node also carries the drains of two RF devices, whose cs node is a virtual ground at IF
         rf_point = table.at_id_w(mean / 2 / rf_width, temp=tt.temp, length=RF_LENGTH,
-                                 vds=if_level - self.cs_level, vsb=self.cs_level)
+                                 vds=if_level - self.cs_level, vsb=self.cs_level, finger=RF_FINGER)
         rf_gds = 2 * rf_point.id_w * rf_width * rf_point.gmid / rf_point.gm_gds
         output = self._parallel(LOAD_OHM, self.stimulus.load_ohm / 2, 1 / bleeder_gds, 1 / rf_gds)
         cg = 20 * math.log10(conversion * share * output)
@@ -440,8 +451,8 @@ class Design:
 
 def quad_loss(table, corner, gate, drain):
     """Share of its current that the quad loses at the LO peak against a VDS of SWITCH_VDS."""
-    at_peak = table.at_vgs(gate, temp=corner.temp, length=QUAD_LENGTH, vds=drain).id_w
-    at_switch = table.at_vgs(gate, temp=corner.temp, length=QUAD_LENGTH, vds=SWITCH_VDS).id_w
+    at_peak = table.at_vgs(gate, temp=corner.temp, length=QUAD_LENGTH, vds=drain, finger=QUAD_FINGER).id_w
+    at_switch = table.at_vgs(gate, temp=corner.temp, length=QUAD_LENGTH, vds=SWITCH_VDS, finger=QUAD_FINGER).id_w
     return 1 - at_peak / at_switch
 
 
@@ -515,10 +526,13 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
     report["ratio_target_dbc"] = ratio
     report["current_target_ma"] = current
     report["steered"] = steer
-    path = folder / "shmixer.json"
+    stimulus = design.stimulus
+    report["windows"] = {"conversion_grid_s": stimulus.conversion_grid, "ratio_grid_s": stimulus.ratio_grid,
+                         "conversion_s": stimulus.conversion_times(), "ratio_s": stimulus.ratio_times()}
+    path = record.path_for(spec, folder)
     if steer:
-        scratch = record.write(devices, work / "shmixer.json")
-        netlists = benches.prepare(work / "netlist", scratch)
+        scratch = record.write(devices, work / path.name, spec)
+        netlists = benches.prepare(work / "netlist", scratch, spec)
         bias = {name: dict(values) for name, values in design.corner_bias.items()}
         results = {}
         pending = [corner for corner in design.corners]
@@ -560,7 +574,7 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
             found["misses"] = misses(found, ratio, current)
         report["bias"] = bias
         report["simulated"] = results
-    record.write(devices, path, generator=f"aalsize size from {spec.get('path', 'the specification')}",
+    record.write(devices, path, spec, generator=f"aalsize size from {spec['identity']['path']}",
                  extra={"report": report})
     return path, report
 
@@ -569,6 +583,12 @@ def _table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def _shorted(found):
+    if "shorted_2deg_dbc" not in found:
+        return "not run"
+    return f"{found['shorted_2deg_dbc']:.1f}"
 
 
 def summary(report, path):
@@ -600,7 +620,7 @@ def summary(report, path):
         for name, found in report["simulated"].items():
             rows.append((name, f"{found['cg_db']:.2f}", f"{found['idd_ma']:.3f}", f"{found['modulation']:.2f}",
                          f"{found['ratio_2deg_dbc']:.1f}", f"{found['ratio_5deg_dbc']:.1f}",
-                         f"{found.get('shorted_2deg_dbc', math.nan):.1f}", f"{found['e_min_v']:.3f}",
+                         _shorted(found), f"{found['e_min_v']:.3f}",
                          f"{found['cs_min_v']:.3f}", f"{found['vif_dc_v']:.3f}", f"{found['vb_bleed_v']:.3f}",
                          f"{found['rf_vds_margin_v'] * 1e3:.0f}", f"{found['bleeder_vds_margin_v'] * 1e3:.0f}",
                          f"{found['quad_loss'] * 100:.0f}", "; ".join(found["misses"]) or "none"))
@@ -612,6 +632,11 @@ def summary(report, path):
         parts.append(f".ac at tt: peak {ac['peak_hz'] / 1e9:.3f} GHz, current gain {ac['gain_peak']:.3f} at the peak, "
                      f"{ac['gain_2flo']:.3f} at 2f_LO and {ac['gain_flo']:.3f} at f_LO")
         parts.append(f"LO-ratio target {report['ratio_target_dbc']:g} dBc")
+        windows = report["windows"]
+        parts.append("conversion transient: {:.4g} ns settling and a {:.4g} ns window on a grid of {:.4g} ns; "
+                     "LO-distortion transient: {:.4g} ns and {:.4g} ns on a grid of {:.4g} ns".format(
+                         *(value * 1e9 for value in (*windows["conversion_s"], windows["conversion_grid_s"],
+                                                     *windows["ratio_s"], windows["ratio_grid_s"]))))
     else:
         parts.append("no transient steering (--no-steer)")
     return "\n".join(parts)

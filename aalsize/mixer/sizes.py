@@ -4,9 +4,10 @@ import math
 import numbers
 from pathlib import Path
 
+from aalsize import spec as specification, spiral
 from aalsize.spec import ROOT
 
-FILE = ROOT / "build" / "sizes" / "shmixer.json"
+FOLDER = ROOT / "build" / "sizes"
 
 # every entry, its kit device and its fields; lengths in um
 ENTRIES = {
@@ -96,14 +97,19 @@ def _limits(source, name, device, values):
             if values[field] < CMIM_SIDE:
                 raise SizesError(f"{source}: {name}.{field} is {values[field]:g} um, below {CMIM_SIDE:g} um")
     elif device == "inductor2":
-        from aalsize import spiral
         try:
             spiral.geometry(values["w"], values["s"], values["d"], values["nr_r"])
         except spiral.SpiralError as error:
             raise SizesError(f"{source}: {name} {error}") from None
 
 
-def read(path=FILE):
+def path_for(spec, folder=FOLDER):
+    """The sizes file of a specification, named after it."""
+    return Path(folder) / specification.sizes_name(spec)
+
+
+def read(path, spec):
+    """The checked devices of a record, which must have been sized from this version of this specification."""
     path = Path(path)
     if not path.is_file():
         raise SizesError(f"no sizes at {path}; aalsize size writes them")
@@ -113,14 +119,23 @@ def read(path=FILE):
         raise SizesError(f"{path}: {error}") from None
     if not isinstance(record, dict) or not isinstance(record.get("devices"), dict):
         raise SizesError(f"{path}: no devices table")
+    made, wanted = record.get("specification"), spec["identity"]
+    if not isinstance(made, dict) or not {"path", "sha256"} <= made.keys():
+        raise SizesError(f"{path} does not name the specification it was sized from; {wanted['path']} is in use")
+    if made["path"] != wanted["path"]:
+        raise SizesError(f"{path} was sized from {made['path']}, not from {wanted['path']}, which is in use")
+    if made["sha256"] != wanted["sha256"]:
+        raise SizesError(f"{path} was sized from another version of {made['path']} (sha256 {made['sha256'][:12]}), "
+                         f"not from the one in use (sha256 {wanted['sha256'][:12]})")
     return check(record["devices"], str(path))
 
 
-def write(devices, path=FILE, generator="aalsize size", extra=None):
-    """Check and write the record; nothing is written when a size is bad."""
+def write(devices, path, spec, generator="aalsize size", extra=None):
+    """Check and write the record with the specification's identity; nothing is written when a size is bad."""
     checked = check(devices)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    record = {"generated_by": generator, "devices": checked, **(extra or {})}
+    record = {"generated_by": generator, "specification": dict(spec["identity"]), "devices": checked,
+              **(extra or {})}
     path.write_text(json.dumps(record, indent=1) + "\n")
     return path

@@ -1,0 +1,117 @@
+import hashlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+from aalsize import __main__ as cli, spec as specification
+
+DEFAULT = specification.DEFAULT
+
+
+def edited(tmp_path, old, new):
+    text = DEFAULT.read_text()
+    assert old in text
+    path = tmp_path / "edited.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_both_specifications_load():
+    for name in ("shmixer.toml", "shmixer_narrow.toml"):
+        spec = specification.load(DEFAULT.with_name(name))
+        assert spec["identity"]["path"] == f"specs/{name}"
+
+
+def test_identity_is_the_digest_of_the_text(tmp_path):
+    spec = specification.load()
+    assert spec["identity"]["sha256"] == hashlib.sha256(DEFAULT.read_bytes()).hexdigest()
+    # one character more is another version
+    path = tmp_path / "shmixer.toml"
+    path.write_text(DEFAULT.read_text() + "\n")
+    again = specification.load(path)
+    assert again["identity"]["sha256"] != spec["identity"]["sha256"]
+    assert again["identity"]["path"] == str(path.resolve())
+    assert specification.sizes_name(again) == "shmixer.json"
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("cg_db = {", "cg_gain_db = {", "targets.cg_gain_db"),
+    ('about = "', 'owner = "nobody"\nabout = "', "block.owner"),
+    ("vdd_typ = 1.2", "vdd_typ = 1.2\nvdd_nom = 1.2", "supply.vdd_nom"),
+    ("lo_dbm = 0.0", "lo_dbm = 0.0\nlo_phase_deg = 90.0", "plan.lo_phase_deg"),
+    ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { min = 3.0, margin = 1.0, unit = \"dB\" }",
+     "targets.cg_db.unit"),
+    ("[targets]", "[limits]\ncg_db = 3.0\n\n[targets]", "[limits]"),
+])
+def test_unknown_key_or_section_is_named(tmp_path, old, new, says):
+    with pytest.raises(specification.SpecError, match=f"unknown .*{re.escape(says)}"):
+        specification.load(edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('name = "shmixer"', "name = 7", "block.name"),
+    ("vdd_min = 1.08", 'vdd_min = "1.08"', "supply.vdd_min"),
+    ("temp_max = 125", "temp_max = true", "supply.temp_max"),
+    ("f_lo_hz = 1.2e9", 'f_lo_hz = "1.2 GHz"', "plan.f_lo_hz"),
+    ("idd_ma = { max = 4.0, margin = 0.4 }", 'idd_ma = { max = "4 mA", margin = 0.4 }', "targets.idd_ma.max"),
+    ("idd_ma = { max = 4.0, margin = 0.4 }", "idd_ma = 4.0", "targets.idd_ma"),
+])
+def test_value_of_the_wrong_kind_is_named(tmp_path, old, new, says):
+    with pytest.raises(specification.SpecError, match=says):
+        specification.load(edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("vdd_max = 1.32\n", "", "supply.vdd_max is missing"),
+    ('kit = "ihp-sg13g2"\n', "", "block.kit is missing"),
+    ("area_um2 = { max = 300000.0, margin = 30000.0 }\n", "", "targets.area_um2 is missing"),
+    ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { min = 3.0, max = 9.0, margin = 1.0 }", "one limit"),
+    ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { min = 3.0 }", "targets.cg_db.margin is missing"),
+])
+def test_missing_or_doubled_entry_fails(tmp_path, old, new, says):
+    with pytest.raises(specification.SpecError, match=says):
+        specification.load(edited(tmp_path, old, new))
+
+
+def test_margin_below_zero_fails_and_zero_passes(tmp_path):
+    with pytest.raises(specification.SpecError, match="below zero"):
+        specification.load(edited(tmp_path, "idd_ma = { max = 4.0, margin = 0.4 }",
+                                  "idd_ma = { max = 4.0, margin = -0.001 }"))
+    assert specification.load(edited(tmp_path, "idd_ma = { max = 4.0, margin = 0.4 }",
+                                     "idd_ma = { max = 4.0, margin = 0 }"))["targets"]["idd_ma"]["margin"] == 0
+
+
+def test_block_without_a_kit_or_another_kit_fails(tmp_path):
+    path = tmp_path / "bare.toml"
+    path.write_text('[block]\nname = "shmixer"\n')
+    with pytest.raises(specification.SpecError, match="block.kit"):
+        specification.load(path)
+    with pytest.raises(specification.SpecError, match="nokit"):
+        specification.load(edited(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"'))
+
+
+def test_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(specification.SpecError, match="no specification"):
+        specification.load(tmp_path / "absent.toml")
+    path = tmp_path / "garbled.toml"
+    path.write_bytes(b"[block]\nname = \"\xff\"\n")
+    with pytest.raises(specification.SpecError, match=str(path)):
+        specification.load(path)
+
+
+def test_misspelt_target_sizes_nothing(tmp_path, capsys):
+    path = edited(tmp_path, "cg_db = {", "cg_gain_db = {")
+    assert cli.main(["--spec", str(path), "size", "--to", str(tmp_path / "sizes"), "--no-steer"]) == 2
+    assert "targets.cg_gain_db" in capsys.readouterr().err
+    assert not (tmp_path / "sizes").exists()
+
+
+def test_template_renderer_imports_no_mixer_module():
+    found = subprocess.run([sys.executable, "-c", "import sys, aalsize.netlist; "
+                            "print(sorted(name for name in sys.modules if name.startswith('aalsize')))"],
+                           capture_output=True, text=True, check=True).stdout
+    assert "aalsize.mixer" not in found and "aalsize.netlist" in found
+    for module in ("aalsize.mixer.sizes", "aalsize.spiral", "aalsize.mixer.netlist"):
+        subprocess.run([sys.executable, "-c", f"import {module}"], check=True)

@@ -11,7 +11,7 @@ Two commands do all the set-up on a machine that has the tools listed below.
 | `make` | Builds the transistor tables, sizes the mixer, writes the netlists and the spiral model, draws the layouts, extracts them, runs the layout-geometry check and runs `signoff run signoff/mixer.toml` on the default specification |
 | `make test` | Runs the unit tests with pytest |
 
-Both first install the Python package and its dependencies with `python3 -m pip install -e ".[test]"` (`make setup`). `make SPEC=path/to/spec.toml` runs the same job on another specification.
+Both first install the Python package and its dependencies with `python3 -m pip install -e ".[test]"` (`make setup`). `make SPEC=path/to/spec.toml` runs the same job on another specification, and a following `make` goes back to the default. `make SIZE_OPTIONS=--no-steer` sizes without the sizing's transients, which is quicker and leaves the corner figures out of the record. A specification with an unknown section or key, or with a value of the wrong kind, is refused before anything is written.
 
 ## Tools the project needs
 
@@ -29,7 +29,7 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | Target | Output |
 |---|---|
 | `make tables` | `build/tables/`, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every cornerMOSlv corner, and their plots in `doc/` (`doc/tables.md`) |
-| `make size` | `build/sizes/shmixer.json`, every device size with each CI corner's bias, the predictions at tt and the figures of the sizing's own transients (`doc/sizing.md`). The netlists, the layout and the extraction read it |
+| `make size` | `build/sizes/shmixer.json`, named after the specification, with every device size, each CI corner's bias, the predictions at tt, the figures of the sizing's own transients (`doc/sizing.md`) and the digest of the specification's text. The netlists, the layout and the extraction read it and refuse a record of another specification |
 | `make netlist` | `build/netlist/shmixer_core.spice` and `build/netlist/shmixer.spice` from `templates/` and the sizes |
 | `make model` | `build/models/inductor2.spice`, the lumped spiral model given to signoff through `spice.include` |
 | `make layout` | `build/gds/shmixer_core.gds` and `build/gds/shmixer.gds` from `aalsize/layout/` and the sizes |
