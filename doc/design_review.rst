@@ -152,3 +152,58 @@ The plan for the sizing step was reviewed once more, with short ngspice probes o
      - minor
      - A sizing stage of 5 minutes on 2 cores joins the budget, the retarget test sizes without the transient steering, and CI reports the stage's time.
      - the sizing stage of ``.ci/run`` with its time, and ``tests/test_retarget.py``, which sizes ``specs/shmixer_narrow.toml`` with ``--no-steer``
+
+Review of the trim step
+-----------------------
+
+The plan for the trim step was reviewed after the sizing had landed. Findings 17 to 20 came from running the landed tool on new specifications and from probes of the sized core, with each LO phase at +6 dBm into the 50 ohm termination standing for the swing of an unterminated gate. Findings 21 to 24 came from one reviewer who ran the sizing's own benches, a constant-gm reference of kit devices and small decks. The plan was fixed as the table states, and no requirement or limit was eased. Findings 18, 19 and 20 are repairs of the tool and are covered now. The others belong to parts of the trim step that are not built yet and stand in ``signoff/pending`` under the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 17
+     - The 50 ohm LO termination halves the gate swing to 0.32 V peak, and no LO bias then reaches the gain row at 125 C. The best gain over the bias was 2.39 dB at ss_hot_low and 2.78 dB at ff_hot_high, because the modulation fell as the quad conducted over more of each cycle. With the swing of an unterminated gate the same core gave 7.0 to 11.9 dB at the five CI corners.
+     - critical
+     - The LO input is no longer matched. The sizing chooses the LO coupling capacitor and bias resistor for the gate's capacitance, re-balances the quad for the full swing and prints the LO input impedance.
+     - pending rows ``sizing:window`` and ``mixer:spec:conversion_gain``, until the sizing for the full LO swing replaces the terminations and its conversion transients at the five CI corners reach the gain target
+   * - 18
+     - The tables stand at one finger width while the devices use others. ID/W of sg13_lv_nmos at VGS 0.45 V and VDS 0.6 V (tt, 27 C, L 0.13 um) is 2.3, 2.8, 3.8, 4.9 and 6.2 uA/um for single fingers 1, 2, 5, 10 and 20 um wide, while the tables stood at 5 um fingers and the quad was drawn with 1.97 um fingers.
+     - major
+     - The tables carry the finger width as an axis, and each lookup names it.
+     - the ``finger_um`` axis of ``aalsize/tables.py`` with the quad at 2 um fingers and the RF pair and bleeders at 5 um, ``test_two_micron_fingers_against_direct_op``, ``test_finger_width_moves_the_current_density`` and ``test_finger_width_off_the_table_fails`` in ``tests/test_tables.py``, and ``test_predicted_current_against_ngspice`` with the error before and after in ``doc/sizing.md``
+   * - 19
+     - A retargeted LO plan stops the sizing. With f_LO 1.235 GHz, f_RF 2.48 GHz and f_IF 10 MHz it ended in "the window of 1e-07 s holds 123.5 periods", because every window was one IF period.
+     - major
+     - Windows and settling times are whole multiples of the grid period of the tones a bench drives, the reciprocal of the greatest common divisor of their frequencies (200 ns here for the conversion transient). A grid longer than four IF periods is refused with its period.
+     - ``test_windows_of_two_plans_against_a_hand_calculation``, ``test_grid_of_four_if_periods_passes_and_of_five_fails``, ``test_plan_on_a_five_megahertz_grid_sizes`` and ``test_plan_on_a_five_megahertz_grid_runs_the_ratio_transient`` in ``tests/test_retarget.py``, on ``tests/cases/shmixer_lo_1235.toml``
+   * - 20
+     - Sizes can belong to another specification. After ``aalsize --spec specs/shmixer_narrow.toml size``, ``make`` found nothing to do and drew the narrow sizes as the default, after a default build ``make SPEC=specs/shmixer_narrow.toml`` did not size again, and a target misspelt as ``cg_gain_db`` was silently ignored.
+     - major
+     - The sizes file is named after its specification and holds the digest of its text, which every reader checks. make tracks the specification in use. Unknown sections and keys are errors.
+     - ``tests/test_make.py``, which runs make in both orders on a copy of the project, the wrong-digest and wrong-specification cases of ``tests/test_sizes.py``, and the unknown-key, unknown-section and wrong-kind cases of ``tests/test_spec.py``
+   * - 21
+     - A held code fails at one extreme. The LO-on current at a fixed ``vb_lo`` changes little with temperature, while a diode replica on the quiescent reference current moves by about -0.8 mV/K. A code calibrated at ss and 27 C and held gave -29.0 dBc at -40 C, or 0.88 dB at 125 C.
+     - critical
+     - ``vb_lo`` comes from a replica at the LO-on current density, or an equivalent whose temperature coefficient the sizing chooses. For each process the sizing derives the 27 C window that a held code needs at both extremes and proves it with held-code runs.
+     - pending rows ``sizing:window`` and ``bias:cell``
+   * - 22
+     - A DAC that scales the current of a weak-inversion replica makes logarithmic steps. At ss_cold_low no base leg met both DAC rows, with a DNL of 1.09, 0.64 or 0.46 LSB against a smallest step of 0.48, 0.39 or 0.33 percent for 4, 8 or 12 units.
+     - major
+     - The DAC adds uniform voltage steps, its code's mirror current flowing in an rppd in series with the replica.
+     - pending rows ``bias:cell``, ``mixer:spec:trim_dac_step``, ``mixer:spec:trim_dac_dnl`` and their 30-sample rows
+   * - 23
+     - ``vb_lo`` settles too slowly for the trim bench. A replica near 1.4 uA charges the four LO coupling capacitors, sized for the 50 ohm termination, through the bias resistors, and one code step reached 90 percent after 1.24 us.
+     - major
+     - The coupling capacitors are sized again for the unterminated gate, and the ``vb_lo`` output is buffered or low enough in resistance to settle within a few LO periods. The trim bench states its settling per code.
+     - pending rows ``bias:cell`` and ``trim:register``, and the DAC rows under ``mixer:spec``
+   * - 24
+     - A seed in the control section does not fix a mismatch sample. With ``setseed 7`` in ``.control`` the first draw changed from run to run and ``reset`` drew another, while ``.option seed=7`` in the deck, as signoff writes it, repeated the draw and held it across alterparam and reset.
+     - major
+     - Every own mismatch run seeds its deck with ``.option seed``, and a test prints one device's current before and after the calibration's handover and fails if it changes.
+     - pending rows ``study:mc200`` and the 30-sample rows under ``mixer:spec``, until the first own mismatch run exists

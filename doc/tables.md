@@ -31,11 +31,11 @@ The kit's PSP model depends strongly on the finger width. At VGS 0.45 V and VDS 
 | 10 | 4.9 |
 | 20 | 6.2 |
 
-A table of one width would therefore misjudge a device of other fingers by tens of percent. The mixer's quad is drawn with fingers of about 2 um and its other devices with fingers of about 5 um, so both devices carry the finger widths 2 and 5 um as the first axis of the grid.
+A table of one width would therefore misjudge a device of other fingers by tens of percent. The sizing draws the mixer's quad with fingers of 2 um and its RF pairs and bleeders with fingers of 5 um, and looks each device up at its own finger width, so both devices carry the finger widths 2 and 5 um as the first axis of the grid. A lookup at any other width fails.
 
 ### Lengths
 
-The tables hold the four lengths that something reads. The sizing reads 0.13 um for the nmos and 1 um for the pmos, the plots read 0.13, 0.25, 0.5 and 1 um, and the tests read 0.13 and 0.5 um. The earlier lengths 0.15, 0.18, 0.35, 0.75, 2 and 4 um were dropped, since each length costs one instance per finger width in every run and the build must stay within its time (see Performance).
+The tables hold the four lengths that something reads. The sizing reads 0.13 um for the nmos and 1 um for the pmos, the plots read 0.13, 0.25, 0.5 and 1 um, and the tests read 0.13 and 0.5 um. Other lengths are left out, since each length costs one instance per finger width in every run and the build must stay within its time (see Performance). A cell that needs another length or finger width adds it to the axis.
 
 ## Table contents
 
