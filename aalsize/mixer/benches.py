@@ -121,10 +121,15 @@ def shorted_top(path):
 
 @dataclass(frozen=True)
 class Netlists:
-    """The files a bench includes: the spiral model, the cells, and the Le-shorted variant if there is one."""
+    """The files a bench includes: the spiral model, the cells, and the Le-shorted variant if there is one.
+
+    An extracted view has neither the schematic's device names nor its internal gate nets, so its benches
+    read no headroom.
+    """
     model: Path
     cells: tuple
     shorted: Path = None
+    extracted: bool = False
 
 
 def prepare(folder, sizes_path, spec):
@@ -141,14 +146,15 @@ def extracted(folder, own):
     own = Path(own)
     if not own.is_file():
         raise BenchError(f"no extracted netlist at {own}; make extract writes it")
-    return Netlists(spiral.write_model(Path(folder) / "inductor2.spice").resolve(), (own.resolve(),))
+    return Netlists(spiral.write_model(Path(folder) / "inductor2.spice").resolve(), (own.resolve(),), extracted=True)
 
 
-def _saves(devices):
+def _saves(devices, headroom=True):
     nets = ["v(if_p)", "v(if_n)", "v(vb_bleed)", "i(vdd)", "v(xdut.e_p)", "v(xdut.e_n)", "v(xdut.cs_p)", "v(xdut.cs_n)",
-            "v(xdut.xcore.g_lo_0)", "i(l.xdut.xle1.l1)"]
-    for name, model in devices:
-        nets.append(f"@n.xdut.xcore.{name.lower()}.n{model}[vdss]")
+            "i(l.xdut.xle1.l1)"]
+    if headroom:
+        nets.append("v(xdut.xcore.g_lo_0)")
+        nets += [f"@n.xdut.xcore.{name.lower()}.n{model}[vdss]" for name, model in devices]
     return nets
 
 
@@ -166,7 +172,7 @@ def _tran(spec, corner, bias, folder, netlists, rf_on, error_degrees, stop, shor
                   source_ohm=stimulus.source_ohm, load_ohm=stimulus.load_ohm,
                   rf_half=f"{stimulus.rf_emf / 2 if rf_on else 0.0:.6g}", vb_lo=f"{bias['vb_lo']:.6g}",
                   vb_rf=f"{bias['vb_rf']:.6g}", if_target=f"{bias['if_target']:.6g}", servo_gain=SERVO_GAIN,
-                  saves=_saves(HEADROOM_DEVICES), step=f"{STEP:.6g}", stop=f"{stop:.10g}")
+                  saves=_saves(HEADROOM_DEVICES, not netlists.extracted), step=f"{STEP:.6g}", stop=f"{stop:.10g}")
     raw_path, = ngspice.run(deck, folder, ["bench.raw"], kit)
     raw = RawRead(str(raw_path), verbose=False)
     names = {name.lower(): name for name in raw.get_trace_names()}
@@ -181,7 +187,8 @@ def _tran(spec, corner, bias, folder, netlists, rf_on, error_degrees, stop, shor
 
 
 def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
-    """Conversion transient: gain, supply current, IF level, residues, node minima and headroom."""
+    """Conversion transient: gain, supply current, IF level, residues, node minima, and the headroom of a
+    schematic view."""
     settle, span = plan(spec).conversion_times()
     time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, True, 0.0, settle + span, kit=kit)
     start, stop = settle, settle + span
@@ -204,6 +211,8 @@ def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
     tail = np.abs(trace("i(l.xdut.xle1.l1)"))
     _, tail_second = spectrum.tones(time, tail, (stimulus.f_lo, 2 * stimulus.f_lo), start, stop)
     found["modulation"] = float(abs(tail_second) / np.mean(tail[window]))
+    if netlists.extracted:
+        return found
     e_p, cs_p, if_p = trace("v(xdut.e_p)"), trace("v(xdut.cs_p)"), trace("v(if_p)")
     margins = {
         "quad": e_p - trace("@n.xdut.xcore.xm1_1.nsg13_lv_nmos[vdss]"),
