@@ -1,11 +1,14 @@
+import itertools
 import json
 import math
 from pathlib import Path
 
+import numpy as np
+import pandas as pd
 import pytest
 
 from aalsize import corners, ngspice, spec as specification, tables
-from aalsize.mixer import benches, size, sizes as record
+from aalsize.mixer import benches, core, size, sizes as record
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = record.path_for(specification.load())
@@ -248,3 +251,84 @@ def test_predicted_resonance_against_the_extracted_netlist(built, spec, tt, tmp_
 def test_unknown_kit_fails(spec, tt, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="nokit"):
         benches.devices(tt, {}, tmp_path, kit="nokit")
+
+
+def steered(**changes):
+    found = {"modulation": 0.8, "ratio_2deg_dbc": -32.0, "idd_ma": 2.5}
+    found.update(changes)
+    return size.steering(found, -33.0)
+
+
+def test_steering_raises_the_bias_just_past_the_modulation_bound():
+    assert steered(modulation=size.MODULATION_BOUND + 0.001) == size.BIAS_STEP
+    assert steered(modulation=size.MODULATION_BOUND, ratio_2deg_dbc=-34.0) == 0.0
+
+
+def test_steering_lowers_the_bias_for_the_ratio_inside_each_margin():
+    floor = size.STEERING_CURRENT * size.CORE_CURRENT * 1e3
+    # 1.87 mA for the design current of 1.7 mA
+    assert floor == pytest.approx(1.87, rel=1e-9, abs=0)
+    assert steered() == -size.BIAS_STEP
+    assert steered(ratio_2deg_dbc=-33.0) == 0.0
+    assert steered(ratio_2deg_dbc=-32.99) == -size.BIAS_STEP
+    assert steered(modulation=size.MODULATION_BOUND - size.STEERING_MARGIN) == 0.0
+    assert steered(modulation=size.MODULATION_BOUND - size.STEERING_MARGIN - 0.001) == -size.BIAS_STEP
+    assert steered(idd_ma=floor) == 0.0
+    assert steered(idd_ma=floor + 0.001) == -size.BIAS_STEP
+
+
+def square_law_table(threshold, gain):
+    """A table of ID = gain (VGS - threshold)^2 per um of width, the same at every finger width and bias."""
+    gate = np.round(np.arange(0.0, 1.3251, 0.005), 6)
+    axes = {"finger_um": tables.FINGER_WIDTHS, "l_um": (size.QUAD_LENGTH,), "temp_c": (27.0,), "vsb": (0.0, 0.2),
+            "vds": (0.2, 0.3, 0.4)}
+    rows = []
+    for grid in itertools.product(*axes.values()):
+        width = grid[0] * tables.FINGERS
+        current = width * (gain * np.clip(gate - threshold, 0, None) ** 2 + 1e-15)
+        for vgs, ids in zip(gate, current):
+            rows.append((*grid, vgs, ids, 1e-6, 1e-9, 1e-15, 1e-16, 1e-16, 1e-16, 1e-16, 1e-16, threshold, 0.1))
+    frame = pd.DataFrame(rows, columns=tables.COLUMNS)
+    return tables.Table(frame, "sg13_lv_nmos", "tt", tables.FINGERS, source="square law")
+
+
+def test_quad_currents_on_a_square_law_against_the_closed_form():
+    # Both devices of a side conduct throughout: K ((b - vt + a cos x)^2 + (b - vt - a cos x)^2) has a mean of
+    # K (2 (b - vt)^2 + a^2) and a 2f_LO amplitude of K a^2.
+    threshold, gain, bias, amplitude, width = 0.3, 200e-6, 0.7, 0.25, 8.0
+    table = square_law_table(threshold, gain)
+    mean, second = size.quad_currents(table, 27.0, width, bias, amplitude, 0.3)
+    overdrive = bias - threshold
+    assert mean == pytest.approx(width * gain * (2 * overdrive ** 2 + amplitude ** 2), rel=0.01, abs=0)
+    assert second == pytest.approx(width * gain * amplitude ** 2, rel=0.01, abs=0)
+
+
+def test_drain_and_source_admittances_count_the_units_on_their_nodes(spec, built, tmp_path):
+    design = size.Design(spec, TABLES, tmp_path)
+    units = core.transistors(record.check(built["devices"]))
+    on_e = sum(1 for unit in units if unit["drain"] == "e_p")
+    on_cs = sum(1 for unit in units if unit["source"] == "cs_p")
+    quad = {"cjd": 1e-15, "cgd": 2e-15, "cgdol": 4e-15}
+    rf = {"gm": 1e-3, "gmb": 2e-4, "gds": 5e-5, "cgs": 1e-14, "cgsol": 3e-15, "cjs": 2e-15}
+    drain, source = design.admittances(design.tt, {"quad": quad, "rf": rf}, wiring=False)
+    assert on_e == 8 and on_cs == 8
+    assert drain == pytest.approx(on_e * 7e-15, rel=1e-9, abs=0)
+    assert source(1e9) == pytest.approx(on_cs * (1.25e-3 + 2j * math.pi * 1e9 * 1.5e-14), rel=1e-9, abs=0)
+    wired, _ = design.admittances(design.tt, {"quad": quad, "rf": rf})
+    assert wired - drain == pytest.approx(size.WIRING_E, rel=1e-9, abs=0)
+
+
+def test_conversion_modulation_against_the_prediction(built, at_tt):
+    # the table model's 0.79 against the transient's 0.88 at tt on this build
+    assert at_tt[0]["modulation"] == pytest.approx(built["report"]["prediction"]["tail_modulation"], abs=0.15)
+
+
+def test_ratio_follows_the_phase_error(built, spec, tt, schematic, tmp_path):
+    # A single phase moved by d leaves an f_LO term in proportion to sin(d / 2), so 5 degrees stands
+    # 20 log10(sin 2.5 deg / sin 1 deg) = 7.96 dB above 2 degrees.
+    bias = built["report"]["bias"]["tt"]
+    found = {degrees: benches.ratio(spec, tt, bias, tmp_path / f"ratio_{degrees}", schematic, degrees)
+             for degrees in (2.0, 5.0)}
+    expected = 20 * math.log10(math.sin(math.radians(2.5)) / math.sin(math.radians(1.0)))
+    assert expected == pytest.approx(7.96, abs=0.005)
+    assert found[5.0] - found[2.0] == pytest.approx(expected, abs=0.3)

@@ -31,6 +31,10 @@ CORE_CURRENT = 1.7e-3
 QUAD_OVERDRIVE = 0.06
 STEERING_ROUNDS = 3
 BIAS_STEP = 0.02
+# the bias is lowered for the LO ratio only with this margin below the modulation bound and this share of the
+# design current
+STEERING_MARGIN = 0.05
+STEERING_CURRENT = 1.1
 # mean of e_p at tt, set through vb_rf
 DRAIN_LEVEL = 0.30
 RF_GMID = 22.0
@@ -474,6 +478,17 @@ def misses(found, ratio_target, current_target):
     return broken
 
 
+def steering(found, ratio_target):
+    """The step of a corner's quad bias after one round of its transients, in volts: up for a modulation above
+    its bound, down for an LO ratio above its target while the modulation and the current keep their margins."""
+    if found["modulation"] > MODULATION_BOUND:
+        return BIAS_STEP
+    if (found["ratio_2deg_dbc"] > ratio_target and found["modulation"] < MODULATION_BOUND - STEERING_MARGIN
+            and found["idd_ma"] > STEERING_CURRENT * CORE_CURRENT * 1e3):
+        return -BIAS_STEP
+    return 0.0
+
+
 def worst(results, key, greatest=True):
     """The corner name and value with the greatest (or least) figure under key."""
     if not results:
@@ -547,15 +562,10 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
                     break
                 pending = []
                 for corner in design.corners:
-                    found = results[corner.name]
-                    if found["modulation"] > MODULATION_BOUND:
-                        bias[corner.name]["vb_lo"] = round(bias[corner.name]["vb_lo"] + BIAS_STEP, 4)
-                    elif (found["ratio_2deg_dbc"] > ratio and found["modulation"] < MODULATION_BOUND - 0.05
-                          and found["idd_ma"] > 1.1e3 * CORE_CURRENT):
-                        bias[corner.name]["vb_lo"] = round(bias[corner.name]["vb_lo"] - BIAS_STEP, 4)
-                    else:
-                        continue
-                    pending.append(corner)
+                    step = steering(results[corner.name], ratio)
+                    if step:
+                        bias[corner.name]["vb_lo"] = round(bias[corner.name]["vb_lo"] + step, 4)
+                        pending.append(corner)
                 if not pending:
                     break
             tt, slow = design.corners[0], design.corners[1]
