@@ -12,10 +12,10 @@ MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
 TAN_EIGHTH = math.tan(math.pi / 8)
 
-# Sheet resistances, thicknesses and the TopVia2 cut, typical values of the SG13G2 process specification
-# Rev. 1.2 ($PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf): RSTM2 and RSTM1 in section 2.13
-# (page 14), RTV2 in section 2.14 (page 15), TTM2 and TTM1 in section 2.16 (page 17). The PEX stack
-# libs.tech/parasitics/itf/sg13g2_typ.itf gives the same numbers (CONDUCTOR TopMetal2, TopMetal1, VIA TopVia2).
+# Sheet resistances, thicknesses and the TopVia2 cut, typical values of IHP's "SG13G2 Process Specification"
+# (open source, Rev. 1.2): RSTM2 and RSTM1 in section 2.13, RTV2 in section 2.14, TTM2 and TTM1 in section
+# 2.16. The PEX stack libs.tech/parasitics/itf/sg13g2_typ.itf gives the same numbers (CONDUCTOR TopMetal2,
+# TopMetal1, VIA TopVia2), and tests/test_spiral.py holds these constants to it.
 TOPMETAL2_SHEET = 0.011
 TOPMETAL2_THICKNESS = 3.0e-6
 TOPMETAL1_SHEET = 0.018
@@ -24,7 +24,7 @@ TOPVIA2_CUT = 1.1
 
 # Capacitances per um2 and per um from the typical style of libs.tech/magic/ihp-sg13g2-extract.tech
 # (topmetal2: areacap, perimeter and sidewall of metal7; metal6 is TopMetal1). TopMetal2 over TopMetal1 is
-# CATOPMET2 of the process specification, section 2.17 (page 18).
+# CATOPMET2 of the process specification, section 2.17.
 TOPMETAL2_AREA = 3.233e-18
 TOPMETAL2_FRINGE = 31.175e-18
 TOPMETAL2_SIDEWALL = (227.323e-18, 1.893)
@@ -39,7 +39,7 @@ TEMPERATURE_RANGE = (-55.0, 150.0)
 # temperatures of the printed figures
 TEMPERATURES = (27.0, 125.0)
 
-# Bulk resistivity RSBLK, 50 ohm cm, process specification section 2.13 (page 14).
+# Bulk resistivity RSBLK, 50 ohm cm, process specification section 2.13.
 SUBSTRATE_RESISTIVITY = 0.5
 SILICON_PERMITTIVITY = 11.9
 

@@ -31,7 +31,8 @@ def test_feed_line_against_hand_calculation(tmp_path):
     found = extract.feed_lines(feed_gds(tmp_path / "one.gds"))
     assert found == {"e_p": pytest.approx((500.0, 210.0))}
     # 100 um by 5 um of TopMetal1: 500 um2 at 5.649 aF/um2 and 210 um of edge at 37.383 aF/um
-    assert extract.feed_capacitance(*found["e_p"]) == pytest.approx(10.675e-15, rel=1e-3)
+    # abs=0: pytest.approx keeps an absolute tolerance of 1e-12 besides rel, which would pass any value in fF
+    assert extract.feed_capacitance(*found["e_p"]) == pytest.approx(10.675e-15, rel=1e-3, abs=0)
 
 
 def test_feed_lines_add_up_by_net(tmp_path):
@@ -98,6 +99,18 @@ def test_top_cell_takes_the_ports_of_the_block(tmp_path):
     assert not any(word.lower().startswith("m=") for line in lines for word in line.split())
 
 
+def test_core_with_its_ports_in_another_order_fails(tmp_path):
+    # every port is there, but if_p and if_n change places, which would cross the IF outputs in Xcore
+    ports = list(mixer.CORE_PORTS)
+    first, second = ports.index("if_p"), ports.index("if_n")
+    ports[first], ports[second] = ports[second], ports[first]
+    core = core_netlist(tmp_path / "core.spice", ports=tuple(ports))
+    target = tmp_path / "shmixer.spice"
+    with pytest.raises(extract.ExtractionError, match="if_n if_p"):
+        extract.shmixer(record.read(SECOND, SECOND_SPEC), core, top_gds(tmp_path / "top.gds"), target)
+    assert not target.exists()
+
+
 def test_core_with_other_ports_fails(tmp_path):
     core = core_netlist(tmp_path / "core.spice", ports=mixer.CORE_PORTS[:-3])
     with pytest.raises(extract.ExtractionError, match="vb_bleed"):
@@ -117,7 +130,8 @@ def test_substrate_branches_stand_once(tmp_path):
     wiring = [(words[1], float(words[3])) for words in map(str.split, text.splitlines()) if words and words[0].startswith("Csub_")]
     # one capacitor per spiral end, so a second one on the same net fails too
     assert sorted(net for net, _ in wiring) == sorted(("e_p", "cs_p", "e_n", "cs_n"))
-    assert all(value == pytest.approx(expected) for _, value in wiring)
+    # the netlist prints six significant digits, so a band of 1e-5; abs=0, as the capacitance is in F
+    assert all(value == pytest.approx(expected, rel=1e-5, abs=0) for _, value in wiring)
     assert 20e-15 < expected < 60e-15
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from aalsize import spec as specification
+from aalsize import spec as specification, spiral
 from aalsize.mixer import sizes as record
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -69,6 +69,16 @@ def test_sizes_just_past_a_limit_fail(devices, entry, fields, key, says):
     with pytest.raises(record.SizesError) as raised:
         record.check(changed(devices, entry, **fields))
     assert key in str(raised.value) and says in str(raised.value)
+
+
+def test_spiral_inside_the_pcell_minimum_fails(devices):
+    le = devices["le"]
+    smallest = round(spiral.minimum_inner(le["w"], le["s"], le["nr_r"]), 3)
+    # the PCell draws d down to its minimum for this w, s and nr_r; 10 nm less it would widen to that minimum
+    assert record.check(changed(devices, "le", d=smallest))["le"]["d"] == smallest
+    with pytest.raises(record.SizesError, match=f"le inductor2 d={smallest - 0.01:.2f}u is under the PCell's "
+                                                f"minimum of {smallest:.2f}u"):
+        record.check(changed(devices, "le", d=round(smallest - 0.01, 3)))
 
 
 def test_missing_entry_fails(devices):

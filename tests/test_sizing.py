@@ -76,7 +76,8 @@ def test_gate_amplitude_hand_calculation(spec):
 
 def test_cmim_side_round_trip_and_range():
     for capacitance in (50e-15, 1e-12, 5e-12):
-        assert size.cmim_capacitance(size.cmim_side(capacitance)) == pytest.approx(capacitance, rel=2e-3)
+        # abs=0: pytest.approx keeps an absolute tolerance of 1e-12 besides rel, which passes almost any value in F
+        assert size.cmim_capacitance(size.cmim_side(capacitance)) == pytest.approx(capacitance, rel=2e-3, abs=0)
     with pytest.raises(size.SizingError):
         size.cmim_side(8.001e-12)
     with pytest.raises(size.SizingError):
@@ -100,7 +101,7 @@ def test_rppd_and_cmim_against_ngspice(tmp_path):
     assert "v(a)" in found
     # 2 kohm within 3 percent, and 1 pF at 1 GHz from the current drawn
     assert found["v(a)"] / 1e-3 == pytest.approx(2000.0, rel=0.03)
-    assert found["mag(i(v1))"] / (2 * math.pi * 1e9) == pytest.approx(1e-12, rel=0.03)
+    assert found["mag(i(v1))"] / (2 * math.pi * 1e9) == pytest.approx(1e-12, rel=0.03, abs=0)
 
 
 def test_network_passes_all_current_at_low_frequency(spec):
@@ -248,3 +249,30 @@ def test_predicted_resonance_against_the_extracted_netlist(built, spec, tt, tmp_
 def test_unknown_kit_fails(spec, tt, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="nokit"):
         benches.devices(tt, {}, tmp_path, kit="nokit")
+
+
+def test_cmim_constants_against_the_kit(tmp_path):
+    # The kit's cap_cmim at the typical corner at two square sides: at 5 um the edge term is 2 percent of
+    # the capacitance, at 40 um the area term is all but all of it, so the two runs separate the two terms.
+    sides = (5.0, 40.0)
+    frequency = 1e6
+    lines = [".lib cornerCAP.lib cap_typ"]
+    for index, side in enumerate(sides, 1):
+        lines += [f"v{index} n{index} 0 dc 0 ac 1", f"xc{index} n{index} 0 cap_cmim w={side}u l={side}u"]
+    found = ngspice_lines(tmp_path, [*lines, ".control", "set num_threads=1", f"ac lin 1 {frequency} {frequency}",
+                                     "print " + " ".join(f"mag(i(v{index}))" for index in range(1, len(sides) + 1)),
+                                     ".endc"])
+    kit = [found[f"mag(i(v{index}))"] / (2 * math.pi * frequency) for index in range(1, len(sides) + 1)]
+    ours = [size.cmim_capacitance(side) for side in sides]
+    for mine, theirs in zip(ours, kit):
+        assert mine == pytest.approx(theirs, rel=0.02, abs=0)
+
+    def terms(capacitances):
+        # area term in F/um2 and edge term in F/um of C = area side^2 + edge 4 side at the two sides
+        (small, large), (c_small, c_large) = sides, capacitances
+        area = (c_large / large - c_small / small) / (large - small)
+        return area, (c_small / small - area * small) / 4
+
+    # the area and edge terms of cmim_capacitance, CMIM_AREA and CMIM_EDGE, against the kit's, each within 2 percent
+    for mine, theirs in zip(terms(ours), terms(kit)):
+        assert mine == pytest.approx(theirs, rel=0.02, abs=0)

@@ -11,6 +11,8 @@ import pytest
 from aalsize import spiral
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+# the kit's typical interconnect stack, as its parasitic extraction reads it
+ITF = KIT / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
 # the kit notes measured this one at 198 um across
 KIT_NOTES = (5.0, 2.1, 100.0, 3)
 
@@ -91,7 +93,8 @@ def test_filament_mutual_against_closed_form():
     found = spiral.filament_mutual([(0, 0, 0), (0, distance, 0)], [(length, 0, 0), (length, distance, 0)])[0, 1]
     ratio = length / distance
     exact = spiral.MU0 / (2 * math.pi) * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
-    assert found == pytest.approx(exact, rel=1e-6)
+    # abs=0: pytest.approx keeps an absolute tolerance of 1e-12 besides rel, 2 percent of these 55 pH
+    assert found == pytest.approx(exact, rel=1e-6, abs=0)
 
 
 def test_mohan_against_segment_sum():
@@ -109,8 +112,8 @@ def test_python_against_ngspice(tmp_path, temperature):
     omega = 2 * math.pi * spiral.FREQUENCY
     for (geometry, substrate), simulated in zip(cases, found):
         expected = spiral.impedance(spiral.elements(*geometry, temperature=temperature), substrate=substrate)
-        # L, R and Q within 1 percent
-        assert simulated.imag / omega == pytest.approx(expected.imag / omega, rel=0.01)
+        # L, R and Q within 1 percent, L in H so with abs=0
+        assert simulated.imag / omega == pytest.approx(expected.imag / omega, rel=0.01, abs=0)
         assert simulated.real == pytest.approx(expected.real, rel=0.01)
         assert simulated.imag / simulated.real == pytest.approx(expected.imag / expected.real, rel=0.01)
     chosen = found[0]
@@ -145,7 +148,7 @@ def test_temperature_outside_the_range_raises(temperature):
 
 def test_chosen_geometry():
     chosen = spiral.figures(*spiral.CHOSEN)
-    assert chosen.inductance == pytest.approx(10e-9, rel=0.05)
+    assert chosen.inductance == pytest.approx(10e-9, rel=0.05, abs=0)
     assert chosen.box <= 230
 
 
@@ -173,9 +176,59 @@ def test_garbled_parameter_raises(w, s, d, nr_r):
         spiral.elements(w, s, d, nr_r)
 
 
-def test_missing_parameter_raises():
-    with pytest.raises(TypeError):
-        spiral.substrate_capacitance(w=3.9, s=2.1, nr_r=8)
+@pytest.mark.parametrize("w, s, d, nr_r, says", [
+    (-3.9, 2.1, 70.4, 8, "is under the PCell's minimum of 2.0u"),
+    (3.9, 2.1, None, 8, "d=None is not a length in um"),
+    (3.9, 2.1, 70.4, 0, "nr_r=0 is under the PCell's minimum of 1"),
+])
+def test_substrate_capacitance_refuses_a_bad_parameter(w, s, d, nr_r, says):
+    # the extraction writes each spiral end's capacitance from here, so a bad geometry must stop it with the
+    # product's own error, not with a TypeError from the arithmetic on the way
+    with pytest.raises(spiral.SpiralError, match=re.escape(says)):
+        spiral.substrate_capacitance(w=w, s=s, d=d, nr_r=nr_r)
+
+
+def test_smallest_inner_refuses_a_target_well_below_the_minimum():
+    w, s, _, nr_r = spiral.CHOSEN
+    lowest = math.ceil(spiral.minimum_inner(w, s, nr_r) * 10) / 10
+    at_lowest = spiral.figures(w, s, lowest, nr_r).inductance
+    # 20 percent below it, the smallest spiral the PCell draws overshoots the target by 25 percent, past
+    # the 5 percent that smallest_inner accepts; 2 percent below it, the smallest one stands
+    assert spiral.smallest_inner(w, s, nr_r, target=0.8 * at_lowest) is None
+    assert spiral.smallest_inner(w, s, nr_r, target=0.98 * at_lowest) == lowest
+
+
+def itf_entries():
+    """{(kind, name): {field: text}} of the CONDUCTOR and VIA entries of the kit's typical ITF file."""
+    if not ITF.is_file():
+        pytest.fail(f"the kit's typical interconnect stack {ITF} is missing")
+    found = {}
+    for kind, name, body in re.findall(r"^\s*(CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}", ITF.read_text(), re.M):
+        fields = dict(re.findall(r"(\w+)\s*=\s*([^\s}]+)", body))
+        if found.setdefault((kind, name), fields) != fields:
+            pytest.fail(f"{ITF} gives {kind} {name} twice, with different values")
+    return found
+
+
+# The kit's figure in the typical ITF, in its own unit, and the factor that takes it to the constant's SI unit.
+# All five constants are the ITF's typical values, which are also the targets of the process specification
+# (sections 2.13, 2.14 and 2.16), so none differs on purpose and the band is 1 percent.
+KIT_STACK = [
+    ("TOPMETAL2_SHEET", "CONDUCTOR", "TopMetal2", "RPSQ", 1.0),
+    ("TOPMETAL2_THICKNESS", "CONDUCTOR", "TopMetal2", "THICKNESS", 1e-6),
+    ("TOPMETAL1_SHEET", "CONDUCTOR", "TopMetal1", "RPSQ", 1.0),
+    ("TOPMETAL1_THICKNESS", "CONDUCTOR", "TopMetal1", "THICKNESS", 1e-6),
+    ("TOPVIA2_CUT", "VIA", "TopVia2", "RPV", 1.0),
+]
+
+
+@pytest.mark.parametrize("constant, kind, name, field, unit", KIT_STACK)
+def test_metal_stack_against_the_kit(constant, kind, name, field, unit):
+    # the ngspice model is rendered from these same constants, so only the kit's own file can catch a wrong one
+    fields = itf_entries().get((kind, name))
+    if fields is None or field not in fields:
+        pytest.fail(f"{ITF} gives no {field} for {kind} {name}")
+    assert getattr(spiral, constant) == pytest.approx(float(fields[field]) * unit, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("parameters", [
