@@ -50,7 +50,7 @@ The bulk under the spiral is taken as a disc of the outer octagon's area on a ha
 
 | Quantity | Value | Source in the PDK |
 |---|---|---|
-| TopMetal2 sheet resistance RSTM2, thickness TTM2 | 11 mohm, 3.0 um | `libs.doc/doc/SG13G2_os_process_spec.pdf` Rev. 1.2, sections 2.13 and 2.16, and `libs.tech/parasitics/itf/sg13g2_typ.itf` |
+| TopMetal2 sheet resistance RSTM2, thickness TTM2 | 11 mohm, 3.0 um | the SG13G2 Process Specification, Rev. 1.2, sections 2.13 and 2.16, and the kit's typical ITF stack, `libs.tech/parasitics/itf/sg13g2_typ.itf` |
 | TopMetal1 sheet resistance RSTM1, thickness TTM1 | 18 mohm, 2.0 um | as above |
 | TopVia2 resistance RTV2 | 1.1 ohm per cut | process specification, section 2.14 |
 | TopMetal2 over TopMetal1 CATOPMET2 | 13 aF/um2 | process specification, section 2.17 |
