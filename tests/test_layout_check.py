@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -77,6 +78,43 @@ def test_ring_that_leaves_out_the_rf_row_fails(layout, tmp_path):
     core.shapes(implant).insert(db.Box(ring.left - 100, split - 100, ring.right + 100, split + 500))
     problems = findings(layout, tmp_path)["guard ring"]
     assert problems and "leaves out fingers of the RF pairs" in problems[0]
+
+
+def test_ring_on_vdd_fails(layout, tmp_path):
+    """The vdd and vss labels swapped, so that the ring lies on the net labelled vdd."""
+    core = layout.cell(check.CORE)
+    labels = layout.layer(check.LAYERS["TopMetal1"][0], check.TEXT_DATATYPE)
+    swapped = {"vdd": "vss", "vss": "vdd"}
+    for shape in core.shapes(labels).each():
+        if shape.text_string in swapped:
+            shape.text_string = swapped[shape.text_string]
+    found = findings(layout, tmp_path)
+    assert found["guard ring"] == ["guard ring: the ring around the quad and the RF pairs lies on vdd, not vss"]
+    assert found["centroid"] == [] and found["mirror"] == []
+
+
+def test_ring_without_contacts_fails(layout, tmp_path):
+    core = layout.cell(check.CORE)
+    tap = (check.shapes(layout, core, "Activ") & check.shapes(layout, core, "pSD")).merged()
+    ring = db.Region([polygon for polygon in tap.each() if polygon.holes()])
+    contact = layout.layer(*check.LAYERS["Cont"])
+    kept = db.Region(core.shapes(contact)) - ring
+    core.shapes(contact).clear()
+    core.shapes(contact).insert(kept)
+    found = findings(layout, tmp_path)
+    assert found["guard ring"] == ["guard ring: the ring around the quad and the RF pairs lies on (unnamed), not vss"]
+    assert found["centroid"] == [] and found["mirror"] == []
+
+
+def test_quad_device_with_a_unit_missing_fails(layout, tmp_path):
+    first, *others = device_gates(check.QUAD_DRAINS).values()
+    unit = quad_device(layout, 0)[0]
+    kept = [point for point in first if not unit.dbbox().contains(db.DPoint(point.x, point.y))]
+    assert len(kept) < len(first)
+    unit.delete()
+    problems = findings(layout, tmp_path)["centroid"]
+    assert problems and "unequal finger counts" in problems[0]
+    assert sorted(map(int, re.findall(r" (\d+)[,)]", problems[0]))) == sorted([len(kept), *map(len, others)])
 
 
 @pytest.mark.parametrize("index", [0, -1])

@@ -1,8 +1,10 @@
 import math
 
+import numpy as np
 import pytest
 
 from aalsize import ngspice, quad, spec as specification, theory
+from aalsize.mixer import benches
 
 
 @pytest.fixture(scope="module")
@@ -37,9 +39,19 @@ def test_square_law_overdrive_of_a_long_device_is_plausible(overdrive):
     assert 0.3 < overdrive < 0.8
 
 
-def test_gates_follow_cosines():
-    phases = quad.phases_degrees(2.0)
-    assert phases == {"lo_0": 90.0, "lo_90": 180.0, "lo_180": 272.0, "lo_270": 360.0}
+@pytest.mark.parametrize("error", [0.0, 2.0, -5.0])
+@pytest.mark.parametrize("phases", [quad.phases_degrees, benches.lo_phases], ids=["quad", "benches"])
+def test_gates_follow_cosines(phases, error):
+    """Each LO source is SIN(VO VA FREQ TD THETA PHASE), a sine of x plus PHASE in degrees. Gate k must follow
+    cos(x + its ideal phase), lo_180 alone moved by the error."""
+    ideal = {"lo_0": 0.0, "lo_90": 90.0, "lo_180": 180.0, "lo_270": 270.0}
+    found = phases(error)
+    assert found.keys() == ideal.keys()
+    x = np.linspace(0.0, 2 * math.pi, 12, endpoint=False)
+    for name, degrees in ideal.items():
+        wanted = degrees + (error if name == "lo_180" else 0.0)
+        gate = np.sin(x + math.radians(found[name]))
+        assert gate == pytest.approx(np.cos(x + math.radians(wanted)), rel=0, abs=1e-12), name
 
 
 def test_unknown_kit_fails(tmp_path, frequency):

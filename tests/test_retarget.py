@@ -1,4 +1,3 @@
-import json
 import os
 import shutil
 import subprocess
@@ -49,11 +48,29 @@ def test_narrow_sizes_write_netlists_and_draw(sized):
     assert check.main([str(gds)]) == 0
 
 
-def test_narrow_and_default_sizings_differ_where_the_ranges_do(sized):
-    _, _, path, report = sized
-    default = corners.ci(specification.load())
-    assert [corner.temp for corner in default] != [row["temp"] for row in report["corners"]]
-    assert json.loads(Path(path).read_text())["devices"]["quad"]["l"] == size.QUAD_LENGTH
+@pytest.fixture(scope="module")
+def default_sized(tmp_path_factory):
+    """The default specification sized without the transient steering."""
+    folder = tmp_path_factory.mktemp("default")
+    return size.run(specification.load(), TABLES, folder / "sizes", steer=False)
+
+
+def test_narrow_corner_biases_follow_its_ranges(sized, default_sized):
+    _, _, _, narrow = sized
+    _, default = default_sized
+    rows = {row["name"]: (row["vdd"], row["temp"]) for row in narrow["corners"]}
+    default_rows = {row["name"]: (row["vdd"], row["temp"]) for row in default["corners"]}
+    assert rows.keys() == default_rows.keys() == narrow["bias"].keys() == default["bias"].keys()
+    for name, (vdd, temp) in rows.items():
+        default_vdd, default_temp = default_rows[name]
+        bias, default_bias = narrow["bias"][name], default["bias"][name]
+        if (vdd, temp) == (default_vdd, default_temp):
+            assert bias == pytest.approx(default_bias, rel=1e-9), name
+            continue
+        assert bias["if_target"] / default_bias["if_target"] == pytest.approx(vdd / default_vdd, rel=1e-3), name
+        # The quad's threshold falls as it warms, so the gate bias that holds the modulation target is lower at
+        # the narrow range's warmer cold corners and higher at its cooler hot corners.
+        assert (bias["vb_lo"] - default_bias["vb_lo"]) * (default_temp - temp) > 0, name
 
 
 LO_1235 = ROOT / "tests" / "cases" / "shmixer_lo_1235.toml"

@@ -28,6 +28,17 @@ def test_known_tones_on_uneven_steps():
     assert abs(second) == pytest.approx(1e-3, rel=1e-4) and np.angle(second) == pytest.approx(-1.1, abs=1e-3)
 
 
+def test_small_tone_beside_a_large_one_that_would_fold_onto_it():
+    # Tones of 10 MHz and 1.3 GHz need a grid of 83.2 GHz. A grid set by 10 MHz alone would sample at
+    # 640 MHz, where the 650 MHz tone lands on 10 MHz.
+    start, stop = 100e-9, 200e-9
+    time = np.linspace(0.0, stop, 20001)
+    values = (1e-3 * np.cos(2 * math.pi * 10e6 * (time - start))
+              + 0.1 * np.cos(2 * math.pi * 650e6 * (time - start)))
+    low, _ = spectrum.tones(time, values, (10e6, 1.3e9), start, stop)
+    assert abs(low) == pytest.approx(1e-3, rel=0.01, abs=0)
+
+
 def test_window_of_a_fraction_of_a_period_fails():
     time, values, start = waveform(4 / F)
     with pytest.raises(spectrum.SpectrumError, match="whole number"):

@@ -125,9 +125,17 @@ def test_just_past_each_edge_fails(table, bias):
 
 
 def test_edges_themselves_answer(table):
+    frame = pd.read_csv(SLICE, comment="#")
     for vds, vsb, finger in ((0.04, 0.0, 2.0), (1.32, 0.2, 5.0)):
-        table.at_vgs(1.325, temp=27, length=0.5, vds=vds, vsb=vsb, finger=finger)
-        table.at_vgs(0.0, temp=27, length=0.5, vds=vds, vsb=vsb, finger=finger)
+        for vgs in (0.0, 1.325):
+            point = table.at_vgs(vgs, temp=27, length=0.5, vds=vds, vsb=vsb, finger=finger)
+            at = {"finger_um": finger, "l_um": 0.5, "temp_c": 27, "vsb": vsb, "vds": vds, "vgs": vgs}
+            row = frame[np.logical_and.reduce([np.isclose(frame[axis], value, rtol=0, atol=1e-9)
+                                               for axis, value in at.items()])]
+            assert len(row) == 1, at
+            assert point.vgs == pytest.approx(vgs, rel=0, abs=1e-9)
+            assert point.id_w == pytest.approx(row["ids"].iloc[0] / (finger * tables.FINGERS), rel=1e-9, abs=0)
+            assert point.gmid == pytest.approx(row["gm"].iloc[0] / row["ids"].iloc[0], rel=1e-9, abs=0)
 
 
 def test_gate_and_target_just_past_the_table_fail(table):
@@ -206,6 +214,19 @@ def test_wrong_table_under_a_name_fails(tmp_path):
     shutil.copy(SLICE, tmp_path / tables.file_name("sg13_lv_pmos", "tt"))
     with pytest.raises(tables.TableError, match="not sg13_lv_pmos"):
         tables.load("sg13_lv_pmos", "tt", tmp_path)
+
+
+def test_table_of_another_corner_under_a_name_fails(tmp_path):
+    shutil.copy(SLICE, tmp_path / tables.file_name("sg13_lv_nmos", "ss"))
+    with pytest.raises(tables.TableError, match="holds sg13_lv_nmos at tt, not sg13_lv_nmos at ss"):
+        tables.load("sg13_lv_nmos", "ss", tmp_path)
+
+
+def test_table_of_one_vsb_fails(tmp_path):
+    frame = pd.read_csv(SLICE, comment="#")
+    path = tables.write(frame[frame["vsb"] == 0.0], tmp_path / "one_vsb.csv", "sg13_lv_nmos", "tt")
+    with pytest.raises(tables.TableError, match="VSB, VDS and VGS each need two values"):
+        tables.Table.read(path)
 
 
 def test_unknown_kit_fails(tmp_path):

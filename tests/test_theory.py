@@ -91,6 +91,14 @@ def test_lo_distortion_refuses_missing_or_unphysical_input(arguments):
         theory.lo_distortion(*arguments, tuned=True)
 
 
+@pytest.mark.parametrize("delta", [math.pi / 2, -math.pi / 2])
+def test_single_phase_ratio_refuses_ninety_degrees(delta):
+    with pytest.raises(theory.TheoryError, match="90 degrees"):
+        theory.lo_distortion(0.3, 0.4, delta, 0.0)
+    with pytest.raises(theory.TheoryError, match="90 degrees"):
+        theory.single_phase_ratio(0.3, 0.4, delta)
+
+
 def test_angles_just_inside_ninety_degrees_answer():
     assert theory.lo_distortion(0.3, 0.4, math.pi / 2 - 1e-6, 0.0) > 0
 
