@@ -1,4 +1,6 @@
 """The CI corners: the typical point and the four extremes of the specification's ranges."""
+import math
+import numbers
 import tomllib
 from dataclasses import dataclass
 
@@ -23,17 +25,22 @@ class Corner:
     cap: str
 
 
+def _number(supply, key):
+    value = supply[key]
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise CornerError(f"supply.{key} is {value!r}, not a number")
+    return float(value)
+
+
 def ci(spec):
     """tt at the typical supply and temperature, ss at the low supply hot and cold with worst-case passives,
     and ff at the high supply cold and hot with best-case passives."""
     try:
         supply = spec["supply"]
-        low, typical, high = (float(supply[key]) for key in ("vdd_min", "vdd_typ", "vdd_max"))
-        cold, room, hot = (float(supply[key]) for key in ("temp_min", "temp_typ", "temp_max"))
+        low, typical, high = (_number(supply, key) for key in ("vdd_min", "vdd_typ", "vdd_max"))
+        cold, room, hot = (_number(supply, key) for key in ("temp_min", "temp_typ", "temp_max"))
     except KeyError as error:
         raise CornerError(f"the specification has no supply.{error.args[0]}") from None
-    except (TypeError, ValueError) as error:
-        raise CornerError(f"a supply value is not a number: {error}") from None
     if not low <= typical <= high or not cold <= room <= hot:
         raise CornerError("the supply and temperature ranges must run min <= typ <= max")
     return (Corner("tt", "tt", typical, room, "typ", "typ"),

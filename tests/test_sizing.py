@@ -54,13 +54,7 @@ def test_missing_supply_key_is_named(spec):
         corners.ci({"supply": supply})
 
 
-@pytest.mark.parametrize("value", [
-    "low",
-    pytest.param("1.08", marks=pytest.mark.xfail(
-        strict=True, reason="corners.ci reads each supply value with float(), which takes a number's text")),
-    pytest.param(True, marks=pytest.mark.xfail(
-        strict=True, reason="corners.ci reads each supply value with float(), which takes a boolean as 1.0")),
-])
+@pytest.mark.parametrize("value", ["low", "1.08", True, math.nan])
 def test_supply_value_that_is_not_a_number_fails(spec, value):
     with pytest.raises(corners.CornerError, match="not a number"):
         corners.ci({"supply": {**spec["supply"], "vdd_min": value}})
