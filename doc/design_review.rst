@@ -186,7 +186,7 @@ The plan for the trim step was reviewed after the sizing had landed. Findings 17
      - Sizes can belong to another specification. After ``aalsize --spec specs/shmixer_narrow.toml size``, ``make`` found nothing to do and drew the narrow sizes as the default, after a default build ``make SPEC=specs/shmixer_narrow.toml`` did not size again, and a target misspelt as ``cg_gain_db`` was silently ignored.
      - major
      - The sizes file is named after its specification and holds the digest of its text, which every reader checks. make tracks the specification in use. Unknown sections and keys are errors.
-     - ``tests/test_make.py``, which runs make in both orders on a copy of the project, the wrong-digest and wrong-specification cases of ``tests/test_sizes.py``, and the unknown-key, unknown-section and wrong-kind cases of ``tests/test_spec.py``
+     - ``tests/test_make.py``, which runs make in both orders on a copy of the project, the wrong-digest and wrong-specification cases of ``tests/test_sizes.py``, and the unknown-key, unknown-section, wrong-kind and missing-entry cases of ``tests/test_spec.py``
    * - 21
      - A held code fails at one extreme. The LO-on current at a fixed ``vb_lo`` changes little with temperature, while a diode replica on the quiescent reference current moves by about -0.8 mV/K. A code calibrated at ss and 27 C and held gave -29.0 dBc at -40 C, or 0.88 dB at 125 C.
      - critical

@@ -16,13 +16,17 @@ NARROW = ROOT / "specs" / "shmixer_narrow.toml"
 TABLES = ROOT / "build" / "tables"
 
 
+def unsteered(tmp_path_factory, path=None):
+    """A specification sized without the transient steering, as finding 16 of the review asks."""
+    spec = specification.load(path)
+    folder = tmp_path_factory.mktemp(spec["identity"]["path"].replace("/", "_"))
+    sizes, report = size.run(spec, TABLES, folder / "sizes", steer=False)
+    return spec, folder, sizes, report
+
+
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
-    """The narrow specification sized without the transient steering, as finding 16 of the review asks."""
-    folder = tmp_path_factory.mktemp("narrow")
-    spec = specification.load(NARROW)
-    path, report = size.run(spec, TABLES, folder / "sizes", steer=False)
-    return spec, folder, path, report
+    return unsteered(tmp_path_factory, NARROW)
 
 
 def test_narrow_corners_follow_its_ranges(sized):
@@ -50,9 +54,7 @@ def test_narrow_sizes_write_netlists_and_draw(sized):
 
 @pytest.fixture(scope="module")
 def default_sized(tmp_path_factory):
-    """The default specification sized without the transient steering."""
-    folder = tmp_path_factory.mktemp("default")
-    return size.run(specification.load(), TABLES, folder / "sizes", steer=False)
+    return unsteered(tmp_path_factory)[2:]
 
 
 def test_narrow_corner_biases_follow_its_ranges(sized, default_sized):
@@ -109,11 +111,7 @@ def test_frequency_off_the_hertz_grid_fails():
 
 @pytest.fixture(scope="module")
 def shifted(tmp_path_factory):
-    """The 1.235 GHz plan sized without the transient steering."""
-    folder = tmp_path_factory.mktemp("lo_1235")
-    spec = specification.load(LO_1235)
-    path, report = size.run(spec, TABLES, folder / "sizes", steer=False)
-    return spec, folder, path, report
+    return unsteered(tmp_path_factory, LO_1235)
 
 
 def test_plan_on_a_five_megahertz_grid_sizes(shifted):

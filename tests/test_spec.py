@@ -57,20 +57,13 @@ def test_unknown_key_or_section_is_named(tmp_path, old, new, says):
     ("f_lo_hz = 1.2e9", 'f_lo_hz = "1.2 GHz"', "plan.f_lo_hz"),
     ("idd_ma = { max = 4.0, margin = 0.4 }", 'idd_ma = { max = "4 mA", margin = 0.4 }', "targets.idd_ma.max"),
     ("idd_ma = { max = 4.0, margin = 0.4 }", "idd_ma = 4.0", "targets.idd_ma"),
-])
-def test_value_of_the_wrong_kind_is_named(tmp_path, old, new, says):
-    with pytest.raises(specification.SpecError, match=says):
-        specification.load(edited(tmp_path, old, new))
-
-
-@pytest.mark.parametrize("old, new, says", [
     ("vdd_max = 1.32\n", "", "supply.vdd_max is missing"),
     ('kit = "ihp-sg13g2"\n', "", "block.kit is missing"),
     ("area_um2 = { max = 300000.0, margin = 30000.0 }\n", "", "targets.area_um2 is missing"),
     ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { min = 3.0, max = 9.0, margin = 1.0 }", "one limit"),
     ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { min = 3.0 }", "targets.cg_db.margin is missing"),
 ])
-def test_missing_or_doubled_entry_fails(tmp_path, old, new, says):
+def test_wrong_missing_or_doubled_entry_is_named(tmp_path, old, new, says):
     with pytest.raises(specification.SpecError, match=says):
         specification.load(edited(tmp_path, old, new))
 
