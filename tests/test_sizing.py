@@ -366,3 +366,16 @@ def test_cmim_constants_against_the_kit(tmp_path):
     # the area and edge terms of cmim_capacitance, CMIM_AREA and CMIM_EDGE, against the kit's, each within 2 percent
     for mine, theirs in zip(terms(ours), terms(kit)):
         assert mine == pytest.approx(theirs, rel=0.02, abs=0)
+
+
+def test_extracted_view_saves_only_nets_it_has(tmp_path):
+    # the own extracted core names its fingers X0, X1, ... and its gate nets after their places, so a bench on
+    # it may save only the top cell's nets and the spiral current
+    own = tmp_path / "shmixer.spice"
+    own.write_text("* stand-in\n")
+    netlists = benches.extracted(tmp_path, own)
+    saved = benches._saves(benches.HEADROOM_DEVICES, not netlists.extracted)
+    assert netlists.extracted and not any("xcore" in name for name in saved)
+    assert {"v(xdut.e_p)", "v(xdut.cs_p)", "v(xdut.cs_n)", "i(l.xdut.xle1.l1)"} <= set(saved)
+    schematic = benches._saves(benches.HEADROOM_DEVICES)
+    assert "v(xdut.xcore.g_lo_0)" in schematic and len(schematic) == len(saved) + 1 + len(benches.HEADROOM_DEVICES)
