@@ -1,0 +1,70 @@
+"""The seed and library lines of every own mismatch run, and a bench of two equal devices that shows the draw.
+
+ngspice fixes a mismatch sample only by '.option seed=N' in the deck itself: the option is read when the
+deck is parsed, before the agauss draws of the kit's mismatch subcircuits, and again at each reset, so the
+same seed gives the same sample between runs and across alterparam and reset. A 'setseed N' in the
+control section comes after the first draw and does not fix it; it seeds the draw of the next reset only,
+and the reset after that draws another sample (design review, finding 24; tests/test_mismatch.py). Every
+own run that draws mismatch therefore takes its .lib and .option lines from here.
+"""
+import numbers
+from pathlib import Path
+
+from aalsize import ngspice
+from aalsize.corners import PROCESSES
+from aalsize.netlist import render
+
+# ngspice reads '.option seed' as a C int: a larger value is skipped with a warning, leaving the run
+# unseeded, and one above 2**32 wraps around
+SEED_MAX = 2**31 - 1
+# the pair bench: two equal sg13_lv_nmos at one gate and drain bias
+PAIR = {"w": 1.0, "l": 0.13, "ng": 1, "vgs": 0.6, "vds": 0.6}
+# the pair bench's three operating points and their gate biases: at the bias, at a moved bias after
+# alterparam and reset, and at the bias again after a second alterparam and reset
+STEPS = (("before", PAIR["vgs"]), ("moved", 0.7), ("after", PAIR["vgs"]))
+DEVICES = ("m1", "m2")
+
+
+class MismatchError(ValueError):
+    pass
+
+
+def library(process):
+    """The .lib line of the cornerMOSlv process with mismatch."""
+    if not isinstance(process, str) or process not in PROCESSES:
+        raise MismatchError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    return f".lib cornerMOSlv.lib mos_{process}_mismatch"
+
+
+def seed_option(seed):
+    """The '.option seed=N' line that fixes the deck's mismatch sample."""
+    if isinstance(seed, bool) or not isinstance(seed, numbers.Integral) or not 1 <= seed <= SEED_MAX:
+        raise MismatchError(f"seed {seed!r} is not a whole number from 1 to {SEED_MAX}")
+    return f".option seed={int(seed)}"
+
+
+def pair_deck(process, seed):
+    """The pair bench: both devices' ids at the bias, at a moved gate bias after alterparam and reset, and
+    at the bias again after a second alterparam and reset."""
+    return render("benches/mismatch_pair.spice.j2", library=library(process), seed=seed_option(seed),
+                  process=process, devices=DEVICES, steps=STEPS, **PAIR)
+
+
+def currents(deck, folder):
+    """Run a pair deck in folder and return its printed currents, {step: {device: amperes}}."""
+    ngspice.run(deck, folder, [])
+    printed = ngspice.printed(folder)
+    found = {}
+    for step, _ in STEPS:
+        found[step] = {}
+        for device in DEVICES:
+            name = f"ids_{device}_{step}"
+            if name not in printed:
+                raise MismatchError(f"{name} is missing from {Path(folder) / 'ngspice.log'}")
+            found[step][device] = printed[name]
+    return found
+
+
+def pair(process, seed, folder):
+    """The pair bench's currents at this process and seed, run in folder."""
+    return currents(pair_deck(process, seed), folder)
