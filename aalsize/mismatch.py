@@ -1,11 +1,7 @@
 """The seed and library lines of every own mismatch run, and a bench of two equal devices that shows the draw.
 
-ngspice fixes a mismatch sample only by '.option seed=N' in the deck itself: the option is read when the
-deck is parsed, before the agauss draws of the kit's mismatch subcircuits, and again at each reset, so the
-same seed gives the same sample between runs and across alterparam and reset. A 'setseed N' in the
-control section comes after the first draw and does not fix it; it seeds the draw of the next reset only,
-and the reset after that draws another sample (design review, finding 24; tests/test_mismatch.py). Every
-own run that draws mismatch therefore takes its .lib and .option lines from here.
+ngspice fixes a mismatch sample only by '.option seed=N' in the deck. A 'setseed N' in the control section
+comes after the first draw and seeds only the next reset (finding 24).
 """
 import numbers
 from pathlib import Path
