@@ -30,7 +30,7 @@ OWN_EXTRACTED = build/own/shmixer.spice
 TABLES = build/tables/.done
 SETUP = build/.setup
 
-.PHONY: all setup tables size tables-slice benchmark-tables lo-study views netlist model layout check-layout extract signoff test clean
+.PHONY: all setup tables size tables-slice benchmark-tables lo-study window views netlist model layout check-layout extract signoff test clean
 
 all: signoff
 
@@ -47,7 +47,10 @@ size: $(SIZES)
 SIZING = $(wildcard aalsize/mixer/*.py aalsize/measure/*.py) aalsize/corners.py aalsize/netlist.py aalsize/ngspice.py \
 	aalsize/spec.py aalsize/spiral.py aalsize/tables.py
 
-$(SIZES): $(SPEC) $(DIGEST) $(TABLES) $(SIZING) $(wildcard templates/*.j2 templates/benches/*.j2) | $(SETUP)
+# the committed result of make window, whose held-code transients the sizing runs
+WINDOW = $(wildcard doc/$(basename $(notdir $(SPEC)))_window.toml)
+
+$(SIZES): $(SPEC) $(DIGEST) $(TABLES) $(SIZING) $(WINDOW) $(wildcard templates/*.j2 templates/benches/*.j2) | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) size --tables build/tables --to build/sizes $(SIZE_OPTIONS)
 
 $(TABLES): templates/tables.spice.j2 aalsize/tables.py | $(SETUP)
@@ -62,6 +65,10 @@ benchmark-tables: | $(SETUP)
 
 lo-study: | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) lo-study --to build/study/lo --plot doc/lo_distortion.png
+
+# the held-code window study, outside CI; its result in doc/ is committed and read by the sizing
+window: $(SIZES) | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) window --tables build/tables --sizes $(SIZES) --work build/window
 
 views: $(TABLES) $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED)
 

@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 from aalsize import spec as specification
 
@@ -29,6 +30,12 @@ def main(argv=None):
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--to", default="build/sizes")
     size.add_argument("--no-steer", action="store_true", help="skip the transient steering of each corner's bias")
+    held = commands.add_parser("window", help="study the held-code window of vb_lo of each process and the DAC "
+                                              "range, and write the result beside the documentation")
+    held.add_argument("--tables", default="build/tables")
+    held.add_argument("--sizes", help="sizes record (default: build/sizes/ named after the specification)")
+    held.add_argument("--work", default="build/window")
+    held.add_argument("--to", help="result file (default: doc/ named after the specification)")
     study = commands.add_parser("lo-study", help="simulate the LO quad against the LO-distortion derivation")
     study.add_argument("--to", default="build/study/lo")
     study.add_argument("--plot", help="PNG of the ratio against phase error")
@@ -87,6 +94,22 @@ def main(argv=None):
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
         print(sizing.summary(report, path))
+    elif args.command == "window":
+        from aalsize import corners, ngspice, tables as transistor_tables
+        from aalsize.mixer import benches, size as sizing, sizes, window
+        from aalsize.measure.spectrum import SpectrumError
+        try:
+            devices = sizes.read(sizes_path, spec)
+            design = sizing.Design(spec, args.tables, Path(args.work) / "design")
+            if sizes.check(design.size()) != devices:
+                raise window.WindowError(f"{sizes_path} does not hold the sizes that the sizing gives now")
+            result = window.study(spec, design, sizes_path, args.work)
+            path = window.write(result, args.to or window.path_for(spec), spec, devices)
+        except (window.WindowError, sizing.SizingError, sizes.SizesError, transistor_tables.TableError,
+                corners.CornerError, benches.BenchError, ngspice.SimulationError, SpectrumError) as error:
+            print(f"aalsize: {error}", file=sys.stderr)
+            return 2
+        print(window.summary(result, path))
     elif args.command == "lo-study":
         from aalsize import ngspice, quad
         from aalsize.measure.spectrum import SpectrumError

@@ -32,7 +32,7 @@ class Point:
 
 # Every device conducts through the whole cycle and is long enough to follow the square law closely.
 SQUARE_LAW = Point("all on, L 1 um", length=1.0, bias=0.8, amplitude=0.1)
-# The project's LO drive, 0 dBm into the 50 ohm termination, on the shortest device near its threshold.
+# The LO drive of the first sizing, 0 dBm into a 50 ohm termination, on the shortest device near its threshold.
 DRIVEN = Point("0 dBm drive, L 0.13 um", length=0.13, bias=0.45, amplitude=0.315)
 
 

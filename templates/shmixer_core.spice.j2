@@ -8,7 +8,7 @@ X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} vss 
 {% set size = sizes[input.coupling] %}
 XCC_{{ input.port }} {{ input.port }} {{ input.gate }} cap_cmim w={{ size.w }}u l={{ size.l }}u
 {% endfor %}
-* LO terminations and RF bias resistors
+* LO and RF bias resistors
 {% for input in inputs %}
 {% set size = sizes[input.bias] %}
 XRB_{{ input.port }} {{ input.gate }} {{ input.bias_port }} vss rppd w={{ size.w }}u l={{ size.l }}u b=0

@@ -61,7 +61,7 @@ def test_sizes_at_a_limit_pass(devices, entry, fields):
     ("if_cap", {"l": 1.139}, "if_cap.l", "below 1.14 um"),
     ("rf_coupling", {"w": 1.139}, "rf_coupling.w", "below 1.14 um"),
     ("lo_coupling", {"w": 1000.001}, "lo_coupling.w", "outside 0 to 1000 um"),
-    ("lo_termination", {"l": 0.0}, "lo_termination.l", "outside 0 to 1000 um"),
+    ("lo_bias", {"l": 0.0}, "lo_bias.l", "outside 0 to 1000 um"),
     ("bleeder", {"ng": 2.5}, "bleeder.ng", "not a whole number"),
     ("le", {"nr_r": 7.5}, "le.nr_r", "not a whole number"),
 ])

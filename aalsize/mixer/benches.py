@@ -199,6 +199,7 @@ def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
     supply = -trace("i(vdd)")
     found = {
         "cg_db": 20 * math.log10(abs(intermediate) / stimulus.rf_emf),
+        "if_amplitude_v": float(abs(intermediate)),
         "idd_ma": 1e3 * float(np.trapezoid(supply[window], time[window]) / (stop - start)),
         "vif_dc_v": float(np.mean((trace("v(if_p)") + trace("v(if_n)"))[window]) / 2),
         "flo_if_dbc": 20 * math.log10(abs(first) / abs(intermediate)),
@@ -227,6 +228,7 @@ def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
     if len(peaks) == 0:
         raise BenchError(f"no LO peak on g_lo_0 in {folder}")
     found["quad_peak_gate_v"] = float(np.mean(gate[peaks]))
+    found["gate_amplitude_v"] = float((gate.max() - gate.min()) / 2)
     found["quad_peak_vds_v"] = float(np.mean(e_p[window][peaks]))
     return found
 

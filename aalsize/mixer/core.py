@@ -25,12 +25,12 @@ CONNECTIONS = {
 }
 
 # Every input reaches its gates through a coupling capacitor, and a resistor from the gate net to a bias
-# port sets their DC level: the LO termination or the RF bias resistor. Values are entries of the sizes.
+# port sets their DC level, the LO or the RF bias resistor. Values are entries of the sizes.
 INPUTS = {
-    "lo_0": ("lo_coupling", "lo_termination", "vb_lo"),
-    "lo_90": ("lo_coupling", "lo_termination", "vb_lo"),
-    "lo_180": ("lo_coupling", "lo_termination", "vb_lo"),
-    "lo_270": ("lo_coupling", "lo_termination", "vb_lo"),
+    "lo_0": ("lo_coupling", "lo_bias", "vb_lo"),
+    "lo_90": ("lo_coupling", "lo_bias", "vb_lo"),
+    "lo_180": ("lo_coupling", "lo_bias", "vb_lo"),
+    "lo_270": ("lo_coupling", "lo_bias", "vb_lo"),
     "rf_p": ("rf_coupling", "rf_bias", "vb_rf"),
     "rf_n": ("rf_coupling", "rf_bias", "vb_rf"),
 }

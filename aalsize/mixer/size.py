@@ -22,19 +22,20 @@ UNITS = 4
 QUAD_LENGTH, QUAD_FINGER = 0.13, 2.0
 RF_LENGTH, RF_FINGER = 0.13, 5.0
 BLEEDER_LENGTH, BLEEDER_FINGER = 1.0, 5.0
-# The core current with the LO applied at tt, from which the devices are sized. It is also the floor that
-# each corner's bias keeps, and leaves the specification's 3.6 mA (4 mA less its margin) room for the bias
-# cell and DAC of the next build step.
+# The core current with the LO applied at tt, from which the devices are sized, and from which each corner's
+# bias starts before the transient steering.
 CORE_CURRENT = 1.7e-3
-# The quad's gate bias above its threshold at tt, from which its width is sized. Each corner's bias is then
-# set for the modulation target and moved by the transient steering.
-QUAD_OVERDRIVE = 0.06
+# the supply-current target less this is the core's, the rest is left for the bias cell and its DAC
+BIAS_CELL_ROOM = 0.4
+# The quad's gate bias against its threshold at tt, from which its width is sized. With the full LO swing
+# the quad conducts for less than half of each LO period below its threshold.
+QUAD_OVERDRIVE = -0.14
 STEERING_ROUNDS = 3
 BIAS_STEP = 0.02
-# the bias is lowered for the LO ratio only with this margin below the modulation bound and this share of the
-# design current
-STEERING_MARGIN = 0.05
-STEERING_CURRENT = 1.1
+# the bias is raised for the gain or the modulation only while the LO ratio lies this far below its target
+RATIO_ROOM = 1.0
+# the LO amplitude on the gate in the conversion transient at tt keeps within this share of the prediction
+GATE_AMPLITUDE_BAND = 0.05
 # mean of e_p at tt, set through vb_rf
 DRAIN_LEVEL = 0.30
 RF_GMID = 22.0
@@ -44,20 +45,26 @@ LOAD_OHM = 8000.0
 BLEEDER_GMID = 8.0
 # the servo's gate must stay this far above vss at the weakest corner
 BLEEDER_GATE_FLOOR = 0.15
-# The 2f_LO amplitude into the RF pair's common source stays below this share of its mean. The sizing aims
-# each corner's quad bias at the target, which leaves the bound's margin for the table's error.
+# the 2f_LO amplitude into the RF pair's common source stays below this share of its mean
 MODULATION_BOUND = 0.9
-MODULATION_TARGET = 0.8
 # The quad at the LO peak may lose this share of its current at a VDS of 0.5 V.
 QUAD_LOSS_BOUND = 0.35
 SWITCH_VDS = 0.5
-LO_COUPLING_OHM = 25.0
+# The LO input is not matched. Each gate's coupling capacitor is this many times the gate net's capacitance,
+# and its bias resistor gives the gate network a time constant of this many LO periods, so that a step of
+# vb_lo settles within a few LO periods.
+LO_COUPLING_RATIO = 10.0
+LO_BIAS_PERIODS = 2.0
+LO_BIAS_WIDTH = 0.5
 RF_COUPLING_RATIO = 4.0
 RF_BIAS_OHM = 2000.0
 IF_POLE_HZ = 120e6
 # Wiring on e_p and cs_p that the layout adds, from the own extraction of the layout drawn from these sizes,
 # less the spirals' substrate capacitance that the spiral model already carries.
 WIRING_E, WIRING_CS = 48e-15, 97e-15
+# Wiring on each LO gate net, from the own extraction: 39 to 46 fF, of which 14 fF couple the gate tracks of
+# the two antiphase devices and count twice.
+WIRING_LO_GATE = 55e-15
 # tuning-inductor candidates (w, s, nr_r, target L), the inner size found for the target
 SPIRALS = ((3.9, 2.1, 6, 5e-9), (3.9, 2.1, 7, 7.5e-9), (3.9, 2.1, 8, 10e-9))
 # cap_cmim per area and per edge at the typical corner (cornerCAP.lib and capacitors_mod.lib)
@@ -101,7 +108,9 @@ def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0
     Returns the mean and the 2f_LO amplitude of the side's current.
     """
     x = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
-    vds = drain - swing * np.cos(2 * x + phase)
+    # a swing past the table's floor is read at the floor, where the quad is deep in triode
+    floor = table.axes[tables.GRID.index("vds")][0]
+    vds = np.maximum(drain - swing * np.cos(2 * x + phase), floor)
     gates = (bias + amplitude * np.cos(x), bias - amplitude * np.cos(x))
     grid_vds = np.unique(np.round(vds, 3))
     lookup = {value: table.curves(temp, QUAD_LENGTH, value, finger=QUAD_FINGER)[1]["id_w"] for value in grid_vds}
@@ -111,8 +120,9 @@ def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0
         curve = lookup[round(float(vds[index]), 3)]
         for gate in gates:
             value = float(gate[index])
-            if not vgs_axis[0] <= value <= vgs_axis[-1]:
-                raise SizingError(f"the quad's gate reaches {value:.3f} V, outside the table")
+            if value > vgs_axis[-1]:
+                raise SizingError(f"the quad's gate reaches {value:.3f} V, above the table")
+            # a gate below the table's first point is off and takes that point's leakage, an upper bound
             current[index] += float(np.interp(value, vgs_axis, curve)) * width
     spectrum = np.fft.rfft(current) / SAMPLES
     return float(current.mean()), float(2 * abs(spectrum[2]))
@@ -122,11 +132,24 @@ def threshold(table, temp, length, vds, finger):
     return table.at_vgs(0.5, temp=temp, length=length, vds=vds, finger=finger).vth
 
 
-def gate_amplitude(stimulus, coupling, termination, gate_capacitance):
-    """Peak LO on the quad's gate: the source's EMF through the coupling capacitor onto the termination."""
+def lo_input(stimulus, coupling, bias_ohm, gate_capacitance):
+    """The impedance into an LO input at f_LO, and the share of the source's EMF that reaches the gate."""
     omega = 2 * math.pi * stimulus.f_lo
-    load = 1 / (1 / termination + 1j * omega * gate_capacitance)
-    return stimulus.lo_emf * abs(load / (stimulus.source_ohm + 1 / (1j * omega * coupling) + load))
+    gate = 1 / (1 / bias_ohm + 1j * omega * gate_capacitance)
+    impedance = 1 / (1j * omega * coupling) + gate
+    return impedance, abs(gate / (stimulus.source_ohm + impedance))
+
+
+def gate_amplitude(stimulus, coupling, bias_ohm, gate_capacitance):
+    """Peak LO on the quad's gate: the source's EMF through the coupling capacitor onto the gate net."""
+    return stimulus.lo_emf * lo_input(stimulus, coupling, bias_ohm, gate_capacitance)[1]
+
+
+def lo_network(stimulus, gate_capacitance):
+    """The coupling capacitor and bias resistor of an LO gate net of this capacitance."""
+    coupling = LO_COUPLING_RATIO * gate_capacitance
+    bias_ohm = LO_BIAS_PERIODS / stimulus.f_lo / (coupling + gate_capacitance)
+    return coupling, bias_ohm
 
 
 @functools.lru_cache(maxsize=4096)
@@ -218,14 +241,20 @@ class Design:
         # quad from its LO-on mean current at the chosen overdrive
         quad_table = self.nmos(tt)
         bias = threshold(quad_table, tt.temp, QUAD_LENGTH, DRAIN_LEVEL, QUAD_FINGER) + self.overdrive
-        amplitude = self.stimulus.lo_emf / 2
-        lo_coupling = 1 / (2 * math.pi * self.stimulus.f_lo * LO_COUPLING_OHM)
-        for _ in range(3):
+        amplitude = self.stimulus.lo_emf
+        for _ in range(4):
             mean, _ = quad_currents(quad_table, tt.temp, 1.0, bias, amplitude, DRAIN_LEVEL)
             quad_width = self._unit(side / mean / UNITS, QUAD_FINGER)
-            gate_cap = quad_width["w"] * UNITS * quad_table.at_vgs(bias, temp=tt.temp, length=QUAD_LENGTH,
-                                                                   vds=DRAIN_LEVEL, finger=QUAD_FINGER).cgg_w
-            amplitude = gate_amplitude(self.stimulus, lo_coupling, self.stimulus.source_ohm, gate_cap)
+            gate_cap = WIRING_LO_GATE + quad_width["w"] * UNITS * quad_table.at_vgs(
+                bias, temp=tt.temp, length=QUAD_LENGTH, vds=DRAIN_LEVEL, finger=QUAD_FINGER).cgg_w
+            lo_coupling, lo_bias = lo_network(self.stimulus, gate_cap)
+            amplitude = gate_amplitude(self.stimulus, lo_coupling, lo_bias, gate_cap)
+        impedance, share = lo_input(self.stimulus, lo_coupling, lo_bias, gate_cap)
+        # the schematic has no wiring on the gate
+        self.schematic_amplitude = gate_amplitude(self.stimulus, lo_coupling, lo_bias, gate_cap - WIRING_LO_GATE)
+        self.lo_input = {"gate_capacitance_f": gate_cap, "coupling_f": lo_coupling, "bias_ohm": lo_bias,
+                         "time_constant_s": lo_bias * (lo_coupling + gate_cap), "share": share,
+                         "gate_amplitude_v": amplitude, "impedance_ohm": [impedance.real, impedance.imag]}
         # RF coupling from the gate capacitance of the two devices on each input
         rf_gate = 2 * UNITS * rf_width["w"] * rf_point.cgg_w
         rf_coupling = RF_COUPLING_RATIO * rf_gate
@@ -238,7 +267,7 @@ class Design:
             "rf": {**rf_width, "l": RF_LENGTH},
             "bleeder": bleeder,
             "load": {"w": load_width, "l": rppd(LOAD_OHM, load_width)},
-            "lo_termination": {"w": 10.0, "l": rppd(self.stimulus.source_ohm, 10.0)},
+            "lo_bias": {"w": LO_BIAS_WIDTH, "l": rppd(lo_bias, LO_BIAS_WIDTH)},
             "rf_bias": {"w": 0.5, "l": rppd(RF_BIAS_OHM, 0.5)},
             "tank_cap": {"w": 10.0, "l": 10.0},
             "if_cap": {"w": cmim_side(if_cap), "l": cmim_side(if_cap)},
@@ -354,6 +383,10 @@ class Design:
         mean, second = quad_currents(self.nmos(tt), tt.temp, self.devices["quad"]["w"] * UNITS, self.bias_tt,
                                         self.amplitude, DRAIN_LEVEL)
         swing = abs(impedance) * second
+        # a tank whose swing takes the quad's drain to the table's floor is no candidate
+        floor = self.nmos(tt).axes[tables.GRID.index("vds")][0]
+        if DRAIN_LEVEL - swing < floor:
+            return None
         mean, second = quad_currents(self.nmos(tt), tt.temp, self.devices["quad"]["w"] * UNITS, self.bias_tt,
                                         self.amplitude, DRAIN_LEVEL, swing, cmath.phase(impedance))
         return {"geometry": geometry, "side": side, "drain_capacitance": drain, "gain_2flo": abs(gain),
@@ -361,7 +394,7 @@ class Design:
                 "peak_hz": peak(geometry, tt.temp, drain, source)[0], "swing": swing}
 
     def _corner_bias(self, corner):
-        """vb_lo for the target modulation at the RF common source, vb_rf that holds cs_p, the IF target."""
+        """vb_lo that draws the design current with the LO applied, vb_rf that holds cs_p, the IF target."""
         table = self.nmos(corner)
         width = self.devices["quad"]["w"] * UNITS
         geometry = tuple(self.devices["le"][key] for key in ("w", "s", "d", "nr_r"))
@@ -378,39 +411,41 @@ class Design:
             return abs(gain) * second / mean, mean, swing
         # the gate must stay inside the table over the whole LO swing
         grid = table.axes[tables.GRID.index("vgs")]
-        low, high = grid[0] + self.amplitude + 1e-6, grid[-1] - self.amplitude - 1e-6
-        if not modulation(high)[0] < MODULATION_TARGET < modulation(low)[0]:
-            raise SizingError(f"no quad bias between {low:.3f} and {high:.3f} V gives a modulation of "
-                              f"{MODULATION_TARGET:g} at {corner.name}")
-        vb_lo = brentq(lambda bias: modulation(bias)[0] - MODULATION_TARGET, low, high, xtol=1e-4)
-        # no lower than the bias that draws the design current
-        if modulation(vb_lo)[1] < CORE_CURRENT / 2:
-            vb_lo = brentq(lambda bias: modulation(bias)[1] - CORE_CURRENT / 2, vb_lo, high, xtol=1e-4)
+        low, high = grid[0] + 1e-6, grid[-1] - self.amplitude - 1e-6
+        if not modulation(low)[1] < CORE_CURRENT / 2 < modulation(high)[1]:
+            raise SizingError(f"no quad bias between {low:.3f} and {high:.3f} V draws the design current of "
+                              f"{CORE_CURRENT * 1e3:g} mA at {corner.name}")
+        vb_lo = brentq(lambda bias: modulation(bias)[1] - CORE_CURRENT / 2, low, high, xtol=1e-4)
         found, mean, swing = modulation(vb_lo)
         return {"vb_lo": round(vb_lo, 4), "vb_rf": round(self.cs_level + self.corner_rf_vgs(corner, 2 * mean), 4),
                 "if_target": round(IF_SHARE * corner.vdd, 4), "vb_lo_dc": round(self.dc_bias(corner, 2 * mean), 4),
                 "modulation": found, "network_gain_2flo": abs(gain), "core_current": 2 * mean, "swing": swing}
 
     def _predict(self):
-        """Gain, supply current and resonance at tt from the tables, the device points and the spiral model."""
+        """Gain, supply current and resonance at tt from the tables, the device points and the spiral model, for
+        the layout (with its wiring on e_p, cs_p and the LO gates) and for the schematic (without)."""
         tt = self.tt
         points = self._device_points(tt, self.dc_bias(tt))
-        drain_devices, source = self.admittances(tt, points)
+        self.cs_points = points
+        found = {"bias": dict(self.corner_bias["tt"])}
+        for prefix, wiring, amplitude in (("", True, self.amplitude), ("schematic_", False, self.schematic_amplitude)):
+            figures = self._figures(points, wiring, amplitude)
+            found.update({prefix + key: value for key, value in figures.items()})
+        return found
+
+    def _figures(self, points, wiring, amplitude):
+        tt = self.tt
+        drain_devices, source = self.admittances(tt, points, wiring=wiring)
         drain = drain_devices + cmim_capacitance(self.devices["tank_cap"]["w"])
         geometry = tuple(self.devices["le"][key] for key in ("w", "s", "d", "nr_r"))
         resonance, _ = peak(geometry, tt.temp, drain, source)
         gain, _ = network(2 * self.stimulus.f_lo, geometry, tt.temp, drain, source)
-        # the schematic has no wiring
-        bare_drain, bare_source = self.admittances(tt, points, wiring=False)
-        schematic, _ = peak(geometry, tt.temp, bare_drain + cmim_capacitance(self.devices["tank_cap"]["w"]),
-                            bare_source)
         bias = self.corner_bias["tt"]
         table = self.nmos(tt)
         width = self.devices["quad"]["w"] * UNITS
-        mean, second = quad_currents(table, tt.temp, width, bias["vb_lo"], self.amplitude, DRAIN_LEVEL, bias["swing"])
+        mean, second = quad_currents(table, tt.temp, width, bias["vb_lo"], amplitude, DRAIN_LEVEL, bias["swing"])
         tail = abs(gain) * second
         # each RF device carries half its tail; gm from the table at that density
-        self.cs_points = points
         rf = self.devices["rf"]
         rf_width = rf["w"] * UNITS
         if_level = IF_SHARE * tt.vdd
@@ -418,10 +453,10 @@ class Design:
         x = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
 
         def transconductance(current):
-            density = current / 2 / rf_width
-            if density.min() <= curves["id_w"][0]:
-                raise SizingError("the RF pair's current falls below the table, the tail reverses")
-            return np.interp(density, curves["id_w"], curves["gmid"]) * current / 2
+            # Where the tail's 2f_LO amplitude passes its mean the pair is cut off for part of the period, and
+            # the common source's capacitance carries the reversed current.
+            density = np.maximum(current / 2 / rf_width, curves["id_w"][0])
+            return np.interp(density, curves["id_w"], curves["gmid"]) * density * rf_width
         difference = transconductance(mean + tail * np.cos(2 * x)) - transconductance(mean - tail * np.cos(2 * x))
         conversion = abs(np.fft.rfft(difference)[2]) / SAMPLES
         # input: 25 ohm per leg, the coupling capacitor, the gate node with its bias resistor
@@ -440,13 +475,12 @@ class Design:
         rf_gds = 2 * rf_point.id_w * rf_width * rf_point.gmid / rf_point.gm_gds
         output = self._parallel(LOAD_OHM, self.stimulus.load_ohm / 2, 1 / bleeder_gds, 1 / rf_gds)
         cg = 20 * math.log10(conversion * share * output)
-        return {"bias": dict(bias), "cg_db": cg, "idd_ma": 2 * mean * 1e3, "resonance_hz": resonance,
-                "schematic_resonance_hz": schematic,
-                "network_gain_2flo": abs(gain),
-                "input_share": share, "output_ohm": output, "tail_modulation": tail / mean}
+        return {"cg_db": cg, "idd_ma": 2 * mean * 1e3, "resonance_hz": resonance, "network_gain_2flo": abs(gain),
+                "input_share": share, "output_ohm": output, "tail_modulation": tail / mean,
+                "gate_amplitude_v": amplitude}
 
     def report(self):
-        return {"overdrive_v": self.overdrive, "corners": [asdict(corner) for corner in self.corners],
+        return {"overdrive_v": self.overdrive, "lo_input": self.lo_input, "corners": [asdict(corner) for corner in self.corners],
                 "bias": self.corner_bias, "prediction": self.prediction,
                 "tank": {key: (list(value) if isinstance(value, tuple) else value) for key, value in self.tank.items()},
                 "tank_candidates": [{key: (list(value) if isinstance(value, tuple) else value)
@@ -460,11 +494,13 @@ def quad_loss(table, corner, gate, drain):
     return 1 - at_peak / at_switch
 
 
-def misses(found, ratio_target, current_target):
+def misses(found, targets):
     """The sizing rules that one corner's simulated figures break, in words."""
     broken = []
-    if found["idd_ma"] > current_target:
-        broken.append(f"core current {found['idd_ma']:.2f} mA above the target of {current_target:g} mA")
+    if found["cg_db"] < targets["cg"]:
+        broken.append(f"conversion gain {found['cg_db']:.2f} dB below the target of {targets['cg']:g} dB")
+    if found["idd_ma"] > targets["current"]:
+        broken.append(f"core current {found['idd_ma']:.2f} mA above the target of {targets['current']:g} mA")
     if found["modulation"] > MODULATION_BOUND:
         broken.append(f"2f_LO modulation {found['modulation']:.2f} above {MODULATION_BOUND:g}")
     for name in ("rf", "bleeder"):
@@ -473,19 +509,31 @@ def misses(found, ratio_target, current_target):
     if found["quad_loss"] > QUAD_LOSS_BOUND:
         broken.append(f"quad loses {found['quad_loss'] * 100:.0f} percent at the LO peak, above "
                       f"{QUAD_LOSS_BOUND * 100:.0f}")
-    if found["ratio_2deg_dbc"] > ratio_target:
-        broken.append(f"LO ratio {found['ratio_2deg_dbc']:.1f} dBc above the target of {ratio_target:g} dBc")
+    if found["ratio_2deg_dbc"] > targets["ratio"]:
+        broken.append(f"LO ratio {found['ratio_2deg_dbc']:.1f} dBc above the target of {targets['ratio']:g} dBc")
     return broken
 
 
-def steering(found, ratio_target):
-    """The step of a corner's quad bias after one round of its transients, in volts: up for a modulation above
-    its bound, down for an LO ratio above its target while the modulation and the current keep their margins."""
-    if found["modulation"] > MODULATION_BOUND:
-        return BIAS_STEP
-    if (found["ratio_2deg_dbc"] > ratio_target and found["modulation"] < MODULATION_BOUND - STEERING_MARGIN
-            and found["idd_ma"] > STEERING_CURRENT * CORE_CURRENT * 1e3):
+def gate_check(predicted, simulated):
+    """The LO amplitude on the gate against the transient at tt, with a miss outside the band."""
+    error = simulated / predicted - 1
+    miss = (f"gate amplitude {simulated:.3f} V in the transient against {predicted:.3f} V predicted, "
+            f"{error * 100:+.1f} percent" if abs(error) > GATE_AMPLITUDE_BAND else None)
+    return {"predicted_v": predicted, "simulated_v": simulated, "error": error, "miss": miss}
+
+
+def steering(found, targets):
+    """The step of a corner's quad bias after one round of its transients, in volts.
+
+    Down for an LO ratio or a core current above its target. Up for a gain below its target, or else for a
+    modulation above its bound, but only while the LO ratio keeps RATIO_ROOM below its target, since the
+    ratio worsens as the bias rises.
+    """
+    if found["ratio_2deg_dbc"] > targets["ratio"] or found["idd_ma"] > targets["current"]:
         return -BIAS_STEP
+    if found["ratio_2deg_dbc"] < targets["ratio"] - RATIO_ROOM and (
+            found["cg_db"] < targets["cg"] or found["modulation"] > MODULATION_BOUND):
+        return BIAS_STEP
     return 0.0
 
 
@@ -501,12 +549,20 @@ def worst(results, key, greatest=True):
 
 
 def target(spec, name):
-    """The limit of a maximum row less the margin that the sizing aims for."""
+    """The limit of a row moved inward by the margin that the sizing aims for."""
     try:
         row = spec["targets"][name]
-        return float(row["max"]) - float(row["margin"])
+        if "max" in row:
+            return float(row["max"]) - float(row["margin"])
+        return float(row["min"]) + float(row["margin"])
     except (KeyError, TypeError, ValueError):
-        raise SizingError(f"the specification has no targets.{name} with max and margin") from None
+        raise SizingError(f"the specification has no targets.{name} with a limit and a margin") from None
+
+
+def targets(spec):
+    """What the sizing's transients are held to: gain, LO ratio and the core's share of the supply current."""
+    return {"cg": target(spec, "cg_db"), "ratio": target(spec, "lo_ratio_dbc"),
+            "current": round(target(spec, "idd_ma") - BIAS_CELL_ROOM, 6)}
 
 
 
@@ -529,17 +585,35 @@ def _extra(job):
     return kind, corner.name, benches.ac(spec, corner, bias, folder, netlists)
 
 
+def _held(spec, design, devices, folder, netlists, pool):
+    """The held-code transients at each process's window centre at its four extremes, judged against the
+    targets, or the reason that the committed study cannot be used."""
+    from aalsize.mixer import window
+    try:
+        found = window.load(window.path_for(spec), spec, record.check(devices))
+    except window.WindowError as error:
+        return {"error": str(error)}
+    limits = window.goals(spec)
+    held = {"coefficient_v_per_k": float(found["coefficient_v_per_k"]), "processes": {}}
+    for (_, process, name), figures in pool.map(window._run, window.centre_jobs(spec, design, found, folder,
+                                                                                  netlists)):
+        entry = held["processes"].setdefault(process, {"centre_v": float(found["processes"][process]["centre_v"]),
+                                                       "corners": {}})
+        figures["failures"] = window.failures(figures, limits)
+        entry["corners"][name] = figures
+    return held
+
+
 def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
     """Size the mixer, steer each corner's bias by transients unless steer is False, and write the record."""
     folder = Path(folder)
     work = folder / "work"
-    ratio = target(spec, "lo_ratio_dbc")
-    current = target(spec, "idd_ma")
+    goals = targets(spec)
     design = Design(spec, tables_folder, work)
     devices = design.size()
     report = design.report()
-    report["ratio_target_dbc"] = ratio
-    report["current_target_ma"] = current
+    report["targets"] = goals
+    report["bias_cell_room_ma"] = BIAS_CELL_ROOM
     report["steered"] = steer
     stimulus = design.stimulus
     report["windows"] = {"conversion_grid_s": stimulus.conversion_grid, "ratio_grid_s": stimulus.ratio_grid,
@@ -562,7 +636,7 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
                     break
                 pending = []
                 for corner in design.corners:
-                    step = steering(results[corner.name], ratio)
+                    step = steering(results[corner.name], goals)
                     if step:
                         bias[corner.name]["vb_lo"] = round(bias[corner.name]["vb_lo"] + step, 4)
                         pending.append(corner)
@@ -579,11 +653,14 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
                     report["ac_tt"] = value
                 else:
                     results[name][f"{kind}_dbc"] = value
+            report["held"] = _held(spec, design, devices, work / "held", netlists, pool)
         for name, found in results.items():
             found["vb_lo"] = bias[name]["vb_lo"]
-            found["misses"] = misses(found, ratio, current)
+            found["misses"] = misses(found, goals)
         report["bias"] = bias
         report["simulated"] = results
+        report["gate_amplitude"] = gate_check(report["prediction"]["schematic_gate_amplitude_v"],
+                                              results["tt"]["gate_amplitude_v"])
     record.write(devices, path, spec, generator=f"aalsize size from {spec['identity']['path']}",
                  extra={"report": report})
     return path, report
@@ -601,6 +678,22 @@ def _shorted(found):
     return f"{found['shorted_2deg_dbc']:.1f}"
 
 
+def _held_table(held):
+    if held is None:
+        return "held-code transients not run"
+    if "error" in held:
+        return f"held-code transients not run: {held['error']}"
+    rows = []
+    for process, entry in held["processes"].items():
+        for name, found in entry["corners"].items():
+            rows.append((process, f"{entry['centre_v']:.4f}", name, f"{found['bias']['vb_lo']:.4f}",
+                         f"{found['cg_db']:.2f}", f"{found['idd_ma']:.3f}", f"{found['ratio_2deg_dbc']:.1f}",
+                         f"{found['modulation']:.2f}", "; ".join(found["failures"]) or "none"))
+    return (f"held code at each window's centre, vb_lo moving {held['coefficient_v_per_k'] * 1e3:g} mV/K from 27 C\n\n"
+            + _table(("Process", "Centre at 27 C (V)", "Extreme", "vb_lo (V)", "CG (dB)", "IDD (mA)",
+                      "Ratio 2 deg (dBc)", "Modulation", "Misses"), rows))
+
+
 def summary(report, path):
     """The sizes, predictions and corner figures as Markdown tables, as `aalsize size` prints them."""
     record_values = json.loads(Path(path).read_text())["devices"]
@@ -608,12 +701,22 @@ def summary(report, path):
              _table(("Entry", "Values"), [(name, ", ".join(f"{key} {value:g}" for key, value in values.items()))
                                           for name, values in record_values.items()])]
     prediction = report["prediction"]
-    parts += ["", _table(("Prediction at tt", "Value"), [
-        ("conversion gain", f"{prediction['cg_db']:.2f} dB"), ("supply current", f"{prediction['idd_ma']:.3f} mA"),
-        ("gain peak of the loaded L-section with the layout's wiring", f"{prediction['resonance_hz'] / 1e9:.3f} GHz"),
-        ("the same on the schematic, without wiring", f"{prediction['schematic_resonance_hz'] / 1e9:.3f} GHz"),
-        ("network current gain at 2f_LO", f"{prediction['network_gain_2flo']:.3f}"),
-        ("2f_LO modulation into the RF pair", f"{prediction['tail_modulation']:.3f}")])]
+    rows = [("conversion gain", "cg_db", "{:.2f} dB", 1), ("supply current", "idd_ma", "{:.3f} mA", 1),
+            ("gain peak of the loaded L-section", "resonance_hz", "{:.3f} GHz", 1e-9),
+            ("network current gain at 2f_LO", "network_gain_2flo", "{:.3f}", 1),
+            ("2f_LO modulation into the RF pair", "tail_modulation", "{:.3f}", 1),
+            ("LO amplitude on the quad's gate", "gate_amplitude_v", "{:.3f} V peak", 1)]
+    parts += ["", _table(("Prediction at tt", "Schematic", "Layout, with its wiring"), [
+        (label, form.format(prediction["schematic_" + key] * scale), form.format(prediction[key] * scale))
+        for label, key, form, scale in rows])]
+    lo = report["lo_input"]
+    impedance = complex(*lo["impedance_ohm"])
+    parts += ["", _table(("LO input at f_LO", "Value"), [
+        ("gate net capacitance with its wiring", f"{lo['gate_capacitance_f'] * 1e15:.1f} fF"),
+        ("coupling capacitor", f"{lo['coupling_f'] * 1e15:.0f} fF"), ("bias resistor", f"{lo['bias_ohm']:.0f} ohm"),
+        ("time constant of the gate network", f"{lo['time_constant_s'] * 1e9:.2f} ns"),
+        ("share of the source EMF on the gate", f"{lo['share']:.3f}"),
+        ("input impedance", f"{impedance.real:.0f} {'+' if impedance.imag >= 0 else '-'} j{abs(impedance.imag):.0f} ohm")])]
     tank = report["tank"]
     parts += ["", _table(("Tank candidate", "C_e side (um)", "Peak (GHz)", "Gain at 2f_LO", "Modulation at tt"), [
         (f"w {c['geometry'][0]:g} s {c['geometry'][1]:g} d {c['geometry'][2]:g} nr_r {c['geometry'][3]:g}",
@@ -641,7 +744,14 @@ def summary(report, path):
         ac = report["ac_tt"]
         parts.append(f".ac at tt: peak {ac['peak_hz'] / 1e9:.3f} GHz, current gain {ac['gain_peak']:.3f} at the peak, "
                      f"{ac['gain_2flo']:.3f} at 2f_LO and {ac['gain_flo']:.3f} at f_LO")
-        parts.append(f"LO-ratio target {report['ratio_target_dbc']:g} dBc")
+        gate = report["gate_amplitude"]
+        parts.append(f"LO amplitude on g_lo_0 at tt: {gate['simulated_v']:.3f} V in the transient against "
+                     f"{gate['predicted_v']:.3f} V predicted for the schematic ({gate['error'] * 100:+.1f} percent, "
+                     f"band {GATE_AMPLITUDE_BAND * 100:g} percent){'; ' + gate['miss'] if gate['miss'] else ''}")
+        parts += ["", _held_table(report.get("held"))]
+        goals = report["targets"]
+        parts.append(f"targets: gain {goals['cg']:g} dB, LO ratio {goals['ratio']:g} dBc, core current "
+                     f"{goals['current']:g} mA, which leaves {report['bias_cell_room_ma']:g} mA for the bias cell")
         windows = report["windows"]
         parts.append("conversion transient: {:.4g} ns settling and a {:.4g} ns window on a grid of {:.4g} ns; "
                      "LO-distortion transient: {:.4g} ns and {:.4g} ns on a grid of {:.4g} ns".format(

@@ -15,7 +15,7 @@ ENTRIES = {
     "rf": ("sg13_lv_nmos", ("w", "l", "ng")),
     "bleeder": ("sg13_lv_pmos", ("w", "l", "ng")),
     "load": ("rppd", ("w", "l")),
-    "lo_termination": ("rppd", ("w", "l")),
+    "lo_bias": ("rppd", ("w", "l")),
     "rf_bias": ("rppd", ("w", "l")),
     "tank_cap": ("cap_cmim", ("w", "l")),
     "if_cap": ("cap_cmim", ("w", "l")),

@@ -40,7 +40,7 @@ Eq. 2 holds only while every device conducts through the whole cycle, that is wh
 | All on, L 1 um | 0.8 V | 0.1 V | 0.702 V |
 | 0 dBm drive, L 0.13 um | 0.45 V | 0.315 V | 0.090 V |
 
-The first point keeps every device on and close to the square law and checks the derivation. The second uses the project's LO drive, 0.315 V peak on each gate for 0 dBm into the 50 ohm termination, on the shortest device near its threshold, where the devices switch off for part of the cycle.
+The first point keeps every device on and close to the square law and checks the derivation. The second uses the LO drive of the first sizing, 0.315 V peak on each gate for 0 dBm into a 50 ohm termination, on the shortest device near its threshold, where the devices switch off for part of the cycle.
 
 | Point | Error | ngspice | Derivation | Square law with cut-off | Eq. 4 |
 |---|---|---|---|---|---|

@@ -6,7 +6,7 @@
 
 The LO quad M1 to M4 sits on `vss`. M1 and M2 are driven by `lo_0` and `lo_180` and share the drain node `e_p`. M3 and M4 are driven by `lo_90` and `lo_270` and share `e_n`. Their summed currents carry 2f_LO in antiphase between the two nodes. A tuning inductor Le joins `e_p` to `cs_p`, the common source of the RF pair M5 and M6, and a second one joins `e_n` to `cs_n`, the common source of M7 and M8. M5 and M8 are driven by `rf_p`, M6 and M7 by `rf_n`, and their drains cross onto `if_p` and `if_n` so that the DC transconductance cancels and only the 2f_LO modulation of the tails mixes. An rppd load runs from `vdd` to each IF node, and a PMOS bleeder beside it carries most of the core current into that node, with its gate on `vb_bleed`. A cap_cmim at each LO drain node sets most of C_e, and a cap_cmim across the IF outputs filters the f_LO and 2f_LO residue.
 
-No gate sits on a pad. Each input reaches its own gate net (`g_lo_0`, `g_lo_90`, `g_lo_180`, `g_lo_270`, `g_rf_p`, `g_rf_n`) through a cap_cmim. An rppd from each LO gate net to `vb_lo` terminates the LO line and sets the quad's gate bias, and an rppd from each RF gate net to `vb_rf` biases the RF pair.
+No gate sits on a pad. Each input reaches its own gate net (`g_lo_0`, `g_lo_90`, `g_lo_180`, `g_lo_270`, `g_rf_p`, `g_rf_n`) through a cap_cmim. An rppd from each LO gate net to `vb_lo` sets the quad's gate bias, and an rppd from each RF gate net to `vb_rf` biases the RF pair. The LO inputs are not matched to 50 ohm. Each LO coupling capacitor and bias resistor is sized for the capacitance of its gate net, so that the gate sees most of the source's EMF and a step of `vb_lo` settles within a few LO periods (`doc/sizing.md`, section LO input).
 
 Every transistor is a repeated unit instance, so the schematic and the layout hold the same devices one for one. Every size comes from the sizes record `build/sizes/shmixer.json`, which `aalsize size` writes and `aalsize/mixer/sizes.py` checks against the kit's limits. The table names the record's entry of each device.
 
@@ -24,7 +24,7 @@ Every transistor is a repeated unit instance, so the schematic and the layout ho
 | Bleeders | 1 or more a side | bleeder | if_p or if_n, vb_bleed, vdd, with the bulk on vdd |
 | Loads | 2 | load | vdd to if_p, vdd to if_n |
 | LO coupling | 4 | lo_coupling | each LO pad to its gate net |
-| LO terminations | 4 | lo_termination | each LO gate net to vb_lo |
+| LO bias | 4 | lo_bias | each LO gate net to vb_lo |
 | RF coupling | 2 | rf_coupling | each RF pad to its gate net |
 | RF bias | 2 | rf_bias | each RF gate net to vb_rf |
 | C_e | 2 | tank_cap | e_p and e_n to vss |
@@ -61,9 +61,9 @@ A missing entry or field, an unknown field, a value that is not a number, a miss
 | vdd | supply | 1.08 V to 1.32 V |
 | vss | supply | ground and substrate |
 | rf_p, rf_n | input | RF, AC-coupled on chip and biased from `vb_rf` |
-| lo_0, lo_90, lo_180, lo_270 | input | LO phases, AC-coupled on chip and terminated to `vb_lo` |
+| lo_0, lo_90, lo_180, lo_270 | input | LO phases, AC-coupled on chip and biased from `vb_lo`, not matched to 50 ohm |
 | if_p, if_n | output | IF |
-| vb_lo | input | LO gate bias, the AC ground of the LO terminations |
+| vb_lo | input | LO gate bias, through the four LO bias resistors |
 | vb_rf | input | RF gate bias |
 | vb_bleed | input | gate voltage of the bleeders, driven by the common-mode loop once it exists |
 
@@ -96,14 +96,14 @@ The figures below are those of the sizes record that `make size` writes.
 
 | Figure | Value |
 |---|---|
-| shmixer box | 408.94 by 351.70 um |
-| shmixer.area_um2 | 143824 |
-| shmixer_core box | 408.94 by 148.38 um |
-| shmixer_core.area_um2 | 60679 |
-| shmixer.wiring_fF | 1457.1 |
-| shmixer_core.wiring_fF | 1348.9 |
+| shmixer box | 406.64 by 335.66 um |
+| shmixer.area_um2 | 136493 |
+| shmixer_core box | 259.42 by 132.34 um |
+| shmixer_core.area_um2 | 34332 |
+| shmixer.wiring_fF | 1267.0 |
+| shmixer_core.wiring_fF | 1158.7 |
 
-The figures come from `signoff run signoff/mixer.toml --only drc,lvs,pex -v` on the views that `make views` builds from that record. The core stays within the spirals' width, so the band and the bleeder rows add only height.
+The figures come from a whole `signoff run signoff/mixer.toml` on the views that `make views` built from the record of the sizing for the full LO swing. The core stays within the spirals' width, so the band and the bleeder rows add only height.
 
 The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and the quad at the prediction's bias, gives the figures below on the schematic and on the own extracted netlist. The sizing predicts the peak at 2.406 GHz with its estimate of the wiring.
 
