@@ -156,7 +156,7 @@ The plan for the sizing step was reviewed once more, with short ngspice probes o
 Review of the trim step
 -----------------------
 
-The plan for the trim step was reviewed after the sizing had landed. Findings 17 to 20 came from running the landed tool on new specifications and from probes of the sized core, with each LO phase at +6 dBm into the 50 ohm termination standing for the swing of an unterminated gate. Findings 21 to 24 came from one reviewer who ran the sizing's own benches, a constant-gm reference of kit devices and small decks. The plan was fixed as the table states, and no requirement or limit was eased. Findings 18, 19 and 20 are repairs of the tool and are covered now. The others belong to parts of the trim step that are not built yet and stand in ``signoff/pending`` under the rows named.
+The plan for the trim step was reviewed after the sizing had landed. Findings 17 to 20 came from running the landed tool on new specifications and from probes of the sized core, with each LO phase at +6 dBm into the 50 ohm termination standing for the swing of an unterminated gate. Findings 21 to 24 came from one reviewer who ran the sizing's own benches, a constant-gm reference of kit devices and small decks. The plan was fixed as the table states, and no requirement or limit was eased. Findings 18, 19 and 20 are repairs of the tool and are covered. Findings 17, 21 and 24 are covered by the sizing for the full LO swing, its held-code window study and the seeded mismatch bench. The others belong to parts of the trim step that are not built yet and stand in ``signoff/pending`` under the rows named.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ The plan for the trim step was reviewed after the sizing had landed. Findings 17
      - The 50 ohm LO termination halves the gate swing to 0.32 V peak, and no LO bias then reaches the gain row at 125 C. The best gain over the bias was 2.39 dB at ss_hot_low and 2.78 dB at ff_hot_high, because the modulation fell as the quad conducted over more of each cycle. With the swing of an unterminated gate the same core gave 7.0 to 11.9 dB at the five CI corners.
      - critical
      - The LO input is no longer matched. The sizing chooses the LO coupling capacitor and bias resistor for the gate's capacitance, re-balances the quad for the full swing and prints the LO input impedance.
-     - pending rows ``sizing:window`` and ``mixer:spec:conversion_gain``, until the sizing for the full LO swing replaces the terminations and its conversion transients at the five CI corners reach the gain target
+     - the LO input of ``aalsize/mixer/size.py``, a coupling capacitor of ten times the gate net's capacitance and a bias resistor for a time constant of two LO periods, with ``test_lo_input_hand_calculation``, ``test_lo_network_for_its_gate`` and ``test_gate_amplitude_against_the_transient`` in ``tests/test_sizing.py``; the sizing's conversion transients at the five CI corners in ``doc/sizing.md``, which reach the 4 dB target at every one; the row ``mixer:spec:conversion_gain`` stays open until its bench exists
    * - 18
      - The tables stand at one finger width while the devices use others. ID/W of sg13_lv_nmos at VGS 0.45 V and VDS 0.6 V (tt, 27 C, L 0.13 um) is 2.3, 2.8, 3.8, 4.9 and 6.2 uA/um for single fingers 1, 2, 5, 10 and 20 um wide, while the tables stood at 5 um fingers and the quad was drawn with 1.97 um fingers.
      - major
@@ -191,7 +191,7 @@ The plan for the trim step was reviewed after the sizing had landed. Findings 17
      - A held code fails at one extreme. The LO-on current at a fixed ``vb_lo`` changes little with temperature, while a diode replica on the quiescent reference current moves by about -0.8 mV/K. A code calibrated at ss and 27 C and held gave -29.0 dBc at -40 C, or 0.88 dB at 125 C.
      - critical
      - ``vb_lo`` comes from a replica at the LO-on current density, or an equivalent whose temperature coefficient the sizing chooses. For each process the sizing derives the 27 C window that a held code needs at both extremes and proves it with held-code runs.
-     - pending rows ``sizing:window`` and ``bias:cell``
+     - ``make window`` (``aalsize/mixer/window.py``), whose committed result ``doc/shmixer_window.toml`` gives each process's 27 C window at the chosen temperature coefficient, the held-code transients at each window's centre that ``make size`` runs in CI, ``test_the_held_code_holds_every_target_at_each_window_centre`` and the study's unit tests in ``tests/test_window.py``; the bias cell that gives ``vb_lo`` that coefficient stands under ``bias:cell``
    * - 22
      - A DAC that scales the current of a weak-inversion replica makes logarithmic steps. At ss_cold_low no base leg met both DAC rows, with a DNL of 1.09, 0.64 or 0.46 LSB against a smallest step of 0.48, 0.39 or 0.33 percent for 4, 8 or 12 units.
      - major
@@ -206,4 +206,4 @@ The plan for the trim step was reviewed after the sizing had landed. Findings 17
      - A seed in the control section does not fix a mismatch sample. With ``setseed 7`` in ``.control`` the first draw changed from run to run and ``reset`` drew another, while ``.option seed=7`` in the deck, as signoff writes it, repeated the draw and held it across alterparam and reset.
      - major
      - Every own mismatch run seeds its deck with ``.option seed``, and a test prints one device's current before and after the calibration's handover and fails if it changes.
-     - pending rows ``study:mc200`` and the 30-sample rows under ``mixer:spec``, until the first own mismatch run exists
+     - ``tests/test_mismatch.py`` on the pair bench of ``aalsize/mismatch.py``, from which every own mismatch run takes its library and seed lines: the sample holds across alterparam and reset at every process and repeats with the same seed, another seed draws another sample, and ``setseed`` in the control section leaves the first draw unfixed and seeds only the next reset; ``make mc`` and the 30-sample rows stand in ``signoff/pending``

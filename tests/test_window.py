@@ -68,12 +68,21 @@ VALUES = [0.30, 0.31, 0.32, 0.33, 0.34, 0.35, 0.36, 0.37]
 @pytest.mark.parametrize("verdicts, expected", [
     ([False, True, True, False, True, True, True, False], (0.34, 0.36)),
     ([False, True, True, True, False, True, True, False], (0.31, 0.33)),
-    ([True, False, False, False, False, False, False, True], (0.30, 0.30)),
+    ([False, False, True, False, False, False, False, False], (0.32, 0.32)),
     ([False] * 8, None),
-    ([True] * 8, (0.30, 0.37)),
 ])
 def test_window_is_the_widest_passing_run_in_either_order(verdicts, expected):
     assert window.window(VALUES, verdicts) == (pytest.approx(expected) if expected else None)
+
+
+@pytest.mark.parametrize("verdicts", [
+    [True, True, False, False, False, False, False, False],
+    [False, False, False, False, False, True, True, True],
+    [True] * 8,
+])
+def test_a_window_that_reaches_the_end_of_the_sweep_is_undecided(verdicts):
+    with pytest.raises(window.WindowError, match="sweep must be widened"):
+        window.window(VALUES, verdicts)
 
 
 @pytest.mark.parametrize("values, verdicts", [
@@ -124,7 +133,6 @@ def test_dac_puts_two_codes_inside_every_window_in_either_order():
     for name, (low, high) in windows.items():
         inside = codes_inside(found, low, high)
         assert len(inside) >= 2 and found["codes"][name] in inside
-    assert found["base_v"] + 15 * found["step_v"] >= 0.400 - found["step_v"]
 
 
 def test_dac_step_just_past_the_narrowest_window_fails():
@@ -133,6 +141,25 @@ def test_dac_step_just_past_the_narrowest_window_fails():
     assert window.dac(windows, steps=(0.0100,))["step_v"] == 0.0100
     with pytest.raises(window.WindowError, match="no DAC step"):
         window.dac(windows, steps=(0.0101,))
+
+
+def test_dac_takes_the_smallest_step_that_reaches_every_centre():
+    # The codes must reach the centres 0.09 and 0.44 V with two codes to spare at each end, so 11 steps span
+    # at least 0.35 V and s >= 31.8 mV. Two codes in each window would need only 21.6 mV.
+    windows = {"low": (0.05, 0.13), "high": (0.40, 0.48)}
+    assert window.dac(windows)["step_v"] == 0.0319
+    with pytest.raises(window.WindowError, match="no DAC step"):
+        window.dac(windows, steps=(0.0300, 0.0318))
+    # without the margin 15 steps span the 0.35 V, s >= 23.33 mV
+    assert window.dac(windows, margin=0)["step_v"] == 0.0234
+
+
+def test_overlapping_windows_still_take_the_span_of_their_centres():
+    found = window.dac({"tt": (0.222, 0.331), "ss": (0.268, 0.348), "ff": (0.150, 0.298)})
+    # centres 0.2765, 0.308 and 0.224 V, 84 mV apart over 11 steps, so at least 7.6 mV a step
+    assert found["step_v"] >= 0.0076
+    for name, centre in (("tt", 0.2765), ("ss", 0.308), ("ff", 0.224)):
+        assert abs(found["base_v"] + found["codes"][name] * found["step_v"] - centre) <= found["step_v"] / 2 + 1e-9
 
 
 def test_dac_centre_code_is_the_nearest_to_the_centre():

@@ -20,14 +20,17 @@ PROCESSES = (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"))
 # the temperature coefficients of vb_lo that the bias cell could be given, in V/K
 COEFFICIENTS = (0.0, -0.3e-3, -0.6e-3)
 # vb_lo at 27 C is swept over this range; each extreme is simulated on this grid and read between its points
-SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP = 0.20, 0.50, 0.02
+SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP = 0.08, 0.46, 0.02
 # the window's edges are read on this finer grid of the 27 C value
 EDGE_STEP = 0.001
 DAC_CODES = 16
+# each window's centre lies at least this many codes inside the DAC's range, for the processes between and
+# beyond the CI corners and for mismatch
+DAC_MARGIN = 2
 # each DAC code inside a window keeps this share of a step from its edges
 DAC_SPARE = 0.25
-# the DAC steps that are tried, in volts, largest first
-DAC_STEPS = tuple(round(value * 1e-4, 4) for value in range(400, 9, -1))
+# the DAC steps that are tried, in volts, smallest first
+DAC_STEPS = tuple(round(value * 1e-4, 4) for value in range(10, 401))
 # the figures judged at each extreme and the side of their target
 JUDGED = (("cg_db", "cg", "min"), ("idd_ma", "current", "max"), ("ratio_2deg_dbc", "ratio", "max"),
           ("flo_if_dbc", "residue", "max"), ("f2lo_if_dbc", "residue", "max"))
@@ -88,7 +91,11 @@ def failures(found, limits):
 
 
 def window(values, passing):
-    """The widest run of passing values on an evenly spaced ascending grid, as (low, high), or None."""
+    """The widest run of passing values on an evenly spaced ascending grid, as (low, high), or None.
+
+    A run that reaches either end of the grid is refused, since its edge there is the sweep's and not the
+    design's.
+    """
     values = np.asarray(values, dtype=float)
     passing = list(passing)
     if len(values) != len(passing) or len(values) < 2:
@@ -101,6 +108,9 @@ def window(values, passing):
         if ok and start is None:
             start = index
         elif not ok and start is not None:
+            if start == 0 or index == len(values):
+                raise WindowError(f"a passing run reaches the end of the sweep at {values[0 if start == 0 else -1]:g} "
+                                  f"V, so the sweep must be widened")
             run = (float(values[start]), float(values[index - 1]))
             if best is None or run[1] - run[0] > best[1] - best[0]:
                 best = run
@@ -131,9 +141,10 @@ def choose(windows):
     return chosen
 
 
-def dac(windows, codes=DAC_CODES, steps=DAC_STEPS, spare=DAC_SPARE):
-    """The largest uniform step and the code 0 voltage of a DAC whose codes put at least two inside every
-    window, each a share spare of a step from its edges, and the code nearest each window's centre.
+def dac(windows, codes=DAC_CODES, steps=DAC_STEPS, spare=DAC_SPARE, margin=DAC_MARGIN):
+    """The smallest uniform step and the code 0 voltage of a DAC whose codes reach every window's centre with
+    margin codes to spare at each end of the range and put at least two inside every window, each a share spare of a step from its edges, and the code nearest
+    each window's centre. The smallest such step gives the finest trim.
 
     windows maps a process to (low, high); returns {"base_v", "step_v", "codes": {process: code}}.
     """
@@ -143,17 +154,22 @@ def dac(windows, codes=DAC_CODES, steps=DAC_STEPS, spare=DAC_SPARE):
         if len(found) != 2 or not found[0] <= found[1]:
             raise WindowError(f"a window must run from its low to its high edge, not {found}")
     lowest = min(found[0] for found in windows.values())
+    earliest = min(found[1] for found in windows.values())
     middle = (lowest + max(found[1] for found in windows.values())) / 2
+    centres = [(low + high) / 2 for low, high in windows.values()]
     for step in steps:
         feasible = []
-        # the first code sits in the lowest window, so code 0 lies at most codes - 1 steps below it
-        for base in np.arange(lowest - (codes - 1) * step, lowest + step, step / 20):
+        # every window holds a code, so code 0 lies no more than codes - 1 steps below the lowest window's
+        # low edge and no higher than the top edge of the window that ends first
+        for base in np.arange(lowest - (codes - 1) * step, earliest + step, step / 20):
             counts = {}
             for process, (low, high) in windows.items():
                 first = math.ceil((low + spare * step - base) / step - 1e-9)
                 last = math.floor((high - spare * step - base) / step + 1e-9)
                 counts[process] = (max(first, 0), min(last, codes - 1))
-            if all(last - first >= 1 for first, last in counts.values()):
+            reach = (base + margin * step <= min(centres) + 1e-9
+                     and base + (codes - 1 - margin) * step >= max(centres) - 1e-9)
+            if reach and all(last - first >= 1 for first, last in counts.values()):
                 feasible.append((abs(base + (codes - 1) / 2 * step - middle), float(base), counts))
         if feasible:
             # the codes centred on the span of the windows
