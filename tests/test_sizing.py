@@ -218,7 +218,7 @@ def test_bad_specification_writes_nothing(spec, tmp_path):
     with pytest.raises(benches.BenchError, match="plan.f_lo_hz"):
         size.run(broken, TABLES, tmp_path, steer=False)
     untargeted = {**spec, "targets": {}}
-    with pytest.raises(size.SizingError, match="targets.lo_ratio_dbc"):
+    with pytest.raises(size.SizingError, match="targets.cg_db"):
         size.run(untargeted, TABLES, tmp_path, steer=False)
     assert list(tmp_path.iterdir()) == []
 
@@ -282,7 +282,9 @@ def test_predicted_resonance_against_ngspice(built, at_tt):
     # band of 5 percent, the plan's; the .ac biases the quad at its LO-on mean current with the LO off, and
     # the schematic lacks the wiring that the layout's prediction carries
     assert at_tt[1]["peak_hz"] == pytest.approx(built["report"]["prediction"]["schematic_resonance_hz"], rel=0.05)
-    assert at_tt[1]["idd_ma"] == pytest.approx(at_tt[0]["idd_ma"], rel=0.15)
+    # The .ac's quad bias draws the LO-on current that the layout's prediction gives. The schematic's gate has
+    # no wiring and swings 7 percent further, so its LO-on current lies above that.
+    assert at_tt[1]["idd_ma"] == pytest.approx(built["report"]["prediction"]["idd_ma"], rel=0.05)
 
 
 def test_predicted_resonance_against_the_extracted_netlist(built, spec, tt, tmp_path, at_tt):
@@ -393,13 +395,18 @@ def test_gate_amplitude_against_the_transient(built, at_tt):
 
 def test_ratio_follows_the_phase_error(built, spec, tt, schematic, tmp_path):
     # A single phase moved by d leaves an f_LO term in proportion to sin(d / 2), so 5 degrees stands
-    # 20 log10(sin 2.5 deg / sin 1 deg) = 7.96 dB above 2 degrees.
+    # 20 log10(sin 2.5 deg / sin 1 deg) = 7.96 dB above 2 degrees. The bench also shows a small f_LO residue
+    # with no error (-51 dBc at tt on this build), whose cross term with the error's term changes sign with
+    # the error. The mean of the powers at +d and -d leaves it out.
     bias = built["report"]["bias"]["tt"]
-    found = {degrees: benches.ratio(spec, tt, bias, tmp_path / f"ratio_{degrees}", schematic, degrees)
-             for degrees in (2.0, 5.0)}
+    power = {}
+    for degrees in (2.0, 5.0):
+        found = [benches.ratio(spec, tt, bias, tmp_path / f"ratio_{sign * degrees:g}", schematic, sign * degrees)
+                 for sign in (1, -1)]
+        power[degrees] = 10 * math.log10(sum(10 ** (value / 10) for value in found) / 2)
     expected = 20 * math.log10(math.sin(math.radians(2.5)) / math.sin(math.radians(1.0)))
     assert expected == pytest.approx(7.96, abs=0.005)
-    assert found[5.0] - found[2.0] == pytest.approx(expected, abs=0.3)
+    assert power[5.0] - power[2.0] == pytest.approx(expected, abs=0.3)
 
 
 def test_cmim_constants_against_the_kit(tmp_path):

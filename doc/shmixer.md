@@ -105,15 +105,15 @@ The figures below are those of the sizes record that `make size` writes.
 
 The figures come from a whole `signoff run signoff/mixer.toml` on the views that `make views` built from the record of the sizing for the full LO swing. The core stays within the spirals' width, so the band and the bleeder rows add only height.
 
-The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and the quad at the prediction's bias, gives the figures below on the schematic and on the own extracted netlist. The sizing predicts the peak at 2.406 GHz with its estimate of the wiring.
+The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and the quad at the prediction's bias, gives the figures below on the schematic and on the own extracted netlist of that record. The sizing predicts the peak at 2.400 GHz with its estimate of the wiring.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Peak of the current gain into the spiral | 2.39 GHz | 2.35 GHz |
-| Current gain at the peak | 1.54 | 1.47 |
-| Supply current | 2.05 mA | 1.98 mA |
+| Peak of the current gain into the spiral | 2.39 GHz | 2.40 GHz |
+| Current gain at the peak | 1.41 | 1.32 |
+| Supply current | 1.72 mA | 1.65 mA |
 
-With every wire resistor of the extracted netlist divided by 1000, the peak moves to 2.37 GHz, the gain to 1.54 and the supply current to 2.05 mA, so the remaining shift of the peak comes from the wiring's capacitance.
+The conversion transient at tt gives 9.39 dB on the schematic and 7.31 dB on the extracted netlist. With every wire resistor of the extracted netlist divided by 1000 it gives 8.51 dB, so the wire resistance costs 1.20 dB and the wiring's capacitance the other 0.88 dB (`doc/sizing.md`, section Predictions against ngspice).
 
 ## Layout-geometry check
 
