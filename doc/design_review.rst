@@ -201,9 +201,31 @@ The plan for the trim step was reviewed after the sizing had landed. Findings 17
      - ``vb_lo`` settles too slowly for the trim bench. A replica near 1.4 uA charges the four LO coupling capacitors, sized for the 50 ohm termination, through the bias resistors, and one code step reached 90 percent after 1.24 us.
      - major
      - The coupling capacitors are sized again for the unterminated gate, and the ``vb_lo`` output is buffered or low enough in resistance to settle within a few LO periods. The trim bench states its settling per code.
-     - pending rows ``bias:cell`` and ``trim:register``, and the DAC rows under ``mixer:spec``
+     - the LO coupling capacitors, sized again for the unterminated gate at 0.73 pF with bias resistors of 2.08 kohm, which give the gate network a time constant of two LO periods (``doc/sizing.md``, section LO input); the ``vb_lo`` output and the trim bench's settling per code stand under ``bias:cell`` and ``trim:register``, and the DAC rows under ``mixer:spec``
    * - 24
      - A seed in the control section does not fix a mismatch sample. With ``setseed 7`` in ``.control`` the first draw changed from run to run and ``reset`` drew another, while ``.option seed=7`` in the deck, as signoff writes it, repeated the draw and held it across alterparam and reset.
      - major
      - Every own mismatch run seeds its deck with ``.option seed``, and a test prints one device's current before and after the calibration's handover and fails if it changes.
      - ``tests/test_mismatch.py`` on the pair bench of ``aalsize/mismatch.py``, from which every own mismatch run takes its library and seed lines: the sample holds across alterparam and reset at every process and repeats with the same seed, another seed draws another sample, and ``setseed`` in the control section leaves the first draw unfixed and seeds only the next reset; ``make mc`` and the 30-sample rows stand in ``signoff/pending``
+
+Misses left by the sizing for the full LO swing
+-----------------------------------------------
+
+The sizing for the full LO swing leaves three misses of its own rules and bands, which no row of the specification judges. Each is stated in ``doc/sizing.md`` with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Miss
+     - Figure
+     - Where it stands
+   * - The 2f_LO modulation into the RF pair lies above its bound of 0.9 at four CI corners. Below its threshold the quad delivers near half-wave pulses, and no bias at ss_hot_low holds both the bound and the LO-ratio target.
+     - 0.91 at tt, 0.98 at ss_hot_low, 0.903 at ss_cold_low and 0.94 at ff_hot_high, while the LO ratio meets its target at every corner
+     - printed as a miss by the sizing at each corner
+   * - The table model's modulation does not follow the transient once the tail's 2f_LO amplitude passes its mean, since its linear L-section leaves out the RF pair's cut-off.
+     - 1.52 predicted against 0.91 at tt
+     - ``test_conversion_modulation_against_the_prediction``, a listed miss (xfail)
+   * - The gain on the own extracted netlist lies outside the 2 dB band of the layout's prediction.
+     - 7.31 dB against 9.83 dB at tt, of which the wire resistance costs 1.20 dB
+     - one run outside CI, named in ``doc/sizing.md``

@@ -268,6 +268,16 @@ def study(spec, design, sizes_path, folder, workers=None):
     return result
 
 
+def _rounded(value):
+    if isinstance(value, float):
+        return float(f"{value:.5g}")
+    if isinstance(value, dict):
+        return {key: _rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_rounded(item) for item in value]
+    return value
+
+
 def write(result, path, spec, devices):
     """The committed result, a generated TOML file with the digest of the sizes it belongs to."""
     lines = [f"# written by aalsize window (make window) from {spec['identity']['path']} and its sizes; do not edit",
@@ -284,8 +294,9 @@ def write(result, path, spec, devices):
         lines.append(f"code = {result['dac']['codes'][process]}")
         lines.append("")
     Path(path).write_text("\n".join(lines))
-    sweeps = {"written_by": f"aalsize window (make window) from {spec['identity']['path']}; do not edit", **result}
-    Path(path).with_suffix(".json").write_text(json.dumps(sweeps, indent=1) + "\n")
+    sweeps = {"written_by": f"aalsize window (make window) from {spec['identity']['path']}; do not edit",
+              **_rounded(result)}
+    Path(path).with_suffix(".json").write_text(json.dumps(sweeps, separators=(",", ":")) + "\n")
     return Path(path)
 
 
