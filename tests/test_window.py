@@ -222,3 +222,16 @@ def test_the_held_code_holds_every_target_at_each_window_centre():
         assert len(entry["corners"]) == 4
         for name, found in entry["corners"].items():
             assert found["failures"] == [], (process, name)
+
+
+def test_the_study_refuses_sizes_that_the_sizing_does_not_give(tmp_path, capsys):
+    from aalsize.__main__ import main
+    built = json.loads(BUILT.read_text())
+    built["devices"]["quad"]["ng"] += 1
+    built["devices"]["quad"]["w"] += 2.0
+    moved = tmp_path / "shmixer.json"
+    moved.write_text(json.dumps(built))
+    assert main(["window", "--sizes", str(moved), "--work", str(tmp_path / "work"),
+                 "--to", str(tmp_path / "window.toml")]) == 2
+    assert "does not hold the sizes that the sizing gives now" in capsys.readouterr().err
+    assert not (tmp_path / "window.toml").exists()

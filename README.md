@@ -29,7 +29,7 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | Target | Output |
 |---|---|
 | `make tables` | `build/tables/`, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every cornerMOSlv corner, and their plots in `doc/` (`doc/tables.md`) |
-| `make size` | `build/sizes/shmixer.json`, named after the specification, with every device size, each CI corner's bias, the predictions at tt, the figures of the sizing's own transients (`doc/sizing.md`) and the digest of the specification's text. The netlists, the layout and the extraction read it and refuse a record of another specification |
+| `make size` | `build/sizes/shmixer.json`, named after the specification, with every device size, each CI corner's bias, the predictions at tt, the figures of the sizing's own transients, those of the held-code transients at each window's centre (`doc/sizing.md`) and the digest of the specification's text. The netlists, the layout and the extraction read it and refuse a record of another specification |
 | `make netlist` | `build/netlist/shmixer_core.spice` and `build/netlist/shmixer.spice` from `templates/` and the sizes |
 | `make model` | `build/models/inductor2.spice`, the lumped spiral model given to signoff through `spice.include` |
 | `make layout` | `build/gds/shmixer_core.gds` and `build/gds/shmixer.gds` from `aalsize/layout/` and the sizes |

@@ -1,6 +1,6 @@
 # Sizing of shmixer
 
-`aalsize size` (`make size`) computes every device of `shmixer` from the transistor tables (`doc/tables.md`) with the LO applied, and writes them to `build/sizes/shmixer.json`, named after the specification, from which the netlists, the layout and the own extraction are drawn. The record holds the digest of the specification's text, and every reader refuses a record of another specification or another version of it (`doc/shmixer.md`). The specification holds only the supply and temperature ranges, the LO and RF plans and the targets. The record also carries the bias of each CI corner, the predictions at tt and the figures of the sizing's own transients. `aalsize/mixer/size.py` holds the method and `aalsize/mixer/benches.py` the benches it runs on the schematic.
+`aalsize size` (`make size`) computes every device of `shmixer` from the transistor tables (`doc/tables.md`) with the LO applied, and writes them to `build/sizes/shmixer.json`, named after the specification, from which the netlists, the layout and the own extraction are drawn. The record holds the digest of the specification's text, and every reader refuses a record of another specification or another version of it (`doc/shmixer.md`). The specification holds only the supply and temperature ranges, the LO and RF plans and the targets. The record also carries the bias of each CI corner, the predictions at tt, the figures of the sizing's own transients and those of the held-code transients at each process's window centre. `aalsize/mixer/size.py` holds the method, `aalsize/mixer/benches.py` the benches it runs on the schematic and `aalsize/mixer/window.py` the held-code window study.
 
 ## Method
 
@@ -8,8 +8,8 @@ The sizing works at the five CI corners of the specification's ranges: tt at the
 
 | Step | Choice | Rule |
 |---|---|---|
-| Quad | L 0.13 um, fingers of 2 um | gate biased 60 mV above its threshold at tt, width for a core current of 1.7 mA with the LO applied |
-| LO input | cap_cmim of 25 ohm at f_LO, rppd of 50 ohm to `vb_lo` | the gate amplitude follows from the source, the coupling capacitor, the termination and the gate capacitance |
+| LO input | cap_cmim of ten times the gate net's capacitance, rppd from the gate net to `vb_lo` | the resistor gives the gate network a time constant of two LO periods, and the gate amplitude follows from the source, the coupling capacitor, the resistor and the gate net's capacitance |
+| Quad | L 0.13 um, fingers of 2 um | gate biased 140 mV below its threshold at tt, width for a core current of 1.7 mA with the LO applied |
 | RF pairs | L 0.13 um, fingers of 5 um | gm/ID of 22 at the mean current of each device at tt, `cs_p` at 0.30 V plus the spiral's DC drop |
 | RF input | cap_cmim of four times the gate capacitance of the two devices on each input, rppd of 2 kohm to `vb_rf` | |
 | Load | rppd of 8 kohm | |
@@ -18,13 +18,32 @@ The sizing works at the five CI corners of the specification's ranges: tt at the
 | IF filter | cap_cmim across the IF outputs | differential pole at 120 MHz with the loads and the bench load |
 | Le and C_e | among three inductor2 geometries near 5, 7.5 and 10 nH | C_e puts the gain peak of the loaded L-section at 2f_LO, and the geometry with the largest current gain that holds the modulation bound is taken, or else the one nearest to it |
 
-Each transistor is drawn with a whole number of fingers of one of the tables' finger widths and is looked up at that width, since the kit's PSP model gives a current density that rises by about a third from 2 um to 5 um fingers (`doc/tables.md`). The quad's mean current over an LO period comes from the table at each instant's gate voltage and drain voltage. The drain voltage carries the 2f_LO swing that the tank builds at `e_p`, which is the impedance at `e_p` times the quad's 2f_LO current, so the prediction includes the quad's loss in triode at the LO peak. The L-section is solved in Python as a two-node network: the quad's drain capacitance, C_e and the wiring at `e_p`, the spiral model with its substrate branches, and at `cs_p` the two RF devices' source conductance and capacitance from an ngspice .op of one unit at its bias. Its gain peak sets C_e, and its current gain at 2f_LO sets the modulation into the RF pair.
+The LO input is not matched to 50 ohm. With a 50 ohm termination the gate saw half the source's EMF, 0.32 V peak for 0 dBm, and no LO bias reached the gain target at 125 C (finding 17). The gate net now carries only the quad's gates, its wiring and the bias resistor, so the gate sees most of the EMF, and the quad is biased below its threshold. It then conducts for less than half of each LO period, and its current carries a larger 2f_LO share at a lower mean.
 
-Each corner's quad bias is then set for a 2f_LO modulation of 0.8 into the RF common source, but never below the bias that draws the design current. That bias is what the DAC will hold in the next build step. `vb_rf` holds `cs_p`, and the benches drive `vb_bleed` from an ideal common-mode servo that holds the IF level.
+Each transistor is drawn with a whole number of fingers of one of the tables' finger widths and is looked up at that width, since the kit's PSP model gives a current density that rises by about a third from 2 um to 5 um fingers (`doc/tables.md`). The quad's mean current over an LO period comes from the table at each instant's gate voltage and drain voltage. A gate swung below the table's first point, 0 V, takes the current at that point, the off device's leakage. The drain voltage carries the 2f_LO swing that the tank builds at `e_p`, which is the impedance at `e_p` times the quad's 2f_LO current, so the prediction includes the quad's loss in triode at the LO peak. The L-section is solved in Python as a two-node network: the quad's drain capacitance, C_e and the wiring at `e_p`, the spiral model with its substrate branches, and at `cs_p` the two RF devices' source conductance and capacitance from an ngspice .op of one unit at its bias. Its gain peak sets C_e, and its current gain at 2f_LO sets the modulation into the RF pair.
+
+Each corner's quad bias starts where the quad draws the design current of 1.7 mA with the LO applied, and the steering then moves it on the transients' figures. `vb_rf` holds `cs_p`, and the benches drive `vb_bleed` from an ideal common-mode servo that holds the IF level.
+
+## LO input
+
+The gate net's capacitance is the four gates of one LO device from the table at the tt bias, 17.8 fF, and 55 fF of wiring from the own extraction. The extracted gate nets carry 39 to 46 fF of wiring, of which 14 fF couple the gate tracks of the two antiphase devices and count twice. These are the figures of the sizes record that `make size` writes for the default specification.
+
+| Figure at f_LO | Value |
+|---|---|
+| Gate net capacitance with its wiring | 72.8 fF |
+| Coupling capacitor (`lo_coupling`, 21.98 um square) | 728 fF |
+| Bias resistor (`lo_bias`, w 0.5 um, l 3.78 um) | 2080 ohm |
+| Time constant of the gate network | 1.67 ns, two LO periods |
+| Share of the source's EMF on the gate, with the wiring | 0.888 |
+| LO amplitude on the gate, with the wiring | 0.562 V peak |
+| LO amplitude on the gate of the schematic, which has no wiring | 0.601 V peak |
+| Input impedance of each LO input | 902 - j1213 ohm |
+
+The sizing checks the amplitude against its own conversion transient at tt, where half the peak-to-peak voltage of `g_lo_0` over the window is 0.599 V, 0.4 percent below the schematic's prediction. A difference above 5 percent is printed as a miss, and `test_gate_amplitude_against_the_transient` holds the same band. The time constant is the settling of the gate network alone. The settling of `vb_lo` after a code step also depends on the output of the bias cell, which is not built yet.
 
 ## Steering and reports
 
-Unless `--no-steer` is given, the sizing runs at every CI corner a conversion transient and an LO-distortion transient with `lo_180` shifted by 2 degrees, both on the schematic with the bench conventions of the plan. A corner whose simulated modulation exceeds the bound of 0.9 has its quad bias raised by 20 mV, and a corner whose LO ratio lies above the target of -33 dBc (the limit of -30 dBc less the specification's margin) has it lowered by 20 mV while its modulation stays 0.05 below the bound and its current 10 percent above the design current. Three such rounds are allowed. After the steering the sizing runs the ratio at 5 degrees at every corner, the ratio with Le shorted at tt and ss_hot_low, and an .ac at tt with the quad biased at its LO-on mean current and the LO off. The summary says "not run" where a run was not made, as in the Le-shorted column at the other three corners.
+Unless `--no-steer` is given, the sizing runs at every CI corner a conversion transient and an LO-distortion transient with `lo_180` shifted by 2 degrees, both on the schematic with the bench conventions of the plan. After each round a corner's quad bias moves by 20 mV. It is lowered when the LO ratio lies above its target of -33 dBc (the limit of -30 dBc less the specification's margin) or the core current above its target. It is raised when the gain lies below its target of 4 dB (the limit of 3 dB plus the margin), or else when the modulation lies above its bound, but only while the LO ratio stays 1 dB below its target, since the ratio worsens as the bias rises. Three such rounds are allowed. After the steering the sizing runs the ratio at 5 degrees at every corner, the ratio with Le shorted at tt and ss_hot_low, an .ac at tt with the quad biased at its LO-on mean current and the LO off, and the held-code transients of the window study (section Held-code window). The summary says "not run" where a run was not made, as in the Le-shorted column at the other three corners.
 
 Every transient starts its Fourier window after a settling time, and both are whole multiples of the grid period of the tones that the bench drives, the reciprocal of the greatest common divisor of their frequencies, so that the window holds a whole number of periods of every tone. Each is the shortest such multiple that lasts at least the time below. A plan whose conversion grid is longer than four IF periods is refused with its period.
 
@@ -33,13 +52,16 @@ Every transient starts its Fourier window after a settling time, and both are wh
 | Conversion | f_LO, f_RF, f_IF | 100 ns | 100 ns | 100 ns and 100 ns on a 100 ns grid | 200 ns and 200 ns on a 200 ns grid |
 | LO distortion | f_LO | 40 ns | 20 ns | 48 and 24 LO periods | 50 and 25 LO periods |
 
+The core's current target leaves room for the bias cell. The supply-current row allows 4 mA, the specification's margin brings the target to 3.6 mA, and 0.4 mA of that is kept for the constant-gm reference, the `vb_lo` generator with its DAC, the `vb_rf` replica and the common-mode loop, so the core is held to 3.2 mA.
+
 | Rule | Bound |
 |---|---|
+| Conversion gain | at least 4 dB |
+| LO ratio at 2 degrees | at most -33 dBc |
+| Core current with the LO applied | at most 3.2 mA |
 | 2f_LO amplitude of the current through Le into the RF pair, over its mean | at most 0.9 |
 | VDS less VDSAT of the RF pair and of the bleeders, lowest over the window | at least 0 |
 | Quad's current at the LO peak against its current at a VDS of 0.5 V, from the table | loss of at most 35 percent |
-| LO ratio at 2 degrees | at most -33 dBc |
-| Core current with the LO applied | at most 3.6 mA, the target of the supply-current row |
 
 A corner that breaks a rule is printed with the rule as a miss.
 
@@ -53,75 +75,141 @@ These are the sizes that `make size` wrote for the default specification on this
 | rf | sg13_lv_nmos | w 75 um, l 0.13 um, 15 fingers |
 | bleeder | sg13_lv_pmos | w 400 um, l 1 um, 80 fingers |
 | load | rppd | w 1 um, l 30.68 um |
-| lo_termination | rppd | w 10 um, l 1.65 um |
+| lo_bias | rppd | w 0.5 um, l 3.78 um |
 | rf_bias | rppd | w 0.5 um, l 3.62 um |
 | tank_cap (C_e) | cap_cmim | 22.61 um square |
 | if_cap | cap_cmim | 22.25 um square |
-| lo_coupling | cap_cmim | 59.42 um square |
+| lo_coupling | cap_cmim | 21.98 um square |
 | rf_coupling | cap_cmim | 43.18 um square |
 | le | inductor2 | w 3.9 um, s 2.1 um, d 70.4 um, 6 turns, 5.0 nH |
 
-Of the three spiral candidates, only the one near 5 nH keeps the current gain of the loaded L-section near 1.44 at 2f_LO. The 7.5 and 10 nH spirals, with C_e of 18.9 and 15.9 um, reach 1.93 and 2.47, which at the quad's modulation would reverse the current into the RF pair.
+The quad, the RF pair, the bleeders, the load and the IF level were sized again for the full swing and came out as before, since each follows from the design current of 1.7 mA, which did not change. The full swing moved the quad's bias instead, from 0.43 to 0.71 V over the corners with the 50 ohm termination to 0.29 to 0.35 V. The LO coupling capacitor shrank from 59.42 um to 21.98 um square, and the 50 ohm terminations of w 10 um gave way to bias resistors of 2.08 kohm. The layout of this record is 0.136 mm2 against 0.144 mm2 before (`doc/shmixer.md`).
+
+Of the three spiral candidates, only the one near 5 nH keeps the current gain of the loaded L-section near 1.44 at 2f_LO. The 7.5 nH spiral, with C_e of 18.88 um, reaches 1.93, and the 10 nH spiral is refused, since its swing at `e_p` would take the quad's drain below the table's floor of 0.04 V. The table model puts the modulation of every candidate above its bound, so the sizing takes the one nearest to it.
 
 | Corner | vb_lo (V) | vb_rf (V) | IF target (V) | vb_lo for the .ac (V) |
 |---|---|---|---|---|
-| tt | 0.5748 | 0.7636 | 0.744 | 0.6798 |
-| ss_hot_low | 0.5527 | 0.7433 | 0.6696 | 0.6597 |
-| ss_cold_low | 0.7126 | 0.8762 | 0.6696 | 0.7867 |
-| ff_cold_high | 0.5979 | 0.7577 | 0.8184 | 0.6759 |
-| ff_hot_high | 0.4302 | 0.6118 | 0.8184 | 0.5402 |
+| tt | 0.3347 | 0.7482 | 0.744 | 0.6435 |
+| ss_hot_low | 0.3137 | 0.7433 | 0.6696 | 0.6597 |
+| ss_cold_low | 0.352 | 0.8533 | 0.6696 | 0.7255 |
+| ff_cold_high | 0.3015 | 0.7343 | 0.8184 | 0.6166 |
+| ff_hot_high | 0.2902 | 0.6118 | 0.8184 | 0.5402 |
 
-The vb_lo column is the steered bias. At tt the steering left the sizing's bias unchanged, and the predictions below were made at it.
+The steering left every corner at the bias that draws the design current in the table model, since no corner missed the gain, ratio or current target, and at each corner above the modulation bound the ratio lay within 1 dB of its target.
 
 ## Predictions against ngspice
 
-The predictions are made at tt at the sizing's bias before steering. `tests/test_sizing.py` runs the conversion transient and the .ac on the schematic at the same bias, and the figures below come from the same two runs, made on this build.
+The predictions are made at tt at the sizing's bias before steering, once for the schematic and once for the layout, whose prediction adds the wiring that the own extraction found on `e_p`, `cs_p` and the LO gate nets. `tests/test_sizing.py` runs the conversion transient and the .ac on the schematic at the same bias and holds each figure to its band, and runs the .ac on the own extracted netlist. The extracted column comes from one conversion transient and the .ac on the own extracted netlist of this build, run outside CI, since that conversion transient took about 30 minutes of wall time there, on a machine whose other cores were busy.
 
-| Figure | Predicted | ngspice on the schematic | Band of the test |
-|---|---|---|---|
-| Conversion gain | 5.65 dB | 6.17 dB | 2 dB |
-| Supply current | 2.32 mA | 2.33 mA | 15 percent |
-| Gain peak of the loaded L-section | 2.407 GHz without wiring | 2.39 GHz | 5 percent |
-| 2f_LO modulation into the RF pair | 0.79 | 0.88 | none, the steering acts on the simulated value |
+| Figure | Predicted, schematic | ngspice, schematic | Predicted, layout | ngspice, extracted | Band |
+|---|---|---|---|---|---|
+| Conversion gain | 10.10 dB | 9.39 dB | 9.83 dB | 7.31 dB | 2 dB |
+| Supply current | 1.974 mA | 2.042 mA | 1.686 mA | 1.699 mA | 15 percent |
+| Gain peak of the loaded L-section | 2.407 GHz | 2.39 GHz | 2.400 GHz | 2.40 GHz | 5 percent |
+| LO amplitude on the gate | 0.601 V | 0.599 V | 0.562 V | not probed | 5 percent |
+| 2f_LO modulation into the RF pair | 1.52 | 0.91 | 1.52 | 0.94 | 0.15 |
 
-The finger-width axis of the tables is what brought the current prediction in. Before it, the tables stood at 5 um fingers while the quad was drawn with fingers of 1.97 um, and the prediction was 2.42 mA against 2.13 mA simulated, 13.7 percent high. With the quad drawn and looked up at 2 um fingers it is 2.32 mA against 2.33 mA, 0.4 percent low.
+The current, the resonance and the gate amplitude keep their bands on both netlists. The current of the layout's prediction falls with the gate amplitude, since the gate net's wiring takes 6 percent of the swing, and the extracted netlist draws what that prediction says to within 1 percent. The .ac on the extracted netlist peaks at 2.40 GHz with a current gain of 1.32 against the schematic's 1.41, and draws 1.65 mA against 1.72 mA with the LO off.
 
-With the layout's wiring the model puts the peak at 2.400 GHz. The .ac on the own extracted netlist, at the same bias, peaks at 2.33 GHz (2.9 percent low) with a current gain of 1.54 against the schematic's 1.62, and draws 2.27 mA against 2.35 mA. The test holds the peak within 5 percent of the prediction, and the current and the gain within 5 and 10 percent of the schematic's, since the first layout's wire resistance in the vss return, the cs tracks and the tank capacitors' return had moved the extracted peak to 2.03 GHz, its gain to 1.06 and its current to 1.49 mA.
+Two figures miss their band. The gain on the extracted netlist lies 2.52 dB below the layout's prediction, against 0.71 dB on the schematic. The 2.08 dB lost between the schematic and the extracted netlist are not in the prediction, which carries only the wiring capacitance at `e_p`, `cs_p` and the LO gates and moves the gain by 0.26 dB. With every wire resistor of the extracted netlist divided by 1000 the gain rises to 8.51 dB and the current to 1.78 mA, so the wire resistance costs 1.20 dB and the wiring's capacitance the other 0.88 dB. The tank's current gain, 1.32 against 1.41, accounts for 0.53 dB of the whole. The own extraction puts 143 fF of wiring on `cs_p` against the 97 fF the sizing assumes, and 100 fF on each RF gate net, which the prediction leaves out. The test of the extracted gain is not in CI, and this miss is named in `doc/design_review.rst`. The modulation of the table model stays near 1.5 at every bias, since its linear L-section does not see the RF pair cut off once the tail's 2f_LO amplitude passes its mean. The transient compresses it to 0.91. `test_conversion_modulation_against_the_prediction` stands as a listed miss (xfail), and the steering acts on the simulated modulation.
+
+The LO ratio at tt with `lo_180` at 2 degrees is -33.8 dBc on the schematic and -33.7 dBc on the extracted netlist, and with no phase error -51.2 and -44.3 dBc. With the 50 ohm termination the extracted netlist gave -24.6 and -28.8 dBc. Why the layout's unequal couplings (finding 25) now cost so much less was not examined, and the balanced routing of the LO stays the subject of its own issue.
 
 ## Corner figures
 
-The figures come from the sizing's own transients in `make size` on this build, at each corner's steered bias. The ratio columns are the f_LO to 2f_LO ratio in v(cs_p) - v(cs_n) with `lo_180` shifted, RF off.
+The figures come from the sizing's own transients in `make size` on this build, at each corner's bias. The ratio columns are the f_LO to 2f_LO ratio in v(cs_p) - v(cs_n) with `lo_180` shifted, RF off.
 
 | Corner | CG (dB) | IDD (mA) | Modulation | Ratio 2 deg (dBc) | Ratio 5 deg (dBc) | Le shorted, 2 deg (dBc) | vb_bleed (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 6.17 | 2.33 | 0.88 | -32.3 | -24.4 | -30.9 | 0.591 |
-| ss_hot_low | 2.45 | 1.79 | 0.71 | -31.9 | -24.0 | -30.5 | 0.484 |
-| ss_cold_low | 8.14 | 3.34 | 0.90 | -31.6 | -23.7 | not run | 0.370 |
-| ff_cold_high | 7.64 | 3.05 | 0.89 | -32.0 | -24.0 | not run | 0.724 |
-| ff_hot_high | 2.70 | 1.60 | 0.70 | -32.0 | -24.1 | not run | 0.850 |
+| tt | 9.39 | 2.04 | 0.91 | -33.8 | -26.4 | -32.9 | 0.610 |
+| ss_hot_low | 5.84 | 1.55 | 0.98 | -33.3 | -26.5 | -31.7 | 0.506 |
+| ss_cold_low | 10.32 | 1.61 | 0.90 | -33.4 | -26.5 | not run | 0.463 |
+| ff_cold_high | 11.01 | 2.10 | 0.85 | -35.2 | -27.3 | not run | 0.773 |
+| ff_hot_high | 7.72 | 2.21 | 0.94 | -33.8 | -26.0 | not run | 0.801 |
 
 | Corner | min v(e_p) (V) | min v(cs_p) (V) | IF DC (V) | RF VDS - VDSAT (mV) | Bleeder VDS - VDSAT (mV) | Quad loss at the LO peak |
 |---|---|---|---|---|---|---|
-| tt | 0.223 | 0.281 | 0.744 | 231 | 197 | 20 percent |
-| ss_hot_low | 0.245 | 0.282 | 0.670 | 161 | 135 | 17 percent |
-| ss_cold_low | 0.184 | 0.276 | 0.670 | 186 | 144 | 27 percent |
-| ff_cold_high | 0.198 | 0.279 | 0.818 | 319 | 250 | 27 percent |
-| ff_hot_high | 0.256 | 0.288 | 0.818 | 291 | 244 | 17 percent |
+| tt | 0.209 | 0.267 | 0.744 | 164 | 196 | 23 percent |
+| ss_hot_low | 0.240 | 0.280 | 0.670 | 113 | 139 | 17 percent |
+| ss_cold_low | 0.237 | 0.280 | 0.670 | 122 | 195 | 14 percent |
+| ff_cold_high | 0.213 | 0.268 | 0.818 | 223 | 268 | 23 percent |
+| ff_hot_high | 0.200 | 0.262 | 0.818 | 232 | 202 | 32 percent |
 
-The modulation stays below its bound of 0.9 and the RF pair and the bleeders stay in saturation at every corner. The quad loses at most 27 percent of its current at the LO peak, inside its bound of 35 percent. The servo needs vb_bleed from 0.37 V to 0.85 V over the corners, which is the range the common-mode loop must cover.
+The gain reaches its target of 4 dB at every corner, from 5.84 dB at ss_hot_low to 11.01 dB at ff_cold_high, against 2.45 and 2.70 dB at the hot corners with the 50 ohm termination. The LO ratio at 2 degrees meets its target of -33 dBc at every corner, and the core draws 1.55 to 2.21 mA, inside its 3.2 mA. The RF pair and the bleeders stay in saturation, and the quad loses at most 32 percent of its current at the LO peak, inside its bound of 35 percent. The servo needs `vb_bleed` from 0.46 V to 0.80 V over the corners, the range the common-mode loop must cover. At 5 degrees the ratio lies between -26.0 and -27.3 dBc at every corner, so the planted 5 degree fault still fails the row everywhere. The tank improves the ratio by 0.9 dB at tt and 1.6 dB at ss_hot_low against the Le-shorted variant.
 
-The LO ratio at 2 degrees lies between -31.6 and -32.3 dBc. That passes the row's limit of -30 dBc at every corner, but misses the sizing's target of -33 dBc, and each corner prints that miss. The steering cannot lower the quad's bias further without breaking the modulation bound at the cold corners or the current floor at the hot ones. At 5 degrees the ratio lies between -23.7 and -24.4 dBc at every corner, so the planted 5 degree fault fails the row everywhere.
+The modulation bound of 0.9 is missed at four corners, by 0.013 at tt, 0.079 at ss_hot_low, 0.003 at ss_cold_low and 0.040 at ff_hot_high, and each corner prints that miss. Below its threshold the quad's current is close to half-wave pulses, whose 2f_LO share is near its mean, and the tank's current gain of 1.2 to 1.7 raises it further. Raising the bias lowers the modulation only slowly while the ratio worsens. In the window study's sweep of this core at ss_hot_low the modulation lies at or below 0.9 only up to a `vb_lo` of 0.12 V, where the gain is -2.2 dB, and stays between 0.92 and 1.01 from 0.14 to 0.46 V, while the ratio passes -33 dBc above 0.33 V. No bias there holds both the bound and the ratio target. A sizing run of this build with a fourth spiral candidate of 3.5 nH, which the sizing then chose, put ss_hot_low at 0.90 but tt and ss_cold_low at 0.95, and cost 0.7 dB of gain at tt and 1.2 dB at ss_hot_low. The bound stood for the ratio, which compresses once the tail current reverses, and the ratio meets its target at every corner with the modulation above 0.9. The bound stays the sizing's rule, and these corners stand as misses of it.
 
-The tank improves the ratio by 1.4 dB at tt and at ss_hot_low against the Le-shorted variant. That is the tank's measured effect, far from the factor of 4 (6 dB) of Eq. 5 of the paper (`doc/lo_distortion.md`).
+## Held-code window
 
-The conversion gain at the two hot corners, 2.45 dB at ss_hot_low and 2.70 dB at ff_hot_high, lies below the row's 3 dB. An .ac at each corner's bias on this build shows why.
+A part is calibrated once, at 27 C and 1.2 V, and then holds its code at every temperature and supply of its process (finding 21). `make window` (`aalsize window`) finds for each process the window of `vb_lo` at 27 C inside which a held code meets every target at the four extremes of that process's supply and temperature, and chooses the temperature coefficient that the bias cell must give `vb_lo`. It runs outside CI. Its result is committed as `doc/shmixer_window.toml`, with the sweeps behind it in `doc/shmixer_window.json`, and both carry the digest of the sizes they belong to. `make size` reads the result and runs the held-code transients at each window's centre. A result of other sizes or of another specification is refused, no held-code transient runs, and `test_the_held_code_holds_every_target_at_each_window_centre` fails.
 
-| Corner | Peak of the L-section (GHz) | Current gain at the peak | At 2f_LO |
+### Method
+
+Each process runs with its passives, tt with typical, ss with worst-case and ff with best-case resistors and capacitors, at its four extremes of -40 and 125 C and 1.08 and 1.32 V. So ss also runs at 1.32 V and ff at 1.08 V. A code that gives `vb_lo` = v at 27 C gives v + k (T - 27 C) at temperature T, where k is the coefficient. For each extreme the study runs the sizing's conversion and LO-ratio transients on a 20 mV grid of `vb_lo` wide enough for every coefficient tried, and at 27 C and 1.2 V the conversion transient on a 20 mV grid from 0.08 to 0.46 V. For each coefficient and each 27 C value on a 1 mV grid, the figures at each extreme are read linearly between the two simulated points around the held value, and the value passes when every target holds at all four extremes. The window is the widest run of passing values. A run that reaches either end of the sweep is refused, since its edge there would be the sweep's and not the design's. At every extreme `vb_rf` comes from the RF pair's table at the design current, as a replica would set it, and `vb_bleed` from the ideal servo.
+
+| Target at each extreme | Limit |
+|---|---|
+| Conversion gain | at least 4 dB |
+| Core current | at most 3.2 mA |
+| LO ratio at 2 degrees | at most -33 dBc |
+| f_LO and 2f_LO at the IF, each | at most -33 dBc |
+
+The coefficient is the one whose narrowest window is widest, with the sum of the widths breaking a tie.
+
+### Windows
+
+`make window` on this build gave the windows below. Both edges of every window are set at the hot corner at 1.08 V, the lower by the gain and the upper by the LO ratio.
+
+| Coefficient (mV/K) | tt | ss | ff |
 |---|---|---|---|
-| tt | 2.39 | 1.62 | 1.62 |
-| ss_hot_low | 2.16 | 1.18 | 1.16 |
-| ss_cold_low | 2.31 | 1.90 | 1.88 |
-| ff_cold_high | 2.56 | 2.01 | 1.96 |
-| ff_hot_high | 2.50 | 1.24 | 1.24 |
+| 0 | 0.193 to 0.301 V (108 mV) | 0.238 to 0.329 V (91 mV) | 0.134 to 0.268 V (134 mV) |
+| -0.3 | 0.222 to 0.331 V (109 mV) | 0.268 to 0.348 V (80 mV) | 0.163 to 0.298 V (135 mV) |
+| -0.6 | 0.252 to 0.311 V (59 mV) | 0.297 to 0.328 V (31 mV) | 0.193 to 0.285 V (92 mV) |
 
-At 125 C the spiral's resistance is 35 percent higher and the quad, held at the current floor, feeds an RF pair of lower transconductance, so the tank is damped to a current gain near 1.2. The peak also moves by 3 to 10 percent, which the cap bank of the next build step can retune, but retuning alone does not restore the damped gain. A current floor that rises with absolute temperature, as a constant-gm reference would set it, was tried in a sizing run of the build before the tables' finger-width axis. It raised the hot corners' current to 2.06 mA at ss_hot_low and 1.90 mA at ff_hot_high, but their gain only to 2.32 and 2.82 dB, since the modulation fell to 0.68, so the floor stays at the design current. The conversion row stays open in `signoff/pending` until its bench, with the bank and the calibration, exists, and the hot corners are the first place where that step must find margin, through more current at 125 C within the 3.6 mA target or a spiral of higher Q.
+The study chose 0 mV/K, whose narrowest window, that of ss, is 91 mV wide against 80 mV at -0.3 mV/K. With the full LO swing the core's current at a fixed `vb_lo` changes little with temperature, so `vb_lo` itself should not move with it. The bias cell's generator must therefore hold `vb_lo` constant over temperature, unlike a diode replica on a constant-gm current, which moves by about -0.8 mV/K.
+
+A production test at 27 C and 1.2 V sees the supply current and the IF amplitude of the test tone. Inside each window at 0 mV/K they lie as below, from the study's conversion transients at 27 C. The core current is that of the core alone, without the bias cell.
+
+| Process | Window at 27 C (V) | Centre (V) | DAC code at the centre | Core current at the edges (mA) | IF amplitude at the edges (mV) |
+|---|---|---|---|---|---|
+| tt | 0.193 to 0.301 | 0.2470 | 8 | 0.963 to 1.760 | 40.3 to 56.1 |
+| ss | 0.238 to 0.329 | 0.2835 | 13 | 0.911 to 1.549 | 41.6 to 56.8 |
+| ff | 0.134 to 0.268 | 0.2010 | 2 | 0.941 to 1.955 | 39.4 to 57.6 |
+
+The three processes' current windows overlap, from 0.96 to 1.55 mA, while their `vb_lo` windows are offset by about 40 mV from one another, so for these three processes a calibration that aims the 27 C core current between 0.96 and 1.55 mA lands inside the window without knowing the process. The sf and fs processes were not studied.
+
+### DAC range
+
+The DAC adds uniform steps of `vb_lo` (finding 22). The study takes the smallest step whose 16 codes reach every window's centre with two codes to spare at each end of the range, for the processes between and beyond the CI corners, and put at least two codes inside every window, each a quarter step from its edges.
+
+| Figure | Value |
+|---|---|
+| Code 0 | 0.1849 V |
+| Step | 7.6 mV |
+| Code 15 | 0.2989 V |
+| Codes inside the tt window | 2 to 15 |
+| Codes inside the ss window | 8 to 15 |
+| Codes inside the ff window | 0 to 10 |
+
+The code nearest each centre is 8 at tt (0.2457 V), 13 at ss (0.2837 V) and 2 at ff (0.2001 V). At about 7.4 mA/V of core current against `vb_lo` a step moves the current by about 56 uA, 3 to 6 percent of it, against the trim_dac_step row's 0.5 percent.
+
+### Held-code transients in CI
+
+`make size` runs the conversion and LO-ratio transients at each window's centre, held at the four extremes of its process, and judges them against the targets of the study. `test_the_held_code_holds_every_target_at_each_window_centre` fails on any miss. With the coefficient of 0 mV/K `vb_lo` is the centre itself at every extreme. These are the figures of `make size` in the CI run of this build.
+
+| Process | Extreme | CG (dB) | Core current (mA) | Ratio 2 deg (dBc) | Modulation |
+|---|---|---|---|---|---|
+| tt | tt_cold_low | 8.05 | 1.154 | -35.9 | 0.94 |
+| tt | tt_cold_high | 9.01 | 1.155 | -36.2 | 0.94 |
+| tt | tt_hot_low | 5.36 | 1.505 | -34.1 | 0.98 |
+| tt | tt_hot_high | 6.59 | 1.504 | -35.0 | 0.98 |
+| ss | ss_cold_low | 8.50 | 1.067 | -35.3 | 0.96 |
+| ss | ss_cold_high | 9.37 | 1.067 | -36.0 | 0.96 |
+| ss | ss_hot_low | 5.25 | 1.354 | -33.9 | 0.99 |
+| ss | ss_hot_high | 6.44 | 1.355 | -34.9 | 0.99 |
+| ff | ff_cold_low | 8.19 | 1.222 | -36.7 | 0.91 |
+| ff | ff_cold_high | 9.16 | 1.223 | -36.7 | 0.91 |
+| ff | ff_hot_low | 5.62 | 1.579 | -34.6 | 0.96 |
+| ff | ff_hot_high | 6.83 | 1.580 | -35.2 | 0.96 |
+
+Every target holds at every extreme, with at least 1.25 dB of gain and 0.85 dB of ratio to spare against the targets. The f_LO and 2f_LO residues at the IF lie below -130 dBc on the schematic, which has no mismatch. The modulation lies above its bound of 0.9 at every extreme, as at the CI corners.
