@@ -409,7 +409,7 @@ class Design:
             mean, second = quad_currents(table, corner.temp, width, bias, self.amplitude, DRAIN_LEVEL, swing,
                                             cmath.phase(impedance))
             return abs(gain) * second / mean, mean, swing
-        # the gate must stay inside the table over the whole LO swing
+        # the gate may swing below the table, where the quad is off, but its peak must stay inside it
         grid = table.axes[tables.GRID.index("vgs")]
         low, high = grid[0] + 1e-6, grid[-1] - self.amplitude - 1e-6
         if not modulation(low)[1] < CORE_CURRENT / 2 < modulation(high)[1]:
