@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from aalsize import corners as corner_rows, spiral, tables
-from aalsize.mixer import benches, core, sizes as record
+from aalsize.mixer import benches, core, sizes as record, window
 from aalsize.spec import ROOT
 
 FOLDER = ROOT / "build" / "sizes"
@@ -588,7 +588,6 @@ def _extra(job):
 def _held(spec, design, devices, folder, netlists, pool):
     """The held-code transients at each process's window centre at its four extremes, judged against the
     targets, or the reason that the committed study cannot be used."""
-    from aalsize.mixer import window
     try:
         found = window.load(window.path_for(spec), spec, record.check(devices))
     except window.WindowError as error:

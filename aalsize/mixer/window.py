@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from aalsize import corners as corner_rows
-from aalsize.mixer import benches, sizes as record
+from aalsize.mixer import benches
 from aalsize.spec import ROOT
 
 # each process with the passives it is run with
@@ -143,8 +143,9 @@ def choose(windows):
 
 def dac(windows, codes=DAC_CODES, steps=DAC_STEPS, spare=DAC_SPARE, margin=DAC_MARGIN):
     """The smallest uniform step and the code 0 voltage of a DAC whose codes reach every window's centre with
-    margin codes to spare at each end of the range and put at least two inside every window, each a share spare of a step from its edges, and the code nearest
-    each window's centre. The smallest such step gives the finest trim.
+    margin codes to spare at each end of the range and put at least two inside every window, each a share
+    spare of a step from its edges, and the code nearest each window's centre. The smallest such step gives
+    the finest trim.
 
     windows maps a process to (low, high); returns {"base_v", "step_v", "codes": {process: code}}.
     """
@@ -193,8 +194,8 @@ def _run(job):
 
 def bias_at(design, corner, vb_lo):
     """The bench bias at a corner: vb_lo, vb_rf from an RF replica at the design current, and the IF target."""
-    from aalsize.mixer.size import CORE_CURRENT, IF_SHARE
-    return {"vb_lo": round(vb_lo, 5), "vb_rf": round(design.cs_level + design.corner_rf_vgs(corner, CORE_CURRENT), 4),
+    from aalsize.mixer.size import IF_SHARE
+    return {"vb_lo": round(vb_lo, 5), "vb_rf": round(design.cs_level + design.corner_rf_vgs(corner), 4),
             "if_target": round(IF_SHARE * corner.vdd, 4)}
 
 
