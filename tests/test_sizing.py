@@ -8,7 +8,7 @@ import pandas as pd
 import pytest
 
 from aalsize import corners, ngspice, spec as specification, tables
-from aalsize.mixer import benches, core, size, sizes as record
+from aalsize.mixer import benches, core, goals, size, sizes as record
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = record.path_for(specification.load())
@@ -202,15 +202,15 @@ def test_worst_of_nothing_or_a_missing_figure_fails():
 
 
 def test_targets_need_their_rows(spec):
-    assert size.target(spec, "lo_ratio_dbc") == -33.0
-    assert size.target(spec, "idd_ma") == pytest.approx(3.6)
-    assert size.target(spec, "cg_db") == 4.0
+    assert goals.target(spec, "lo_ratio_dbc") == -33.0
+    assert goals.target(spec, "idd_ma") == pytest.approx(3.6)
+    assert goals.target(spec, "cg_db") == 4.0
     # the core keeps the bias cell's room below the supply-current target
-    assert size.targets(spec) == {"cg": 4.0, "ratio": -33.0, "current": pytest.approx(3.2, abs=1e-9)}
+    assert goals.targets(spec) == {"cg": 4.0, "ratio": -33.0, "current": pytest.approx(3.2, abs=1e-9)}
     with pytest.raises(size.SizingError, match="lo_ratio_dbc"):
-        size.target({"targets": {}}, "lo_ratio_dbc")
+        goals.target({"targets": {}}, "lo_ratio_dbc")
     with pytest.raises(size.SizingError, match="cg_db"):
-        size.target({"targets": {"cg_db": {"min": 3.0}}}, "cg_db")
+        goals.target({"targets": {"cg_db": {"min": 3.0}}}, "cg_db")
 
 
 def test_bad_specification_writes_nothing(spec, tmp_path):

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from aalsize import spec as specification
-from aalsize.mixer import sizes as record, window
+from aalsize.mixer import goals, sizes as record, window
 from test_sizing import BUILT
 
 LIMITS = {"cg": 4.0, "current": 3.2, "ratio": -33.0, "residue": -33.0}
@@ -38,11 +38,11 @@ def test_held_value_hand_calculation(spec):
 
 
 def test_goals_add_the_residue_target(spec):
-    assert window.goals(spec) == {"cg": 4.0, "ratio": -33.0, "current": pytest.approx(3.2), "residue": -33.0}
+    assert goals.held_goals(spec) == {"cg": 4.0, "ratio": -33.0, "current": pytest.approx(3.2), "residue": -33.0}
 
 
 def test_every_target_holds_at_its_limit():
-    assert window.failures(passing(cg_db=4.0, idd_ma=3.2, ratio_2deg_dbc=-33.0, flo_if_dbc=-33.0,
+    assert goals.failures(passing(cg_db=4.0, idd_ma=3.2, ratio_2deg_dbc=-33.0, flo_if_dbc=-33.0,
                                    f2lo_if_dbc=-33.0), LIMITS) == []
 
 
@@ -50,16 +50,16 @@ def test_every_target_holds_at_its_limit():
     ({"cg_db": 3.999}, "cg_db"), ({"idd_ma": 3.201}, "idd_ma"), ({"ratio_2deg_dbc": -32.999}, "ratio_2deg_dbc"),
     ({"flo_if_dbc": -32.999}, "flo_if_dbc"), ({"f2lo_if_dbc": -32.999}, "f2lo_if_dbc")])
 def test_each_target_fails_just_past_its_limit(change, key):
-    broken = window.failures(passing(**change), LIMITS)
+    broken = goals.failures(passing(**change), LIMITS)
     assert len(broken) == 1 and broken[0].startswith(key)
 
 
 @pytest.mark.parametrize("value", [None, math.nan, math.inf, True, "6.0"])
 def test_a_missing_or_garbled_figure_fails(value):
     found = passing(cg_db=value)
-    assert window.failures(found, LIMITS) == ["cg_db is missing"]
+    assert goals.failures(found, LIMITS) == ["cg_db is missing"]
     del found["cg_db"]
-    assert window.failures(found, LIMITS) == ["cg_db is missing"]
+    assert goals.failures(found, LIMITS) == ["cg_db is missing"]
 
 
 VALUES = [0.30, 0.31, 0.32, 0.33, 0.34, 0.35, 0.36, 0.37]

@@ -13,6 +13,7 @@ from scipy.optimize import brentq
 
 from aalsize import corners as corner_rows, spiral, tables
 from aalsize.mixer import benches, core, sizes as record, window
+from aalsize.mixer.goals import BIAS_CELL_ROOM, IF_SHARE, SizingError, failures, held_goals, targets
 from aalsize.spec import ROOT
 
 FOLDER = ROOT / "build" / "sizes"
@@ -25,8 +26,6 @@ BLEEDER_LENGTH, BLEEDER_FINGER = 1.0, 5.0
 # The core current with the LO applied at tt, from which the devices are sized, and from which each corner's
 # bias starts before the transient steering.
 CORE_CURRENT = 1.7e-3
-# the supply-current target less this is the core's, the rest is left for the bias cell and its DAC
-BIAS_CELL_ROOM = 0.4
 # The quad's gate bias against its threshold at tt, from which its width is sized. With the full LO swing
 # the quad conducts for less than half of each LO period below its threshold.
 QUAD_OVERDRIVE = -0.14
@@ -39,8 +38,6 @@ GATE_AMPLITUDE_BAND = 0.05
 # mean of e_p at tt, set through vb_rf
 DRAIN_LEVEL = 0.30
 RF_GMID = 22.0
-# the IF DC level as a share of the supply, the common-mode loop's reference
-IF_SHARE = 0.62
 LOAD_OHM = 8000.0
 BLEEDER_GMID = 8.0
 # the servo's gate must stay this far above vss at the weakest corner
@@ -72,10 +69,6 @@ CMIM_AREA, CMIM_EDGE = 1.5e-15, 40e-18
 CMIM_LARGEST = 8e-12
 SAMPLES = 128
 PEAK_POINTS = 121
-
-
-class SizingError(ValueError):
-    pass
 
 
 def cmim_capacitance(side):
@@ -548,24 +541,6 @@ def worst(results, key, greatest=True):
     return name, results[name][key]
 
 
-def target(spec, name):
-    """The limit of a row moved inward by the margin that the sizing aims for."""
-    try:
-        row = spec["targets"][name]
-        if "max" in row:
-            return float(row["max"]) - float(row["margin"])
-        return float(row["min"]) + float(row["margin"])
-    except (KeyError, TypeError, ValueError):
-        raise SizingError(f"the specification has no targets.{name} with a limit and a margin") from None
-
-
-def targets(spec):
-    """What the sizing's transients are held to: gain, LO ratio and the core's share of the supply current."""
-    return {"cg": target(spec, "cg_db"), "ratio": target(spec, "lo_ratio_dbc"),
-            "current": round(target(spec, "idd_ma") - BIAS_CELL_ROOM, 6)}
-
-
-
 def _evaluate(job):
     spec, corner, bias, folder, netlists, tables_folder = job
     folder = Path(folder)
@@ -592,13 +567,13 @@ def _held(spec, design, devices, folder, netlists, pool):
         found = window.load(window.path_for(spec), spec, record.check(devices))
     except window.WindowError as error:
         return {"error": str(error)}
-    limits = window.goals(spec)
+    limits = held_goals(spec)
     held = {"coefficient_v_per_k": float(found["coefficient_v_per_k"]), "processes": {}}
     for (_, process, name), figures in pool.map(window._run, window.centre_jobs(spec, design, found, folder,
                                                                                   netlists)):
         entry = held["processes"].setdefault(process, {"centre_v": float(found["processes"][process]["centre_v"]),
                                                        "corners": {}})
-        figures["failures"] = window.failures(figures, limits)
+        figures["failures"] = failures(figures, limits)
         entry["corners"][name] = figures
     return held
 

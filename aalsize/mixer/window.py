@@ -13,6 +13,7 @@ import numpy as np
 
 from aalsize import corners as corner_rows
 from aalsize.mixer import benches
+from aalsize.mixer.goals import IF_SHARE, JUDGED, failures, held_goals
 from aalsize.spec import ROOT
 
 # each process with the passives it is run with
@@ -31,9 +32,6 @@ DAC_MARGIN = 2
 DAC_SPARE = 0.25
 # the DAC steps that are tried, in volts, smallest first
 DAC_STEPS = tuple(round(value * 1e-4, 4) for value in range(10, 401))
-# the figures judged at each extreme and the side of their target
-JUDGED = (("cg_db", "cg", "min"), ("idd_ma", "current", "max"), ("ratio_2deg_dbc", "ratio", "max"),
-          ("flo_if_dbc", "residue", "max"), ("f2lo_if_dbc", "residue", "max"))
 
 
 class WindowError(ValueError):
@@ -70,24 +68,6 @@ def extremes(spec, process, passive):
 def held(value, coefficient, corner, spec):
     """vb_lo at a corner for a code that gives value at 27 C."""
     return value + coefficient * (corner.temp - float(spec["supply"]["temp_typ"]))
-
-
-def goals(spec):
-    """The sizing's targets with the residue target of the IF rows."""
-    from aalsize.mixer.size import target, targets
-    return {**targets(spec), "residue": min(target(spec, "flo_if_dbc"), target(spec, "f2lo_if_dbc"))}
-
-
-def failures(found, limits):
-    """The targets that one run's figures miss, in words; a missing or non-finite figure is a failure."""
-    broken = []
-    for key, name, side in JUDGED:
-        value = found.get(key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            broken.append(f"{key} is missing")
-        elif (value < limits[name]) if side == "min" else (value > limits[name]):
-            broken.append(f"{key} {value:.2f} against {limits[name]:g}")
-    return broken
 
 
 def window(values, passing):
@@ -194,7 +174,6 @@ def _run(job):
 
 def bias_at(design, corner, vb_lo):
     """The bench bias at a corner: vb_lo, vb_rf from an RF replica at the design current, and the IF target."""
-    from aalsize.mixer.size import IF_SHARE
     return {"vb_lo": round(vb_lo, 5), "vb_rf": round(design.cs_level + design.corner_rf_vgs(corner), 4),
             "if_target": round(IF_SHARE * corner.vdd, 4)}
 
@@ -216,7 +195,7 @@ def study(spec, design, sizes_path, folder, workers=None):
     """Sweep, judge and choose: the whole study, as a table for the committed result."""
     folder = Path(folder)
     netlists = benches.prepare(folder / "netlist", sizes_path, spec)
-    limits = goals(spec)
+    limits = held_goals(spec)
     sweep = grid(SWEEP_LOW, SWEEP_HIGH)
     jobs = []
     for process, passive in PROCESSES:

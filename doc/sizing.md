@@ -1,6 +1,6 @@
 # Sizing of shmixer
 
-`aalsize size` (`make size`) computes every device of `shmixer` from the transistor tables (`doc/tables.md`) with the LO applied, and writes them to `build/sizes/shmixer.json`, named after the specification, from which the netlists, the layout and the own extraction are drawn. The record holds the digest of the specification's text, and every reader refuses a record of another specification or another version of it (`doc/shmixer.md`). The specification holds only the supply and temperature ranges, the LO and RF plans and the targets. The record also carries the bias of each CI corner, the predictions at tt, the figures of the sizing's own transients and those of the held-code transients at each process's window centre. `aalsize/mixer/size.py` holds the method, `aalsize/mixer/benches.py` the benches it runs on the schematic and `aalsize/mixer/window.py` the held-code window study.
+`aalsize size` (`make size`) computes every device of `shmixer` from the transistor tables (`doc/tables.md`) with the LO applied, and writes them to `build/sizes/shmixer.json`, named after the specification, from which the netlists, the layout and the own extraction are drawn. The record holds the digest of the specification's text, and every reader refuses a record of another specification or another version of it (`doc/shmixer.md`). The specification holds only the supply and temperature ranges, the LO and RF plans and the targets. The record also carries the bias of each CI corner, the predictions at tt, the figures of the sizing's own transients and those of the held-code transients at each process's window centre. `aalsize/mixer/size.py` holds the method, `aalsize/mixer/benches.py` the benches it runs on the schematic, `aalsize/mixer/window.py` the held-code window study and `aalsize/mixer/goals.py` the targets that the sizing and the study both judge against.
 
 ## Method
 
