@@ -4,6 +4,7 @@ import numbers
 import tomllib
 from dataclasses import dataclass
 
+from aalsize import spec as specification
 from aalsize.spec import ROOT
 
 LIMITS = ROOT / "signoff" / "mixer.limits.toml"
@@ -41,8 +42,10 @@ def ci(spec):
         cold, room, hot = (_number(supply, key) for key in ("temp_min", "temp_typ", "temp_max"))
     except KeyError as error:
         raise CornerError(f"the specification has no supply.{error.args[0]}") from None
-    if not low <= typical <= high or not cold <= room <= hot:
-        raise CornerError("the supply and temperature ranges must run min <= typ <= max")
+    refusal = specification.supply_refusal(dict(zip(
+        ("vdd_min", "vdd_typ", "vdd_max", "temp_min", "temp_typ", "temp_max"), (low, typical, high, cold, room, hot))))
+    if refusal:
+        raise CornerError(refusal)
     return (Corner("tt", "tt", typical, room, "typ", "typ"),
             Corner("ss_hot_low", "ss", low, hot, "wcs", "wcs"),
             Corner("ss_cold_low", "ss", low, cold, "wcs", "wcs"),

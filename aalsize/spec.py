@@ -1,4 +1,5 @@
 import hashlib
+import math
 import numbers
 import tomllib
 from pathlib import Path
@@ -19,14 +20,50 @@ SECTIONS = {
 TARGETS = ("cg_db", "iip3_dbm", "lo_ratio_dbc", "flo_if_dbc", "f2lo_if_dbc", "idd_ma", "area_um2")
 
 
+# keys whose values must lie above zero, and triples that must run min <= typ <= max
+POSITIVE = {"supply": ("vdd_min", "vdd_typ", "vdd_max"),
+            "plan": ("f_lo_hz", "f_rf_hz", "f_if_hz", "source_ohm", "if_load_ohm")}
+ORDERED = (("vdd_min", "vdd_typ", "vdd_max"), ("temp_min", "temp_typ", "temp_max"))
+ABSOLUTE_ZERO = -273.15
+
+
 class SpecError(ValueError):
     pass
+
+
+def supply_refusal(supply):
+    """Why the supply and temperature range cannot be used, naming the key, or None."""
+    for key in POSITIVE["supply"]:
+        if supply[key] <= 0:
+            return f"supply.{key} is {supply[key]!r}, not above zero"
+    for key in ORDERED[1]:
+        if supply[key] <= ABSOLUTE_ZERO:
+            return f"supply.{key} is {supply[key]!r} C, not above absolute zero"
+    for keys in ORDERED:
+        for low, high in zip(keys, keys[1:]):
+            if supply[low] > supply[high]:
+                return f"supply.{low} is {supply[low]!r}, above supply.{high} at {supply[high]!r}"
+    return None
+
+
+def plan_refusal(plan):
+    """Why the LO and RF plan cannot be used, naming the key, or None."""
+    for key in POSITIVE["plan"]:
+        if plan[key] <= 0:
+            return f"plan.{key} is {plan[key]!r}, not above zero"
+    image = abs(plan["f_rf_hz"] - 2 * plan["f_lo_hz"])
+    if not math.isclose(image, plan["f_if_hz"], rel_tol=1e-9):
+        return (f"plan.f_if_hz is {plan['f_if_hz']:g}, but plan.f_rf_hz less twice plan.f_lo_hz is {image:g}, "
+                f"which the IF must equal")
+    if plan["rf_dbm"] >= plan["lo_dbm"]:
+        return f"plan.rf_dbm is {plan['rf_dbm']!r}, not below plan.lo_dbm at {plan['lo_dbm']!r}"
+    return None
 
 
 def _kind(value, kind):
     if kind == TEXT:
         return isinstance(value, str)
-    return isinstance(value, numbers.Real) and not isinstance(value, bool)
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def _table(source, name, table, keys):
@@ -75,6 +112,9 @@ def check(spec, source="specification"):
         if name not in spec:
             raise SpecError(f"{source}: section [{name}] is missing")
         _table(source, name, spec[name], keys)
+    for refusal in (supply_refusal(spec["supply"]), plan_refusal(spec["plan"])):
+        if refusal:
+            raise SpecError(f"{source}: {refusal}")
     if "targets" not in spec:
         raise SpecError(f"{source}: section [targets] is missing")
     _targets(source, spec["targets"])

@@ -61,7 +61,7 @@ def test_supply_value_that_is_not_a_number_fails(spec, value):
 
 
 def test_plan_must_put_the_if_at_f_rf_less_twice_f_lo(spec):
-    with pytest.raises(benches.BenchError, match="f_RF - 2 f_LO"):
+    with pytest.raises(benches.BenchError, match="plan.f_if_hz is 1.1e.07, but plan.f_rf_hz less twice plan.f_lo_hz"):
         benches.plan({"plan": {**spec["plan"], "f_if_hz": 11e6}})
     with pytest.raises(benches.BenchError, match="plan.lo_dbm"):
         benches.plan({"plan": {key: value for key, value in spec["plan"].items() if key != "lo_dbm"}})

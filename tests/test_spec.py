@@ -108,3 +108,45 @@ def test_template_renderer_imports_no_mixer_module():
     assert "aalsize.mixer" not in found and "aalsize.netlist" in found
     for module in ("aalsize.mixer.sizes", "aalsize.spiral", "aalsize.mixer.netlist"):
         subprocess.run([sys.executable, "-c", f"import {module}"], check=True)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("vdd_min", 0), ("vdd_min", -1.08), ("vdd_min", 1.25), ("vdd_typ", 0), ("vdd_typ", -1.2), ("vdd_typ", 1.4),
+    ("vdd_max", 0), ("vdd_max", -1.32), ("vdd_max", 1.1), ("temp_min", -300), ("temp_min", 30),
+    ("temp_typ", -50), ("temp_typ", 130), ("temp_max", 0), ("temp_max", -10),
+    ("f_lo_hz", 0), ("f_lo_hz", -1.2e9), ("f_lo_hz", 2.41e9), ("f_rf_hz", 0), ("f_rf_hz", -2.41e9),
+    ("f_rf_hz", 1.2e9), ("f_if_hz", 0), ("f_if_hz", -10e6), ("f_if_hz", 2.41e9), ("lo_dbm", -40.0),
+    ("rf_dbm", 0.0), ("rf_dbm", 10.0), ("source_ohm", 0), ("source_ohm", -50.0), ("if_load_ohm", 0),
+    ("if_load_ohm", -2000.0),
+])
+def test_zero_negative_or_reversed_value_is_refused_by_its_key(tmp_path, key, value):
+    text = DEFAULT.read_text()
+    line = re.search(rf"^{key} = .*$", text, re.M).group(0)
+    path = tmp_path / "edited.toml"
+    path.write_text(text.replace(line, f"{key} = {value!r}", 1))
+    with pytest.raises(specification.SpecError, match=rf"\.{key} "):
+        specification.load(path)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("supply", "temp_min", 0), ("supply", "temp_min", -10), ("supply", "temp_typ", 0), ("plan", "lo_dbm", 0.0),
+    ("plan", "lo_dbm", -10.0), ("plan", "rf_dbm", -0.5)])
+def test_zero_or_negative_level_is_taken(tmp_path, section, key, value):
+    text = DEFAULT.read_text()
+    line = re.search(rf"^{key} = .*$", text, re.M).group(0)
+    path = tmp_path / "edited.toml"
+    path.write_text(text.replace(line, f"{key} = {value!r}", 1))
+    assert specification.load(path)[section][key] == value
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_value_that_is_not_finite_is_named(tmp_path, value):
+    with pytest.raises(specification.SpecError, match="plan.if_load_ohm"):
+        specification.load(edited(tmp_path, "if_load_ohm = 2000.0", f"if_load_ohm = {value}"))
+
+
+def test_zero_if_load_stops_the_sizing_by_its_key(tmp_path, capsys):
+    path = edited(tmp_path, "if_load_ohm = 2000.0", "if_load_ohm = 0")
+    assert cli.main(["--spec", str(path), "size", "--to", str(tmp_path / "sizes"), "--no-steer"]) == 2
+    error = capsys.readouterr().err
+    assert "plan.if_load_ohm is 0" in error and "f_rf" not in error

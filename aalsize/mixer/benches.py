@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from aalsize import ngspice, spiral
+from aalsize import ngspice, spec as specification, spiral
 from aalsize.measure import spectrum
 from aalsize.mixer import core
 from aalsize.netlist import render
@@ -86,9 +86,10 @@ def plan(spec):
         raise BenchError(f"the specification has no plan.{error.args[0]}") from None
     except (TypeError, ValueError) as error:
         raise BenchError(f"a plan value is not a number: {error}") from None
-    if not math.isclose(abs(f_rf - 2 * f_lo), f_if, rel_tol=1e-9) or min(f_lo, f_rf, f_if, source, load) <= 0:
-        raise BenchError(f"the plan must give f_RF - 2 f_LO = f_IF with positive values, not {f_rf:g} - 2 x {f_lo:g} "
-                         f"against {f_if:g}")
+    refusal = specification.plan_refusal({"f_lo_hz": f_lo, "f_rf_hz": f_rf, "f_if_hz": f_if, "source_ohm": source,
+                                          "if_load_ohm": load, "lo_dbm": lo_dbm, "rf_dbm": rf_dbm})
+    if refusal:
+        raise BenchError(refusal)
     found = Plan(f_lo, f_rf, f_if, emf(lo_dbm, source), emf(rf_dbm, source), source, load)
     periods = found.conversion_grid * f_if
     if periods > GRID_IF_PERIODS * (1 + 1e-9):
