@@ -94,6 +94,10 @@ def main(argv=None):
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
         print(sizing.summary(report, path))
+        missed = [miss for row in report["judged"] for miss in row["misses"]]
+        if missed:
+            print(f"aalsize: {path} misses its targets: {'; '.join(missed)}", file=sys.stderr)
+            return 1
     elif args.command == "window":
         from aalsize import corners, ngspice, tables as transistor_tables
         from aalsize.mixer import benches, size as sizing, sizes, window

@@ -46,3 +46,69 @@ def failures(found, limits):
         elif (value < limits[name]) if side == "min" else (value > limits[name]):
             broken.append(f"{key} {value:.2f} against {limits[name]:g}")
     return broken
+
+
+# each target that the sizing judges and the figure of its transients; the core's current is judged against
+# the core's share of the supply-current target
+FIGURES = {"cg_db": "cg_db", "idd_ma": "idd_ma", "lo_ratio_dbc": "ratio_2deg_dbc", "flo_if_dbc": "flo_if_dbc",
+           "f2lo_if_dbc": "f2lo_if_dbc"}
+PREDICTED = {"cg_db": "schematic_cg_db", "idd_ma": "schematic_idd_ma"}
+NOT_JUDGED = {"iip3_dbm": "the sizing has no two-tone transient",
+              "area_um2": "the area is the layout's, which make check-layout and signoff measure"}
+KINDS = ("predicted", "steered", "held")
+LABELS = {"cg_db": ("conversion gain", "dB"), "idd_ma": ("core current", "mA"), "lo_ratio_dbc": ("LO ratio", "dBc"),
+          "flo_if_dbc": ("f_LO at the IF", "dBc"), "f2lo_if_dbc": ("2f_LO at the IF", "dBc"),
+          "iip3_dbm": ("IIP3", "dBm"), "area_um2": ("area", "um2")}
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _beyond(value, limit, side):
+    return value < limit if side == "min" else value > limit
+
+
+def _worst(runs, key, side):
+    """(value, run name) of the worst figure under key, or SizingError naming a run without it."""
+    found = None
+    for name, figures in runs.items():
+        value = figures.get(key)
+        if not _number(value):
+            raise SizingError(f"{name} has no figure {key}")
+        if found is None or _beyond(value, found[0], side):
+            found = (float(value), name)
+    return found
+
+
+def judge(spec, report):
+    """Every target of the specification against the sizing's prediction at tt, its worst steered corner and its
+    worst held-code extreme, as rows with a verdict of met, missed or not judged."""
+    simulated = report.get("simulated") or {}
+    extremes = {name: figures for entry in (report.get("held") or {}).get("processes", {}).values()
+                for name, figures in entry["corners"].items()}
+    rows = []
+    for name in (*FIGURES, *NOT_JUDGED):
+        side = "max" if "max" in spec["targets"][name] else "min"
+        limit = targets(spec)["current"] if name == "idd_ma" else target(spec, name)
+        row = {"target": name, "side": side, "limit": limit, "misses": [], "reason": NOT_JUDGED.get(name),
+               **dict.fromkeys(KINDS)}
+        if name in PREDICTED:
+            value = report["prediction"].get(PREDICTED[name])
+            if not _number(value):
+                raise SizingError(f"the prediction has no figure {PREDICTED[name]}")
+            row["predicted"] = (float(value), "tt")
+        if name in FIGURES and simulated:
+            row["steered"] = _worst(simulated, FIGURES[name], side)
+        if name in FIGURES and extremes:
+            row["held"] = _worst(extremes, FIGURES[name], side)
+        for kind in KINDS:
+            if row[kind] is not None and _beyond(row[kind][0], limit, side):
+                label, unit = LABELS[name]
+                row["misses"].append(f"{label} ({name}) {row[kind][0]:.2f} {unit} {kind} at {row[kind][1]} "
+                                     f"against {limit:g} {unit}")
+        if row["reason"] is None and all(row[kind] is None for kind in KINDS):
+            row["reason"] = "the sizing ran no transients (--no-steer)"
+        row["verdict"] = "missed" if row["misses"] else "not judged" if row["reason"] else "met"
+        rows.append(row)
+    return rows

@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 
 from aalsize import corners as corner_rows, spiral, tables
 from aalsize.mixer import benches, core, sizes as record, window
-from aalsize.mixer.goals import BIAS_CELL_ROOM, IF_SHARE, SizingError, failures, held_goals, targets
+from aalsize.mixer.goals import BIAS_CELL_ROOM, IF_SHARE, SizingError, failures, held_goals, judge, targets
 from aalsize.spec import ROOT
 
 FOLDER = ROOT / "build" / "sizes"
@@ -635,8 +635,10 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
         report["simulated"] = results
         report["gate_amplitude"] = gate_check(report["prediction"]["schematic_gate_amplitude_v"],
                                               results["tt"]["gate_amplitude_v"])
+    report["judged"] = judge(spec, report)
+    missed = [miss for row in report["judged"] for miss in row["misses"]]
     record.write(devices, path, spec, generator=f"aalsize size from {spec['identity']['path']}",
-                 extra={"report": report})
+                 extra={"missed": missed, "report": report})
     return path, report
 
 
@@ -723,9 +725,6 @@ def summary(report, path):
                      f"{gate['predicted_v']:.3f} V predicted for the schematic ({gate['error'] * 100:+.1f} percent, "
                      f"band {GATE_AMPLITUDE_BAND * 100:g} percent){'; ' + gate['miss'] if gate['miss'] else ''}")
         parts += ["", _held_table(report.get("held"))]
-        goals = report["targets"]
-        parts.append(f"targets: gain {goals['cg']:g} dB, LO ratio {goals['ratio']:g} dBc, core current "
-                     f"{goals['current']:g} mA, which leaves {report['bias_cell_room_ma']:g} mA for the bias cell")
         windows = report["windows"]
         parts.append("conversion transient: {:.4g} ns settling and a {:.4g} ns window on a grid of {:.4g} ns; "
                      "LO-distortion transient: {:.4g} ns and {:.4g} ns on a grid of {:.4g} ns".format(
@@ -733,4 +732,16 @@ def summary(report, path):
                                                      *windows["ratio_s"], windows["ratio_grid_s"]))))
     else:
         parts.append("no transient steering (--no-steer)")
+    parts += ["", _judged_table(report["judged"]),
+              f"the core's current is held to {report['targets']['current']:g} mA, which leaves "
+              f"{report['bias_cell_room_ma']:g} mA of the supply-current target for the bias cell"]
     return "\n".join(parts)
+
+
+def _judged_table(rows):
+    def cell(found):
+        return "none" if found is None else f"{found[0]:.2f} at {found[1]}"
+    return _table(("Target", "Limit with margin", "Predicted", "Worst steered", "Worst held", "Verdict"), [
+        (row["target"], f"{row['side']} {row['limit']:g}", cell(row["predicted"]), cell(row["steered"]),
+         cell(row["held"]), row["verdict"] + (f", {row['reason']}" if row["reason"] else ""))
+        for row in rows])

@@ -127,6 +127,11 @@ def read(path, spec):
     if made["sha256"] != wanted["sha256"]:
         raise SizesError(f"{path} was sized from another version of {made['path']} (sha256 {made['sha256'][:12]}), "
                          f"not from the one in use (sha256 {wanted['sha256'][:12]})")
+    missed = record.get("missed", [])
+    if not isinstance(missed, list):
+        raise SizesError(f"{path}: the list of missed targets is garbled")
+    if missed:
+        raise SizesError(f"{path} misses its targets, so nothing is drawn from it: {'; '.join(map(str, missed))}")
     return check(record["devices"], str(path))
 
 

@@ -1,0 +1,149 @@
+import copy
+import json
+import math
+import subprocess
+
+import pytest
+
+from aalsize import __main__ as cli, spec as specification
+from aalsize.mixer import goals, sizes as record
+from test_make import project
+from test_sizing import BUILT, TABLES
+
+LIMITS = {"cg_db": ("min", 4.0), "idd_ma": ("max", 3.2), "lo_ratio_dbc": ("max", -33.0),
+          "flo_if_dbc": ("max", -33.0), "f2lo_if_dbc": ("max", -33.0)}
+FIGURES = {"cg_db": "cg_db", "idd_ma": "idd_ma", "lo_ratio_dbc": "ratio_2deg_dbc", "flo_if_dbc": "flo_if_dbc",
+           "f2lo_if_dbc": "f2lo_if_dbc"}
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specification.load()
+
+
+def figures(**changes):
+    found = {"cg_db": 6.0, "idd_ma": 2.0, "ratio_2deg_dbc": -35.0, "flo_if_dbc": -60.0, "f2lo_if_dbc": -60.0}
+    return {**found, **changes}
+
+
+def report(simulated=None, held=None, **prediction):
+    return {"prediction": {"schematic_cg_db": 9.0, "schematic_idd_ma": 2.0, **prediction},
+            "simulated": simulated, "held": held}
+
+
+def by_target(rows):
+    return {row["target"]: row for row in rows}
+
+
+def test_default_sizing_meets_every_target_it_judges(spec):
+    if not BUILT.is_file():
+        pytest.fail(f"{BUILT} is missing; make test sizes it")
+    built = json.loads(BUILT.read_text())
+    rows = by_target(built["report"]["judged"])
+    assert built["missed"] == []
+    assert {name for name, row in rows.items() if row["verdict"] == "met"} == set(LIMITS)
+    assert rows["iip3_dbm"]["verdict"] == rows["area_um2"]["verdict"] == "not judged"
+    assert rows["cg_db"]["limit"] == 4.0 and rows["idd_ma"]["limit"] == pytest.approx(3.2)
+    # the worst steered gain is the least over the corners the record holds
+    least = min(built["report"]["simulated"].items(), key=lambda item: item[1]["cg_db"])
+    assert rows["cg_db"]["steered"] == [pytest.approx(least[1]["cg_db"]), least[0]]
+
+
+@pytest.mark.parametrize("name", LIMITS)
+def test_each_target_holds_at_its_limit_and_misses_just_past_it(spec, name):
+    side, limit = LIMITS[name]
+    past = limit - 0.001 if side == "min" else limit + 0.001
+    key = FIGURES[name]
+    at = by_target(goals.judge(spec, report({"tt": figures(**{key: limit})})))[name]
+    assert at["verdict"] == "met" and at["misses"] == []
+    missed = by_target(goals.judge(spec, report({"tt": figures(), "ss_hot_low": figures(**{key: past})})))[name]
+    assert missed["verdict"] == "missed" and len(missed["misses"]) == 1
+    assert f"({name})" in missed["misses"][0] and "steered at ss_hot_low" in missed["misses"][0]
+
+
+@pytest.mark.parametrize("name, key", [("cg_db", "schematic_cg_db"), ("idd_ma", "schematic_idd_ma")])
+def test_a_prediction_just_past_its_limit_misses_without_transients(spec, name, key):
+    side, limit = LIMITS[name]
+    rows = by_target(goals.judge(spec, report(**{key: limit})))
+    assert rows[name]["verdict"] == "met"
+    rows = by_target(goals.judge(spec, report(**{key: limit - 0.001 if side == "min" else limit + 0.001})))
+    assert rows[name]["verdict"] == "missed" and "predicted at tt" in rows[name]["misses"][0]
+    assert rows["lo_ratio_dbc"]["verdict"] == "not judged" and "--no-steer" in rows["lo_ratio_dbc"]["reason"]
+
+
+@pytest.mark.parametrize("name", ["cg_db", "lo_ratio_dbc"])
+def test_worst_corner_is_picked_in_either_order(spec, name):
+    side, _ = LIMITS[name]
+    key = FIGURES[name]
+    good, bad = (6.0, 5.0) if side == "min" else (-36.0, -35.0)
+    for first, second in ((good, bad), (bad, good)):
+        simulated = {"ff_cold_high": figures(**{key: first}), "ss_hot_low": figures(**{key: second})}
+        worst = by_target(goals.judge(spec, report(simulated)))[name]["steered"]
+        assert worst == (bad, "ff_cold_high" if first == bad else "ss_hot_low")
+
+
+def test_a_held_extreme_past_its_limit_misses(spec):
+    held = {"processes": {"ss": {"centre_v": 0.28, "corners": {"ss_hot_low": figures(cg_db=3.9),
+                                                                  "ss_cold_low": figures(cg_db=8.0)}}}}
+    row = by_target(goals.judge(spec, report({"tt": figures()}, held)))["cg_db"]
+    assert row["held"] == (3.9, "ss_hot_low") and row["verdict"] == "missed"
+    assert "held at ss_hot_low" in row["misses"][0]
+    # a study that could not be used leaves the held column empty
+    row = by_target(goals.judge(spec, report({"tt": figures()}, {"error": "no study"})))["cg_db"]
+    assert row["held"] is None and row["verdict"] == "met"
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, True, "6.0"])
+def test_a_missing_or_garbled_figure_fails(spec, value):
+    broken = figures()
+    if value is None:
+        del broken["ratio_2deg_dbc"]
+    else:
+        broken["ratio_2deg_dbc"] = value
+    with pytest.raises(goals.SizingError, match="ss_hot_low has no figure ratio_2deg_dbc"):
+        goals.judge(spec, report({"tt": figures(), "ss_hot_low": broken}))
+    with pytest.raises(goals.SizingError, match="schematic_cg_db"):
+        goals.judge(spec, report(schematic_cg_db=value))
+
+
+def test_a_target_the_sizing_cannot_reach_stops_it_and_is_named(tmp_path, capsys):
+    path = tmp_path / "shmixer.toml"
+    path.write_text(specification.DEFAULT.read_text().replace("cg_db = { min = 3.0, margin = 1.0 }",
+                                                               "cg_db = { min = 30.0, margin = 1.0 }"))
+    status = cli.main(["--spec", str(path), "size", "--tables", str(TABLES), "--to", str(tmp_path / "sizes"),
+                       "--no-steer"])
+    printed = capsys.readouterr()
+    assert status == 1
+    assert "conversion gain (cg_db)" in printed.err and "predicted at tt against 31 dB" in printed.err
+    assert "| cg_db | min 31 |" in printed.out
+    # the record is written, and nothing is drawn from it
+    written = json.loads((tmp_path / "sizes" / "shmixer.json").read_text())
+    assert len(written["missed"]) == 1
+    with pytest.raises(record.SizesError, match="misses its targets"):
+        record.read(tmp_path / "sizes" / "shmixer.json", specification.load(path))
+
+
+def test_a_garbled_list_of_misses_is_refused(tmp_path, spec):
+    if not BUILT.is_file():
+        pytest.fail(f"{BUILT} is missing; make test sizes it")
+    built = json.loads(BUILT.read_text())
+    for value in ("none", None, {"cg_db": 3.0}):
+        broken = copy.deepcopy(built)
+        broken["missed"] = value
+        path = tmp_path / "shmixer.json"
+        path.write_text(json.dumps(broken))
+        with pytest.raises(record.SizesError, match="missed targets is garbled"):
+            record.read(path, spec)
+
+
+def test_make_stops_before_drawing_a_missed_target(tmp_path):
+    folder = project(tmp_path)
+    spec = folder / "specs" / "shmixer.toml"
+    spec.write_text(spec.read_text().replace("cg_db = { min = 3.0, margin = 1.0 }",
+                                             "cg_db = { min = 30.0, margin = 1.0 }"))
+    for attempt in range(2):
+        done = subprocess.run(["make", "-o", "build/.setup", "-o", "build/tables/.done", "SIZE_OPTIONS=--no-steer",
+                               "netlist"], cwd=folder, capture_output=True, text=True)
+        assert done.returncode != 0 and "conversion gain (cg_db)" in done.stderr, attempt
+        assert (folder / "build" / "sizes" / "shmixer.json").is_file()
+        assert not (folder / "build" / "netlist").exists()

@@ -37,7 +37,7 @@ The NMOS and PMOS entries give w, l and the finger count ng, the rppd and cap_cm
 
 ## Sizes record
 
-`aalsize size` writes the record to `build/sizes/`, in a file named after its specification (`build/sizes/shmixer.json` for `specs/shmixer.toml`). It holds one entry per device kind under `devices`, each with the parameters of its PCell and lengths in um, and under `specification` the path of the specification it was sized from and the SHA-256 digest of that file's text. `aalsize/mixer/sizes.py` reads it for the netlists (`aalsize netlist --sizes`), the layout (`-rd spec=` and `-rd sizes=` to `aalsize/layout/build.py`), the own extraction and the sizing's benches. Each reader names the specification in use and refuses a record sized from another specification or from another version of the same one, with an error that names both. It also rejects a record that breaks one of the limits below, with an error that names the bad entry or field.
+`aalsize size` writes the record to `build/sizes/`, in a file named after its specification (`build/sizes/shmixer.json` for `specs/shmixer.toml`). It holds one entry per device kind under `devices`, each with the parameters of its PCell and lengths in um, and under `specification` the path of the specification it was sized from and the SHA-256 digest of that file's text. `aalsize/mixer/sizes.py` reads it for the netlists (`aalsize netlist --sizes`), the layout (`-rd spec=` and `-rd sizes=` to `aalsize/layout/build.py`), the own extraction and the sizing's benches. Each reader names the specification in use and refuses a record sized from another specification or from another version of the same one, with an error that names both. It also rejects a record that breaks one of the limits below, with an error that names the bad entry or field. A record whose sizing missed a target of the specification lists the misses under `missed`, and every reader refuses it.
 
 `make` keeps two small files beside the build, `build/specification` with the path and digest of the specification in use and `build/sizes/NAME.sha256` with the digest of each one's text, and rewrites either only when it changes. The netlists, the layout and the extraction depend on the first and the record on the second, so `make SPEC=FILE` sizes and draws FILE, a following `make` draws the default again, and an edit of a specification's text sizes it again whatever the file times say.
 

@@ -65,6 +65,21 @@ The core's current target leaves room for the bias cell. The supply-current row 
 
 A corner that breaks a rule is printed with the rule as a miss.
 
+### Targets
+
+The first three rules are targets of the specification, and a miss of any target stops the flow. The others are the sizing's own rules, whose misses are printed and do not stop it. At its end the sizing prints every target of the specification with its limit less or plus its margin, its prediction at tt where the table model gives one, its worst figure over the steered CI corners and its worst over the held-code extremes, each with the corner it comes from, and a verdict.
+
+| Target | Predicted | Simulated |
+|---|---|---|
+| `cg_db` | conversion gain on the schematic at tt | conversion transient |
+| `idd_ma` | core current on the schematic at tt, against the core's 3.2 mA | conversion transient |
+| `lo_ratio_dbc` | none | LO-distortion transient with `lo_180` at 2 degrees |
+| `flo_if_dbc`, `f2lo_if_dbc` | none | conversion transient |
+| `iip3_dbm` | not judged, since the sizing has no two-tone transient | |
+| `area_um2` | not judged, since the area is the layout's, which `make check-layout` and signoff measure | |
+
+With `--no-steer` only the predictions are judged, and the targets without one are printed as not judged for that reason. A target missed by any of its figures is named on the standard error with its figure and corner. The record is still written, with the misses listed under `missed`, and `aalsize size` ends with status 1. Every reader of sizes refuses such a record, so `make` stops before the netlists, and again on the next run. A specification asking 30 dB of gain ends with "conversion gain (cg_db) 10.10 dB predicted at tt against 31 dB" (`test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`).
+
 ## Chosen sizes
 
 These are the sizes that `make size` wrote for the default specification on this build. Each transistor entry is one of the four units of its device, and the bleeder entry is the PMOS of one IF node, which the layout repeats in instances of 16 fingers.
