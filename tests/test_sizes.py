@@ -171,6 +171,13 @@ def test_record_of_another_version_fails_naming_both(tmp_path):
         record.read(path, SECOND_SPEC)
 
 
+def test_record_whose_digest_differs_in_its_last_digit_fails(tmp_path):
+    digest = SECOND_SPEC["identity"]["sha256"]
+    path = rewritten(tmp_path, sha256=digest[:-1] + ("0" if digest[-1] != "0" else "1"))
+    with pytest.raises(record.SizesError, match="another version of tests/cases/shmixer_second.toml"):
+        record.read(path, SECOND_SPEC)
+
+
 def test_record_of_another_specification_fails_naming_both(tmp_path):
     with pytest.raises(record.SizesError, match="sized from tests/cases/shmixer_second.toml, not from "
                                                 "specs/shmixer.toml"):
@@ -184,6 +191,16 @@ def test_record_of_another_specification_fails_naming_both(tmp_path):
 def test_record_that_names_no_specification_fails(tmp_path):
     with pytest.raises(record.SizesError, match="does not name the specification"):
         record.read(rewritten(tmp_path), SECOND_SPEC)
+
+
+@pytest.mark.parametrize("key", ["path", "sha256"])
+def test_record_whose_specification_lacks_a_key_fails(tmp_path, key):
+    written = json.loads(SECOND.read_text())
+    del written["specification"][key]
+    path = tmp_path / "shmixer.json"
+    path.write_text(json.dumps(written))
+    with pytest.raises(record.SizesError, match="does not name the specification"):
+        record.read(path, SECOND_SPEC)
 
 
 def test_written_record_names_its_specification(tmp_path, devices):

@@ -38,6 +38,13 @@ def schematic(tmp_path_factory):
     return benches.prepare(tmp_path_factory.mktemp("netlist"), BUILT, specification.load())
 
 
+@pytest.fixture(scope="module")
+def designed(spec, tmp_path_factory):
+    design = size.Design(spec, TABLES, tmp_path_factory.mktemp("design"))
+    design.size()
+    return design
+
+
 def test_ci_corners_are_the_locked_ones(spec):
     assert corners.ci(spec) == corners.locked()
 
@@ -101,6 +108,29 @@ def test_lo_network_for_its_gate(spec):
     # two LO periods, 1.667 ns, over 770 fF
     assert bias * (coupling + 70e-15) == pytest.approx(size.LO_BIAS_PERIODS / stimulus.f_lo, rel=1e-12, abs=0)
     assert bias == pytest.approx(2164.5, rel=1e-4, abs=0)
+
+
+def quad_gates(design):
+    tt = design.tt
+    return design.devices["quad"]["w"] * size.UNITS * design.nmos(tt).at_vgs(
+        design.bias_tt, temp=tt.temp, length=size.QUAD_LENGTH, vds=size.DRAIN_LEVEL, finger=size.QUAD_FINGER).cgg_w
+
+
+def test_schematic_gate_amplitude_leaves_out_the_wiring(designed):
+    lo = designed.lo_input
+    expected = size.gate_amplitude(designed.stimulus, lo["coupling_f"], lo["bias_ohm"], quad_gates(designed))
+    assert designed.prediction["schematic_gate_amplitude_v"] == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_layout_gate_net_adds_55_ff_of_wiring(designed):
+    lo = designed.lo_input
+    gates = quad_gates(designed)
+    assert lo["gate_capacitance_f"] == pytest.approx(gates + 55e-15, rel=1e-9, abs=0)
+    layout = size.gate_amplitude(designed.stimulus, lo["coupling_f"], lo["bias_ohm"], gates + 55e-15)
+    schematic = size.gate_amplitude(designed.stimulus, lo["coupling_f"], lo["bias_ohm"], gates)
+    assert designed.prediction["gate_amplitude_v"] == pytest.approx(layout, rel=1e-9, abs=0)
+    assert (designed.prediction["gate_amplitude_v"] - designed.prediction["schematic_gate_amplitude_v"]
+            == pytest.approx(layout - schematic, rel=1e-6, abs=0))
 
 
 def test_cmim_side_round_trip_and_range():
@@ -331,6 +361,52 @@ def test_steering_raises_the_bias_for_gain_or_modulation_only_with_ratio_room():
         assert steered(ratio_2deg_dbc=room, **change) == 0.0
 
 
+def test_steering_steps_by_20_mv():
+    assert steered(ratio_2deg_dbc=-32.99) == -0.02
+    assert steered(idd_ma=3.201) == -0.02
+    assert steered(cg_db=3.999) == 0.02
+    assert steered(modulation=size.MODULATION_BOUND + 0.001) == 0.02
+
+
+def transient_at(job):
+    """Figures whose LO ratio asks for a lower bias after every round, with the vb_lo they were taken at."""
+    spec, corner, bias, folder, netlists, tables_folder = job
+    return corner.name, {**figures(ratio_2deg_dbc=-20.0), "gate_amplitude_v": 0.6, "simulated_vb_lo": bias["vb_lo"]}
+
+
+def extra_figure(job):
+    kind, spec, corner, bias, folder, netlists = job
+    return kind, corner.name, -40.0
+
+
+@pytest.fixture(scope="module")
+def steered_run(spec, tmp_path_factory):
+    # run() forks its workers, so they see the stand-ins set on the modules here
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(size, "_evaluate", transient_at)
+        patch.setattr(size, "_extra", extra_figure)
+        patch.setattr(size, "_held", lambda *args: {"error": "held-code transients left out"})
+        patch.setattr(benches, "prepare", lambda *args: None)
+        _, report = size.run(spec, TABLES, tmp_path_factory.mktemp("steered"), workers=2)
+    return report
+
+
+def test_steered_vb_lo_is_the_one_last_simulated(steered_run, designed):
+    assert set(steered_run["simulated"]) == set(designed.corner_bias)
+    for name, found in steered_run["simulated"].items():
+        assert found["vb_lo"] == found["simulated_vb_lo"] == steered_run["bias"][name]["vb_lo"]
+        # the ratio asked for a step after every round
+        start = designed.corner_bias[name]["vb_lo"]
+        assert found["vb_lo"] == pytest.approx(start - size.STEERING_ROUNDS * size.BIAS_STEP, abs=1e-9)
+
+
+def test_gate_check_takes_the_schematic_prediction(steered_run):
+    prediction, gate = steered_run["prediction"], steered_run["gate_amplitude"]
+    assert prediction["schematic_gate_amplitude_v"] != pytest.approx(prediction["gate_amplitude_v"], rel=0.01)
+    assert gate["predicted_v"] == prediction["schematic_gate_amplitude_v"]
+    assert gate["simulated_v"] == 0.6
+
+
 def square_law_table(threshold, gain):
     """A table of ID = gain (VGS - threshold)^2 per um of width, the same at every finger width and bias."""
     gate = np.round(np.arange(0.0, 1.3251, 0.005), 6)
@@ -370,6 +446,31 @@ def test_drain_and_source_admittances_count_the_units_on_their_nodes(spec, built
     assert source(1e9) == pytest.approx(on_cs * (1.25e-3 + 2j * math.pi * 1e9 * 1.5e-14), rel=1e-9, abs=0)
     wired, _ = design.admittances(design.tt, {"quad": quad, "rf": rf})
     assert wired - drain == pytest.approx(size.WIRING_E, rel=1e-9, abs=0)
+
+
+def test_corner_vb_rf_at_the_density_of_the_core_current(designed):
+    rf = designed.devices["rf"]
+    for corner in designed.corners:
+        bias = designed.corner_bias[corner.name]
+        # the core current splits between the two sides and each side's tail between its two RF devices
+        density = bias["core_current"] / 2 / 2 / (size.UNITS * rf["w"])
+        vgs = designed.nmos(corner).at_id_w(density, temp=corner.temp, length=size.RF_LENGTH,
+                                            vds=goals.IF_SHARE * corner.vdd - designed.cs_level,
+                                            vsb=designed.cs_level, finger=size.RF_FINGER).vgs
+        assert bias["vb_rf"] == pytest.approx(designed.cs_level + vgs, abs=1e-4), corner.name
+
+
+def test_corner_vb_rf_draws_the_core_current(designed, tmp_path):
+    rf = designed.devices["rf"]
+    for corner in designed.corners:
+        bias = designed.corner_bias[corner.name]
+        point = ("sg13_lv_nmos", rf["w"], rf["l"], rf["ng"], bias["vb_rf"] - designed.cs_level,
+                 goals.IF_SHARE * corner.vdd - designed.cs_level, designed.cs_level)
+        found = benches.devices(corner, {"rf": point}, tmp_path / corner.name)
+        # Four RF devices of four units each. The band of 10 percent allows for the table's reading against
+        # the model's .op, and a bias for the mean current alone draws half.
+        assert found["rf"]["ids"] * 4 * size.UNITS == pytest.approx(bias["core_current"], rel=0.10, abs=0), \
+            corner.name
 
 
 @pytest.mark.xfail(strict=False, reason="listed miss: the linear network model puts the modulation near 1.5 against "

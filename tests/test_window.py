@@ -37,6 +37,59 @@ def test_held_value_hand_calculation(spec):
     assert window.held(0.35, -0.3e-3, cold, spec) == pytest.approx(0.3701, abs=1e-9)
 
 
+def test_the_grid_holds_both_ends_of_its_range():
+    assert window.grid(0.08, 0.46) == [round(0.08 + 0.02 * index, 6) for index in range(20)]
+    # ends between grid points widen to the next point outside
+    assert window.grid(0.0212, 0.5002) == [round(0.02 + 0.02 * index, 6) for index in range(26)]
+
+
+class FixedDesign:
+    cs_level = 0.3
+
+    def corner_rf_vgs(self, corner):
+        return 0.45
+
+
+def test_each_extreme_is_swept_over_the_held_values_of_every_coefficient(spec, tmp_path):
+    swept = {}
+    for (kind, name, value), *_ in window.sweep_jobs(spec, FixedDesign(), tmp_path, None):
+        swept.setdefault((kind, name), []).append(value)
+    for process, passive in window.PROCESSES:
+        assert swept[("room", process)] == window.grid(window.SWEEP_LOW, window.SWEEP_HIGH)
+        # the cold extremes move vb_lo up and the hot ones down, so both ends are taken from the coefficients
+        for corner in window.extremes(spec, process, passive):
+            values = swept[("extreme", corner.name)]
+            for coefficient in window.COEFFICIENTS:
+                assert min(values) <= window.held(window.SWEEP_LOW, coefficient, corner, spec) + 1e-9
+                assert max(values) >= window.held(window.SWEEP_HIGH, coefficient, corner, spec) - 1e-9
+    # 0.46 V plus 0.6 mV/K over 67 K is 0.5002 V at -40 C, and 0.08 V less it over 98 K is 0.0212 V at 125 C
+    assert swept[("extreme", "tt_cold_low")][0] == 0.08 and swept[("extreme", "tt_cold_low")][-1] == 0.52
+    assert swept[("extreme", "tt_hot_high")][0] == 0.02 and swept[("extreme", "tt_hot_high")][-1] == 0.46
+
+
+def test_the_ratio_runs_at_the_extremes_and_not_at_27_c(spec, tmp_path, monkeypatch):
+    calls = []
+
+    def conv(spec, corner, bias, folder, netlists):
+        calls.append(("conv", corner.name))
+        return {"cg_db": 6.0}
+
+    def ratio(spec, corner, bias, folder, netlists, degrees):
+        calls.append(("ratio", corner.name, degrees))
+        return -35.0
+    monkeypatch.setattr(window.benches, "conv", conv)
+    monkeypatch.setattr(window.benches, "ratio", ratio)
+    bias = {"vb_lo": 0.3, "vb_rf": 0.75, "if_target": 0.744}
+    room = window.room(spec, "tt", "typ")
+    _, found = window._run((("room", "tt", 0.3), spec, room, bias, tmp_path / "room", None))
+    assert calls == [("conv", "tt_room")] and "ratio_2deg_dbc" not in found
+    calls.clear()
+    hot = window.extremes(spec, "tt", "typ")[3]
+    _, found = window._run((("extreme", hot.name, 0.3), spec, hot, bias, tmp_path / "hot", None))
+    assert calls == [("conv", "tt_hot_high"), ("ratio", "tt_hot_high", 2.0)]
+    assert found["ratio_2deg_dbc"] == -35.0 and found["bias"] == bias
+
+
 def test_goals_add_the_residue_target(spec):
     assert goals.held_goals(spec) == {"cg": 4.0, "ratio": -33.0, "current": pytest.approx(3.2), "residue": -33.0}
 
@@ -94,6 +147,12 @@ def test_a_window_that_reaches_the_end_of_the_sweep_is_undecided(verdicts):
 def test_a_garbled_sweep_fails(values, verdicts):
     with pytest.raises(window.WindowError):
         window.window(values, verdicts)
+
+
+def test_a_sweep_of_one_repeated_value_fails():
+    # its steps are all equal, so only their sign refuses it
+    with pytest.raises(window.WindowError, match="rise in even steps"):
+        window.window([0.30, 0.30, 0.30], [False, True, False])
 
 
 def test_choose_the_widest_narrowest_window_in_both_orders():
@@ -166,6 +225,16 @@ def test_dac_centre_code_is_the_nearest_to_the_centre():
     found = window.dac({"tt": (0.300, 0.360)}, steps=(0.01,))
     # codes centred on the window, 0.255 V and 10 mV a step, so code 7 at 0.325 V is nearest 0.33 V
     assert (found["base_v"], found["codes"]["tt"]) == (pytest.approx(0.255, abs=1e-9), 7)
+
+
+def test_dac_range_is_centred_on_the_span_of_windows_whose_top_edges_differ():
+    windows = {"early": (0.25, 0.29), "late": (0.26, 0.36)}
+    # The span runs from 0.25 to 0.36 V, so code 7.5 lies at 0.305 V and code 0 at 0.23 V. The centres 0.27
+    # and 0.31 V then take codes 4 and 8. Centred on the early window's top edge, code 0 would lie at 0.195 V.
+    for order in (windows, dict(reversed(list(windows.items())))):
+        found = window.dac(order, steps=(0.01,))
+        assert found["base_v"] == pytest.approx(0.23, abs=1e-9)
+        assert found["codes"] == {"early": 4, "late": 8}
 
 
 @pytest.mark.parametrize("windows", [{}, {"tt": None}, {"tt": (0.35, 0.30)}, {"tt": (0.3,)}])

@@ -191,11 +191,10 @@ def read(points, value, key):
     return float(np.interp(value, values, [points[point][key] for point in values]))
 
 
-def study(spec, design, sizes_path, folder, workers=None):
-    """Sweep, judge and choose: the whole study, as a table for the committed result."""
+def sweep_jobs(spec, design, folder, netlists):
+    """The sweep at 27 C of each process, and at each of its extremes a sweep that holds the held value of
+    every coefficient, as jobs for _run."""
     folder = Path(folder)
-    netlists = benches.prepare(folder / "netlist", sizes_path, spec)
-    limits = held_goals(spec)
     sweep = grid(SWEEP_LOW, SWEEP_HIGH)
     jobs = []
     for process, passive in PROCESSES:
@@ -208,6 +207,15 @@ def study(spec, design, sizes_path, folder, workers=None):
             for value in grid(SWEEP_LOW + min(offsets), SWEEP_HIGH + max(offsets)):
                 jobs.append((("extreme", corner.name, value), spec, corner, bias_at(design, corner, value),
                              folder / f"{corner.name}_{value:.3f}", netlists))
+    return jobs
+
+
+def study(spec, design, sizes_path, folder, workers=None):
+    """Sweep, judge and choose: the whole study, as a table for the committed result."""
+    folder = Path(folder)
+    netlists = benches.prepare(folder / "netlist", sizes_path, spec)
+    limits = held_goals(spec)
+    jobs = sweep_jobs(spec, design, folder, netlists)
     simulated = {}
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         for key, found in pool.map(_run, jobs):
