@@ -371,7 +371,8 @@ def test_steering_steps_by_20_mv():
 def transient_at(job):
     """Figures whose LO ratio asks for a lower bias after every round, with the vb_lo they were taken at."""
     spec, corner, bias, folder, netlists, tables_folder = job
-    return corner.name, {**figures(ratio_2deg_dbc=-20.0), "gate_amplitude_v": 0.6, "simulated_vb_lo": bias["vb_lo"]}
+    return corner.name, {**figures(ratio_2deg_dbc=-20.0), "flo_if_dbc": -60.0, "f2lo_if_dbc": -60.0,
+                         "gate_amplitude_v": 0.6, "simulated_vb_lo": bias["vb_lo"]}
 
 
 def extra_figure(job):
@@ -405,6 +406,11 @@ def test_gate_check_takes_the_schematic_prediction(steered_run):
     assert prediction["schematic_gate_amplitude_v"] != pytest.approx(prediction["gate_amplitude_v"], rel=0.01)
     assert gate["predicted_v"] == prediction["schematic_gate_amplitude_v"]
     assert gate["simulated_v"] == 0.6
+
+
+def test_steered_run_that_misses_its_ratio_names_it(steered_run):
+    row = {row["target"]: row for row in steered_run["judged"]}["lo_ratio_dbc"]
+    assert row["verdict"] == "missed" and row["steered"][0] == -20.0
 
 
 def square_law_table(threshold, gain):
