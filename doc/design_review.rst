@@ -21,7 +21,7 @@ The plan went through one review before any design work began. The reviewers wor
      - The LO drive sets the core current. A 0 dBm source of 50 ohm on an unterminated gate swings it by 0.63 V peak, and at tt the core then draws 2.4 mA instead of its quiescent 0.46 mA. The IF node drops to 0.29 V and the gain to -12 dB. Across the DAC's range of 0.6 to 1.4 times nominal, one step moves the LO-driven current by only 0.4 percent.
      - critical
      - Each LO input is terminated on chip in 50 ohm, which leaves about 0.32 V peak on the gate. The quad, the load, the bleeder and the DAC range are sized from the mean current with the LO applied. For each CI corner the sizing prints the lowest node voltages and the IF DC level at the LO peak.
-     - the LO terminations of ``shmixer_core`` and the sizing at the LO-applied operating point, which prints the lowest node voltages and the IF level at each CI corner (``doc/sizing.md``, ``test_predicted_current_against_ngspice``); the conv bench that prints idd_ma and vif_dc_v stays open under ``mixer:spec:supply_current``
+     - the sizing at the LO-applied operating point, which prints the lowest node voltages and the IF level at each CI corner (``doc/sizing.md``, ``test_predicted_current_against_ngspice``); the 50 ohm LO terminations of this fix are gone, since finding 17 showed that no LO bias reached the gain row at 125 C with them, and the unterminated gate with its coupling capacitor and bias resistor now takes the full swing; the conv bench that prints idd_ma and vif_dc_v stays open under ``mixer:spec:supply_current``
    * - 2
      - Nothing holds the IF DC level. With the bleeder in open loop and a 5 kohm load, the gain falls to -14 dB at ff_cold_high and to -31 dB at ff_hot_high with the IF node near 0.3 V, while ss_cold_low pushes the node above the supply. With a 10 kohm load, a bleeder error of 20 uA shifts the IF level by 0.2 V.
      - critical

@@ -71,6 +71,13 @@ def test_a_prediction_just_past_its_limit_misses_without_transients(spec, name, 
     assert rows["lo_ratio_dbc"]["verdict"] == "not judged" and "--no-steer" in rows["lo_ratio_dbc"]["reason"]
 
 
+def test_a_prediction_past_its_limit_gives_way_to_the_transients(spec):
+    row = by_target(goals.judge(spec, report({"tt": figures(cg_db=4.0)}, schematic_cg_db=3.9)))["cg_db"]
+    assert row["predicted"] == (3.9, "tt") and row["verdict"] == "met"
+    row = by_target(goals.judge(spec, report({"tt": figures(cg_db=3.999)}, schematic_cg_db=9.0)))["cg_db"]
+    assert row["verdict"] == "missed" and "steered at tt" in row["misses"][0]
+
+
 @pytest.mark.parametrize("name", ["cg_db", "lo_ratio_dbc"])
 def test_worst_corner_is_picked_in_either_order(spec, name):
     side, _ = LIMITS[name]

@@ -83,7 +83,8 @@ def _worst(runs, key, side):
 
 def judge(spec, report):
     """Every target of the specification against the sizing's prediction at tt, its worst steered corner and its
-    worst held-code extreme, as rows with a verdict of met, missed or not judged."""
+    worst held-code extreme, as rows with a verdict of met, missed or not judged. The prediction is judged only
+    where no transient ran."""
     simulated = report.get("simulated") or {}
     extremes = {name: figures for entry in (report.get("held") or {}).get("processes", {}).values()
                 for name, figures in entry["corners"].items()}
@@ -102,7 +103,9 @@ def judge(spec, report):
             row["steered"] = _worst(simulated, FIGURES[name], side)
         if name in FIGURES and extremes:
             row["held"] = _worst(extremes, FIGURES[name], side)
-        for kind in KINDS:
+        # the transients, where they ran, judge in place of the table model's prediction
+        judged = ("steered", "held") if row["steered"] else KINDS
+        for kind in judged:
             if row[kind] is not None and _beyond(row[kind][0], limit, side):
                 label, unit = LABELS[name]
                 row["misses"].append(f"{label} ({name}) {row[kind][0]:.2f} {unit} {kind} at {row[kind][1]} "

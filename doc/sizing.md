@@ -78,7 +78,7 @@ The first three rules are targets of the specification, and a miss of any target
 | `iip3_dbm` | not judged, since the sizing has no two-tone transient | |
 | `area_um2` | not judged, since the area is the layout's, which `make check-layout` and signoff measure | |
 
-With `--no-steer` only the predictions are judged, and the targets without one are printed as not judged for that reason. A target missed by any of its figures is named on the standard error with its figure and corner. The record is still written, with the misses listed under `missed`, and `aalsize size` ends with status 1. Every reader of sizes refuses such a record, so `make` stops before the netlists, and again on the next run. A specification asking 30 dB of gain ends with "conversion gain (cg_db) 10.10 dB predicted at tt against 31 dB" (`test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`).
+Where the transients ran they judge a target, and its prediction is printed beside them. With `--no-steer` only the predictions are judged, and the targets without one are printed as not judged for that reason. A target missed by any of its figures is named on the standard error with its figure and corner. The record is still written, with the misses listed under `missed`, and `aalsize size` ends with status 1. Every reader of sizes refuses such a record, so `make` stops before the netlists, and again on the next run. A specification asking 30 dB of gain ends with "conversion gain (cg_db) 10.10 dB predicted at tt against 31 dB" (`test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`).
 
 ## Chosen sizes
 
