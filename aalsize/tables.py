@@ -20,7 +20,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 # the lengths that the sizing, the plots and the tests read; each costs one instance per finger width
 LENGTHS = (0.13, 0.25, 0.5, 1.0)
-TEMPERATURES = (-40, 27, 125)
+TEMPERATURES = (-40, -20, 0, 27, 55, 85, 125)
 SOURCE_BODY = (0.0, 0.2, 0.4, 0.6)
 GATE = {"start": 0.0, "stop": 1.325, "step": 0.025}
 DRAIN = {"start": 0.04, "stop": 1.32, "step": 0.04}
@@ -32,6 +32,11 @@ FINGERS = 2
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd", "vth", "vdss")
 MAGNITUDES = ("ids", "gm", "gds", "vth", "vdss")
 GRID = ("finger_um", "l_um", "temp_c", "vsb", "vds", "vgs")
+# Below threshold the current grows by about e for every n kT/q of gate voltage and falls steeply with cold, so a
+# linear blend between grid points overstates it by tens of percent. The currents and conductances per width are
+# therefore blended in their logarithm along every axis, and the other figures as they are.
+LOGARITHMIC = {"id_w": "ids", "gm_w": "gm", "gds_w": "gds"}
+LINEAR = ("vth", "vdsat", "cgg_w", "cgs_w", "cgd_w", "cjd_w")
 COLUMNS = GRID + QUANTITIES
 FOLDER = ROOT / "build" / "tables"
 # every fourth VDS and 0.6 V, which keep the slice with both finger widths near 0.6 MB
@@ -61,6 +66,47 @@ class Point:
     cgs_w: float
     cgd_w: float
     cjd_w: float
+
+
+def derive(found):
+    """gm/ID, fT and gm/gds from the blended gm, ID, gds and gate capacitance, so that they stay consistent."""
+    gm_w, id_w, gds_w = found.pop("gm_w"), found["id_w"], found.pop("gds_w")
+    return {**found, "gmid": gm_w / id_w, "ft": gm_w / (2 * math.pi * found["cgg_w"]), "gm_gds": gm_w / gds_w}
+
+
+def parabola_slope(grid, nodes, at):
+    """The weights that give the slope at grid[at] of the parabola through three grid points."""
+    x = grid[list(nodes)]
+    weights = []
+    for j in range(3):
+        others = [x[k] for k in range(3) if k != j]
+        weights.append(((grid[at] - others[0]) + (grid[at] - others[1]))
+                       / ((x[j] - others[0]) * (x[j] - others[1])))
+    return dict(zip(nodes, weights))
+
+
+def hermite(grid, lower, fraction):
+    """Indices and weights of a cubic Hermite blend between grid[lower] and grid[lower + 1].
+
+    The slope at each end is that of the parabola through that point and its neighbours, so the blend is exact for
+    a parabola on an uneven grid. Against a straight blend of the logarithm it cuts the error between grid
+    temperatures several times over, and halves it at the lowest VDS, where in triode the logarithm of the current
+    bends sharply. An axis of two points is blended straight.
+    """
+    upper = lower + 1
+    if len(grid) < 3:
+        return np.array([lower, upper]), np.array([1 - fraction, fraction])
+    last = len(grid) - 1
+    step = grid[upper] - grid[lower]
+    f = fraction
+    h00, h10, h01, h11 = 2 * f**3 - 3 * f**2 + 1, f**3 - 2 * f**2 + f, -2 * f**3 + 3 * f**2, f**3 - f**2
+    weights = {lower: h00, upper: h01}
+    for at, factor in ((lower, h10), (upper, h11)):
+        first = min(max(at - 1, 0), last - 2)
+        for index, weight in parabola_slope(grid, (first, first + 1, first + 2), at).items():
+            weights[index] = weights.get(index, 0.0) + factor * step * weight
+    indices = sorted(weights)
+    return np.array(indices), np.array([weights[index] for index in indices])
 
 
 def kit_root(kit):
@@ -181,13 +227,10 @@ class Table:
         # each row divided by the width of its own instance
         width = (self.axes[0] * fingers).reshape((-1,) + (1,) * (len(GRID) - 1))
         gate = values["cgg"] + values["cgsol"] + values["cgdol"]
-        if (values["ids"] <= 0).any() or (values["gds"] <= 0).any() or (gate <= 0).any():
-            raise TableError(f"{source}: a drain current, gds or gate capacitance is not positive")
+        if any((values[name] <= 0).any() for name in ("ids", "gm", "gds")) or (gate <= 0).any():
+            raise TableError(f"{source}: a drain current, gm, gds or gate capacitance is not positive")
+        self.logarithms = {name: np.log(values[quantity] / width) for name, quantity in LOGARITHMIC.items()}
         self.values = {
-            "gmid": values["gm"] / values["ids"],
-            "id_w": values["ids"] / width,
-            "ft": values["gm"] / (2 * math.pi * gate),
-            "gm_gds": values["gm"] / values["gds"],
             "vth": values["vth"],
             "vdsat": values["vdss"],
             "cgg_w": gate / width,
@@ -195,7 +238,6 @@ class Table:
             "cgd_w": (values["cgd"] + values["cgdol"]) / width,
             "cjd_w": values["cjd"] / width,
         }
-        self.gm_w = values["gm"] / width
 
     @classmethod
     def read(cls, path):
@@ -230,38 +272,45 @@ class Table:
         fraction = float(np.clip((value - grid[upper - 1]) / (grid[upper] - grid[upper - 1]), 0.0, 1.0))
         return upper - 1, fraction
 
+    def _weights(self, axis, value, name):
+        """The grid points that a value on an axis is blended from, and their weights."""
+        grid = self.axes[GRID.index(axis)]
+        lower, fraction = self._bracket(axis, value, name)
+        return hermite(grid, lower, fraction)
+
     def curves(self, temp, length, vds, vsb=0.0, *, finger):
-        """Every figure against VGS at one bias, linear in temperature, VDS and VSB between grid points."""
+        """Every figure against VGS at one bias, blended between grid points of temperature, VDS and VSB."""
         fi = self._index("finger_um", finger, "finger width", "um")
         li = self._index("l_um", length, "L", "um")
         if len(self.axes[GRID.index("temp_c")]) == 1:
-            ti, tf = self._index("temp_c", temp, "temperature", "C"), 0.0
+            temps = np.array([self._index("temp_c", temp, "temperature", "C")]), np.ones(1)
         else:
-            ti, tf = self._bracket("temp_c", temp, "temperature")
-        bi, bf = self._bracket("vsb", vsb, "VSB")
-        di, df = self._bracket("vds", vds, "VDS")
-        weights = []
-        for t, t_weight in ((ti, 1 - tf), (ti + 1, tf)):
-            for b, b_weight in ((bi, 1 - bf), (bi + 1, bf)):
-                for d, d_weight in ((di, 1 - df), (di + 1, df)):
-                    if t_weight * b_weight * d_weight:
-                        weights.append(((t, b, d), t_weight * b_weight * d_weight))
+            temps = self._weights("temp_c", temp, "temperature")
+        bodies, drains = self._weights("vsb", vsb, "VSB"), self._weights("vds", vds, "VDS")
+        at = np.ix_(temps[0], bodies[0], drains[0])
 
         def blend(array):
-            return sum(weight * array[fi, li, t, b, d] for (t, b, d), weight in weights)
+            return np.einsum("t,b,d,tbdv->v", temps[1], bodies[1], drains[1], array[fi, li][at])
 
         found = {name: blend(array) for name, array in self.values.items()}
-        # gm/ID and fT are blended through gm, ID and cgg so that a bias between grid points stays consistent
-        gm_w, id_w, cgg_w = blend(self.gm_w), found["id_w"], found["cgg_w"]
-        found["gmid"] = gm_w / id_w
-        found["ft"] = gm_w / (2 * math.pi * cgg_w)
-        return self.axes[GRID.index("vgs")], found
+        found.update({name: np.exp(blend(array)) for name, array in self.logarithms.items()})
+        return self.axes[GRID.index("vgs")], derive(found)
 
     @staticmethod
     def _point(vgs, found, lower, fraction):
-        def at(array):
+        """The figures a fraction of the way from one VGS point to the next, the currents in their logarithm."""
+        def linear(array):
             return float(array[lower] + fraction * (array[lower + 1] - array[lower]))
-        return Point(vgs=at(vgs), **{name: at(array) for name, array in found.items()})
+
+        def logarithmic(array):
+            return float(array[lower] * (array[lower + 1] / array[lower]) ** fraction)
+
+        blended = {name: linear(found[name]) for name in LINEAR}
+        # gm and gds from the derived figures at the two points, so that every lookup sees the same curves
+        id_w = found["id_w"]
+        gm_w = found["gmid"] * id_w
+        blended.update(id_w=logarithmic(id_w), gm_w=logarithmic(gm_w), gds_w=logarithmic(gm_w / found["gm_gds"]))
+        return Point(vgs=linear(vgs), **derive(blended))
 
     def at_vgs(self, vgs, temp, length, vds, vsb=0.0, *, finger):
         grid, found = self.curves(temp, length, vds, vsb, finger=finger)
@@ -280,7 +329,8 @@ class Table:
         upper = peak + int(np.argmax(curve[peak:] <= gmid))
         if upper == peak:
             return self._point(grid, found, max(peak - 1, 0), 1.0 if peak else 0.0)
-        fraction = (curve[upper - 1] - gmid) / (curve[upper - 1] - curve[upper])
+        # gm and ID are each geometric between VGS points, and so is their ratio
+        fraction = math.log(curve[upper - 1] / gmid) / math.log(curve[upper - 1] / curve[upper])
         return self._point(grid, found, upper - 1, fraction)
 
     def at_id_w(self, id_w, temp, length, vds, vsb=0.0, *, finger):
@@ -293,7 +343,7 @@ class Table:
         upper = int(np.argmax(curve >= id_w))
         if upper == 0:
             return self._point(grid, found, 0, 0.0)
-        fraction = (id_w - curve[upper - 1]) / (curve[upper] - curve[upper - 1])
+        fraction = math.log(id_w / curve[upper - 1]) / math.log(curve[upper] / curve[upper - 1])
         return self._point(grid, found, upper - 1, fraction)
 
 
