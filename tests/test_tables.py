@@ -271,8 +271,87 @@ def test_built_threshold_falls_with_temperature_and_rises_with_body_bias(device)
 def test_built_temperature_between_grid_points_is_interpolated():
     table = built("sg13_lv_nmos", "tt")
     bias = {"length": 0.13, "vds": 0.6, "vsb": 0.0, "finger": 2.0}
-    at = {temp: table.at_vgs(0.6, temp=temp, **bias).id_w for temp in (27, 85, 125)}
-    assert min(at[27], at[125]) < at[85] < max(at[27], at[125])
+    low, high = tables.TEMPERATURES[-2:]
+    at = {temp: table.at_vgs(0.6, temp=temp, **bias).id_w for temp in (low, (low + high) / 2, high)}
+    assert min(at[low], at[high]) < at[(low + high) / 2] < max(at[low], at[high])
     for temp in (125.001, -40.001):
         with pytest.raises(tables.TableError):
             table.at_vgs(0.6, temp=temp, **bias)
+
+
+# the points of the review's finding 32, sg13_lv_nmos at ss with 2 um fingers
+NAMED = ({"temp": 60.0, "vgs": 0.373, "vds": 0.866, "vsb": 0.1, "length": 0.13, "finger": 2.0},
+         {"temp": -10.0, "vgs": 0.367, "vds": 0.664, "vsb": 0.3, "length": 0.5, "finger": 2.0})
+DRAWN = 40
+DRAWN_CORNERS = ("tt", "ss", "ff")
+# Gate voltages start this far below each point's threshold. Half the points reach only a little above it,
+# where the mixer's quad sits, and the others reach near the table's top.
+BELOW_THRESHOLD = 0.15
+ABOVE_THRESHOLD = 0.1
+TOP_GATE = 1.3
+
+
+def direct_op(device, corner, points, folder):
+    """ID, gm and VTH of every point from one ngspice run, one instance with its own sources per point."""
+    sign = -1 if device.endswith("pmos") else 1
+    deck = [f"* direct .op of {device} at mos_{corner}", f".lib cornerMOSlv.lib mos_{corner}"]
+    for index, point in enumerate(points):
+        deck += [f"vg{index} g{index} 0 {sign * point['vgs']:.6f}", f"vd{index} d{index} 0 {sign * point['vds']:.6f}",
+                 f"vb{index} b{index} 0 {-sign * point['vsb']:.6f}",
+                 f"x{index} d{index} g{index} 0 b{index} {device} w={point['finger'] * tables.FINGERS:g}u "
+                 f"l={point['length']:g}u ng={tables.FINGERS}"]
+    deck += [".control", "set num_threads=1"]
+    for temp in sorted({point["temp"] for point in points}):
+        deck += [f"option temp={temp:g}", "op"]
+        deck += [f"print{''.join(f' @n.x{index}.n{device}[{name}]' for name in ('ids', 'gm', 'vth'))}"
+                 for index, point in enumerate(points) if point["temp"] == temp]
+    deck += [".endc", ".end", ""]
+    simulator.run("\n".join(deck), folder, [])
+    found = simulator.printed(folder)
+    missing = [index for index in range(len(points)) if f"@n.x{index}.n{device}[ids]" not in found]
+    assert not missing, f"the direct .op printed nothing for points {missing}"
+    return [{name: abs(found[f"@n.x{index}.n{device}[{name}]"]) for name in ("ids", "gm", "vth")}
+            for index in range(len(points))]
+
+
+def draw(device, corner, folder):
+    """Points between the grid temperatures, each gate from below its own threshold, the threshold from a first .op."""
+    rng = np.random.default_rng([32, tables.DEVICES.index(device), DRAWN_CORNERS.index(corner)])
+    grid = np.array(tables.TEMPERATURES, dtype=float)
+    points = []
+    while len(points) < DRAWN:
+        temp = round(float(rng.uniform(grid[0], grid[-1])), 1)
+        point = {"temp": temp, "vgs": 0.5, "vds": round(float(rng.uniform(0.04, 1.3)), 3),
+                 "vsb": round(float(rng.uniform(0.0, 0.6)), 3), "length": float(rng.choice(tables.LENGTHS)),
+                 "finger": float(rng.choice(tables.FINGER_WIDTHS)), "share": float(rng.uniform())}
+        if np.abs(grid - temp).min() >= 1.0:
+            points.append(point)
+    thresholds = direct_op(device, corner, points, folder / "threshold")
+    for index, (point, found) in enumerate(zip(points, thresholds)):
+        low = found["vth"] - BELOW_THRESHOLD
+        high = found["vth"] + ABOVE_THRESHOLD if index % 2 else TOP_GATE
+        point["vgs"] = round(low + point.pop("share") * (high - low), 4)
+        point["vth"] = found["vth"]
+    return points
+
+
+@pytest.mark.parametrize("corner", DRAWN_CORNERS)
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_built_lookup_between_grid_points_against_direct_op(device, corner, tmp_path):
+    table = built(device, corner)
+    points = draw(device, corner, tmp_path)
+    assert sum(point["vgs"] < point["vth"] for point in points) >= DRAWN // 5
+    if (device, corner) == ("sg13_lv_nmos", "ss"):
+        points = [dict(point) for point in NAMED] + points
+    grid = np.array(tables.TEMPERATURES, dtype=float)
+    assert all(np.abs(grid - point["temp"]).min() >= 1.0 for point in points)
+    errors = []
+    for point, found in zip(points, direct_op(device, corner, points, tmp_path / "op")):
+        looked = table.at_vgs(point["vgs"], point["temp"], point["length"], point["vds"], point["vsb"],
+                              finger=point["finger"])
+        errors.append((looked.id_w * point["finger"] * tables.FINGERS / found["ids"] - 1,
+                       looked.gmid * found["ids"] / found["gm"] - 1, point))
+    worst_current = max(errors, key=lambda error: abs(error[0]))
+    worst_gmid = max(errors, key=lambda error: abs(error[1]))
+    assert abs(worst_current[0]) <= 0.05, f"ID/W off by {worst_current[0]:+.1%} at {worst_current[2]}"
+    assert abs(worst_gmid[1]) <= 0.03, f"gm/ID off by {worst_gmid[1]:+.1%} at {worst_gmid[2]}"
