@@ -85,28 +85,33 @@ def parabola_slope(grid, nodes, at):
     return dict(zip(nodes, weights))
 
 
-def hermite(grid, lower, fraction):
-    """Indices and weights of a cubic Hermite blend between grid[lower] and grid[lower + 1].
+def hermite(grid, lower):
+    """Indices and the matrix that turn the cubic Hermite basis into weights between grid[lower] and grid[lower + 1].
 
     The slope at each end is that of the parabola through that point and its neighbours, so the blend is exact for
     a parabola on an uneven grid. Against a straight blend of the logarithm it cuts the error between grid
     temperatures several times over, and halves it at the lowest VDS, where in triode the logarithm of the current
-    bends sharply. An axis of two points is blended straight.
+    bends sharply. On an axis of two points the slope is the chord's, which makes the blend straight.
     """
     upper = lower + 1
-    if len(grid) < 3:
-        return np.array([lower, upper]), np.array([1 - fraction, fraction])
-    last = len(grid) - 1
+    # one row per grid point, of its weights on h00, h10, h01 and h11
+    rows = {lower: [1.0, 0.0, 0.0, 0.0], upper: [0.0, 0.0, 1.0, 0.0]}
     step = grid[upper] - grid[lower]
+    for at, basis in ((lower, 1), (upper, 3)):
+        if len(grid) < 3:
+            slopes = {lower: -1 / step, upper: 1 / step}
+        else:
+            first = min(max(at - 1, 0), len(grid) - 3)
+            slopes = parabola_slope(grid, (first, first + 1, first + 2), at)
+        for index, weight in slopes.items():
+            rows.setdefault(index, [0.0] * 4)[basis] += step * weight
+    indices = sorted(rows)
+    return np.array(indices), np.array([rows[index] for index in indices]).T
+
+
+def hermite_basis(fraction):
     f = fraction
-    h00, h10, h01, h11 = 2 * f**3 - 3 * f**2 + 1, f**3 - 2 * f**2 + f, -2 * f**3 + 3 * f**2, f**3 - f**2
-    weights = {lower: h00, upper: h01}
-    for at, factor in ((lower, h10), (upper, h11)):
-        first = min(max(at - 1, 0), last - 2)
-        for index, weight in parabola_slope(grid, (first, first + 1, first + 2), at).items():
-            weights[index] = weights.get(index, 0.0) + factor * step * weight
-    indices = sorted(weights)
-    return np.array(indices), np.array([weights[index] for index in indices])
+    return np.array([2 * f**3 - 3 * f**2 + 1, f**3 - 2 * f**2 + f, -2 * f**3 + 3 * f**2, f**3 - f**2])
 
 
 def kit_root(kit):
@@ -229,15 +234,20 @@ class Table:
         gate = values["cgg"] + values["cgsol"] + values["cgdol"]
         if any((values[name] <= 0).any() for name in ("ids", "gm", "gds")) or (gate <= 0).any():
             raise TableError(f"{source}: a drain current, gm, gds or gate capacitance is not positive")
-        self.logarithms = {name: np.log(values[quantity] / width) for name, quantity in LOGARITHMIC.items()}
-        self.values = {
+        figures = {
             "vth": values["vth"],
             "vdsat": values["vdss"],
             "cgg_w": gate / width,
             "cgs_w": (values["cgs"] + values["cgsol"]) / width,
             "cgd_w": (values["cgd"] + values["cgdol"]) / width,
             "cjd_w": values["cjd"] / width,
+            **{name: np.log(values[quantity] / width) for name, quantity in LOGARITHMIC.items()},
         }
+        # every figure in one array, so that a lookup gathers and blends them all at once
+        self.figures = np.stack([figures[name] for name in LINEAR + tuple(LOGARITHMIC)], axis=-2)
+        self.blends = {axis: [hermite(self.axes[GRID.index(axis)], lower)
+                              for lower in range(len(self.axes[GRID.index(axis)]) - 1)]
+                       for axis in ("temp_c", "vsb", "vds")}
 
     @classmethod
     def read(cls, path):
@@ -274,9 +284,9 @@ class Table:
 
     def _weights(self, axis, value, name):
         """The grid points that a value on an axis is blended from, and their weights."""
-        grid = self.axes[GRID.index(axis)]
         lower, fraction = self._bracket(axis, value, name)
-        return hermite(grid, lower, fraction)
+        indices, matrix = self.blends[axis][lower]
+        return indices, hermite_basis(fraction) @ matrix
 
     def curves(self, temp, length, vds, vsb=0.0, *, finger):
         """Every figure against VGS at one bias, blended between grid points of temperature, VDS and VSB."""
@@ -287,13 +297,10 @@ class Table:
         else:
             temps = self._weights("temp_c", temp, "temperature")
         bodies, drains = self._weights("vsb", vsb, "VSB"), self._weights("vds", vds, "VDS")
-        at = np.ix_(temps[0], bodies[0], drains[0])
-
-        def blend(array):
-            return np.einsum("t,b,d,tbdv->v", temps[1], bodies[1], drains[1], array[fi, li][at])
-
-        found = {name: blend(array) for name, array in self.values.items()}
-        found.update({name: np.exp(blend(array)) for name, array in self.logarithms.items()})
+        gathered = self.figures[fi, li][np.ix_(temps[0], bodies[0], drains[0])]
+        blended = np.tensordot(np.multiply.outer(np.multiply.outer(temps[1], bodies[1]), drains[1]), gathered, axes=3)
+        found = dict(zip(LINEAR, blended[: len(LINEAR)]))
+        found.update(zip(LOGARITHMIC, np.exp(blended[len(LINEAR):])))
         return self.axes[GRID.index("vgs")], derive(found)
 
     @staticmethod
