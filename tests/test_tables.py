@@ -229,6 +229,38 @@ def test_table_of_one_vsb_fails(tmp_path):
         tables.Table.read(path)
 
 
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_deck_draws_each_instance_at_its_labelled_width(device):
+    text, _, instances = tables.deck(device, "tt")
+    drawn = re.findall(rf"^x(\d+) d g 0 b {device} w=(\S+)u l=(\S+)u ng=(\d+)$", text, re.M)
+    assert len(drawn) == len(instances) == len(tables.FINGER_WIDTHS) * len(tables.LENGTHS)
+    assert sorted(int(index) for index, *_ in drawn) == list(range(len(instances)))
+    # the figures of instance x<index> are labelled with instances[index], and each is divided by finger times count
+    for index, width, length, fingers in drawn:
+        label = instances[int(index)]
+        assert int(fingers) == label["fingers"] == tables.FINGERS
+        assert float(width) == pytest.approx(label["finger"] * tables.FINGERS, rel=1e-9, abs=0)
+        assert float(length) == pytest.approx(label["length"], rel=1e-9, abs=0)
+    assert {(label["finger"], label["length"]) for label in instances} == {
+        (finger, length) for finger in tables.FINGER_WIDTHS for length in tables.LENGTHS}
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_header_finger_count_divides_the_current(tmp_path, fingers):
+    frame = pd.read_csv(SLICE, comment="#")
+    small = frame[(frame["l_um"] == 0.13) & np.isin(frame["vds"].round(6), (0.52, 0.6))]
+    path = tables.write(small, tmp_path / f"fingers_{fingers}.csv", "sg13_lv_nmos", "tt", fingers=fingers)
+    assert path.read_text().split("\n", 1)[0].endswith(f" fingers={fingers}")
+    table = tables.Table.read(path)
+    for finger in tables.FINGER_WIDTHS:
+        row = small[(small["finger_um"] == finger) & (small["vsb"] == 0.2) & np.isclose(small["vds"], 0.6)
+                    & np.isclose(small["vgs"], 0.45)]
+        assert len(row) == 1
+        point = table.at_vgs(0.45, temp=27, length=0.13, vds=0.6, vsb=0.2, finger=finger)
+        assert point.id_w == pytest.approx(row["ids"].iloc[0] / (finger * fingers), rel=1e-9, abs=0)
+    assert table.fingers == fingers
+
+
 def test_unknown_kit_fails(tmp_path):
     with pytest.raises(tables.TableError, match="nokit"):
         tables.build(tmp_path, kit="nokit")
