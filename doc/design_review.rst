@@ -208,6 +208,61 @@ The plan for the trim step was reviewed after the sizing had landed. Findings 17
      - Every own mismatch run seeds its deck with ``.option seed``, and a test prints one device's current before and after the calibration's handover and fails if it changes.
      - ``tests/test_mismatch.py`` on the pair bench of ``aalsize/mismatch.py``, from which every own mismatch run takes its library and seed lines: the sample holds across alterparam and reset at every process and repeats with the same seed, another seed draws another sample, and ``setseed`` in the control section leaves the first draw unfixed and seeds only the next reset; ``make mc`` and the 30-sample rows stand in ``signoff/pending``
 
+Review of the full-swing landing
+--------------------------------
+
+Findings 27 to 34 came from probes of the landed full-swing design: its own benches on the schematic and on the own extracted netlist, 30 fixed-seed mismatch samples, a two-tone deck, a random draw of direct .op points against the tables and a draw of one-line mutations against the tests. Findings 32 to 34 are repairs of the tool and are covered. The others belong to parts that are not built yet and stand in ``signoff/pending`` under the rows named, with the issue that builds each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 27
+     - The held code fails after extraction. At 125 C and 1.08 V the extracted gain was 2.70 to 2.97 dB against 5.25 to 5.62 dB on the schematic, and wire resistance cost about 1.2 dB at tt.
+     - critical
+     - Low-resistance RF gate, IF and e wiring, and the sizing's steering and held-code transients run again on the reduced extracted netlist, with re-sizing in bounded passes.
+     - the issues "Balanced LO routing after extraction, and a post-layout netlist that CI can afford" and "The sizing closed on the extracted netlist"; rows ``mixer:spec:conversion_gain`` and ``mixer:spec:lo_ratio_cs``
+   * - 28
+     - The LO ratio fails over mismatch. At tt with the held code, 30 samples with ``lo_180`` at 2 degrees gave a worst of -29.3 dBc, and 4 samples failed at one sign of the error or the other.
+     - critical
+     - The quad's gate area is chosen from the kit's mismatch so that 30 samples meet the ratio target at both signs.
+     - the issue "The quad sized for mismatch and the RF pair for IIP3, with the LO drive's tolerance"; row ``mixer:spec:lo_ratio_cs_mc``
+   * - 29
+     - IIP3 has no bench in the sizing and little margin, -5.15 dBm at ss_cold_low against the target of -5 dBm.
+     - major
+     - A two-tone transient in the sizing at the CI corners, and the RF pair's gm/ID chosen for it.
+     - the same issue; row ``mixer:spec:iip3``; until then the sizing prints ``iip3_dbm`` as not judged, with that reason
+   * - 30
+     - The gain hangs on the LO amplitude. A source 20 percent weaker gave 2.67 dB at tt with the held code, against 7.85 dB.
+     - major
+     - Gain, ratio and IIP3 printed at 1 dB below and above the nominal LO power.
+     - the same issue, and the datasheet under ``views:datasheet``
+   * - 31
+     - LO amplitude imbalance costs as much as phase error. One phase at 0.95 of its amplitude gave -25.4 dBc with no phase error.
+     - minor
+     - The datasheet states the amplitude balance that the ratio row needs.
+     - the datasheet under ``views:datasheet``
+   * - 32
+     - The tables interpolated weak-inversion current linearly between -40, 27 and 125 C. ID/W at ss, 60 C, VGS 0.373 V, L 0.13 um was 76 percent above a direct .op.
+     - major
+     - More table temperatures, and the currents blended in their logarithm between them.
+     - the tables at seven temperatures with the blend of ``doc/tables.md``, and ``test_built_lookup_between_grid_points_against_direct_op`` in ``tests/test_tables.py``, which holds 40 drawn points per device and corner and the two points of the finding within 5 percent in ID/W and 3 percent in gm/ID
+   * - 33
+     - An unreachable target is sized silently. A specification asking 30 dB of gain ended ``aalsize size --no-steer`` with status 0, and a zero IF load was refused with a message about the plan's frequencies.
+     - major
+     - Every target printed against its prediction and steered figure, a missed target named with a non-zero status, and each refusal naming its own key.
+     - the targets table of ``doc/sizing.md`` (section Targets) with ``tests/test_goals.py``, among them ``test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`` and ``test_make_stops_before_drawing_a_missed_target``; ``test_zero_negative_or_reversed_value_is_refused_by_its_key`` and ``test_zero_if_load_stops_the_sizing_by_its_key`` in ``tests/test_spec.py``
+   * - 34
+     - A draw of one-line mutations of the new code left 15 survivors, among them the RF replica biased for half the core current, a last steering step never simulated, the table deck at half its labelled finger width and a digest compared on its first 12 digits.
+     - major
+     - A case for each survivor.
+     - in ``tests/test_window.py`` the cases on repeated sweep values, the ratio run at the extremes, both ends of the grid, the sweep over every coefficient's held values and the DAC centred on the windows' span; in ``tests/test_sizing.py`` the schematic gate amplitude without wiring, the 55 fF of LO gate wiring, the 20 mV steering step, the faked steering run's last simulated bias and gate check, and the corner ``vb_rf`` at the core current; in ``tests/test_sizes.py`` the missing digest key and the last-digit digest; in ``tests/test_tables.py`` the deck's instance width and the header's finger count
+
 Misses left by the sizing for the full LO swing
 -----------------------------------------------
 
