@@ -275,12 +275,12 @@ The sizing for the full LO swing leaves three misses of its own rules and bands,
    * - Miss
      - Figure
      - Where it stands
-   * - The 2f_LO modulation into the RF pair lies above its bound of 0.9 at four CI corners. Below its threshold the quad delivers near half-wave pulses, and no bias at ss_hot_low holds both the bound and the LO-ratio target.
-     - 0.91 at tt, 0.98 at ss_hot_low, 0.903 at ss_cold_low and 0.94 at ff_hot_high, while the LO ratio meets its target at every corner
+   * - The 2f_LO modulation into the RF pair lies above its bound of 0.9 at three CI corners. Below its threshold the quad delivers near half-wave pulses, and no bias at ss_hot_low holds both the bound and the LO-ratio target.
+     - 0.91 at tt, 0.98 at ss_hot_low and 0.94 at ff_hot_high, while the LO ratio meets its target at every corner
      - printed as a miss by the sizing at each corner
    * - The table model's modulation does not follow the transient once the tail's 2f_LO amplitude passes its mean, since its linear L-section leaves out the RF pair's cut-off.
-     - 1.52 predicted against 0.91 at tt
+     - 1.58 predicted against 0.91 at tt
      - ``test_conversion_modulation_against_the_prediction``, a listed miss (xfail)
    * - The gain on the own extracted netlist lies outside the 2 dB band of the layout's prediction.
-     - 7.31 dB against 9.83 dB at tt, of which the wire resistance costs 1.20 dB
+     - 7.38 dB against 10.12 dB at tt on the layout with the RF pair of 80 um; on the earlier layout the wire resistance cost 1.20 dB of such a loss
      - one run outside CI, named in ``doc/sizing.md``

@@ -96,24 +96,24 @@ The figures below are those of the sizes record that `make size` writes.
 
 | Figure | Value |
 |---|---|
-| shmixer box | 406.64 by 335.66 um |
-| shmixer.area_um2 | 136493 |
-| shmixer_core box | 259.42 by 132.34 um |
-| shmixer_core.area_um2 | 34332 |
-| shmixer.wiring_fF | 1267.0 |
-| shmixer_core.wiring_fF | 1158.7 |
+| shmixer box | 406.64 by 337.2 um |
+| shmixer.area_um2 | 137119 |
+| shmixer_core box | 261.18 by 133.88 um |
+| shmixer_core.area_um2 | 34967 |
+| shmixer.wiring_fF | 1299.5 |
+| shmixer_core.wiring_fF | 1191.3 |
 
-The figures come from a whole `signoff run signoff/mixer.toml` on the views that `make views` built from the record of the sizing for the full LO swing. The core stays within the spirals' width, so the band and the bleeder rows add only height.
+The figures come from a whole `signoff run signoff/mixer.toml` on the views that `make views` built from the record of the sizing on the seven-temperature tables, whose RF pair is 80 um in 16 fingers. The core stays within the spirals' width, so the band and the bleeder rows add only height.
 
 The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and the quad at the prediction's bias, gives the figures below on the schematic and on the own extracted netlist of that record. The sizing predicts the peak at 2.400 GHz with its estimate of the wiring.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Peak of the current gain into the spiral | 2.39 GHz | 2.40 GHz |
-| Current gain at the peak | 1.41 | 1.32 |
-| Supply current | 1.72 mA | 1.65 mA |
+| Peak of the current gain into the spiral | 2.40 GHz | 2.39 GHz |
+| Current gain at the peak | 1.42 | 1.37 |
+| Supply current | 1.73 mA | 1.68 mA |
 
-The conversion transient at tt gives 9.39 dB on the schematic and 7.31 dB on the extracted netlist. With every wire resistor of the extracted netlist divided by 1000 it gives 8.51 dB, so the wire resistance costs 1.20 dB and the wiring's capacitance the other 0.88 dB (`doc/sizing.md`, section Predictions against ngspice).
+The conversion transient at tt gives 9.54 dB on the schematic and 7.38 dB on the extracted netlist (`doc/sizing.md`, section Predictions against ngspice, which also gives the share of the wire resistance measured on the earlier layout).
 
 ## Layout-geometry check
 

@@ -78,7 +78,7 @@ The first three rules are targets of the specification, and a miss of any target
 | `iip3_dbm` | not judged, since the sizing has no two-tone transient | |
 | `area_um2` | not judged, since the area is the layout's, which `make check-layout` and signoff measure | |
 
-Where the transients ran they judge a target, and its prediction is printed beside them. With `--no-steer` only the predictions are judged, and the targets without one are printed as not judged for that reason. A target missed by any of its figures is named on the standard error with its figure and corner. The record is still written, with the misses listed under `missed`, and `aalsize size` ends with status 1. Every reader of sizes refuses such a record, so `make` stops before the netlists, and again on the next run. A specification asking 30 dB of gain ends with "conversion gain (cg_db) 10.10 dB predicted at tt against 31 dB" (`test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`).
+Where the transients ran they judge a target, and its prediction is printed beside them. With `--no-steer` only the predictions are judged, and the targets without one are printed as not judged for that reason. A target missed by any of its figures is named on the standard error with its figure and corner. The record is still written, with the misses listed under `missed`, and `aalsize size` ends with status 1. Every reader of sizes refuses such a record, so `make` stops before the netlists, and again on the next run. A specification asking 30 dB of gain ends with "conversion gain (cg_db) 10.36 dB predicted at tt against 31 dB" (`test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`).
 
 ## Chosen sizes
 
@@ -87,48 +87,48 @@ These are the sizes that `make size` wrote for the default specification on this
 | Entry | Device | Size |
 |---|---|---|
 | quad | sg13_lv_nmos | w 4 um, l 0.13 um, 2 fingers |
-| rf | sg13_lv_nmos | w 75 um, l 0.13 um, 15 fingers |
+| rf | sg13_lv_nmos | w 80 um, l 0.13 um, 16 fingers |
 | bleeder | sg13_lv_pmos | w 400 um, l 1 um, 80 fingers |
 | load | rppd | w 1 um, l 30.68 um |
 | lo_bias | rppd | w 0.5 um, l 3.78 um |
 | rf_bias | rppd | w 0.5 um, l 3.62 um |
-| tank_cap (C_e) | cap_cmim | 22.61 um square |
+| tank_cap (C_e) | cap_cmim | 22.7 um square |
 | if_cap | cap_cmim | 22.25 um square |
 | lo_coupling | cap_cmim | 21.98 um square |
-| rf_coupling | cap_cmim | 43.18 um square |
+| rf_coupling | cap_cmim | 44.63 um square |
 | le | inductor2 | w 3.9 um, s 2.1 um, d 70.4 um, 6 turns, 5.0 nH |
 
-The quad, the RF pair, the bleeders, the load and the IF level were sized again for the full swing and came out as before, since each follows from the design current of 1.7 mA, which did not change. The full swing moved the quad's bias instead, from 0.43 to 0.71 V over the corners with the 50 ohm termination to 0.29 to 0.35 V. The LO coupling capacitor shrank from 59.42 um to 21.98 um square, and the 50 ohm terminations of w 10 um gave way to bias resistors of 2.08 kohm. The layout of this record is 0.136 mm2 against 0.144 mm2 before (`doc/shmixer.md`).
+The quad, the bleeders, the load and the IF level were sized again for the full swing and came out as before, since each follows from the design current of 1.7 mA, which did not change. The RF pair grew from 75 um in 15 fingers to 80 um in 16 when the tables gained temperatures and their logarithmic blend (finding 32). Its unit width at gm/ID 22 moved from 76.57 to 77.75 um and crossed the rounding point between 75 and 80 um, and C_e and the RF coupling capacitor followed its gate capacitance. The full swing moved the quad's bias instead, from 0.43 to 0.71 V over the corners with the 50 ohm termination to 0.29 to 0.35 V. The LO coupling capacitor shrank from 59.42 um to 21.98 um square, and the 50 ohm terminations of w 10 um gave way to bias resistors of 2.08 kohm. The layout of this record is 0.137 mm2 against 0.144 mm2 with the 50 ohm terminations (`doc/shmixer.md`).
 
 Of the three spiral candidates, only the one near 5 nH keeps the current gain of the loaded L-section near 1.44 at 2f_LO. The 7.5 nH spiral, with C_e of 18.88 um, reaches 1.93, and the 10 nH spiral is refused, since its swing at `e_p` would take the quad's drain below the table's floor of 0.04 V. The table model puts the modulation of every candidate above its bound, so the sizing takes the one nearest to it.
 
 | Corner | vb_lo (V) | vb_rf (V) | IF target (V) | vb_lo for the .ac (V) |
 |---|---|---|---|---|
-| tt | 0.3347 | 0.7482 | 0.744 | 0.6435 |
-| ss_hot_low | 0.3137 | 0.7433 | 0.6696 | 0.6597 |
-| ss_cold_low | 0.352 | 0.8533 | 0.6696 | 0.7255 |
-| ff_cold_high | 0.3015 | 0.7343 | 0.8184 | 0.6166 |
-| ff_hot_high | 0.2902 | 0.6118 | 0.8184 | 0.5402 |
+| tt | 0.3355 | 0.7479 | 0.744 | 0.644 |
+| ss_hot_low | 0.314 | 0.7424 | 0.6696 | 0.6602 |
+| ss_cold_low | 0.3535 | 0.853 | 0.6696 | 0.7255 |
+| ff_cold_high | 0.3023 | 0.7328 | 0.8184 | 0.6172 |
+| ff_hot_high | 0.2903 | 0.61 | 0.8184 | 0.5408 |
 
 The steering left every corner at the bias that draws the design current in the table model, since no corner missed the gain, ratio or current target, and at each corner above the modulation bound the ratio lay within 1 dB of its target.
 
 ## Predictions against ngspice
 
-The predictions are made at tt at the sizing's bias before steering, once for the schematic and once for the layout, whose prediction adds the wiring that the own extraction found on `e_p`, `cs_p` and the LO gate nets. `tests/test_sizing.py` runs the conversion transient and the .ac on the schematic at the same bias and holds each figure to its band, and runs the .ac on the own extracted netlist. The extracted column comes from one conversion transient and the .ac on the own extracted netlist of this build, run outside CI, since that conversion transient took about 30 minutes of wall time there, on a machine whose other cores were busy.
+The predictions are made at tt at the sizing's bias before steering, once for the schematic and once for the layout, whose prediction adds the wiring that the own extraction found on `e_p`, `cs_p` and the LO gate nets. `tests/test_sizing.py` runs the conversion transient and the .ac on the schematic at the same bias and holds each figure to its band, and runs the .ac on the own extracted netlist. The extracted column comes from one conversion transient, two LO-ratio transients and the .ac on the own extracted netlist of this build, run outside CI with the sizing's benches at tt's bias. That conversion transient took 7 minutes of wall time on one core.
 
 | Figure | Predicted, schematic | ngspice, schematic | Predicted, layout | ngspice, extracted | Band |
 |---|---|---|---|---|---|
-| Conversion gain | 10.10 dB | 9.39 dB | 9.83 dB | 7.31 dB | 2 dB |
-| Supply current | 1.974 mA | 2.042 mA | 1.686 mA | 1.699 mA | 15 percent |
-| Gain peak of the loaded L-section | 2.407 GHz | 2.39 GHz | 2.400 GHz | 2.40 GHz | 5 percent |
+| Conversion gain | 10.36 dB | 9.54 dB | 10.12 dB | 7.38 dB | 2 dB |
+| Supply current | 1.973 mA | 2.055 mA | 1.687 mA | 1.699 mA | 15 percent |
+| Gain peak of the loaded L-section | 2.417 GHz | 2.40 GHz | 2.400 GHz | 2.39 GHz | 5 percent |
 | LO amplitude on the gate | 0.601 V | 0.599 V | 0.562 V | not probed | 5 percent |
-| 2f_LO modulation into the RF pair | 1.52 | 0.91 | 1.52 | 0.94 | 0.15 |
+| 2f_LO modulation into the RF pair | 1.58 | 0.91 | 1.58 | 0.94 | 0.15 |
 
-The current, the resonance and the gate amplitude keep their bands on both netlists. The current of the layout's prediction falls with the gate amplitude, since the gate net's wiring takes 6 percent of the swing, and the extracted netlist draws what that prediction says to within 1 percent. The .ac on the extracted netlist peaks at 2.40 GHz with a current gain of 1.32 against the schematic's 1.41, and draws 1.65 mA against 1.72 mA with the LO off.
+The current, the resonance and the gate amplitude keep their bands on both netlists. The current of the layout's prediction falls with the gate amplitude, since the gate net's wiring takes 6 percent of the swing, and the extracted netlist draws what that prediction says to within 1 percent. The .ac on the extracted netlist peaks at 2.39 GHz with a current gain of 1.37 against the schematic's 1.42 at 2.40 GHz, and draws 1.68 mA against 1.73 mA with the LO off.
 
-Two figures miss their band. The gain on the extracted netlist lies 2.52 dB below the layout's prediction, against 0.71 dB on the schematic. The 2.08 dB lost between the schematic and the extracted netlist are not in the prediction, which carries only the wiring capacitance at `e_p`, `cs_p` and the LO gates and moves the gain by 0.26 dB. With every wire resistor of the extracted netlist divided by 1000 the gain rises to 8.51 dB and the current to 1.78 mA, so the wire resistance costs 1.20 dB and the wiring's capacitance the other 0.88 dB. The tank's current gain, 1.32 against 1.41, accounts for 0.53 dB of the whole. The own extraction puts 143 fF of wiring on `cs_p` against the 97 fF the sizing assumes, and 100 fF on each RF gate net, which the prediction leaves out. The test of the extracted gain is not in CI, and this miss is named in `doc/design_review.rst`. The modulation of the table model stays near 1.5 at every bias, since its linear L-section does not see the RF pair cut off once the tail's 2f_LO amplitude passes its mean. The transient compresses it to 0.91. `test_conversion_modulation_against_the_prediction` stands as a listed miss (xfail), and the steering acts on the simulated modulation.
+Two figures miss their band. The gain on the extracted netlist lies 2.74 dB below the layout's prediction, against 0.82 dB on the schematic. The 2.16 dB lost between the schematic and the extracted netlist are not in the prediction, which carries only the wiring capacitance at `e_p`, `cs_p` and the LO gates and moves the gain by 0.24 dB. On the earlier layout with the RF pair of 75 um, which lost 2.08 dB the same way, dividing every wire resistor of the extracted netlist by 1000 raised the gain from 7.31 to 8.51 dB, so the wire resistance cost 1.20 dB and the wiring's capacitance the other 0.88 dB. That division was not repeated on this layout. The tank's current gain, 1.37 against 1.42, accounts for 0.31 dB of the whole. The own extraction of the earlier layout put 143 fF of wiring on `cs_p` against the 97 fF the sizing assumes, and 100 fF on each RF gate net, which the prediction leaves out. The test of the extracted gain is not in CI, and this miss is named in `doc/design_review.rst`. The modulation of the table model stays near 1.6 at every bias, since its linear L-section does not see the RF pair cut off once the tail's 2f_LO amplitude passes its mean. The transient compresses it to 0.91. `test_conversion_modulation_against_the_prediction` stands as a listed miss (xfail), and the steering acts on the simulated modulation.
 
-The LO ratio at tt with `lo_180` at 2 degrees is -33.8 dBc on the schematic and -33.7 dBc on the extracted netlist, and with no phase error -51.2 and -44.3 dBc. With the 50 ohm termination the extracted netlist gave -24.6 and -28.8 dBc. Why the layout's unequal couplings (finding 25) now cost so much less was not examined, and the balanced routing of the LO stays the subject of its own issue.
+The LO ratio at tt with `lo_180` at 2 degrees is -33.7 dBc on the schematic and -33.5 dBc on the extracted netlist, and with no phase error -50.6 and -42.4 dBc. The f_LO and 2f_LO residues at the IF, below -136 dBc on the schematic, are -42.5 and -35.1 dBc on the extracted netlist, whose layout is not perfectly symmetric. With the 50 ohm termination the extracted netlist gave -24.6 and -28.8 dBc. Why the layout's unequal couplings (finding 25) now cost so much less was not examined, and the balanced routing of the LO stays the subject of its own issue.
 
 ## Corner figures
 
@@ -136,23 +136,23 @@ The figures come from the sizing's own transients in `make size` on this build, 
 
 | Corner | CG (dB) | IDD (mA) | Modulation | Ratio 2 deg (dBc) | Ratio 5 deg (dBc) | Le shorted, 2 deg (dBc) | vb_bleed (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 9.39 | 2.04 | 0.91 | -33.8 | -26.4 | -32.9 | 0.610 |
-| ss_hot_low | 5.84 | 1.55 | 0.98 | -33.3 | -26.5 | -31.7 | 0.506 |
-| ss_cold_low | 10.32 | 1.61 | 0.90 | -33.4 | -26.5 | not run | 0.463 |
-| ff_cold_high | 11.01 | 2.10 | 0.85 | -35.2 | -27.3 | not run | 0.773 |
-| ff_hot_high | 7.72 | 2.21 | 0.94 | -33.8 | -26.0 | not run | 0.801 |
+| tt | 9.54 | 2.06 | 0.91 | -33.7 | -26.3 | -32.9 | 0.609 |
+| ss_hot_low | 5.97 | 1.56 | 0.98 | -33.3 | -26.5 | -31.7 | 0.505 |
+| ss_cold_low | 10.49 | 1.62 | 0.90 | -33.3 | -26.4 | not run | 0.462 |
+| ff_cold_high | 11.17 | 2.11 | 0.85 | -35.0 | -27.1 | not run | 0.773 |
+| ff_hot_high | 7.85 | 2.21 | 0.94 | -33.8 | -26.0 | not run | 0.800 |
 
 | Corner | min v(e_p) (V) | min v(cs_p) (V) | IF DC (V) | RF VDS - VDSAT (mV) | Bleeder VDS - VDSAT (mV) | Quad loss at the LO peak |
 |---|---|---|---|---|---|---|
-| tt | 0.209 | 0.267 | 0.744 | 164 | 196 | 23 percent |
-| ss_hot_low | 0.240 | 0.280 | 0.670 | 113 | 139 | 17 percent |
-| ss_cold_low | 0.237 | 0.280 | 0.670 | 122 | 195 | 14 percent |
-| ff_cold_high | 0.213 | 0.268 | 0.818 | 223 | 268 | 23 percent |
-| ff_hot_high | 0.200 | 0.262 | 0.818 | 232 | 202 | 32 percent |
+| tt | 0.212 | 0.270 | 0.744 | 161 | 195 | 23 percent |
+| ss_hot_low | 0.242 | 0.282 | 0.670 | 111 | 138 | 17 percent |
+| ss_cold_low | 0.239 | 0.282 | 0.670 | 119 | 193 | 14 percent |
+| ff_cold_high | 0.215 | 0.270 | 0.818 | 223 | 266 | 23 percent |
+| ff_hot_high | 0.202 | 0.264 | 0.818 | 231 | 201 | 31 percent |
 
-The gain reaches its target of 4 dB at every corner, from 5.84 dB at ss_hot_low to 11.01 dB at ff_cold_high, against 2.45 and 2.70 dB at the hot corners with the 50 ohm termination. The LO ratio at 2 degrees meets its target of -33 dBc at every corner, and the core draws 1.55 to 2.21 mA, inside its 3.2 mA. The RF pair and the bleeders stay in saturation, and the quad loses at most 32 percent of its current at the LO peak, inside its bound of 35 percent. The servo needs `vb_bleed` from 0.46 V to 0.80 V over the corners, the range the common-mode loop must cover. At 5 degrees the ratio lies between -26.0 and -27.3 dBc at every corner, so the planted 5 degree fault still fails the row everywhere. The tank improves the ratio by 0.9 dB at tt and 1.6 dB at ss_hot_low against the Le-shorted variant.
+The gain reaches its target of 4 dB at every corner, from 5.97 dB at ss_hot_low to 11.17 dB at ff_cold_high, against 2.45 and 2.70 dB at the hot corners with the 50 ohm termination. The LO ratio at 2 degrees meets its target of -33 dBc at every corner, and the core draws 1.56 to 2.21 mA, inside its 3.2 mA. The RF pair and the bleeders stay in saturation, and the quad loses at most 31 percent of its current at the LO peak, inside its bound of 35 percent. The servo needs `vb_bleed` from 0.46 V to 0.80 V over the corners, the range the common-mode loop must cover. At 5 degrees the ratio lies between -26.0 and -27.1 dBc at every corner, so the planted 5 degree fault still fails the row everywhere. The tank improves the ratio by 0.9 dB at tt and 1.6 dB at ss_hot_low against the Le-shorted variant.
 
-The modulation bound of 0.9 is missed at four corners, by 0.013 at tt, 0.079 at ss_hot_low, 0.003 at ss_cold_low and 0.040 at ff_hot_high, and each corner prints that miss. Below its threshold the quad's current is close to half-wave pulses, whose 2f_LO share is near its mean, and the tank's current gain of 1.2 to 1.7 raises it further. Raising the bias lowers the modulation only slowly while the ratio worsens. In the window study's sweep of this core at ss_hot_low the modulation lies at or below 0.9 only up to a `vb_lo` of 0.12 V, where the gain is -2.2 dB, and stays between 0.92 and 1.01 from 0.14 to 0.46 V, while the ratio passes -33 dBc above 0.33 V. No bias there holds both the bound and the ratio target. A sizing run of this build with a fourth spiral candidate of 3.5 nH, which the sizing then chose, put ss_hot_low at 0.90 but tt and ss_cold_low at 0.95, and cost 0.7 dB of gain at tt and 1.2 dB at ss_hot_low. The bound stood for the ratio, which compresses once the tail current reverses, and the ratio meets its target at every corner with the modulation above 0.9. The bound stays the sizing's rule, and these corners stand as misses of it.
+The modulation bound of 0.9 is missed at three corners, tt, ss_hot_low and ff_hot_high, by 0.009, 0.080 and 0.039, and each of them prints that miss. ss_cold_low lies at 0.897, just inside the bound. Below its threshold the quad's current is close to half-wave pulses, whose 2f_LO share is near its mean, and the tank's current gain of 1.2 to 1.7 raises it further. Raising the bias lowers the modulation only slowly while the ratio worsens. In the window study's sweep of this core at ss_hot_low the modulation lies at or below 0.9 only up to a `vb_lo` of 0.10 V, where the gain is -3.8 dB, and stays between 0.92 and 1.02 from 0.12 to 0.46 V, while the ratio passes -33 dBc above 0.33 V. No bias there holds both the bound and the ratio target. A sizing run with the earlier RF pair of 75 um and a fourth spiral candidate of 3.5 nH, which the sizing then chose, put ss_hot_low at 0.90 but tt and ss_cold_low at 0.95, and cost 0.7 dB of gain at tt and 1.2 dB at ss_hot_low. The bound stood for the ratio, which compresses once the tail current reverses, and the ratio meets its target at every corner with the modulation above 0.9. The bound stays the sizing's rule, and these corners stand as misses of it.
 
 ## Held-code window
 
@@ -177,21 +177,21 @@ The coefficient is the one whose narrowest window is widest, with the sum of the
 
 | Coefficient (mV/K) | tt | ss | ff |
 |---|---|---|---|
-| 0 | 0.193 to 0.301 V (108 mV) | 0.238 to 0.329 V (91 mV) | 0.134 to 0.268 V (134 mV) |
-| -0.3 | 0.222 to 0.331 V (109 mV) | 0.268 to 0.348 V (80 mV) | 0.163 to 0.298 V (135 mV) |
-| -0.6 | 0.252 to 0.311 V (59 mV) | 0.297 to 0.328 V (31 mV) | 0.193 to 0.285 V (92 mV) |
+| 0 | 0.190 to 0.299 V (109 mV) | 0.235 to 0.327 V (92 mV) | 0.132 to 0.266 V (134 mV) |
+| -0.3 | 0.219 to 0.326 V (107 mV) | 0.265 to 0.344 V (79 mV) | 0.161 to 0.295 V (134 mV) |
+| -0.6 | 0.249 to 0.306 V (57 mV) | 0.294 to 0.324 V (30 mV) | 0.190 to 0.279 V (89 mV) |
 
-The study chose 0 mV/K, whose narrowest window, that of ss, is 91 mV wide against 80 mV at -0.3 mV/K. With the full LO swing the core's current at a fixed `vb_lo` changes little with temperature, so `vb_lo` itself should not move with it. The bias cell's generator must therefore hold `vb_lo` constant over temperature, unlike a diode replica on a constant-gm current, which moves by about -0.8 mV/K.
+The study chose 0 mV/K, whose narrowest window, that of ss, is 92 mV wide against 79 mV at -0.3 mV/K. With the full LO swing the core's current at a fixed `vb_lo` changes little with temperature, so `vb_lo` itself should not move with it. The bias cell's generator must therefore hold `vb_lo` constant over temperature, unlike a diode replica on a constant-gm current, which moves by about -0.8 mV/K.
 
 A production test at 27 C and 1.2 V sees the supply current and the IF amplitude of the test tone. Inside each window at 0 mV/K they lie as below, from the study's conversion transients at 27 C. The core current is that of the core alone, without the bias cell.
 
 | Process | Window at 27 C (V) | Centre (V) | DAC code at the centre | Core current at the edges (mA) | IF amplitude at the edges (mV) |
 |---|---|---|---|---|---|
-| tt | 0.193 to 0.301 | 0.2470 | 8 | 0.963 to 1.760 | 40.3 to 56.1 |
-| ss | 0.238 to 0.329 | 0.2835 | 13 | 0.911 to 1.549 | 41.6 to 56.8 |
-| ff | 0.134 to 0.268 | 0.2010 | 2 | 0.941 to 1.955 | 39.4 to 57.6 |
+| tt | 0.190 to 0.299 | 0.2445 | 8 | 0.946 to 1.749 | 40.3 to 56.9 |
+| ss | 0.235 to 0.327 | 0.2810 | 13 | 0.894 to 1.535 | 41.6 to 57.5 |
+| ff | 0.132 to 0.266 | 0.1990 | 2 | 0.931 to 1.944 | 39.5 to 58.4 |
 
-The three processes' current windows overlap, from 0.96 to 1.55 mA, while their `vb_lo` windows are offset by about 40 mV from one another, so for these three processes a calibration that aims the 27 C core current between 0.96 and 1.55 mA lands inside the window without knowing the process. The sf and fs processes were not studied.
+The three processes' current windows overlap, from 0.95 to 1.54 mA, while their `vb_lo` windows are offset by about 40 mV from one another, so for these three processes a calibration that aims the 27 C core current between 0.95 and 1.54 mA lands inside the window without knowing the process. The sf and fs processes were not studied.
 
 ### DAC range
 
@@ -199,14 +199,14 @@ The DAC adds uniform steps of `vb_lo` (finding 22). The study takes the smallest
 
 | Figure | Value |
 |---|---|
-| Code 0 | 0.1849 V |
-| Step | 7.6 mV |
-| Code 15 | 0.2989 V |
+| Code 0 | 0.1837 V |
+| Step | 7.5 mV |
+| Code 15 | 0.2963 V |
 | Codes inside the tt window | 2 to 15 |
 | Codes inside the ss window | 8 to 15 |
 | Codes inside the ff window | 0 to 10 |
 
-The code nearest each centre is 8 at tt (0.2457 V), 13 at ss (0.2837 V) and 2 at ff (0.2001 V). At about 7.4 mA/V of core current against `vb_lo` a step moves the current by about 56 uA, 3 to 6 percent of it, against the trim_dac_step row's 0.5 percent.
+The code nearest each centre is 8 at tt (0.2437 V), 13 at ss (0.2812 V) and 2 at ff (0.1987 V). At about 7.4 mA/V of core current against `vb_lo` a step moves the current by about 56 uA, 3 to 6 percent of it, against the trim_dac_step row's 0.5 percent.
 
 ### Held-code transients in CI
 
@@ -214,17 +214,17 @@ The code nearest each centre is 8 at tt (0.2457 V), 13 at ss (0.2837 V) and 2 at
 
 | Process | Extreme | CG (dB) | Core current (mA) | Ratio 2 deg (dBc) | Modulation |
 |---|---|---|---|---|---|
-| tt | tt_cold_low | 8.05 | 1.154 | -35.9 | 0.94 |
-| tt | tt_cold_high | 9.01 | 1.155 | -36.2 | 0.94 |
-| tt | tt_hot_low | 5.36 | 1.505 | -34.1 | 0.98 |
-| tt | tt_hot_high | 6.59 | 1.504 | -35.0 | 0.98 |
-| ss | ss_cold_low | 8.50 | 1.067 | -35.3 | 0.96 |
-| ss | ss_cold_high | 9.37 | 1.067 | -36.0 | 0.96 |
-| ss | ss_hot_low | 5.25 | 1.354 | -33.9 | 0.99 |
-| ss | ss_hot_high | 6.44 | 1.355 | -34.9 | 0.99 |
-| ff | ff_cold_low | 8.19 | 1.222 | -36.7 | 0.91 |
-| ff | ff_cold_high | 9.16 | 1.223 | -36.7 | 0.91 |
-| ff | ff_hot_low | 5.62 | 1.579 | -34.6 | 0.96 |
-| ff | ff_hot_high | 6.83 | 1.580 | -35.2 | 0.96 |
+| tt | tt_cold_low | 8.11 | 1.138 | -35.8 | 0.94 |
+| tt | tt_cold_high | 9.10 | 1.138 | -36.1 | 0.94 |
+| tt | tt_hot_low | 5.42 | 1.491 | -34.1 | 0.98 |
+| tt | tt_hot_high | 6.67 | 1.491 | -35.0 | 0.98 |
+| ss | ss_cold_low | 8.56 | 1.051 | -35.3 | 0.96 |
+| ss | ss_cold_high | 9.47 | 1.051 | -36.0 | 0.96 |
+| ss | ss_hot_low | 5.32 | 1.341 | -33.9 | 0.99 |
+| ss | ss_hot_high | 6.52 | 1.341 | -35.0 | 0.99 |
+| ff | ff_cold_low | 8.26 | 1.209 | -36.5 | 0.90 |
+| ff | ff_cold_high | 9.25 | 1.209 | -36.5 | 0.90 |
+| ff | ff_hot_low | 5.68 | 1.569 | -34.6 | 0.96 |
+| ff | ff_hot_high | 6.91 | 1.569 | -35.2 | 0.96 |
 
-Every target holds at every extreme, with at least 1.25 dB of gain and 0.85 dB of ratio to spare against the targets. The f_LO and 2f_LO residues at the IF lie below -130 dBc on the schematic, which has no mismatch. The modulation lies above its bound of 0.9 at every extreme, as at the CI corners.
+Every target holds at every extreme, with at least 1.32 dB of gain and 0.85 dB of ratio to spare against the targets. The f_LO and 2f_LO residues at the IF lie below -130 dBc on the schematic, which has no mismatch. The modulation lies above its bound of 0.9 at every extreme, as at three of the CI corners.
