@@ -84,7 +84,7 @@ def main(argv=None):
             return 2
     elif args.command == "size":
         from aalsize import corners, ngspice, tables as transistor_tables
-        from aalsize.mixer import benches, size as sizing
+        from aalsize.mixer import benches, goals, size as sizing
         from aalsize.mixer.sizes import SizesError
         from aalsize.measure.spectrum import SpectrumError
         try:
@@ -94,7 +94,7 @@ def main(argv=None):
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
         print(sizing.summary(report, path))
-        missed = [miss for row in report["judged"] for miss in row["misses"]]
+        missed = goals.missed(report["judged"])
         if missed:
             print(f"aalsize: {path} misses its targets: {'; '.join(missed)}", file=sys.stderr)
             return 1

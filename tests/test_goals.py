@@ -154,3 +154,20 @@ def test_make_stops_before_drawing_a_missed_target(tmp_path):
         assert done.returncode != 0 and "conversion gain (cg_db)" in done.stderr, attempt
         assert (folder / "build" / "sizes" / "shmixer.json").is_file()
         assert not (folder / "build" / "netlist").exists()
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.95), (0.95, 0.7)])
+def test_worst_corner_in_both_orders(first, second):
+    results = {"a": {"modulation": first}, "b": {"modulation": second}}
+    assert goals.worst(results, "modulation") == (("a", first) if first > second else ("b", second))
+    assert goals.worst(results, "modulation", greatest=False) == (("a", first) if first < second else ("b", second))
+
+
+def test_worst_of_nothing_or_a_missing_figure_fails():
+    with pytest.raises(goals.SizingError):
+        goals.worst({}, "modulation")
+    with pytest.raises(goals.SizingError, match="has no figure"):
+        goals.worst({"a": {"modulation": 0.8}, "b": {}}, "modulation")
+    for value in (math.nan, math.inf, True, "0.8"):
+        with pytest.raises(goals.SizingError, match="has no figure"):
+            goals.worst({"a": {"modulation": value}}, "modulation")

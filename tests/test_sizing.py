@@ -215,22 +215,6 @@ def test_rules_break_just_past_each_limit(change, words):
     assert len(broken) == 1 and words in broken[0]
 
 
-@pytest.mark.parametrize("first, second", [(0.7, 0.95), (0.95, 0.7)])
-def test_worst_corner_in_both_orders(first, second):
-    results = {"a": {"modulation": first}, "b": {"modulation": second}}
-    assert size.worst(results, "modulation") == (("a", first) if first > second else ("b", second))
-    assert size.worst(results, "modulation", greatest=False) == (("a", first) if first < second else ("b", second))
-
-
-def test_worst_of_nothing_or_a_missing_figure_fails():
-    with pytest.raises(size.SizingError):
-        size.worst({}, "modulation")
-    with pytest.raises(size.SizingError, match="has no figure"):
-        size.worst({"a": {"modulation": 0.8}, "b": {}}, "modulation")
-    with pytest.raises(size.SizingError, match="has no figure"):
-        size.worst({"a": {"modulation": math.nan}}, "modulation")
-
-
 def test_targets_need_their_rows(spec):
     assert goals.target(spec, "lo_ratio_dbc") == -33.0
     assert goals.target(spec, "idd_ma") == pytest.approx(3.6)

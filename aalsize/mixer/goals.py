@@ -14,6 +14,10 @@ class SizingError(ValueError):
     pass
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def target(spec, name):
     """The limit of a row moved inward by the margin that the sizing aims for."""
     try:
@@ -41,7 +45,7 @@ def failures(found, limits):
     broken = []
     for key, name, side in JUDGED:
         value = found.get(key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        if not _number(value):
             broken.append(f"{key} is missing")
         elif (value < limits[name]) if side == "min" else (value > limits[name]):
             broken.append(f"{key} {value:.2f} against {limits[name]:g}")
@@ -61,24 +65,24 @@ LABELS = {"cg_db": ("conversion gain", "dB"), "idd_ma": ("core current", "mA"), 
           "iip3_dbm": ("IIP3", "dBm"), "area_um2": ("area", "um2")}
 
 
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def _beyond(value, limit, side):
     return value < limit if side == "min" else value > limit
 
 
-def _worst(runs, key, side):
-    """(value, run name) of the worst figure under key, or SizingError naming a run without it."""
-    found = None
-    for name, figures in runs.items():
-        value = figures.get(key)
-        if not _number(value):
-            raise SizingError(f"{name} has no figure {key}")
-        if found is None or _beyond(value, found[0], side):
-            found = (float(value), name)
-    return found
+def worst(results, key, greatest=True):
+    """The corner name and value with the greatest (or least) figure under key."""
+    if not results:
+        raise SizingError("no corner to pick from")
+    for name, found in results.items():
+        if not _number(found.get(key)):
+            raise SizingError(f"corner {name} has no figure {key}")
+    name = (max if greatest else min)(results, key=lambda corner: results[corner][key])
+    return name, results[name][key]
+
+
+def missed(rows):
+    """Every miss of the judged rows, in words."""
+    return [miss for row in rows for miss in row["misses"]]
 
 
 def judge(spec, report):
@@ -99,10 +103,10 @@ def judge(spec, report):
             if not _number(value):
                 raise SizingError(f"the prediction has no figure {PREDICTED[name]}")
             row["predicted"] = (float(value), "tt")
-        if name in FIGURES and simulated:
-            row["steered"] = _worst(simulated, FIGURES[name], side)
-        if name in FIGURES and extremes:
-            row["held"] = _worst(extremes, FIGURES[name], side)
+        for kind, runs in (("steered", simulated), ("held", extremes)):
+            if name in FIGURES and runs:
+                where, value = worst(runs, FIGURES[name], greatest=side == "max")
+                row[kind] = (float(value), where)
         # the transients, where they ran, judge in place of the table model's prediction
         judged = ("steered", "held") if row["steered"] else KINDS
         for kind in judged:

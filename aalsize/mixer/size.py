@@ -13,7 +13,8 @@ from scipy.optimize import brentq
 
 from aalsize import corners as corner_rows, spiral, tables
 from aalsize.mixer import benches, core, sizes as record, window
-from aalsize.mixer.goals import BIAS_CELL_ROOM, IF_SHARE, SizingError, failures, held_goals, judge, targets
+from aalsize.mixer.goals import (BIAS_CELL_ROOM, IF_SHARE, SizingError, failures, held_goals, judge, missed,
+                                 targets)
 from aalsize.spec import ROOT
 
 FOLDER = ROOT / "build" / "sizes"
@@ -530,17 +531,6 @@ def steering(found, targets):
     return 0.0
 
 
-def worst(results, key, greatest=True):
-    """The corner name and value with the greatest (or least) figure under key."""
-    if not results:
-        raise SizingError("no corner to pick from")
-    for name, found in results.items():
-        if key not in found or not isinstance(found[key], (int, float)) or math.isnan(found[key]):
-            raise SizingError(f"corner {name} has no figure {key}")
-    name = (max if greatest else min)(results, key=lambda corner: results[corner][key])
-    return name, results[name][key]
-
-
 def _evaluate(job):
     spec, corner, bias, folder, netlists, tables_folder = job
     folder = Path(folder)
@@ -636,9 +626,8 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
         report["gate_amplitude"] = gate_check(report["prediction"]["schematic_gate_amplitude_v"],
                                               results["tt"]["gate_amplitude_v"])
     report["judged"] = judge(spec, report)
-    missed = [miss for row in report["judged"] for miss in row["misses"]]
     record.write(devices, path, spec, generator=f"aalsize size from {spec['identity']['path']}",
-                 extra={"missed": missed, "report": report})
+                 extra={"missed": missed(report["judged"]), "report": report})
     return path, report
 
 
