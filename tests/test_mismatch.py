@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from aalsize import mismatch
+from aalsize import corners, mismatch
 from aalsize.corners import PROCESSES
 
 SEED = 7
@@ -119,3 +119,53 @@ def test_a_run_whose_log_lacks_a_current_fails(tmp_path):
     assert deck.count("print ids_m2_after\n") == 1
     with pytest.raises(mismatch.MismatchError, match="ids_m2_after is missing"):
         mismatch.currents(deck.replace("print ids_m2_after\n", ""), tmp_path)
+
+
+def test_libraries_of_a_seeded_deck_name_every_mismatch_section():
+    corner = corners.Corner("ss_hot_low", "ss", 1.08, 125.0, "wcs", "wcs")
+    assert mismatch.libraries(corner) == [".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_wcs",
+                                          ".lib cornerCAP.lib cap_wcs"]
+    assert mismatch.libraries(corner, 3) == [".lib cornerMOSlv.lib mos_ss_mismatch",
+                                             ".lib cornerRES.lib res_wcs_mismatch",
+                                             ".lib cornerCAP.lib cap_wcs_mismatch", ".option seed=3"]
+    assert mismatch.libraries(corner, 3, passives=False)[1:] == [".lib cornerRES.lib res_wcs",
+                                                                 ".lib cornerCAP.lib cap_wcs", ".option seed=3"]
+
+
+def test_every_passive_mismatch_section_is_in_the_kit():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    for passive in corners.PASSIVES:
+        corner = corners.Corner("x", "tt", 1.2, 27.0, passive, passive)
+        for line in mismatch.libraries(corner, 1)[1:3]:
+            _, name, section = line.split()
+            assert section in [row.split()[1] for row in (kit / name).read_text().splitlines()
+                               if row.upper().startswith(".LIB ")]
+
+
+def test_spread_of_the_samples_against_a_hand_count():
+    found = mismatch.spread({1: -35.0, 2: -29.5, 3: -31.0, 4: -33.5}, limit=-30.0, target=-33.0)
+    assert (found["worst"], found["seed"]) == (-29.5, 2)
+    assert found["mean"] == pytest.approx(-32.25) and found["sigma"] == pytest.approx(2.1360009)
+    assert (found["beyond_limit"], found["beyond_target"], found["count"]) == (1, 2, 4)
+
+
+@pytest.mark.parametrize("values, seed", [({1: -31.0, 2: -30.0}, 2), ({1: -30.0, 2: -31.0}, 1)])
+def test_spread_picks_the_greatest_in_either_order(values, seed):
+    assert mismatch.spread(values, -30.0, -33.0)["seed"] == seed
+
+
+@pytest.mark.parametrize("values, seed", [({1: -6.0, 2: -5.0}, 1), ({1: -5.0, 2: -6.0}, 2)])
+def test_spread_of_a_minimum_row_picks_the_least_in_either_order(values, seed):
+    found = mismatch.spread(values, limit=-5.5, target=-4.0, greatest=False)
+    assert found["seed"] == seed and found["beyond_limit"] == 1 and found["beyond_target"] == 2
+
+
+def test_spread_counts_a_sample_just_past_the_limit_and_not_one_on_it():
+    found = mismatch.spread({1: -30.0, 2: -29.99, 3: -33.0}, limit=-30.0, target=-33.0)
+    assert (found["beyond_limit"], found["beyond_target"]) == (1, 2)
+
+
+@pytest.mark.parametrize("values", [{}, None, {1: float("nan")}, {1: -31.0, 2: None}, {1: "low"}, {1: True}])
+def test_spread_refuses_missing_or_garbled_samples(values):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.spread(values, -30.0, -33.0)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from aalsize import ngspice, spec as specification, spiral
+from aalsize import mismatch, ngspice, spec as specification, spiral
 from aalsize.measure import spectrum
 from aalsize.mixer import core
 from aalsize.netlist import render
@@ -162,12 +162,14 @@ def _saves(devices, headroom=True):
 HEADROOM_DEVICES = (("XM1_1", "sg13_lv_nmos"), ("XM5_1", "sg13_lv_nmos"), ("XMB1_1", "sg13_lv_pmos"))
 
 
-def _tran(spec, corner, bias, folder, netlists, rf_on, error_degrees, stop, shorted=False, kit=ngspice.KIT):
+def _tran(spec, corner, bias, folder, netlists, rf_on, error_degrees, stop, shorted=False, seed=None, passives=True,
+          kit=ngspice.KIT):
     stimulus = plan(spec)
     if shorted and netlists.shorted is None:
         raise BenchError("these netlists have no Le-shorted variant")
     includes = (netlists.cells[0], netlists.shorted) if shorted else netlists.cells
     deck = render("benches/mixer_tran.spice.j2", title="conversion" if rf_on else "LO ratio", corner=corner,
+                  libraries=mismatch.libraries(corner, seed, passives),
                   model=netlists.model, includes=includes, cell="shmixer_le_shorted" if shorted else "shmixer", lo_phases=lo_phases(error_degrees),
                   lo_emf=f"{stimulus.lo_emf:.6g}", f_lo=f"{stimulus.f_lo:.10g}", f_rf=f"{stimulus.f_rf:.10g}",
                   source_ohm=stimulus.source_ohm, load_ohm=stimulus.load_ohm,
@@ -187,11 +189,12 @@ def _tran(spec, corner, bias, folder, netlists, rf_on, error_degrees, stop, shor
     return np.abs(trace("time")), trace, stimulus
 
 
-def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
+def conv(spec, corner, bias, folder, netlists, seed=None, passives=True, kit=ngspice.KIT):
     """Conversion transient: gain, supply current, IF level, residues, node minima, and the headroom of a
-    schematic view."""
+    schematic view. A seed draws that mismatch sample, of the passives too unless passives is False."""
     settle, span = plan(spec).conversion_times()
-    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, True, 0.0, settle + span, kit=kit)
+    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, True, 0.0, settle + span, seed=seed,
+                                  passives=passives, kit=kit)
     start, stop = settle, settle + span
     window = time >= start
     differential = trace("v(if_p)") - trace("v(if_n)")
@@ -234,11 +237,13 @@ def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
     return found
 
 
-def ratio(spec, corner, bias, folder, netlists, error_degrees, shorted=False, kit=ngspice.KIT):
-    """f_LO over 2f_LO in v(cs_p) - v(cs_n) in dBc, RF off, lo_180 moved by error_degrees."""
+def ratio(spec, corner, bias, folder, netlists, error_degrees, shorted=False, seed=None, passives=True,
+          kit=ngspice.KIT):
+    """f_LO over 2f_LO in v(cs_p) - v(cs_n) in dBc, RF off, lo_180 moved by error_degrees, with the mismatch
+    sample of a seed if one is given."""
     settle, span = plan(spec).ratio_times()
     time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, False, error_degrees, settle + span,
-                                  shorted=shorted, kit=kit)
+                                  shorted=shorted, seed=seed, passives=passives, kit=kit)
     common = trace("v(xdut.cs_p)") - trace("v(xdut.cs_n)")
     first, second = spectrum.tones(time, common, (stimulus.f_lo, 2 * stimulus.f_lo), settle, settle + span)
     return 20 * math.log10(abs(first) / abs(second))

@@ -1,7 +1,7 @@
 * {{ title }} of shmixer at {{ corner.name }}, written by aalsize.mixer.benches
-.lib cornerMOSlv.lib mos_{{ corner.process }}
-.lib cornerRES.lib res_{{ corner.res }}
-.lib cornerCAP.lib cap_{{ corner.cap }}
+{% for line in libraries %}
+{{ line }}
+{% endfor %}
 .include {{ model }}
 {% for path in includes %}
 .include {{ path }}
