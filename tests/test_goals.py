@@ -26,9 +26,16 @@ def figures(**changes):
     return {**found, **changes}
 
 
-def report(simulated=None, held=None, **prediction):
+def report(simulated=None, held=None, twotone=None, spreads=None, **prediction):
     return {"prediction": {"schematic_cg_db": 9.0, "schematic_idd_ma": 2.0, **prediction},
-            "simulated": simulated, "held": held}
+            "simulated": simulated, "held": held, "steered": simulated is not None,
+            "twotone": twotone if twotone is not None else {"error": "no study"},
+            "mismatch": {"spreads": spreads} if spreads is not None else {"error": "no study"}}
+
+
+def spreads(**worst):
+    found = {"ratio_either": -33.0, "flo_if": -40.0, "f2lo_if": -40.0, **worst}
+    return {key: {"worst": value, "seed": 7} for key, value in found.items()}
 
 
 def by_target(rows):
@@ -41,8 +48,9 @@ def test_default_sizing_meets_every_target_it_judges(spec):
     built = json.loads(BUILT.read_text())
     rows = by_target(built["report"]["judged"])
     assert built["missed"] == []
-    assert {name for name, row in rows.items() if row["verdict"] == "met"} == set(LIMITS)
-    assert rows["iip3_dbm"]["verdict"] == rows["area_um2"]["verdict"] == "not judged"
+    assert {name for name, row in rows.items() if row["verdict"] == "met"} == {*LIMITS, "iip3_dbm", *goals.SAMPLED}
+    assert rows["area_um2"]["verdict"] == "not judged"
+    assert rows["iip3_dbm"]["limit"] == -5.0 and rows["lo_ratio_dbc_mc"]["limit"] == -31.0
     assert rows["cg_db"]["limit"] == 4.0 and rows["idd_ma"]["limit"] == pytest.approx(3.2)
     # the worst steered gain is the least over the corners the record holds
     least = min(built["report"]["simulated"].items(), key=lambda item: item[1]["cg_db"])
@@ -171,3 +179,52 @@ def test_worst_of_nothing_or_a_missing_figure_fails():
     for value in (math.nan, math.inf, True, "0.8"):
         with pytest.raises(goals.SizingError, match="has no figure"):
             goals.worst({"a": {"modulation": value}}, "modulation")
+
+
+@pytest.mark.parametrize("first, second", [(-4.0, -5.0), (-5.0, -4.0)])
+def test_iip3_takes_the_least_held_corner_and_holds_at_its_target(spec, first, second):
+    twotone = {"corners": {"tt": {"iip3_dbm": first}, "ss_cold_low": {"iip3_dbm": second}}}
+    row = by_target(goals.judge(spec, report({"tt": figures()}, twotone=twotone)))["iip3_dbm"]
+    assert row["held"] == (-5.0, "tt" if first == -5.0 else "ss_cold_low") and row["verdict"] == "met"
+
+
+def test_iip3_just_past_its_target_misses(spec):
+    twotone = {"corners": {"tt": {"iip3_dbm": -3.0}, "ff_hot_high": {"iip3_dbm": -5.001}}}
+    row = by_target(goals.judge(spec, report({"tt": figures()}, twotone=twotone)))["iip3_dbm"]
+    assert row["verdict"] == "missed" and "IIP3 (iip3_dbm) -5.00 dBm held at ff_hot_high" in row["misses"][0]
+
+
+def test_iip3_without_its_runs_is_not_judged_with_the_reason(spec):
+    row = by_target(goals.judge(spec, report({"tt": figures()})))["iip3_dbm"]
+    assert row["verdict"] == "not judged" and row["reason"] == "not run: no study"
+    row = by_target(goals.judge(spec, report()))["iip3_dbm"]
+    assert row["verdict"] == "not judged" and "--no-steer" in row["reason"]
+
+
+@pytest.mark.parametrize("name, key", [("lo_ratio_dbc_mc", "ratio_either"), ("flo_if_dbc_mc", "flo_if"),
+                                       ("f2lo_if_dbc_mc", "f2lo_if")])
+def test_a_mismatch_row_holds_at_its_spare_and_misses_just_past_it(spec, name, key):
+    at = by_target(goals.judge(spec, report({"tt": figures()}, spreads=spreads(**{key: -31.0}))))[name]
+    assert at["verdict"] == "met" and at["sample"] == (-31.0, "seed 7")
+    past = by_target(goals.judge(spec, report({"tt": figures()}, spreads=spreads(**{key: -30.999}))))[name]
+    assert past["verdict"] == "missed" and "sample at seed 7 against -31 dBc" in past["misses"][0]
+
+
+def test_mismatch_rows_without_their_runs_are_not_judged_and_a_garbled_spread_fails(spec):
+    row = by_target(goals.judge(spec, report({"tt": figures()})))["lo_ratio_dbc_mc"]
+    assert row["verdict"] == "not judged" and row["reason"] == "not run: no study"
+    broken = spreads()
+    broken["flo_if"]["worst"] = math.nan
+    with pytest.raises(goals.SizingError, match="no worst sample of flo_if"):
+        goals.judge(spec, report({"tt": figures()}, spreads=broken))
+    del broken["flo_if"]
+    with pytest.raises(goals.SizingError, match="no worst sample of flo_if"):
+        goals.judge(spec, report({"tt": figures()}, spreads=broken))
+
+
+def test_the_mismatch_bound_keeps_the_spare_on_the_side_of_the_row(spec):
+    assert goals.mismatch_bound(spec, "lo_ratio_dbc") == -31.0
+    assert goals.mismatch_bound(spec, "cg_db") == 4.0
+    assert goals.limit(spec, "iip3_dbm") == -6.0
+    with pytest.raises(goals.SizingError, match="targets.nf_dsb_db"):
+        goals.limit(spec, "nf_dsb_db")

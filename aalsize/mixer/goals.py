@@ -5,6 +5,8 @@ import math
 BIAS_CELL_ROOM = 0.4
 # the IF DC level as a share of the supply, the common-mode loop's reference
 IF_SHARE = 0.62
+# the worst of the mismatch samples meets the row's limit with this much to spare
+MISMATCH_SPARE = 1.0
 # the figures judged at each held-code extreme and the side of their target
 JUDGED = (("cg_db", "cg", "min"), ("idd_ma", "current", "max"), ("ratio_2deg_dbc", "ratio", "max"),
           ("flo_if_dbc", "residue", "max"), ("f2lo_if_dbc", "residue", "max"))
@@ -27,6 +29,21 @@ def target(spec, name):
         return float(row["min"]) + float(row["margin"])
     except (KeyError, TypeError, ValueError):
         raise SizingError(f"the specification has no targets.{name} with a limit and a margin") from None
+
+
+def limit(spec, name):
+    """The limit of a row as the specification gives it, without the sizing's margin."""
+    try:
+        row = spec["targets"][name]
+        return float(row["max"] if "max" in row else row["min"])
+    except (KeyError, TypeError, ValueError):
+        raise SizingError(f"the specification has no targets.{name} with a limit") from None
+
+
+def mismatch_bound(spec, name):
+    """The limit of a row moved inward by the spare that the worst mismatch sample keeps."""
+    side = -1.0 if "max" in spec["targets"][name] else 1.0
+    return limit(spec, name) + side * MISMATCH_SPARE
 
 
 def targets(spec):
@@ -57,12 +74,19 @@ def failures(found, limits):
 FIGURES = {"cg_db": "cg_db", "idd_ma": "idd_ma", "lo_ratio_dbc": "ratio_2deg_dbc", "flo_if_dbc": "flo_if_dbc",
            "f2lo_if_dbc": "f2lo_if_dbc"}
 PREDICTED = {"cg_db": "schematic_cg_db", "idd_ma": "schematic_idd_ma"}
-NOT_JUDGED = {"iip3_dbm": "the sizing has no two-tone transient",
-              "area_um2": "the area is the layout's, which make check-layout and signoff measure"}
-KINDS = ("predicted", "steered", "held")
+# IIP3 is judged at each CI corner with its process's held code
+HELD_ONLY = {"iip3_dbm": "iip3_dbm"}
+# the rows over mismatch samples at tt with the held code, their spec row and the spread that judges them
+SAMPLED = {"lo_ratio_dbc_mc": ("lo_ratio_dbc", "ratio_either"), "flo_if_dbc_mc": ("flo_if_dbc", "flo_if"),
+           "f2lo_if_dbc_mc": ("f2lo_if_dbc", "f2lo_if")}
+NOT_JUDGED = {"area_um2": "the area is the layout's, which make check-layout and signoff measure"}
+KINDS = ("predicted", "steered", "held", "sample")
 LABELS = {"cg_db": ("conversion gain", "dB"), "idd_ma": ("core current", "mA"), "lo_ratio_dbc": ("LO ratio", "dBc"),
           "flo_if_dbc": ("f_LO at the IF", "dBc"), "f2lo_if_dbc": ("2f_LO at the IF", "dBc"),
-          "iip3_dbm": ("IIP3", "dBm"), "area_um2": ("area", "um2")}
+          "iip3_dbm": ("IIP3", "dBm"), "area_um2": ("area", "um2"),
+          "lo_ratio_dbc_mc": ("LO ratio over mismatch, either sign", "dBc"),
+          "flo_if_dbc_mc": ("f_LO at the IF over mismatch", "dBc"),
+          "f2lo_if_dbc_mc": ("2f_LO at the IF over mismatch", "dBc")}
 
 
 def _beyond(value, limit, side):
@@ -85,19 +109,44 @@ def missed(rows):
     return [miss for row in rows for miss in row["misses"]]
 
 
+def _row(name, side, limit, reason=None):
+    return {"target": name, "side": side, "limit": limit, "misses": [], "reason": reason, **dict.fromkeys(KINDS)}
+
+
+def _verdict(row, judged):
+    label, unit = LABELS[row["target"]]
+    for kind in judged:
+        if row[kind] is not None and _beyond(row[kind][0], row["limit"], row["side"]):
+            row["misses"].append(f"{label} ({row['target']}) {row[kind][0]:.2f} {unit} {kind} at {row[kind][1]} "
+                                 f"against {row['limit']:g} {unit}")
+    row["verdict"] = "missed" if row["misses"] else "not judged" if row["reason"] else "met"
+    return row
+
+
+def _not_run(report, key):
+    """Why a run of the report under key gives no figures, or None where it ran."""
+    if not report.get("steered", report.get("simulated") is not None):
+        return "the sizing ran no transients (--no-steer)"
+    found = report.get(key)
+    if found is None:
+        return f"the sizing's {key} runs are missing from the report"
+    if "error" in found:
+        return f"not run: {found['error']}"
+    return None
+
+
 def judge(spec, report):
-    """Every target of the specification against the sizing's prediction at tt, its worst steered corner and its
-    worst held-code extreme, as rows with a verdict of met, missed or not judged. The prediction is judged only
-    where no transient ran."""
+    """Every target of the specification against the sizing's prediction at tt, its worst steered corner, its
+    worst held-code extreme and its worst mismatch sample, as rows with a verdict of met, missed or not judged.
+    The prediction is judged only where no transient ran."""
     simulated = report.get("simulated") or {}
     extremes = {name: figures for entry in (report.get("held") or {}).get("processes", {}).values()
                 for name, figures in entry["corners"].items()}
     rows = []
-    for name in (*FIGURES, *NOT_JUDGED):
+    for name in (*FIGURES, *HELD_ONLY, *NOT_JUDGED):
         side = "max" if "max" in spec["targets"][name] else "min"
         limit = targets(spec)["current"] if name == "idd_ma" else target(spec, name)
-        row = {"target": name, "side": side, "limit": limit, "misses": [], "reason": NOT_JUDGED.get(name),
-               **dict.fromkeys(KINDS)}
+        row = _row(name, side, limit, NOT_JUDGED.get(name))
         if name in PREDICTED:
             value = report["prediction"].get(PREDICTED[name])
             if not _number(value):
@@ -107,15 +156,22 @@ def judge(spec, report):
             if name in FIGURES and runs:
                 where, value = worst(runs, FIGURES[name], greatest=side == "max")
                 row[kind] = (float(value), where)
-        # the transients, where they ran, judge in place of the table model's prediction
-        judged = ("steered", "held") if row["steered"] else KINDS
-        for kind in judged:
-            if row[kind] is not None and _beyond(row[kind][0], limit, side):
-                label, unit = LABELS[name]
-                row["misses"].append(f"{label} ({name}) {row[kind][0]:.2f} {unit} {kind} at {row[kind][1]} "
-                                     f"against {limit:g} {unit}")
+        if name in HELD_ONLY:
+            row["reason"] = _not_run(report, "twotone")
+            if row["reason"] is None:
+                where, value = worst(report["twotone"]["corners"], HELD_ONLY[name], greatest=side == "max")
+                row["held"] = (float(value), where)
         if row["reason"] is None and all(row[kind] is None for kind in KINDS):
             row["reason"] = "the sizing ran no transients (--no-steer)"
-        row["verdict"] = "missed" if row["misses"] else "not judged" if row["reason"] else "met"
-        rows.append(row)
+        # the transients, where they ran, judge in place of the table model's prediction
+        rows.append(_verdict(row, ("steered", "held") if row["steered"] else KINDS))
+    for name, (source, key) in SAMPLED.items():
+        side = "max" if "max" in spec["targets"][source] else "min"
+        row = _row(name, side, mismatch_bound(spec, source), _not_run(report, "mismatch"))
+        if row["reason"] is None:
+            found = report["mismatch"]["spreads"].get(key)
+            if not found or not _number(found.get("worst")):
+                raise SizingError(f"the mismatch runs have no worst sample of {key}")
+            row["sample"] = (float(found["worst"]), f"seed {found['seed']}")
+        rows.append(_verdict(row, ("sample",)))
     return rows
