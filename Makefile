@@ -30,7 +30,7 @@ OWN_EXTRACTED = build/own/shmixer.spice
 TABLES = build/tables/.done
 SETUP = build/.setup
 
-.PHONY: all setup tables size tables-slice benchmark-tables lo-study window views netlist model layout check-layout extract signoff test clean
+.PHONY: all setup tables size tables-slice benchmark-tables lo-study area window views netlist model layout check-layout extract signoff test clean
 
 all: signoff
 
@@ -65,6 +65,11 @@ benchmark-tables: | $(SETUP)
 
 lo-study: | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) lo-study --to build/study/lo --plot doc/lo_distortion.png
+
+# the quad's gate area over mismatch samples, outside CI; its result in doc/ is committed, and the sizing's
+# quad length and overdrive are its choice
+area: $(TABLES) | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) area --tables build/tables --work build/area
 
 # the held-code window study, outside CI; its result in doc/ is committed and read by the sizing
 window: $(SIZES) | $(SETUP)

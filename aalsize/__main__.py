@@ -36,6 +36,11 @@ def main(argv=None):
     held.add_argument("--sizes", help="sizes record (default: build/sizes/ named after the specification)")
     held.add_argument("--work", default="build/window")
     held.add_argument("--to", help="result file (default: doc/ named after the specification)")
+    quad = commands.add_parser("area", help="study the quad's gate length and area over mismatch samples of the LO "
+                                            "ratio, and write the result beside the documentation")
+    quad.add_argument("--tables", default="build/tables")
+    quad.add_argument("--work", default="build/area")
+    quad.add_argument("--to", help="result file (default: doc/ named after the specification)")
     study = commands.add_parser("lo-study", help="simulate the LO quad against the LO-distortion derivation")
     study.add_argument("--to", default="build/study/lo")
     study.add_argument("--plot", help="PNG of the ratio against phase error")
@@ -114,6 +119,19 @@ def main(argv=None):
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
         print(window.summary(result, path))
+    elif args.command == "area":
+        from aalsize import corners, mismatch, ngspice, tables as transistor_tables
+        from aalsize.mixer import area, benches, size as sizing, sizes
+        from aalsize.measure.spectrum import SpectrumError
+        try:
+            result = area.study(spec, args.tables, args.work)
+            path = area.write(result, args.to or area.path_for(spec), spec)
+        except (area.AreaError, sizing.SizingError, sizes.SizesError, transistor_tables.TableError,
+                corners.CornerError, benches.BenchError, ngspice.SimulationError, SpectrumError,
+                mismatch.MismatchError) as error:
+            print(f"aalsize: {error}", file=sys.stderr)
+            return 2
+        print(area.summary(result, path))
     elif args.command == "lo-study":
         from aalsize import ngspice, quad
         from aalsize.measure.spectrum import SpectrumError
