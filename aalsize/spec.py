@@ -8,13 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "specs" / "shmixer.toml"
 KIT = "ihp-sg13g2"
 
-TEXT, NUMBER = "text", "number"
+TEXT, NUMBER, PAIR = "text", "number", "pair of numbers"
 # every section, its keys and their kinds; every key is required
 SECTIONS = {
     "block": {"name": TEXT, "kit": TEXT, "about": TEXT},
     "supply": {key: NUMBER for key in ("vdd_min", "vdd_typ", "vdd_max", "temp_min", "temp_typ", "temp_max")},
-    "plan": {key: NUMBER for key in ("f_lo_hz", "f_rf_hz", "f_if_hz", "lo_dbm", "rf_dbm", "source_ohm",
-                                     "if_load_ohm")},
+    "plan": {**{key: NUMBER for key in ("f_lo_hz", "f_rf_hz", "f_if_hz", "lo_dbm", "rf_dbm", "source_ohm",
+                                        "if_load_ohm", "twotone_dbm")}, "twotone_hz": PAIR},
 }
 # each target row is a limit, min or max, with the margin that the sizing aims for
 TARGETS = ("cg_db", "iip3_dbm", "lo_ratio_dbc", "flo_if_dbc", "f2lo_if_dbc", "idd_ma", "area_um2")
@@ -60,9 +60,41 @@ def plan_refusal(plan):
     return None
 
 
+def twotone_refusal(plan):
+    """Why the two-tone plan cannot be used, naming the key, or None.
+
+    Both tones lie on one side of 2 f_LO, so that their third-order products fall at 2 f_a - f_b and
+    2 f_b - f_a of the IF tones, and the lower of those lies above zero.
+    """
+    tones = plan["twotone_hz"]
+    for tone in tones:
+        if tone <= 0:
+            return f"plan.twotone_hz holds {tone!r}, not above zero"
+        if abs(tone - round(tone)) > 1e-6:
+            return f"plan.twotone_hz holds {tone!r}, not a whole number of hertz"
+    if tones[0] == tones[1]:
+        return f"plan.twotone_hz holds {tones[0]!r} twice"
+    twice = 2 * plan["f_lo_hz"]
+    offsets = [tone - twice for tone in tones]
+    for tone, offset in zip(tones, offsets):
+        if offset == 0:
+            return f"plan.twotone_hz holds {tone!r}, twice plan.f_lo_hz, which has no IF"
+    if (offsets[0] > 0) != (offsets[1] > 0):
+        return f"plan.twotone_hz holds tones on both sides of twice plan.f_lo_hz, {twice:g}"
+    low, high = sorted(abs(offset) for offset in offsets)
+    if 2 * low - high <= 0:
+        return (f"plan.twotone_hz puts the IF tones at {low:g} and {high:g} Hz, whose lower third-order product "
+                f"at {2 * low - high:g} Hz is not above zero")
+    if plan["twotone_dbm"] >= plan["lo_dbm"]:
+        return f"plan.twotone_dbm is {plan['twotone_dbm']!r}, not below plan.lo_dbm at {plan['lo_dbm']!r}"
+    return None
+
+
 def _kind(value, kind):
     if kind == TEXT:
         return isinstance(value, str)
+    if kind == PAIR:
+        return isinstance(value, list) and len(value) == 2 and all(_kind(item, NUMBER) for item in value)
     return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
@@ -112,7 +144,7 @@ def check(spec, source="specification"):
         if name not in spec:
             raise SpecError(f"{source}: section [{name}] is missing")
         _table(source, name, spec[name], keys)
-    for refusal in (supply_refusal(spec["supply"]), plan_refusal(spec["plan"])):
+    for refusal in (supply_refusal(spec["supply"]), plan_refusal(spec["plan"]), twotone_refusal(spec["plan"])):
         if refusal:
             raise SpecError(f"{source}: {refusal}")
     if "targets" not in spec:

@@ -150,3 +150,73 @@ def test_zero_if_load_stops_the_sizing_by_its_key(tmp_path, capsys):
     assert cli.main(["--spec", str(path), "size", "--to", str(tmp_path / "sizes"), "--no-steer"]) == 2
     error = capsys.readouterr().err
     assert "plan.if_load_ohm is 0" in error and "f_rf" not in error
+
+
+@pytest.mark.parametrize("key", ["twotone_hz", "twotone_dbm"])
+def test_missing_two_tone_key_is_named(tmp_path, key):
+    text = DEFAULT.read_text()
+    line = re.search(rf"^{key} = .*\n", text, re.M).group(0)
+    path = tmp_path / "edited.toml"
+    path.write_text(text.replace(line, "", 1))
+    with pytest.raises(specification.SpecError, match=f"plan.{key} is missing"):
+        specification.load(path)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("twotone_hz", "2.4095e9"), ("twotone_hz", "[2.4095e9]"), ("twotone_hz", "[2.4095e9, 2.4105e9, 2.4115e9]"),
+    ("twotone_hz", '[2.4095e9, "2.4105 GHz"]'), ("twotone_hz", "[nan, 2.4105e9]"), ("twotone_hz", "[2.4095e9, inf]"),
+    ("twotone_hz", "[true, 2.4105e9]"), ("twotone_hz", "[]"), ("twotone_dbm", '"-25 dBm"'), ("twotone_dbm", "nan"),
+    ("twotone_dbm", "[-25.0, -25.0]"),
+])
+def test_garbled_two_tone_value_is_named(tmp_path, key, value):
+    text = DEFAULT.read_text()
+    line = re.search(rf"^{key} = .*$", text, re.M).group(0)
+    path = tmp_path / "edited.toml"
+    path.write_text(text.replace(line, f"{key} = {value}", 1))
+    with pytest.raises(specification.SpecError, match=f"plan.{key} is .*, not a "):
+        specification.load(path)
+
+
+def two_tone(tmp_path, tones=None, power=None, f_lo=None):
+    text = DEFAULT.read_text()
+    if tones is not None:
+        text = text.replace("twotone_hz = [2.4095e9, 2.4105e9]", f"twotone_hz = [{tones[0]!r}, {tones[1]!r}]", 1)
+    if power is not None:
+        text = text.replace("twotone_dbm = -25.0", f"twotone_dbm = {power!r}", 1)
+    path = tmp_path / "edited.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("refused, taken, says", [
+    # each pair sits just past and just inside one check
+    ((0.0, 2.0), (1.0, 2.0), "holds 0.0, not above zero"),
+    ((-2.4095e9, 2.4105e9), (1.0, 2.0), "holds -2409500000.0, not above zero"),
+    ((2409500000.5, 2.4105e9), (2409500001.0, 2.4105e9), "not a whole number of hertz"),
+    ((2.4105e9, 2.4105e9), (2.4105e9, 2410501000.0), "twice"),
+    ((2.4e9, 2400000003.0), (2400000002.0, 2400000003.0), "twice plan.f_lo_hz, which has no IF"),
+    ((2.3995e9, 2.4005e9), (2.4005e9, 2.4006e9), "both sides"),
+    ((2.40525e9, 2.4105e9), (2405251000.0, 2.4105e9), "lower third-order product at 0 Hz"),
+])
+def test_two_tone_plan_just_past_each_check_is_refused(tmp_path, refused, taken, says):
+    with pytest.raises(specification.SpecError, match=f"plan.twotone_hz .*{says}"):
+        specification.load(two_tone(tmp_path, tones=refused))
+    assert specification.load(two_tone(tmp_path, tones=taken))["plan"]["twotone_hz"] == list(taken)
+
+
+def test_two_tones_below_2_flo_are_taken(tmp_path):
+    assert specification.load(two_tone(tmp_path, tones=(2.3905e9, 2.3895e9)))["plan"]["twotone_hz"] == [2.3905e9,
+                                                                                                         2.3895e9]
+
+
+def test_two_tone_power_at_the_lo_power_is_refused(tmp_path):
+    with pytest.raises(specification.SpecError, match="plan.twotone_dbm is 0.0, not below plan.lo_dbm at 0.0"):
+        specification.load(two_tone(tmp_path, power=0.0))
+    assert specification.load(two_tone(tmp_path, power=-0.001))["plan"]["twotone_dbm"] == -0.001
+
+
+def test_plan_refusal_reads_only_the_conversion_plan(tmp_path):
+    # the benches hand plan_refusal the conversion plan alone, without the two tones
+    plan = {key: value for key, value in specification.load()["plan"].items() if not key.startswith("twotone")}
+    assert specification.plan_refusal(plan) is None
+    assert "plan.rf_dbm" in specification.plan_refusal({**plan, "rf_dbm": 0.0})

@@ -19,6 +19,8 @@ lo_dbm = 0.0
 rf_dbm = -30.0
 source_ohm = 50.0
 if_load_ohm = 2000.0
+twotone_hz = [2.4795e9, 2.4805e9]
+twotone_dbm = -25.0
 
 # Each target is the limit of the locked row with the margin that the sizing aims for.
 [targets]
