@@ -95,6 +95,9 @@ def test_windows_of_two_plans_against_a_hand_calculation():
     assert shifted.conversion_grid == pytest.approx(200e-9, rel=1e-12, abs=0)
     assert shifted.conversion_times() == pytest.approx((200e-9, 200e-9), rel=1e-12, abs=0)
     assert shifted.ratio_times() == pytest.approx((50 / 1.235e9, 25 / 1.235e9), rel=1e-12, abs=0)
+    # 1.235, 2.4795 and 2.4805 GHz: 0.5 MHz, a two-tone window of 2 us after 100 ns
+    tones, _ = benches.twotone_plan(specification.load(LO_1235))
+    assert benches.twotone_times(shifted.f_lo, tones) == pytest.approx((100e-9, 2e-6), rel=1e-12, abs=0)
 
 
 def test_grid_of_four_if_periods_passes_and_of_five_fails():

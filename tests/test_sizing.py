@@ -8,7 +8,8 @@ import pandas as pd
 import pytest
 
 from aalsize import corners, ngspice, spec as specification, tables
-from aalsize.mixer import benches, core, goals, size, sizes as record
+from aalsize.mixer import benches, core, goals, size, sizes as record, window
+from aalsize.netlist import render
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = record.path_for(specification.load())
@@ -72,6 +73,79 @@ def test_plan_must_put_the_if_at_f_rf_less_twice_f_lo(spec):
         benches.plan({"plan": {**spec["plan"], "f_if_hz": 11e6}})
     with pytest.raises(benches.BenchError, match="plan.lo_dbm"):
         benches.plan({"plan": {key: value for key, value in spec["plan"].items() if key != "lo_dbm"}})
+
+
+def test_two_tone_plan_and_its_window(spec):
+    # 1.2, 2.4095 and 2.4105 GHz have a greatest common divisor of 0.5 MHz, a window of 2 us, and the
+    # settling of 100 ns is not a whole number of grid periods
+    tones, power = benches.twotone_plan(spec)
+    assert tones == (2.4095e9, 2.4105e9) and power == -25.0
+    assert benches.twotone_times(1.2e9, tones) == pytest.approx((100e-9, 2e-6), rel=1e-12, abs=0)
+    assert benches.twotone_plan(spec, -20.0)[1] == -20.0
+
+
+def test_two_tone_grid_of_four_spacings_passes_and_of_five_fails():
+    # 0.25 MHz: a 4 us grid for tones 1 MHz apart; 0.2 MHz: a 5 us grid
+    assert benches.twotone_times(1.2e9, (2.40925e9, 2.41025e9))[1] == pytest.approx(4e-6, rel=1e-12, abs=0)
+    with pytest.raises(benches.BenchError, match="grid period is 5e-06 s, 5 periods of the tone spacing"):
+        benches.twotone_times(1.2e9, (2.4092e9, 2.4102e9))
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"twotone_hz": None}, "plan.twotone_hz"),
+    ({"twotone_dbm": None}, "plan.twotone_dbm"),
+    ({"twotone_hz": "2.4095e9"}, "not two tones"),
+    ({"twotone_hz": [2.4095e9]}, "not two tones"),
+    ({"twotone_hz": [2.4095e9, "high"]}, "not a number"),
+    ({"twotone_hz": [2.4095e9, math.nan]}, "not finite"),
+    ({"twotone_hz": [2.4105e9, 2.4105e9]}, "twice"),
+    ({"twotone_dbm": 0.0}, "plan.twotone_dbm is 0.0, not below plan.lo_dbm"),
+])
+def test_two_tone_plan_that_is_missing_or_garbled_fails(spec, change, says):
+    values = {**spec["plan"], **change}
+    values = {key: value for key, value in values.items() if value is not None}
+    with pytest.raises(benches.BenchError, match=says):
+        benches.twotone_plan({"plan": values})
+
+
+def test_two_tone_power_at_the_lo_power_fails(spec):
+    with pytest.raises(benches.BenchError, match="plan.twotone_dbm is 0.0"):
+        benches.twotone_plan(spec, 0.0)
+    with pytest.raises(benches.BenchError, match="not finite"):
+        benches.twotone_plan(spec, math.nan)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0, math.nan, math.inf, "weak", None])
+def test_lo_scale_that_is_not_a_positive_number_fails(spec, tt, tmp_path, scale):
+    stand_in = benches.Netlists(tmp_path / "inductor2.spice", (tmp_path / "shmixer.spice",))
+    bias = {"vb_lo": 0.25, "vb_rf": 0.75, "if_target": 0.744}
+    for bench in (lambda: benches.conv(spec, tt, bias, tmp_path / "conv", stand_in, lo_scale=scale),
+                  lambda: benches.ratio(spec, tt, bias, tmp_path / "ratio", stand_in, 2.0, lo_scale=scale),
+                  lambda: benches.twotone(spec, tt, bias, tmp_path / "twotone", stand_in, lo_scale=scale)):
+        with pytest.raises(benches.BenchError, match="LO scale"):
+            bench()
+    assert not any(tmp_path.iterdir())
+
+
+def rf_lines(tones):
+    corner = corners.Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
+    deck = render("benches/mixer_tran.spice.j2", title="bench", corner=corner, model="m", includes=(),
+                  cell="shmixer", lo_phases=benches.lo_phases(), lo_emf="0.6", f_lo="1200000000", rf_tones=tones,
+                  source_ohm=50.0, load_ohm=2000.0, vb_lo="0.25", vb_rf="0.75", if_target="0.744", servo_gain=1e-4,
+                  saves=["v(if_p)"], step="1e-11", stop="1e-9")
+    return [line for line in deck.splitlines() if line.startswith(("vrf", "rrf"))]
+
+
+def test_rf_tones_in_series_on_each_leg_behind_25_ohm():
+    # one tone is the conversion deck's source as it was before the deck took a list of tones
+    assert rf_lines([{"frequency": "2410000000", "half": "0.01"}]) == [
+        "vrf_p source_rf_p 0 sin(0 0.01 2410000000 0 0 90)", "rrf_p source_rf_p rf_p 25.0",
+        "vrf_n source_rf_n 0 sin(0 0.01 2410000000 0 0 270)", "rrf_n source_rf_n rf_n 25.0"]
+    assert rf_lines([{"frequency": "2409500000", "half": "0.02"}, {"frequency": "2410500000", "half": "0.03"}]) == [
+        "vrf_p source_rf_p source_rf_p2 sin(0 0.02 2409500000 0 0 90)",
+        "vrf_p2 source_rf_p2 0 sin(0 0.03 2410500000 0 0 90)", "rrf_p source_rf_p rf_p 25.0",
+        "vrf_n source_rf_n source_rf_n2 sin(0 0.02 2409500000 0 0 270)",
+        "vrf_n2 source_rf_n2 0 sin(0 0.03 2410500000 0 0 270)", "rrf_n source_rf_n rf_n 25.0"]
 
 
 def test_available_power_hand_calculation():
@@ -538,3 +612,19 @@ def test_extracted_view_saves_only_nets_it_has(tmp_path):
     assert {"v(xdut.e_p)", "v(xdut.cs_p)", "v(xdut.cs_n)", "i(l.xdut.xle1.l1)"} <= set(saved)
     schematic = benches._saves(benches.HEADROOM_DEVICES)
     assert "v(xdut.xcore.g_lo_0)" in schematic and len(schematic) == len(saved) + 1 + len(benches.HEADROOM_DEVICES)
+
+
+def test_two_tone_at_the_held_tt_code(built, spec, tt, designed, schematic, tmp_path):
+    # The held code of the window study at tt, with vb_rf and the IF target as the study biases its runs. The
+    # sizing must still give the record's sizes, as aalsize window requires.
+    devices = record.read(BUILT, spec)
+    assert record.check(designed.devices) == devices
+    held = window.load(window.path_for(spec), spec, devices)
+    vb_lo = window.held(float(held["processes"]["tt"]["centre_v"]), float(held["coefficient_v_per_k"]), tt, spec)
+    bias = window.bias_at(designed, tt, vb_lo)
+    found = benches.twotone(spec, tt, bias, tmp_path / "twotone", schematic)
+    assert -8.0 <= found["iip3_dbm"] <= 0.0
+    assert found["used_product_hz"] in found["product_hz"]
+    # the tones at -25 dBm leave the supply current of the conversion transient at -30 dBm within 5 percent
+    converted = benches.conv(spec, tt, bias, tmp_path / "conv", schematic)
+    assert found["idd_ma"] == pytest.approx(converted["idd_ma"], rel=0.05, abs=0)

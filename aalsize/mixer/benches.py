@@ -1,4 +1,5 @@
-"""The sizing's own benches of shmixer on the schematic: conversion, LO ratio, .ac of the tank, device points."""
+"""The sizing's own benches of shmixer on the schematic: conversion, LO ratio, two-tone IIP3, .ac of the tank,
+device points."""
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 from spicelib import RawRead
 
 from aalsize import ngspice, spec as specification, spiral
-from aalsize.measure import spectrum
+from aalsize.measure import spectrum, twotone as intermodulation
 from aalsize.mixer import core
 from aalsize.netlist import render
 
@@ -18,6 +19,11 @@ CONV_SETTLE, CONV_WINDOW = 100e-9, 100e-9
 RATIO_SETTLE, RATIO_WINDOW = 40e-9, 20e-9
 # a plan whose grid period is longer than this many IF periods is refused
 GRID_IF_PERIODS = 4
+# The two-tone window is one grid period of the LO and both tones, and its settling need not be whole.
+TWOTONE_SETTLE = 100e-9
+# a two-tone plan whose grid period is longer than this many periods of its tone spacing is refused
+GRID_SPACING_PERIODS = 4
+TWOTONE_SAVES = ("v(if_p)", "v(if_n)", "i(vdd)")
 # integrator gain of the ideal common-mode servo, in A/V into 1 pF
 SERVO_GAIN = 100e-6
 AC_POINTS = 451
@@ -98,6 +104,52 @@ def plan(spec):
     return found
 
 
+def twotone_plan(spec, power_dbm=None):
+    """The two RF tones of the specification's two-tone plan and the available power of each, which is the
+    plan's unless power_dbm is given."""
+    try:
+        values = spec["plan"]
+        tones = values["twotone_hz"]
+        power = values["twotone_dbm"] if power_dbm is None else power_dbm
+        f_lo, lo_dbm = float(values["f_lo_hz"]), float(values["lo_dbm"])
+    except KeyError as error:
+        raise BenchError(f"the specification has no plan.{error.args[0]}") from None
+    try:
+        if isinstance(tones, str) or len(tones) != 2:
+            raise ValueError(f"plan.twotone_hz is {tones!r}, not two tones")
+        tones = tuple(float(tone) for tone in tones)
+        power = float(power)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"a two-tone value is not a number: {error}") from None
+    if not all(math.isfinite(value) for value in (*tones, power)):
+        raise BenchError(f"a two-tone value is not finite: tones {tones}, {power!r} dBm")
+    refusal = specification.twotone_refusal({"twotone_hz": tones, "twotone_dbm": power, "f_lo_hz": f_lo,
+                                             "lo_dbm": lo_dbm})
+    if refusal:
+        raise BenchError(refusal)
+    return tones, power
+
+
+def twotone_times(f_lo, tones):
+    """Settling and window of the two-tone transient. The window is one grid period of the LO and both tones."""
+    span = grid_period((f_lo, *tones))
+    spacing = abs(tones[1] - tones[0])
+    if span * spacing > GRID_SPACING_PERIODS * (1 + 1e-9):
+        raise BenchError(f"the two-tone grid period is {span:.6g} s, {span * spacing:.6g} periods of the tone spacing, "
+                         f"longer than the {GRID_SPACING_PERIODS} that a window may take")
+    return TWOTONE_SETTLE, span
+
+
+def _scale(lo_scale):
+    try:
+        lo_scale = float(lo_scale)
+    except (TypeError, ValueError):
+        raise BenchError(f"the LO scale is {lo_scale!r}, not a number") from None
+    if not math.isfinite(lo_scale) or lo_scale <= 0:
+        raise BenchError(f"the LO scale is {lo_scale!r}, not a finite number above zero")
+    return lo_scale
+
+
 def emf(dbm, source_ohm):
     """Peak open-circuit voltage of a source with this available power, P = V^2 / (8 R)."""
     return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
@@ -162,18 +214,23 @@ def _saves(devices, headroom=True):
 HEADROOM_DEVICES = (("XM1_1", "sg13_lv_nmos"), ("XM5_1", "sg13_lv_nmos"), ("XMB1_1", "sg13_lv_pmos"))
 
 
-def _tran(spec, corner, bias, folder, netlists, rf_on, error_degrees, stop, shorted=False, kit=ngspice.KIT):
+def _tran(spec, corner, bias, folder, netlists, title, rf_tones, error_degrees, stop, saves, shorted=False,
+          lo_scale=1.0, kit=ngspice.KIT):
+    """One transient of the mixer. rf_tones lists (frequency, EMF of one leg) of each RF tone, and lo_scale
+    multiplies the EMF of every LO phase."""
     stimulus = plan(spec)
+    lo_scale = _scale(lo_scale)
     if shorted and netlists.shorted is None:
         raise BenchError("these netlists have no Le-shorted variant")
     includes = (netlists.cells[0], netlists.shorted) if shorted else netlists.cells
-    deck = render("benches/mixer_tran.spice.j2", title="conversion" if rf_on else "LO ratio", corner=corner,
-                  model=netlists.model, includes=includes, cell="shmixer_le_shorted" if shorted else "shmixer", lo_phases=lo_phases(error_degrees),
-                  lo_emf=f"{stimulus.lo_emf:.6g}", f_lo=f"{stimulus.f_lo:.10g}", f_rf=f"{stimulus.f_rf:.10g}",
-                  source_ohm=stimulus.source_ohm, load_ohm=stimulus.load_ohm,
-                  rf_half=f"{stimulus.rf_emf / 2 if rf_on else 0.0:.6g}", vb_lo=f"{bias['vb_lo']:.6g}",
+    tones = [{"frequency": f"{frequency:.10g}", "half": f"{half:.6g}"} for frequency, half in rf_tones]
+    deck = render("benches/mixer_tran.spice.j2", title=title, corner=corner,
+                  model=netlists.model, includes=includes, cell="shmixer_le_shorted" if shorted else "shmixer",
+                  lo_phases=lo_phases(error_degrees), lo_emf=f"{stimulus.lo_emf * lo_scale:.6g}",
+                  f_lo=f"{stimulus.f_lo:.10g}", rf_tones=tones, source_ohm=stimulus.source_ohm,
+                  load_ohm=stimulus.load_ohm, vb_lo=f"{bias['vb_lo']:.6g}",
                   vb_rf=f"{bias['vb_rf']:.6g}", if_target=f"{bias['if_target']:.6g}", servo_gain=SERVO_GAIN,
-                  saves=_saves(HEADROOM_DEVICES, not netlists.extracted), step=f"{STEP:.6g}", stop=f"{stop:.10g}")
+                  saves=list(saves), step=f"{STEP:.6g}", stop=f"{stop:.10g}")
     raw_path, = ngspice.run(deck, folder, ["bench.raw"], kit)
     raw = RawRead(str(raw_path), verbose=False)
     names = {name.lower(): name for name in raw.get_trace_names()}
@@ -187,11 +244,14 @@ def _tran(spec, corner, bias, folder, netlists, rf_on, error_degrees, stop, shor
     return np.abs(trace("time")), trace, stimulus
 
 
-def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
+def conv(spec, corner, bias, folder, netlists, lo_scale=1.0, kit=ngspice.KIT):
     """Conversion transient: gain, supply current, IF level, residues, node minima, and the headroom of a
-    schematic view."""
-    settle, span = plan(spec).conversion_times()
-    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, True, 0.0, settle + span, kit=kit)
+    schematic view. lo_scale multiplies the LO EMF of all four phases."""
+    stimulus = plan(spec)
+    settle, span = stimulus.conversion_times()
+    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, "conversion",
+                                  [(stimulus.f_rf, stimulus.rf_emf / 2)], 0.0, settle + span,
+                                  _saves(HEADROOM_DEVICES, not netlists.extracted), lo_scale=lo_scale, kit=kit)
     start, stop = settle, settle + span
     window = time >= start
     differential = trace("v(if_p)") - trace("v(if_n)")
@@ -234,14 +294,40 @@ def conv(spec, corner, bias, folder, netlists, kit=ngspice.KIT):
     return found
 
 
-def ratio(spec, corner, bias, folder, netlists, error_degrees, shorted=False, kit=ngspice.KIT):
-    """f_LO over 2f_LO in v(cs_p) - v(cs_n) in dBc, RF off, lo_180 moved by error_degrees."""
-    settle, span = plan(spec).ratio_times()
-    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, False, error_degrees, settle + span,
-                                  shorted=shorted, kit=kit)
+def ratio(spec, corner, bias, folder, netlists, error_degrees, shorted=False, lo_scale=1.0, kit=ngspice.KIT):
+    """f_LO over 2f_LO in v(cs_p) - v(cs_n) in dBc, RF off, lo_180 moved by error_degrees, and the LO EMF of all
+    four phases multiplied by lo_scale."""
+    stimulus = plan(spec)
+    settle, span = stimulus.ratio_times()
+    time, trace, stimulus = _tran(spec, corner, bias, folder, netlists, "LO ratio", [(stimulus.f_rf, 0.0)],
+                                  error_degrees, settle + span, _saves(HEADROOM_DEVICES, not netlists.extracted),
+                                  shorted=shorted, lo_scale=lo_scale, kit=kit)
     common = trace("v(xdut.cs_p)") - trace("v(xdut.cs_n)")
     first, second = spectrum.tones(time, common, (stimulus.f_lo, 2 * stimulus.f_lo), settle, settle + span)
     return 20 * math.log10(abs(first) / abs(second))
+
+
+def twotone(spec, corner, bias, folder, netlists, power_dbm=None, lo_scale=1.0, kit=ngspice.KIT):
+    """Two-tone transient: IIP3, both IF fundamentals and third-order products as aalsize.measure.twotone gives
+    them, and the mean supply current.
+
+    Each tone comes from the RF source at power_dbm available, the plan's unless given, and lo_scale multiplies
+    the LO EMF of all four phases.
+    """
+    stimulus = plan(spec)
+    tones, power = twotone_plan(spec, power_dbm)
+    settle, span = twotone_times(stimulus.f_lo, tones)
+    start, stop = settle, settle + span
+    half = emf(power, stimulus.source_ohm) / 2
+    time, trace, _ = _tran(spec, corner, bias, folder, netlists, "two-tone", [(tone, half) for tone in tones], 0.0,
+                           stop, TWOTONE_SAVES, lo_scale=lo_scale, kit=kit)
+    differential = trace("v(if_p)") - trace("v(if_n)")
+    found = intermodulation.measure(time, differential, tones, stimulus.f_lo, start, stop, power)
+    window = time >= start
+    supply = -trace("i(vdd)")
+    found["idd_ma"] = 1e3 * float(np.trapezoid(supply[window], time[window]) / (stop - start))
+    found["power_dbm"] = power
+    return found
 
 
 def ac(spec, corner, bias, folder, netlists, kit=ngspice.KIT):

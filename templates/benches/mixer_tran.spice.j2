@@ -17,10 +17,16 @@ v{{ name }} source_{{ name }} 0 sin(0 {{ lo_emf }} {{ f_lo }} 0 0 {{ phase }})
 r{{ name }} source_{{ name }} {{ name }} {{ source_ohm }}
 {% endfor %}
 * RF from one 50 ohm source through an ideal 1:1 balun, the legs in antiphase
-vrf_p source_rf_p 0 sin(0 {{ rf_half }} {{ f_rf }} 0 0 90)
-rrf_p source_rf_p rf_p {{ source_ohm / 2 }}
-vrf_n source_rf_n 0 sin(0 {{ rf_half }} {{ f_rf }} 0 0 270)
-rrf_n source_rf_n rf_n {{ source_ohm / 2 }}
+{% if rf_tones | length > 1 %}
+* each tone a sine source in series on each leg
+{% endif %}
+{% for leg, phase in (("p", 90), ("n", 270)) %}
+{% for tone in rf_tones %}
+{% set suffix = "" if loop.first else loop.index %}
+vrf_{{ leg }}{{ suffix }} source_rf_{{ leg }}{{ suffix }} {{ "0" if loop.last else "source_rf_" ~ leg ~ (loop.index + 1) }} sin(0 {{ tone.half }} {{ tone.frequency }} 0 0 {{ phase }})
+{% endfor %}
+rrf_{{ leg }} source_rf_{{ leg }} rf_{{ leg }} {{ source_ohm / 2 }}
+{% endfor %}
 rif if_p if_n {{ load_ohm }}
 
 vb_lo vb_lo 0 {{ vb_lo }}

@@ -45,12 +45,15 @@ The sizing checks the amplitude against its own conversion transient at tt, wher
 
 Unless `--no-steer` is given, the sizing runs at every CI corner a conversion transient and an LO-distortion transient with `lo_180` shifted by 2 degrees, both on the schematic with the bench conventions of the plan. After each round a corner's quad bias moves by 20 mV. It is lowered when the LO ratio lies above its target of -33 dBc (the limit of -30 dBc less the specification's margin) or the core current above its target. It is raised when the gain lies below its target of 4 dB (the limit of 3 dB plus the margin), or else when the modulation lies above its bound, but only while the LO ratio stays 1 dB below its target, since the ratio worsens as the bias rises. Three such rounds are allowed. After the steering the sizing runs the ratio at 5 degrees at every corner, the ratio with Le shorted at tt and ss_hot_low, an .ac at tt with the quad biased at its LO-on mean current and the LO off, and the held-code transients of the window study (section Held-code window). The summary says "not run" where a run was not made, as in the Le-shorted column at the other three corners.
 
-Every transient starts its Fourier window after a settling time, and both are whole multiples of the grid period of the tones that the bench drives, the reciprocal of the greatest common divisor of their frequencies, so that the window holds a whole number of periods of every tone. Each is the shortest such multiple that lasts at least the time below. A plan whose conversion grid is longer than four IF periods is refused with its period.
+Every transient starts its Fourier window after a settling time. The window is a whole multiple of the grid period of the tones that the bench drives, the reciprocal of the greatest common divisor of their frequencies, so that it holds a whole number of periods of every tone. The conversion and LO-distortion transients also settle for a whole number of grid periods, each the shortest such multiple that lasts at least the time below. A plan whose conversion grid is longer than four IF periods is refused with its period.
 
 | Transient | Tones | Shortest settling | Shortest window | Default plan | f_LO 1.235 GHz, f_RF 2.48 GHz |
 |---|---|---|---|---|---|
 | Conversion | f_LO, f_RF, f_IF | 100 ns | 100 ns | 100 ns and 100 ns on a 100 ns grid | 200 ns and 200 ns on a 200 ns grid |
 | LO distortion | f_LO | 40 ns | 20 ns | 48 and 24 LO periods | 50 and 25 LO periods |
+| Two-tone | f_LO and both tones of `plan.twotone_hz` | 100 ns, not whole | one grid period | 100 ns and 2 us on a 2 us grid | 100 ns and 2 us on a 2 us grid |
+
+The two-tone transient (`benches.twotone`) drives each tone of `plan.twotone_hz` at the available power `plan.twotone_dbm` from the one RF source and balun of the conversion transient. A two-tone plan whose grid period is longer than four periods of its tone spacing is refused. IIP3 is read from the larger of the two third-order products against the smaller of the two fundamentals (`aalsize/measure/twotone.py`). The sizing does not run this transient yet, so it prints `iip3_dbm` as not judged.
 
 The core's current target leaves room for the bias cell. The supply-current row allows 4 mA, the specification's margin brings the target to 3.6 mA, and 0.4 mA of that is kept for the constant-gm reference, the `vb_lo` generator with its DAC, the `vb_rf` replica and the common-mode loop, so the core is held to 3.2 mA.
 
