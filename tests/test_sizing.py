@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from aalsize import corners, ngspice, spec as specification, tables
+from aalsize import corners, mismatch, ngspice, spec as specification, tables
 from aalsize.mixer import benches, core, goals, size, sizes as record, window
 from aalsize.netlist import render
 
@@ -429,7 +429,7 @@ def test_steering_steps_by_20_mv():
 
 def transient_at(job):
     """Figures whose LO ratio asks for a lower bias after every round, with the vb_lo they were taken at."""
-    spec, corner, bias, folder, netlists, tables_folder = job
+    spec, corner, bias, folder, netlists, tables_folder, length = job
     return corner.name, {**figures(ratio_2deg_dbc=-20.0), "flo_if_dbc": -60.0, "f2lo_if_dbc": -60.0,
                          "gate_amplitude_v": 0.6, "simulated_vb_lo": bias["vb_lo"]}
 
@@ -615,17 +615,36 @@ def test_extracted_view_saves_only_nets_it_has(tmp_path):
     assert "v(xdut.xcore.g_lo_0)" in schematic and len(schematic) == len(saved) + 1 + len(benches.HEADROOM_DEVICES)
 
 
-def test_two_tone_at_the_held_tt_code(built, spec, tt, designed, schematic, tmp_path):
-    # The held code of the window study at tt, with vb_rf and the IF target as the study biases its runs. The
-    # sizing must still give the record's sizes, as aalsize window requires.
-    devices = record.read(BUILT, spec)
-    assert record.check(designed.devices) == devices
-    held = window.load(window.path_for(spec), spec, devices)
-    vb_lo = window.held(float(held["processes"]["tt"]["centre_v"]), float(held["coefficient_v_per_k"]), tt, spec)
-    bias = window.bias_at(designed, tt, vb_lo)
-    found = benches.twotone(spec, tt, bias, tmp_path / "twotone", schematic)
-    assert -8.0 <= found["iip3_dbm"] <= 0.0
-    assert found["used_product_hz"] in found["product_hz"]
-    # the tones at -25 dBm leave the supply current of the conversion transient at -30 dBm within 5 percent
-    converted = benches.conv(spec, tt, bias, tmp_path / "conv", schematic)
-    assert found["idd_ma"] == pytest.approx(converted["idd_ma"], rel=0.05, abs=0)
+def test_two_tone_at_the_held_tt_code_against_a_second_plan(built, spec, tt, schematic, tmp_path):
+    # A second pair of tones 4 MHz apart at -30 dBm needs a window of 250 ns, an eighth of the plan's. The
+    # third-order products of a weak nonlinearity do not depend on the level or the spacing, so its IIP3
+    # must agree with the sizing's run at tt within 1 dB, which a factor of 2 in power would break.
+    found = built["report"]["twotone"]
+    assert "error" not in found, found.get("error")
+    sized = found["corners"]["tt"]
+    second = {**spec, "plan": {**spec["plan"], "twotone_hz": [2.408e9, 2.412e9], "twotone_dbm": -30.0}}
+    run = benches.twotone(second, tt, sized["bias"], tmp_path / "twotone", schematic)
+    assert run["product_hz"] == [4e6, 16e6]
+    assert run["iip3_dbm"] == pytest.approx(sized["iip3_dbm"], abs=1.0)
+    assert run["idd_ma"] == pytest.approx(sized["idd_ma"], rel=0.05, abs=0)
+
+
+def test_the_mismatch_samples_ran_at_the_held_tt_code(built, spec):
+    found = built["report"]["mismatch"]
+    assert "error" not in found, found.get("error")
+    assert sorted(int(seed) for seed in found["samples"]) == list(mismatch.SEEDS)
+    centre = window.load(window.path_for(spec), spec, built["devices"])["processes"]["tt"]["centre_v"]
+    assert found["vb_lo"] == pytest.approx(centre, abs=1e-5)
+
+
+def test_the_mismatch_samples_add_to_the_phase_term_as_vectors(built):
+    # At each seed the ratio at +2 and -2 degrees is the phase term plus and minus the mismatch term, so the mean
+    # power of the two signs is the phase term's power, from the run without mismatch, plus the power of the
+    # ratio without phase error.
+    found = built["report"]["mismatch"]
+    power = lambda dbc: 10 ** (np.asarray(dbc) / 10)
+    samples = found["samples"].values()
+    both = np.mean([(power(sample["ratio_+2"]) + power(sample["ratio_-2"])) / 2 for sample in samples])
+    phase = (power(found["nominal"]["ratio_+2"]) + power(found["nominal"]["ratio_-2"])) / 2
+    alone = np.mean([power(sample["ratio_+0"]) for sample in samples])
+    assert 10 * math.log10(both) == pytest.approx(10 * math.log10(phase + alone), abs=0.3)

@@ -11,17 +11,18 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from aalsize import corners as corner_rows, spiral, tables
+from aalsize import corners as corner_rows, mismatch, spiral, tables
 from aalsize.mixer import benches, core, sizes as record, window
-from aalsize.mixer.goals import (BIAS_CELL_ROOM, IF_SHARE, SizingError, failures, held_goals, judge, missed,
-                                 targets)
+from aalsize.mixer.goals import (BIAS_CELL_ROOM, IF_SHARE, SizingError, failures, held_goals, judge,
+                                 limit as goals_limit, mismatch_bound, missed, target as target_of, targets)
 from aalsize.spec import ROOT
 
 FOLDER = ROOT / "build" / "sizes"
 # every device has four units, the placement patterns of aalsize.mixer.core
 UNITS = 4
-# Each device is drawn with fingers of exactly one of the tables' finger widths and looked up at it.
-QUAD_LENGTH, QUAD_FINGER = 0.13, 2.0
+# Each device is drawn with fingers of exactly one of the tables' finger widths and looked up at it. The quad's
+# length and overdrive are the choice of the committed area study (make area), which runs them over mismatch.
+QUAD_LENGTH, QUAD_FINGER = 0.5, 2.0
 RF_LENGTH, RF_FINGER = 0.13, 5.0
 BLEEDER_LENGTH, BLEEDER_FINGER = 1.0, 5.0
 # The core current with the LO applied at tt, from which the devices are sized, and from which each corner's
@@ -29,7 +30,7 @@ BLEEDER_LENGTH, BLEEDER_FINGER = 1.0, 5.0
 CORE_CURRENT = 1.7e-3
 # The quad's gate bias against its threshold at tt, from which its width is sized. With the full LO swing
 # the quad conducts for less than half of each LO period below its threshold.
-QUAD_OVERDRIVE = -0.14
+QUAD_OVERDRIVE = -0.1
 STEERING_ROUNDS = 3
 BIAS_STEP = 0.02
 # the bias is raised for the gain or the modulation only while the LO ratio lies this far below its target
@@ -69,6 +70,8 @@ SPIRALS = ((3.9, 2.1, 6, 5e-9), (3.9, 2.1, 7, 7.5e-9), (3.9, 2.1, 8, 10e-9))
 CMIM_AREA, CMIM_EDGE = 1.5e-15, 40e-18
 CMIM_LARGEST = 8e-12
 SAMPLES = 128
+# lo_180's phase errors of the mismatch runs, in degrees
+SAMPLED_ERRORS = (2.0, -2.0, 0.0)
 PEAK_POINTS = 121
 
 
@@ -95,8 +98,9 @@ class Tables:
         return self.loaded[(device, process)]
 
 
-def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0.0):
-    """One side's current over an LO period from the table, M1 at the LO phase and M2 opposite.
+def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0.0, length=QUAD_LENGTH):
+    """One side's current over an LO period from the table, M1 at the LO phase and M2 opposite, of gate length
+    length.
 
     drain is the mean of e_p and swing the 2f_LO amplitude on it, falling as the current peaks.
     Returns the mean and the 2f_LO amplitude of the side's current.
@@ -107,7 +111,7 @@ def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0
     vds = np.maximum(drain - swing * np.cos(2 * x + phase), floor)
     gates = (bias + amplitude * np.cos(x), bias - amplitude * np.cos(x))
     grid_vds = np.unique(np.round(vds, 3))
-    lookup = {value: table.curves(temp, QUAD_LENGTH, value, finger=QUAD_FINGER)[1]["id_w"] for value in grid_vds}
+    lookup = {value: table.curves(temp, length, value, finger=QUAD_FINGER)[1]["id_w"] for value in grid_vds}
     vgs_axis = table.axes[tables.GRID.index("vgs")]
     current = np.zeros(SAMPLES)
     for index in range(SAMPLES):
@@ -202,9 +206,10 @@ def rppd(resistance, width):
 
 
 class Design:
-    """One pass of the sizing at a given quad overdrive, from the tables and the device operating points."""
+    """One pass of the sizing at a given quad gate length and overdrive, from the tables and the device operating
+    points."""
 
-    def __init__(self, spec, tables_folder, work, overdrive=QUAD_OVERDRIVE):
+    def __init__(self, spec, tables_folder, work, overdrive=QUAD_OVERDRIVE, quad_length=QUAD_LENGTH):
         self.spec = spec
         self.stimulus = benches.plan(spec)
         self.corners = corner_rows.ci(spec)
@@ -212,6 +217,7 @@ class Design:
         self.tables = Tables(tables_folder)
         self.work = Path(work)
         self.overdrive = overdrive
+        self.quad_length = quad_length
 
     def nmos(self, corner):
         return self.tables("sg13_lv_nmos", corner.process)
@@ -234,13 +240,13 @@ class Design:
         rf_width = self._unit(side / 2 / rf_point.id_w / UNITS, RF_FINGER)
         # quad from its LO-on mean current at the chosen overdrive
         quad_table = self.nmos(tt)
-        bias = threshold(quad_table, tt.temp, QUAD_LENGTH, DRAIN_LEVEL, QUAD_FINGER) + self.overdrive
+        bias = threshold(quad_table, tt.temp, self.quad_length, DRAIN_LEVEL, QUAD_FINGER) + self.overdrive
         amplitude = self.stimulus.lo_emf
         for _ in range(4):
-            mean, _ = quad_currents(quad_table, tt.temp, 1.0, bias, amplitude, DRAIN_LEVEL)
+            mean, _ = quad_currents(quad_table, tt.temp, 1.0, bias, amplitude, DRAIN_LEVEL, length=self.quad_length)
             quad_width = self._unit(side / mean / UNITS, QUAD_FINGER)
             gate_cap = WIRING_LO_GATE + quad_width["w"] * UNITS * quad_table.at_vgs(
-                bias, temp=tt.temp, length=QUAD_LENGTH, vds=DRAIN_LEVEL, finger=QUAD_FINGER).cgg_w
+                bias, temp=tt.temp, length=self.quad_length, vds=DRAIN_LEVEL, finger=QUAD_FINGER).cgg_w
             lo_coupling, lo_bias = lo_network(self.stimulus, gate_cap)
             amplitude = gate_amplitude(self.stimulus, lo_coupling, lo_bias, gate_cap)
         impedance, share = lo_input(self.stimulus, lo_coupling, lo_bias, gate_cap)
@@ -257,7 +263,7 @@ class Design:
         if_cap = 1 / (2 * math.pi * IF_POLE_HZ * 2 * self._parallel(LOAD_OHM, self.stimulus.load_ohm / 2))
         bleeder = self._bleeder(side, if_level)
         self.devices = {
-            "quad": {**quad_width, "l": QUAD_LENGTH},
+            "quad": {**quad_width, "l": self.quad_length},
             "rf": {**rf_width, "l": RF_LENGTH},
             "bleeder": bleeder,
             "load": {"w": load_width, "l": rppd(LOAD_OHM, load_width)},
@@ -339,7 +345,7 @@ class Design:
     def dc_bias(self, corner, current=CORE_CURRENT):
         """The quad's gate bias with the LO off that draws the LO-on mean current, for the .ac runs."""
         width = self.devices["quad"]["w"] * UNITS
-        return self.nmos(corner).at_id_w(current / 4 / width, temp=corner.temp, length=QUAD_LENGTH,
+        return self.nmos(corner).at_id_w(current / 4 / width, temp=corner.temp, length=self.quad_length,
                                          vds=DRAIN_LEVEL, finger=QUAD_FINGER).vgs
 
     def admittances(self, corner, points, wiring=True):
@@ -375,14 +381,14 @@ class Design:
         drain = devices_drain + cmim_capacitance(side)
         gain, impedance = network(target, geometry, tt.temp, drain, source)
         mean, second = quad_currents(self.nmos(tt), tt.temp, self.devices["quad"]["w"] * UNITS, self.bias_tt,
-                                        self.amplitude, DRAIN_LEVEL)
+                                     self.amplitude, DRAIN_LEVEL, length=self.quad_length)
         swing = abs(impedance) * second
         # a tank whose swing takes the quad's drain to the table's floor is no candidate
         floor = self.nmos(tt).axes[tables.GRID.index("vds")][0]
         if DRAIN_LEVEL - swing < floor:
             return None
         mean, second = quad_currents(self.nmos(tt), tt.temp, self.devices["quad"]["w"] * UNITS, self.bias_tt,
-                                        self.amplitude, DRAIN_LEVEL, swing, cmath.phase(impedance))
+                                     self.amplitude, DRAIN_LEVEL, swing, cmath.phase(impedance), self.quad_length)
         return {"geometry": geometry, "side": side, "drain_capacitance": drain, "gain_2flo": abs(gain),
                 "modulation": abs(gain) * second / mean, "quad_modulation": second / mean,
                 "peak_hz": peak(geometry, tt.temp, drain, source)[0], "swing": swing}
@@ -398,10 +404,11 @@ class Design:
         gain, impedance = network(2 * self.stimulus.f_lo, geometry, corner.temp, drain, source)
 
         def modulation(bias):
-            mean, second = quad_currents(table, corner.temp, width, bias, self.amplitude, DRAIN_LEVEL)
+            mean, second = quad_currents(table, corner.temp, width, bias, self.amplitude, DRAIN_LEVEL,
+                                         length=self.quad_length)
             swing = abs(impedance) * second
             mean, second = quad_currents(table, corner.temp, width, bias, self.amplitude, DRAIN_LEVEL, swing,
-                                            cmath.phase(impedance))
+                                         cmath.phase(impedance), self.quad_length)
             return abs(gain) * second / mean, mean, swing
         # the gate may swing below the table, where the quad is off, but its peak must stay inside it
         grid = table.axes[tables.GRID.index("vgs")]
@@ -437,7 +444,8 @@ class Design:
         bias = self.corner_bias["tt"]
         table = self.nmos(tt)
         width = self.devices["quad"]["w"] * UNITS
-        mean, second = quad_currents(table, tt.temp, width, bias["vb_lo"], amplitude, DRAIN_LEVEL, bias["swing"])
+        mean, second = quad_currents(table, tt.temp, width, bias["vb_lo"], amplitude, DRAIN_LEVEL, bias["swing"],
+                                     length=self.quad_length)
         tail = abs(gain) * second
         # each RF device carries half its tail; gm from the table at that density
         rf = self.devices["rf"]
@@ -474,17 +482,17 @@ class Design:
                 "gate_amplitude_v": amplitude}
 
     def report(self):
-        return {"overdrive_v": self.overdrive, "lo_input": self.lo_input, "corners": [asdict(corner) for corner in self.corners],
+        return {"overdrive_v": self.overdrive, "quad_length_um": self.quad_length, "lo_input": self.lo_input, "corners": [asdict(corner) for corner in self.corners],
                 "bias": self.corner_bias, "prediction": self.prediction,
                 "tank": {key: (list(value) if isinstance(value, tuple) else value) for key, value in self.tank.items()},
                 "tank_candidates": [{key: (list(value) if isinstance(value, tuple) else value)
                                      for key, value in choice.items()} for choice in self.tank_choices]}
 
 
-def quad_loss(table, corner, gate, drain):
+def quad_loss(table, corner, gate, drain, length=QUAD_LENGTH):
     """Share of its current that the quad loses at the LO peak against a VDS of SWITCH_VDS."""
-    at_peak = table.at_vgs(gate, temp=corner.temp, length=QUAD_LENGTH, vds=drain, finger=QUAD_FINGER).id_w
-    at_switch = table.at_vgs(gate, temp=corner.temp, length=QUAD_LENGTH, vds=SWITCH_VDS, finger=QUAD_FINGER).id_w
+    at_peak = table.at_vgs(gate, temp=corner.temp, length=length, vds=drain, finger=QUAD_FINGER).id_w
+    at_switch = table.at_vgs(gate, temp=corner.temp, length=length, vds=SWITCH_VDS, finger=QUAD_FINGER).id_w
     return 1 - at_peak / at_switch
 
 
@@ -532,12 +540,12 @@ def steering(found, targets):
 
 
 def _evaluate(job):
-    spec, corner, bias, folder, netlists, tables_folder = job
+    spec, corner, bias, folder, netlists, tables_folder, length = job
     folder = Path(folder)
     found = benches.conv(spec, corner, bias, folder / "conv", netlists)
     found["ratio_2deg_dbc"] = benches.ratio(spec, corner, bias, folder / "ratio", netlists, 2.0)
     table = tables.load("sg13_lv_nmos", corner.process, tables_folder)
-    found["quad_loss"] = quad_loss(table, corner, found["quad_peak_gate_v"], found["quad_peak_vds_v"])
+    found["quad_loss"] = quad_loss(table, corner, found["quad_peak_gate_v"], found["quad_peak_vds_v"], length)
     return corner.name, found
 
 
@@ -550,13 +558,20 @@ def _extra(job):
     return kind, corner.name, benches.ac(spec, corner, bias, folder, netlists)
 
 
+def _window(spec, devices):
+    """The committed held-code window study of these sizes, or the reason it cannot be used."""
+    try:
+        return window.load(window.path_for(spec), spec, record.check(devices)), None
+    except window.WindowError as error:
+        return None, str(error)
+
+
 def _held(spec, design, devices, folder, netlists, pool):
     """The held-code transients at each process's window centre at its four extremes, judged against the
     targets, or the reason that the committed study cannot be used."""
-    try:
-        found = window.load(window.path_for(spec), spec, record.check(devices))
-    except window.WindowError as error:
-        return {"error": str(error)}
+    found, error = _window(spec, devices)
+    if error:
+        return {"error": error}
     limits = held_goals(spec)
     held = {"coefficient_v_per_k": float(found["coefficient_v_per_k"]), "processes": {}}
     for (_, process, name), figures in pool.map(window._run, window.centre_jobs(spec, design, found, folder,
@@ -566,6 +581,76 @@ def _held(spec, design, devices, folder, netlists, pool):
         figures["failures"] = failures(figures, limits)
         entry["corners"][name] = figures
     return held
+
+
+def _sample(job):
+    kind, spec, corner, bias, folder, netlists, seed, error = job
+    if kind == "conv":
+        return kind, seed, error, benches.conv(spec, corner, bias, folder, netlists, seed=seed)
+    return kind, seed, error, benches.ratio(spec, corner, bias, folder, netlists, error, seed=seed)
+
+
+def _mismatch(spec, design, devices, folder, netlists, pool):
+    """The LO ratio at both signs of the phase error and without it, and the IF residues, over the mismatch
+    samples at tt with the held tt code, or the reason that the committed study cannot be used."""
+    found, error = _window(spec, devices)
+    if error:
+        return {"error": error}
+    tt = design.tt
+    vb_lo = window.held(float(found["processes"]["tt"]["centre_v"]), float(found["coefficient_v_per_k"]), tt, spec)
+    bias = window.bias_at(design, tt, vb_lo)
+    folder = Path(folder)
+    jobs = []
+    for seed in mismatch.SEEDS:
+        jobs.append(("conv", spec, tt, bias, folder / f"conv_{seed}", netlists, seed, None))
+        jobs += [("ratio", spec, tt, bias, folder / f"ratio_{error:+g}_{seed}", netlists, seed, error)
+                 for error in SAMPLED_ERRORS]
+    # the phase term alone, without mismatch
+    jobs += [("ratio", spec, tt, bias, folder / f"ratio_{error:+g}", netlists, None, error)
+             for error in SAMPLED_ERRORS if error]
+    ratios, residues, nominal = {}, {}, {}
+    for kind, seed, error, value in pool.map(_sample, jobs):
+        if kind == "conv":
+            residues[seed] = value
+        elif seed is None:
+            nominal[f"ratio_{error:+g}"] = value
+        else:
+            ratios.setdefault(seed, {})[error] = value
+    limit, target = goals_limit(spec, "lo_ratio_dbc"), target_of(spec, "lo_ratio_dbc")
+    spreads = {f"ratio_{error:+g}": mismatch.spread({seed: ratios[seed][error] for seed in ratios}, limit, target)
+               for error in SAMPLED_ERRORS}
+    spreads["ratio_either"] = mismatch.spread({seed: max(ratios[seed][error] for error in SAMPLED_ERRORS if error)
+                                               for seed in ratios}, limit, target)
+    for key, source in (("flo_if", "flo_if_dbc"), ("f2lo_if", "f2lo_if_dbc")):
+        spreads[key] = mismatch.spread({seed: residues[seed][source] for seed in residues},
+                                       goals_limit(spec, source), target_of(spec, source))
+    spreads["cg"] = mismatch.spread({seed: residues[seed]["cg_db"] for seed in residues},
+                                    goals_limit(spec, "cg_db"), target_of(spec, "cg_db"), greatest=False)
+    return {"vb_lo": bias["vb_lo"], "seeds": [mismatch.SEEDS[0], mismatch.SEEDS[-1]],
+            "bound_dbc": mismatch_bound(spec, "lo_ratio_dbc"), "spreads": spreads, "nominal": nominal,
+            "samples": {str(seed): {**{f"ratio_{error:+g}": ratios[seed][error] for error in SAMPLED_ERRORS},
+                                    **{key: residues[seed][key] for key in ("cg_db", "flo_if_dbc", "f2lo_if_dbc")}}
+                        for seed in mismatch.SEEDS}}
+
+
+def _tone(job):
+    name, spec, corner, bias, folder, netlists = job
+    return name, {**benches.twotone(spec, corner, bias, folder, netlists), "bias": dict(bias)}
+
+
+def _twotone(spec, design, devices, folder, netlists, pool):
+    """IIP3 at each CI corner with its process's held code, or the reason that the committed study cannot be
+    used."""
+    found, error = _window(spec, devices)
+    if error:
+        return {"error": error}
+    coefficient = float(found["coefficient_v_per_k"])
+    jobs = []
+    for corner in design.corners:
+        centre = float(found["processes"][corner.process]["centre_v"])
+        bias = window.bias_at(design, corner, window.held(centre, coefficient, corner, spec))
+        jobs.append((corner.name, spec, corner, bias, Path(folder) / corner.name, netlists))
+    return {"corners": dict(pool.map(_tone, jobs))}
 
 
 def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
@@ -593,7 +678,7 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
         with ProcessPoolExecutor(max_workers=workers) as pool:
             for round_index in range(STEERING_ROUNDS + 1):
                 jobs = [(spec, corner, bias[corner.name], work / f"{corner.name}_{round_index}", netlists,
-                         Path(tables_folder)) for corner in pending]
+                         Path(tables_folder), design.quad_length) for corner in pending]
                 for name, found in pool.map(_evaluate, jobs):
                     results[name] = found
                 if round_index == STEERING_ROUNDS:
@@ -618,6 +703,8 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
                 else:
                     results[name][f"{kind}_dbc"] = value
             report["held"] = _held(spec, design, devices, work / "held", netlists, pool)
+            report["mismatch"] = _mismatch(spec, design, devices, work / "mismatch", netlists, pool)
+            report["twotone"] = _twotone(spec, design, devices, work / "twotone", netlists, pool)
         for name, found in results.items():
             found["vb_lo"] = bias[name]["vb_lo"]
             found["misses"] = misses(found, goals)
@@ -719,6 +806,7 @@ def summary(report, path):
                      "LO-distortion transient: {:.4g} ns and {:.4g} ns on a grid of {:.4g} ns".format(
                          *(value * 1e9 for value in (*windows["conversion_s"], windows["conversion_grid_s"],
                                                      *windows["ratio_s"], windows["ratio_grid_s"]))))
+        parts += ["", _mismatch_table(report.get("mismatch")), "", _twotone_table(report.get("twotone"))]
     else:
         parts.append("no transient steering (--no-steer)")
     parts += ["", _judged_table(report["judged"]),
@@ -727,10 +815,40 @@ def summary(report, path):
     return "\n".join(parts)
 
 
+MISMATCH_ROWS = (("ratio_+2", "LO ratio, lo_180 at +2 deg"), ("ratio_-2", "LO ratio, lo_180 at -2 deg"),
+                 ("ratio_either", "LO ratio, worse sign of each sample"), ("ratio_+0", "LO ratio, no phase error"),
+                 ("flo_if", "f_LO at the IF"), ("f2lo_if", "2f_LO at the IF"), ("cg", "conversion gain"))
+
+
+def _mismatch_table(found):
+    if found is None or "error" in found:
+        return f"mismatch samples not run{': ' + found['error'] if found else ''}"
+    spreads = found["spreads"]
+    rows = [(label, f"{spreads[key]['worst']:.2f} (seed {spreads[key]['seed']})", f"{spreads[key]['mean']:.2f}",
+             f"{spreads[key]['sigma']:.2f}", spreads[key]["beyond_limit"], spreads[key]["beyond_target"])
+            for key, label in MISMATCH_ROWS]
+    either = spreads["ratio_either"]["worst"]
+    return (f"{found['seeds'][1] - found['seeds'][0] + 1} mismatch samples at tt with the held tt code, vb_lo "
+            f"{found['vb_lo']:.4f} V\n\n"
+            + _table(("Figure", "Worst", "Mean", "Sigma", "Beyond the limit", "Beyond the target"), rows)
+            + f"\nthe worst sample at either sign lies {either - found['bound_dbc']:+.2f} dB from the limit with its "
+              f"spare, {found['bound_dbc']:g} dBc")
+
+
+def _twotone_table(found):
+    if found is None or "error" in found:
+        return f"two-tone transients not run{': ' + found['error'] if found else ''}"
+    return "two-tone transients at each CI corner with its process's held code\n\n" + _table(
+        ("Corner", "vb_lo (V)", "IIP3 (dBm)", "IDD (mA)"),
+        [(name, f"{entry['bias']['vb_lo']:.4f}", f"{entry['iip3_dbm']:.2f}", f"{entry['idd_ma']:.3f}")
+         for name, entry in found["corners"].items()])
+
+
 def _judged_table(rows):
     def cell(found):
         return "none" if found is None else f"{found[0]:.2f} at {found[1]}"
-    return _table(("Target", "Limit with margin", "Predicted", "Worst steered", "Worst held", "Verdict"), [
+    return _table(("Target", "Limit with margin", "Predicted", "Worst steered", "Worst held", "Worst sample",
+                   "Verdict"), [
         (row["target"], f"{row['side']} {row['limit']:g}", cell(row["predicted"]), cell(row["steered"]),
-         cell(row["held"]), row["verdict"] + (f", {row['reason']}" if row["reason"] else ""))
+         cell(row["held"]), cell(row["sample"]), row["verdict"] + (f", {row['reason']}" if row["reason"] else ""))
         for row in rows])
