@@ -30,7 +30,7 @@ OWN_EXTRACTED = build/own/shmixer.spice
 TABLES = build/tables/.done
 SETUP = build/.setup
 
-.PHONY: all setup tables size tables-slice benchmark-tables lo-study area window views netlist model layout check-layout extract signoff test clean
+.PHONY: all setup tables size tables-slice benchmark-tables lo-study area lo-drive window views netlist model layout check-layout extract signoff test clean
 
 all: signoff
 
@@ -70,6 +70,10 @@ lo-study: | $(SETUP)
 # quad length and overdrive are its choice
 area: $(TABLES) | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) area --tables build/tables --work build/area
+
+# the LO drive tolerance at the held codes, outside CI; its page in doc/ is committed
+lo-drive: $(SIZES) | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) lo-drive --tables build/tables --sizes $(SIZES) --work build/lo_drive
 
 # the held-code window study, outside CI; its result in doc/ is committed and read by the sizing
 window: $(SIZES) | $(SETUP)

@@ -41,6 +41,12 @@ def main(argv=None):
     quad.add_argument("--tables", default="build/tables")
     quad.add_argument("--work", default="build/area")
     quad.add_argument("--to", help="result file (default: doc/ named after the specification)")
+    drive = commands.add_parser("lo-drive", help="run the gain, LO ratio and IIP3 at 1 dB below and above the nominal "
+                                                 "LO power and the ratio with one weak phase, and write the page")
+    drive.add_argument("--tables", default="build/tables")
+    drive.add_argument("--sizes", help="sizes record (default: build/sizes/ named after the specification)")
+    drive.add_argument("--work", default="build/lo_drive")
+    drive.add_argument("--to", help="Markdown page (default: doc/ named after the specification)")
     study = commands.add_parser("lo-study", help="simulate the LO quad against the LO-distortion derivation")
     study.add_argument("--to", default="build/study/lo")
     study.add_argument("--plot", help="PNG of the ratio against phase error")
@@ -132,6 +138,27 @@ def main(argv=None):
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
         print(area.summary(result, path))
+    elif args.command == "lo-drive":
+        import json
+        from aalsize import corners, ngspice, tables as transistor_tables
+        from aalsize.mixer import benches, drive, size as sizing, sizes, window
+        from aalsize.measure.spectrum import SpectrumError
+        try:
+            devices = sizes.read(sizes_path, spec)
+            design = sizing.Design(spec, args.tables, Path(args.work) / "design")
+            if sizes.check(design.size()) != devices:
+                raise drive.DriveError(f"{sizes_path} does not hold the sizes that the sizing gives now")
+            report = json.loads(Path(sizes_path).read_text())["report"]
+            result = drive.study(spec, design, report, sizes_path, devices, args.work)
+        except (drive.DriveError, window.WindowError, sizing.SizingError, sizes.SizesError,
+                transistor_tables.TableError, corners.CornerError, benches.BenchError, ngspice.SimulationError,
+                SpectrumError) as error:
+            print(f"aalsize: {error}", file=sys.stderr)
+            return 2
+        page = drive.summary(result, spec)
+        target = Path(args.to or Path("doc") / f"{Path(spec['identity']['path']).stem}_lo_drive.md")
+        target.write_text(page)
+        print(page)
     elif args.command == "lo-study":
         from aalsize import ngspice, quad
         from aalsize.measure.spectrum import SpectrumError
