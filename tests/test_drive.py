@@ -37,7 +37,25 @@ def test_the_page_says_whether_the_gain_is_kept_just_at_and_past_the_aim(gain, w
     result = {"corners": {"tt": dict.fromkeys(drive.STEPS_DB, figures),
                           "ss_hot_low": {**dict.fromkeys(drive.STEPS_DB, figures), -1.0: {**figures, "cg_db": gain}}},
               "biases": {"tt": 0.12, "ss_hot_low": 0.17}, "imbalance": {0.2: -31.0, 0.5: -25.0},
-              "weakest": "ss_hot_low"}
+              "weakest": "ss_hot_low", "levels": {-30.0: level(-30.0), -25.0: level(-25.0)}}
     page = drive.summary(result, {"identity": {"path": "specs/shmixer.toml"}})
     assert words in page and page.startswith("<!-- written by aalsize lo-drive")
     assert "| ss_hot_low | 0.1700 | -1 |" in page
+
+
+def level(power, fundamental=1.0, product=3.0, intercept=-40.0):
+    """Output levels that rise by the given slopes from -30 dBm."""
+    return {"fundamental_dbv": intercept + fundamental * (power + 30), "product_dbv": 3 * intercept + product * (power + 30),
+            "iip3_dbm": -4.0}
+
+
+@pytest.mark.parametrize("order", [(-30.0, -25.0, -20.0), (-20.0, -30.0, -25.0)])
+def test_slopes_of_a_known_cubic_in_any_order(order):
+    found = drive.slopes({power: level(power) for power in order})
+    assert [(step["from_dbm"], step["to_dbm"]) for step in found] == [(-30.0, -25.0), (-25.0, -20.0)]
+    assert all(step["fundamental"] == pytest.approx(1.0) and step["product"] == pytest.approx(3.0) for step in found)
+
+
+def test_a_slope_needs_two_levels():
+    with pytest.raises(drive.DriveError):
+        drive.slopes({-25.0: level(-25.0)})

@@ -1,5 +1,6 @@
-"""The block's tolerance of the LO drive: gain, LO ratio and IIP3 with the LO power 1 dB below and above its
-nominal level, and the LO ratio with one phase weaker than the others, at held codes."""
+"""The block's tolerance of its drive at held codes: gain, LO ratio and IIP3 with the LO power 1 dB below and
+above its nominal level, the LO ratio with one phase weaker than the others, and the two tones at three levels."""
+import math
 import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -10,6 +11,8 @@ from aalsize.mixer import benches, goals, window
 STEPS_DB = (-1.0, 0.0, 1.0)
 # lo_180 alone this far below the other phases, in dB, with no phase error
 IMBALANCE_DB = (0.2, 0.5)
+# the available power of each tone in the level sweep at tt, in dBm, besides the plan's
+LEVELS_DBM = (-30.0, -20.0)
 # the gain that the design aims to keep at 1 dB below the nominal LO power at the weakest held extreme
 GAIN_AIM_DB = 3.0
 
@@ -41,8 +44,28 @@ def _run(job):
     if kind == "conv":
         return key, benches.conv(spec, corner, bias, folder, netlists, **options)["cg_db"]
     if kind == "twotone":
-        return key, benches.twotone(spec, corner, bias, folder, netlists, **options)["iip3_dbm"]
+        found = benches.twotone(spec, corner, bias, folder, netlists, **options)
+        return key, found if "power_dbm" in options else found["iip3_dbm"]
     return key, benches.ratio(spec, corner, bias, folder, netlists, **options)
+
+
+def _level(found):
+    """Output levels in dBV of the smaller fundamental and the larger third-order product of a two-tone run."""
+    return {"fundamental_dbv": 20 * math.log10(min(found["fundamental_v"])),
+            "product_dbv": 20 * math.log10(max(found["product_v"])), "iip3_dbm": found["iip3_dbm"]}
+
+
+def slopes(levels):
+    """The rise of the fundamental and of the product in dB per dB of input between adjacent levels."""
+    powers = sorted(levels)
+    if len(powers) < 2:
+        raise DriveError("a slope needs two input levels or more")
+    found = []
+    for low, high in zip(powers, powers[1:]):
+        found.append({"from_dbm": low, "to_dbm": high,
+                      "fundamental": (levels[high]["fundamental_dbv"] - levels[low]["fundamental_dbv"]) / (high - low),
+                      "product": (levels[high]["product_dbv"] - levels[low]["product_dbv"]) / (high - low)})
+    return found
 
 
 def study(spec, design, report, sizes_path, devices, folder, workers=None):
@@ -72,10 +95,14 @@ def study(spec, design, report, sizes_path, devices, folder, workers=None):
     for loss in IMBALANCE_DB:
         jobs.append((("imbalance", loss), "ratio", spec, tt, tt_bias, folder / f"imbalance_{loss:g}", netlists,
                      {"error_degrees": 0.0, "lo_levels": {"lo_180": scale(-loss)}}))
+    for level in (*LEVELS_DBM, benches.twotone_plan(spec)[1]):
+        jobs.append((("level", level), "twotone", spec, tt, tt_bias, folder / f"level_{level:+g}", netlists,
+                     {"power_dbm": level}))
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         values = dict(pool.map(_run, jobs))
     result = {"corners": {}, "biases": {tt.name: tt_bias["vb_lo"], extreme: extreme_bias["vb_lo"]},
-              "imbalance": {loss: values[("imbalance", loss)] for loss in IMBALANCE_DB}}
+              "imbalance": {loss: values[("imbalance", loss)] for loss in IMBALANCE_DB},
+              "levels": {key[1]: _level(found) for key, found in values.items() if key[0] == "level"}}
     for name in (tt.name, extreme):
         result["corners"][name] = {step: {figure: values[(name, step, figure)]
                                           for figure in ("cg_db", "ratio_2deg_dbc", "iip3_dbm")}
@@ -98,6 +125,12 @@ def summary(result, spec):
                          f"{figures['ratio_2deg_dbc']:.2f} | {figures['iip3_dbm']:.2f} |")
     lines += ["", "| lo_180 below the other phases (dB) | LO ratio at tt with no phase error (dBc) |", "|---|---|"]
     lines += [f"| {loss:g} | {value:.2f} |" for loss, value in result["imbalance"].items()]
+    lines += ["", "| Tones at tt (dBm each) | Fundamental (dBV) | Third-order product (dBV) | IIP3 (dBm) |", "|---|---|---|---|"]
+    lines += [f"| {level:g} | {found['fundamental_dbv']:.2f} | {found['product_dbv']:.2f} | {found['iip3_dbm']:.2f} |"
+              for level, found in sorted(result["levels"].items())]
+    lines += ["", "| Step (dBm) | Fundamental slope (dB/dB) | Product slope (dB/dB) |", "|---|---|---|"]
+    lines += [f"| {step['from_dbm']:g} to {step['to_dbm']:g} | {step['fundamental']:.3f} | {step['product']:.3f} |"
+              for step in slopes(result["levels"])]
     kept = result["corners"][result["weakest"]][STEPS_DB[0]]["cg_db"]
     lines += ["", f"At 1 dB below the nominal LO power the weakest held extreme, {result['weakest']}, gives {kept:.2f} dB, "
               f"which {'keeps' if kept >= GAIN_AIM_DB else 'misses'} the aim of {GAIN_AIM_DB:g} dB.", ""]

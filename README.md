@@ -29,7 +29,7 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | Target | Output |
 |---|---|
 | `make tables` | `build/tables/`, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every cornerMOSlv corner, and their plots in `doc/` (`doc/tables.md`) |
-| `make size` | `build/sizes/shmixer.json`, named after the specification, with every device size, each CI corner's bias, the predictions at tt, the figures of the sizing's own transients, those of the held-code transients at each window's centre (`doc/sizing.md`) and the digest of the specification's text. The netlists, the layout and the extraction read it and refuse a record of another specification |
+| `make size` | `build/sizes/shmixer.json`, named after the specification, with every device size, each CI corner's bias, the predictions at tt, the figures of the sizing's own transients, those of the held-code transients at each window's centre, the 30 mismatch samples at the held tt code and IIP3 at each CI corner (`doc/sizing.md`) and the digest of the specification's text. The netlists, the layout and the extraction read it and refuse a record of another specification |
 | `make netlist` | `build/netlist/shmixer_core.spice` and `build/netlist/shmixer.spice` from `templates/` and the sizes |
 | `make model` | `build/models/inductor2.spice`, the lumped spiral model given to signoff through `spice.include` |
 | `make layout` | `build/gds/shmixer_core.gds` and `build/gds/shmixer.gds` from `aalsize/layout/` and the sizes |
@@ -37,6 +37,8 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | `make extract` | `build/extracted/shmixer_core.spice` from `signoff extract`, then `build/own/shmixer.spice`, the extracted netlist of the top cell with both spirals |
 | `make tables-slice` | `tests/cases/sg13_lv_nmos_tt_slice.csv`, the slice of the tt nmos table that the tests read |
 | `make window` | Runs the held-code window study outside CI. It sweeps `vb_lo` at 27 C and 1.2 V for tt, ss and ff, runs the conversion and LO-ratio transients at each process's supply and temperature extremes with the code held, chooses the temperature coefficient of `vb_lo` and the DAC range, and writes `doc/shmixer_window.toml` and `doc/shmixer_window.json`. Both are committed, and `make size` runs the held-code transients at each window's centre from them (`doc/sizing.md`) |
+| `make area` | Runs the quad's gate area study outside CI. It sizes four candidate gate lengths and overdrives, runs the LO ratio of each over 30 mismatch samples at three biases, takes the smallest gate area whose worst sample keeps the limit with 1 dB to spare, and writes `doc/shmixer_area.toml` and `doc/shmixer_area.json`, both committed. The sizing's quad length and overdrive are its choice |
+| `make lo-drive` | Runs the gain, the LO ratio and IIP3 at 1 dB below and above the nominal LO power at tt and at the weakest held extreme, and the LO ratio with one phase weak, outside CI, and writes the committed page `doc/shmixer_lo_drive.md` |
 | `make lo-study` | Runs the LO quad alone in ngspice against the LO-distortion derivation, prints the table of `doc/lo_distortion.md` and writes its plot |
 | `make benchmark-tables` | Prints the wall time of `make tables` and of 10,000 table lookups |
 
