@@ -446,6 +446,8 @@ def steered_run(spec, tmp_path_factory):
         patch.setattr(size, "_evaluate", transient_at)
         patch.setattr(size, "_extra", extra_figure)
         patch.setattr(size, "_held", lambda *args: {"error": "held-code transients left out"})
+        patch.setattr(size, "_mismatch", lambda *args: {"error": "mismatch samples left out"})
+        patch.setattr(size, "_twotone", lambda *args: {"error": "two-tone transients left out"})
         patch.setattr(benches, "prepare", lambda *args: None)
         _, report = size.run(spec, TABLES, tmp_path_factory.mktemp("steered"), workers=2)
     return report

@@ -17,7 +17,7 @@ from aalsize.mixer import benches, goals, sizes as record, window
 from aalsize.spec import ROOT
 
 # gate length in um and overdrive against the threshold at tt in V, the first full-swing quad first
-CANDIDATES = ((0.13, -0.14), (0.25, -0.14), (0.5, -0.1), (1.0, -0.05))
+CANDIDATES = ((0.13, -0.14), (0.25, -0.14), (0.5, -0.1))
 ERRORS = (2.0, -2.0)
 # vb_lo at tt below each candidate's tt bias, over the span where the held-code windows have lain
 OFFSETS = (-0.12, -0.08, -0.04)

@@ -16,7 +16,9 @@ STEP = 10e-12
 # Shortest settling and window of each transient. Each is lengthened to a whole number of periods of the
 # grid of the tones that the bench drives.
 CONV_SETTLE, CONV_WINDOW = 100e-9, 100e-9
-RATIO_SETTLE, RATIO_WINDOW = 40e-9, 20e-9
+# The LO-ratio transient of the 0.5 um quad, whose coupling capacitors are larger, read up to 1.1 dB high after
+# 40 ns at tt, 125 C and 1.08 V, and within 0.01 dB of a 120 ns settling after 100 ns.
+RATIO_SETTLE, RATIO_WINDOW = 100e-9, 20e-9
 # a plan whose grid period is longer than this many IF periods is refused
 GRID_IF_PERIODS = 4
 # The two-tone window is one grid period of the LO and both tones, and its settling need not be whole.

@@ -57,7 +57,9 @@ LO_BIAS_PERIODS = 2.0
 LO_BIAS_WIDTH = 0.5
 RF_COUPLING_RATIO = 4.0
 RF_BIAS_OHM = 2000.0
-IF_POLE_HZ = 120e6
+# The IF capacitor's differential pole, low enough to take a mismatch sample's 2f_LO residue at the IF 1 dB
+# inside its limit and above the 100 MHz that the plan sets.
+IF_POLE_HZ = 105e6
 # Wiring on e_p and cs_p that the layout adds, from the own extraction of the layout drawn from these sizes,
 # less the spirals' substrate capacitance that the spiral model already carries.
 WIRING_E, WIRING_CS = 48e-15, 97e-15

@@ -21,7 +21,7 @@ PROCESSES = (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"))
 # the temperature coefficients of vb_lo that the bias cell could be given, in V/K
 COEFFICIENTS = (0.0, -0.3e-3, -0.6e-3)
 # vb_lo at 27 C is swept over this range; each extreme is simulated on this grid and read between its points
-SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP = 0.0, 0.38, 0.02
+SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP = 0.0, 0.32, 0.02
 # the window's edges are read on this finer grid of the 27 C value
 EDGE_STEP = 0.001
 DAC_CODES = 16
