@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aalsize import corners, spec as specification
+from aalsize import corners, spec as specification, tables
 from aalsize.layout import check
 from aalsize.measure import spectrum
 from aalsize.mixer import benches, netlist, size
@@ -59,7 +60,8 @@ def default_sized(tmp_path_factory):
 
 def test_narrow_corner_biases_follow_its_ranges(sized, default_sized):
     _, _, _, narrow = sized
-    _, default = default_sized
+    path, default = default_sized
+    devices = json.loads(Path(path).read_text())["devices"]
     rows = {row["name"]: (row["vdd"], row["temp"]) for row in narrow["corners"]}
     default_rows = {row["name"]: (row["vdd"], row["temp"]) for row in default["corners"]}
     assert rows.keys() == default_rows.keys() == narrow["bias"].keys() == default["bias"].keys()
@@ -70,9 +72,14 @@ def test_narrow_corner_biases_follow_its_ranges(sized, default_sized):
             assert bias == pytest.approx(default_bias, rel=1e-9), name
             continue
         assert bias["if_target"] / default_bias["if_target"] == pytest.approx(vdd / default_vdd, rel=1e-3), name
-        # The quad's threshold falls as it warms, so the gate bias that holds the modulation target is lower at
-        # the narrow range's warmer cold corners and higher at its cooler hot corners.
-        assert (bias["vb_lo"] - default_bias["vb_lo"]) * (default_temp - temp) > 0, name
+        # The bias that draws the design current moves against the current that the default bias would draw at
+        # the narrow corner's temperature. Below its threshold the quad draws more as it warms, but the LO peak
+        # of the 0.5 um quad lies above its zero-temperature-coefficient point, so at ss hot it draws less.
+        table = tables.load("sg13_lv_nmos", name.split("_")[0], TABLES)
+        amplitude, width = default["lo_input"]["gate_amplitude_v"], devices["quad"]["w"] * size.UNITS
+        drawn = [size.quad_currents(table, at, width, default_bias["vb_lo"], amplitude, size.DRAIN_LEVEL,
+                                    length=devices["quad"]["l"])[0] for at in (temp, default_temp)]
+        assert (bias["vb_lo"] - default_bias["vb_lo"]) * (drawn[0] - drawn[1]) < 0, name
 
 
 LO_1235 = ROOT / "tests" / "cases" / "shmixer_lo_1235.toml"
@@ -88,13 +95,13 @@ def test_windows_of_two_plans_against_a_hand_calculation():
     default = benches.plan(specification.load())
     assert default.conversion_grid == pytest.approx(100e-9, rel=1e-12, abs=0)
     assert default.conversion_times() == pytest.approx((100e-9, 100e-9), rel=1e-12, abs=0)
-    # RF off, the LO alone: 48 and 24 periods of 1.2 GHz
-    assert default.ratio_times() == pytest.approx((48 / 1.2e9, 24 / 1.2e9), rel=1e-12, abs=0)
-    # 1.235, 2.48 GHz and 10 MHz: 5 MHz, a grid of 200 ns; 40 ns and 20 ns of LO round up to 50 and 25 periods
+    # RF off, the LO alone: 120 and 24 periods of 1.2 GHz
+    assert default.ratio_times() == pytest.approx((120 / 1.2e9, 24 / 1.2e9), rel=1e-12, abs=0)
+    # 1.235, 2.48 GHz and 10 MHz: 5 MHz, a grid of 200 ns; 100 ns and 20 ns of LO round up to 124 and 25 periods
     shifted = benches.plan(specification.load(LO_1235))
     assert shifted.conversion_grid == pytest.approx(200e-9, rel=1e-12, abs=0)
     assert shifted.conversion_times() == pytest.approx((200e-9, 200e-9), rel=1e-12, abs=0)
-    assert shifted.ratio_times() == pytest.approx((50 / 1.235e9, 25 / 1.235e9), rel=1e-12, abs=0)
+    assert shifted.ratio_times() == pytest.approx((124 / 1.235e9, 25 / 1.235e9), rel=1e-12, abs=0)
     # 1.235, 2.4795 and 2.4805 GHz: 0.5 MHz, a two-tone window of 2 us after 100 ns
     tones, _ = benches.twotone_plan(specification.load(LO_1235))
     assert benches.twotone_times(shifted.f_lo, tones) == pytest.approx((100e-9, 2e-6), rel=1e-12, abs=0)

@@ -344,7 +344,9 @@ def test_modulation_and_headroom_are_reported_at_every_corner(built, spec):
 def test_summary_says_which_runs_were_not_made(built):
     text = size.summary(built["report"], BUILT)
     assert "nan" not in text
-    rows = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+    # the corner table's rows, which have 15 cells; the bias and two-tone tables name the corners too
+    rows = {line.split("|")[1].strip(): line for line in text.splitlines()
+            if line.startswith("| ") and line.count("|") == 16}
     for name, found in built["report"]["simulated"].items():
         assert ("not run" in rows[name]) == ("shorted_2deg_dbc" not in found)
     assert "not run" in rows["ss_cold_low"] and "not run" not in rows["tt"]

@@ -62,9 +62,9 @@ def test_each_extreme_is_swept_over_the_held_values_of_every_coefficient(spec, t
             for coefficient in window.COEFFICIENTS:
                 assert min(values) <= window.held(window.SWEEP_LOW, coefficient, corner, spec) + 1e-9
                 assert max(values) >= window.held(window.SWEEP_HIGH, coefficient, corner, spec) - 1e-9
-    # 0.38 V plus 0.6 mV/K over 67 K is 0.4202 V at -40 C, and 0 V less it over 98 K is -0.0588 V at 125 C
-    assert swept[("extreme", "tt_cold_low")][0] == 0.0 and swept[("extreme", "tt_cold_low")][-1] == 0.44
-    assert swept[("extreme", "tt_hot_high")][0] == -0.06 and swept[("extreme", "tt_hot_high")][-1] == 0.38
+    # 0.32 V plus 0.6 mV/K over 67 K is 0.3602 V at -40 C, and 0 V less it over 98 K is -0.0588 V at 125 C
+    assert swept[("extreme", "tt_cold_low")][0] == 0.0 and swept[("extreme", "tt_cold_low")][-1] == 0.38
+    assert swept[("extreme", "tt_hot_high")][0] == -0.06 and swept[("extreme", "tt_hot_high")][-1] == 0.32
 
 
 def test_the_ratio_runs_at_the_extremes_and_not_at_27_c(spec, tmp_path, monkeypatch):
