@@ -35,7 +35,7 @@ A table of one width would therefore misjudge a device of other fingers by tens 
 
 ### Lengths
 
-The tables hold the four lengths that something reads. The sizing reads 0.13 um for the nmos and 1 um for the pmos, the plots read 0.13, 0.25, 0.5 and 1 um, and the tests read 0.13 and 0.5 um. Other lengths are left out, since each length costs one instance per finger width in every run and the build must stay within its time (see Performance). A cell that needs another length or finger width adds it to the axis.
+The tables hold the four lengths that something reads. The sizing reads 0.13 um for the RF pair, 0.5 um for the quad and 1 um for the pmos, the quad area study reads 0.13, 0.25 and 0.5 um, the plots read 0.13, 0.25, 0.5 and 1 um, and the tests read 0.13 and 0.5 um. Other lengths are left out, since each length costs one instance per finger width in every run and the build must stay within its time (see Performance). A cell that needs another length or finger width adds it to the axis.
 
 ## Table contents
 
