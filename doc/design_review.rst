@@ -211,7 +211,7 @@ The plan for the trim step was reviewed after the sizing had landed. Findings 17
 Review of the full-swing landing
 --------------------------------
 
-Findings 27 to 34 came from probes of the landed full-swing design: its own benches on the schematic and on the own extracted netlist, 30 fixed-seed mismatch samples, a two-tone deck, a random draw of direct .op points against the tables and a draw of one-line mutations against the tests. Findings 32 to 34 are repairs of the tool and are covered. The others belong to parts that are not built yet and stand in ``signoff/pending`` under the rows named, with the issue that builds each.
+Findings 27 to 34 came from probes of the landed full-swing design: its own benches on the schematic and on the own extracted netlist, 30 fixed-seed mismatch samples, a two-tone deck, a random draw of direct .op points against the tables and a draw of one-line mutations against the tests. Findings 32 to 34 are repairs of the tool and are covered, and findings 28 to 31 are covered by the sizing's mismatch, two-tone and LO-drive runs. The others belong to parts that are not built yet and stand in ``signoff/pending`` under the rows named, with the issue that builds each.
 
 .. list-table::
    :header-rows: 1
@@ -231,22 +231,22 @@ Findings 27 to 34 came from probes of the landed full-swing design: its own benc
      - The LO ratio fails over mismatch. At tt with the held code, 30 samples with ``lo_180`` at 2 degrees gave a worst of -29.3 dBc, and 4 samples failed at one sign of the error or the other.
      - critical
      - The quad's gate area is chosen from the kit's mismatch so that 30 samples meet the ratio target at both signs.
-     - the issue "The quad sized for mismatch and the RF pair for IIP3, with the LO drive's tolerance"; row ``mixer:spec:lo_ratio_cs_mc``
+     - ``make area`` (``aalsize/mixer/area.py``), whose committed result chose the quad of 0.5 um, 8 um wide in four fingers per unit (``doc/sizing.md``, section Quad area over mismatch); the 30 samples at the held tt code in every ``make size``, judged against the limit with 1 dB to spare by ``tests/test_goals.py`` and held to the vector sum of the phase and mismatch terms by ``test_the_mismatch_samples_add_to_the_phase_term_as_vectors``; the target of -33 dBc stays missed and is stated under ``mixer:spec:lo_ratio_cs_mc``
    * - 29
      - IIP3 has no bench in the sizing and little margin, -5.15 dBm at ss_cold_low against the target of -5 dBm.
      - major
      - A two-tone transient in the sizing at the CI corners, and the RF pair's gm/ID chosen for it.
-     - the same issue; row ``mixer:spec:iip3``; until then the sizing prints ``iip3_dbm`` as not judged, with that reason
+     - the two-tone bench and ``aalsize/measure/twotone.py`` with ``tests/test_twotone.py`` on a cubic of known IIP3; the two-tone transient at every CI corner with its process's held code in every ``make size``, judged against the target, and ``test_two_tone_at_the_held_tt_code_against_a_second_plan``; the signoff bench stands under ``mixer:spec:iip3``
    * - 30
      - The gain hangs on the LO amplitude. A source 20 percent weaker gave 2.67 dB at tt with the held code, against 7.85 dB.
      - major
      - Gain, ratio and IIP3 printed at 1 dB below and above the nominal LO power.
-     - the same issue, and the datasheet under ``views:datasheet``
+     - ``make lo-drive`` (``aalsize/mixer/drive.py``) and its committed page ``doc/shmixer_lo_drive.md``, with ``tests/test_drive.py``; the datasheet stands under ``views:datasheet``
    * - 31
      - LO amplitude imbalance costs as much as phase error. One phase at 0.95 of its amplitude gave -25.4 dBc with no phase error.
      - minor
      - The datasheet states the amplitude balance that the ratio row needs.
-     - the datasheet under ``views:datasheet``
+     - the ratio with ``lo_180`` 0.2 and 0.5 dB weak on the page of ``make lo-drive``; the datasheet stands under ``views:datasheet``
    * - 32
      - The tables interpolated weak-inversion current linearly between -40, 27 and 125 C. ID/W at ss, 60 C, VGS 0.373 V, L 0.13 um was 76 percent above a direct .op.
      - major
@@ -276,10 +276,10 @@ The sizing for the full LO swing leaves three misses of its own rules and bands,
      - Figure
      - Where it stands
    * - The 2f_LO modulation into the RF pair lies above its bound of 0.9 at three CI corners. Below its threshold the quad delivers near half-wave pulses, and no bias at ss_hot_low holds both the bound and the LO-ratio target.
-     - 0.91 at tt, 0.98 at ss_hot_low and 0.94 at ff_hot_high, while the LO ratio meets its target at every corner
+     - 0.92 at tt, 0.91 at ss_hot_low and 0.91 at ff_hot_high, while the LO ratio meets its target at every corner
      - printed as a miss by the sizing at each corner
    * - The table model's modulation does not follow the transient once the tail's 2f_LO amplitude passes its mean, since its linear L-section leaves out the RF pair's cut-off.
-     - 1.58 predicted against 0.91 at tt
+     - 1.47 predicted against 0.92 at tt
      - ``test_conversion_modulation_against_the_prediction``, a listed miss (xfail)
    * - The gain on the own extracted netlist lies outside the 2 dB band of the layout's prediction.
      - 7.38 dB against 10.12 dB at tt on the layout with the RF pair of 80 um; on the earlier layout the wire resistance cost 1.20 dB of such a loss

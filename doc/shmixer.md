@@ -96,14 +96,14 @@ The figures below are those of the sizes record that `make size` writes.
 
 | Figure | Value |
 |---|---|
-| shmixer box | 406.64 by 337.2 um |
-| shmixer.area_um2 | 137119 |
-| shmixer_core box | 261.18 by 133.88 um |
-| shmixer_core.area_um2 | 34967 |
-| shmixer.wiring_fF | 1299.5 |
-| shmixer_core.wiring_fF | 1191.3 |
+| shmixer box | 406.64 by 336.71 um |
+| shmixer.area_um2 | 136920 |
+| shmixer_core box | 281.94 by 133.39 um |
+| shmixer_core.area_um2 | 37608 |
+| shmixer.wiring_fF | 1353.2 |
+| shmixer_core.wiring_fF | 1245.0 |
 
-The figures come from a whole `signoff run signoff/mixer.toml` on the views that `make views` built from the record of the sizing on the seven-temperature tables, whose RF pair is 80 um in 16 fingers. The core stays within the spirals' width, so the band and the bleeder rows add only height.
+The figures come from a whole `signoff run signoff/mixer.toml` on the views that `make views` built from the record of the sizing with the 0.5 um quad of the area study, 8 um wide in four fingers per unit, whose LO coupling capacitors of 27.17 um square widen the core's input band by 20.8 um over the first full-swing layout. The core stays within the spirals' width, so the band and the bleeder rows add only height.
 
 The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and the quad at the prediction's bias, gives the figures below on the schematic and on the own extracted netlist of that record. The sizing predicts the peak at 2.400 GHz with its estimate of the wiring.
 
