@@ -109,11 +109,11 @@ The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Peak of the current gain into the spiral | 2.40 GHz | 2.39 GHz |
-| Current gain at the peak | 1.42 | 1.37 |
-| Supply current | 1.73 mA | 1.68 mA |
+| Peak of the current gain into the spiral | 2.39 GHz | 2.36 GHz |
+| Current gain at the peak | 1.45 | 1.39 |
+| Supply current | 1.72 mA | 1.68 mA |
 
-The conversion transient at tt gives 9.54 dB on the schematic and 7.38 dB on the extracted netlist (`doc/sizing.md`, section Predictions against ngspice, which also gives the share of the wire resistance measured on the earlier layout).
+The conversion transient at tt gives 8.64 dB on the schematic and 6.54 dB on the extracted netlist (`doc/sizing.md`, section Predictions against ngspice, which also gives the share of the wire resistance measured on the earlier layout).
 
 ## Layout-geometry check
 
