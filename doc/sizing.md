@@ -43,7 +43,7 @@ The sizing checks the amplitude against its own conversion transient at tt, wher
 
 ## Steering and reports
 
-Unless `--no-steer` is given, the sizing runs at every CI corner a conversion transient and an LO-distortion transient with `lo_180` shifted by 2 degrees, both on the schematic with the bench conventions of the plan. After each round a corner's quad bias moves by 20 mV. It is lowered when the LO ratio lies above its target of -33 dBc (the limit of -30 dBc less the specification's margin) or the core current above its target. It is raised when the gain lies below its target of 4 dB (the limit of 3 dB plus the margin), or else when the modulation lies above its bound, but only while the LO ratio stays 1 dB below its target, since the ratio worsens as the bias rises. Three such rounds are allowed. After the steering the sizing runs the ratio at 5 degrees at every corner, the ratio with Le shorted at tt and ss_hot_low, an .ac at tt with the quad biased at its LO-on mean current and the LO off, and the held-code transients of the window study (section Held-code window). The summary says "not run" where a run was not made, as in the Le-shorted column at the other three corners.
+Unless `--no-steer` is given, the sizing runs at every CI corner a conversion transient and an LO-distortion transient with `lo_180` shifted by 2 degrees, both on the schematic with the bench conventions of the plan. After each round a corner's quad bias moves by 20 mV. It is lowered when the LO ratio lies above its target of -33 dBc (the limit of -30 dBc less the specification's margin) or the core current above its target. It is raised when the gain lies below its target of 4 dB (the limit of 3 dB plus the margin), or else when the modulation lies above its bound, but only while the LO ratio stays 1 dB below its target, since the ratio worsens as the bias rises. Three such rounds are allowed. After the steering the sizing runs the ratio at 5 degrees at every corner, the ratio with Le shorted at tt and ss_hot_low, an .ac at tt with the quad biased at its LO-on mean current and the LO off, the held-code transients of the window study (section Held-code window), the 30 mismatch samples at the held tt code (section Mismatch samples in CI) and the two-tone transient at each CI corner with its process's held code (section IIP3). The summary says "not run" where a run was not made, as in the Le-shorted column at the other three corners.
 
 Every transient starts its Fourier window after a settling time. The window is a whole multiple of the grid period of the tones that the bench drives, the reciprocal of the greatest common divisor of their frequencies, so that it holds a whole number of periods of every tone. The conversion and LO-distortion transients also settle for a whole number of grid periods, each the shortest such multiple that lasts at least the time below. A plan whose conversion grid is longer than four IF periods is refused with its period.
 
@@ -70,7 +70,7 @@ A corner that breaks a rule is printed with the rule as a miss.
 
 ### Targets
 
-The first three rules are targets of the specification, and a miss of any target stops the flow. The others are the sizing's own rules, whose misses are printed and do not stop it. At its end the sizing prints every target of the specification with its limit less or plus its margin, its prediction at tt where the table model gives one, its worst figure over the steered CI corners and its worst over the held-code extremes, each with the corner it comes from, and a verdict.
+The first three rules are targets of the specification, and a miss of any target stops the flow. The others are the sizing's own rules, whose misses are printed and do not stop it. At its end the sizing prints every target of the specification with its limit less or plus its margin, its prediction at tt where the table model gives one, its worst figure over the steered CI corners, its worst over the held-code runs and its worst mismatch sample, each with the corner or seed it comes from, and a verdict.
 
 | Target | Predicted | Simulated |
 |---|---|---|
@@ -78,10 +78,11 @@ The first three rules are targets of the specification, and a miss of any target
 | `idd_ma` | core current on the schematic at tt, against the core's 3.2 mA | conversion transient |
 | `lo_ratio_dbc` | none | LO-distortion transient with `lo_180` at 2 degrees |
 | `flo_if_dbc`, `f2lo_if_dbc` | none | conversion transient |
-| `iip3_dbm` | not judged, since the sizing has no two-tone transient | |
+| `iip3_dbm` | none | two-tone transient at each CI corner with its process's held code (section IIP3) |
+| `lo_ratio_dbc_mc`, `flo_if_dbc_mc`, `f2lo_if_dbc_mc` | none | the 30 mismatch samples at the held tt code, against the row's limit with 1 dB to spare (section Mismatch samples in CI) |
 | `area_um2` | not judged, since the area is the layout's, which `make check-layout` and signoff measure | |
 
-Where the transients ran they judge a target, and its prediction is printed beside them. With `--no-steer` only the predictions are judged, and the targets without one are printed as not judged for that reason. A target missed by any of its figures is named on the standard error with its figure and corner. The record is still written, with the misses listed under `missed`, and `aalsize size` ends with status 1. Every reader of sizes refuses such a record, so `make` stops before the netlists, and again on the next run. A specification asking 30 dB of gain ends with "conversion gain (cg_db) 10.36 dB predicted at tt against 31 dB" (`test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`).
+Where the transients ran they judge a target, and its prediction is printed beside them. With `--no-steer` only the predictions are judged, and the targets without one are printed as not judged for that reason. Where the committed window study belongs to other sizes, the held-code, mismatch and two-tone runs are not made, their targets are printed as not judged with the study's refusal, and the tests of those runs fail. A target missed by any of its figures is named on the standard error with its figure and corner. The record is still written, with the misses listed under `missed`, and `aalsize size` ends with status 1. Every reader of sizes refuses such a record, so `make` stops before the netlists, and again on the next run. A specification asking 30 dB of gain ends with "conversion gain (cg_db) 9.92 dB predicted at tt against 31 dB" (`test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`).
 
 ## Chosen sizes
 
