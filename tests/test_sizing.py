@@ -127,6 +127,33 @@ def test_lo_scale_that_is_not_a_positive_number_fails(spec, tt, tmp_path, scale)
     assert not any(tmp_path.iterdir())
 
 
+@pytest.mark.parametrize("levels, words", [({"lo_45": 0.9}, "no LO phase lo_45"), ({"lo_180": 0.0}, "LO scale"),
+                                           ({"lo_180": "weak"}, "LO scale")])
+def test_lo_level_of_an_unknown_phase_or_not_a_positive_number_fails(spec, tt, tmp_path, levels, words):
+    stand_in = benches.Netlists(tmp_path / "inductor2.spice", (tmp_path / "shmixer.spice",))
+    bias = {"vb_lo": 0.25, "vb_rf": 0.75, "if_target": 0.744}
+    with pytest.raises(benches.BenchError, match=words):
+        benches.ratio(spec, tt, bias, tmp_path / "ratio", stand_in, 0.0, lo_levels=levels)
+    assert not any(tmp_path.iterdir())
+
+
+def test_lo_level_scales_its_own_phase_alone(spec, tt, tmp_path, monkeypatch):
+    decks = []
+
+    def stop(deck, folder, outputs, kit=None):
+        decks.append(deck)
+        raise ngspice.SimulationError("the deck is only read here")
+    monkeypatch.setattr(benches.ngspice, "run", stop)
+    stand_in = benches.Netlists(tmp_path / "inductor2.spice", (tmp_path / "shmixer.spice",))
+    bias = {"vb_lo": 0.25, "vb_rf": 0.75, "if_target": 0.744}
+    with pytest.raises(ngspice.SimulationError):
+        benches.ratio(spec, tt, bias, tmp_path / "ratio", stand_in, 0.0, lo_scale=2.0, lo_levels={"lo_180": 0.5})
+    sources = {line.split()[0]: line.split()[4] for line in decks[0].splitlines() if line.startswith("vlo_")}
+    emf = benches.plan(spec).lo_emf
+    assert sources == {"vlo_0": f"{2 * emf:.6g}", "vlo_90": f"{2 * emf:.6g}", "vlo_180": f"{emf:.6g}",
+                       "vlo_270": f"{2 * emf:.6g}"}
+
+
 def rf_lines(tones):
     corner = corners.Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
     deck = render("benches/mixer_tran.spice.j2", title="bench", corner=corner, model="m", includes=(),
