@@ -37,7 +37,7 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | `make extract` | `build/extracted/shmixer_core.spice` from `signoff extract`, then `build/own/shmixer.spice`, the extracted netlist of the top cell with both spirals |
 | `make tables-slice` | `tests/cases/sg13_lv_nmos_tt_slice.csv`, the slice of the tt nmos table that the tests read |
 | `make window` | Runs the held-code window study outside CI. It sweeps `vb_lo` at 27 C and 1.2 V for tt, ss and ff, runs the conversion and LO-ratio transients at each process's supply and temperature extremes with the code held, chooses the temperature coefficient of `vb_lo` and the DAC range, and writes `doc/shmixer_window.toml` and `doc/shmixer_window.json`. Both are committed, and `make size` runs the held-code transients at each window's centre from them (`doc/sizing.md`) |
-| `make area` | Runs the quad's gate area study outside CI. It sizes four candidate gate lengths and overdrives, runs the LO ratio of each over 30 mismatch samples at three biases, takes the smallest gate area whose worst sample keeps the limit with 1 dB to spare, and writes `doc/shmixer_area.toml` and `doc/shmixer_area.json`, both committed. The sizing's quad length and overdrive are its choice |
+| `make area` | Runs the quad's gate area study outside CI. It sizes three candidate gate lengths and overdrives, runs the LO ratio of each over 30 mismatch samples at three biases, takes the smallest gate area whose worst sample keeps the limit with 1 dB to spare, and writes `doc/shmixer_area.toml` and `doc/shmixer_area.json`, both committed. The sizing's quad length and overdrive are its choice |
 | `make lo-drive` | Runs the gain, the LO ratio and IIP3 at 1 dB below and above the nominal LO power at tt and at the weakest held extreme, and the LO ratio with one phase weak, outside CI, and writes the committed page `doc/shmixer_lo_drive.md` |
 | `make lo-study` | Runs the LO quad alone in ngspice against the LO-distortion derivation, prints the table of `doc/lo_distortion.md` and writes its plot |
 | `make benchmark-tables` | Prints the wall time of `make tables` and of 10,000 table lookups |
