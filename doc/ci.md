@@ -6,14 +6,16 @@ The studies that choose the design run outside CI and commit their results with 
 
 ## Stages
 
+The measured column comes from `.ci/run` on a clean clone of main pinned to 2 cores, with a second such run on two other cores of the same machine. The whole run took 1670 s.
+
 | Stage | Budget on 2 cores | Measured on 2 cores |
 |---|---|---|
-| Install | 5 min | |
-| Transistor tables | 2 min | |
-| Sizing of the default specification | 25 min | |
-| Netlists, layout and extraction | 2 min | |
-| Layout-geometry check | 1 min | |
-| Unit tests | 6 min | |
-| Sign-off (DRC, LVS, pex and the planted fault) | 8 min | |
+| Install | 5 min | 6 s |
+| Transistor tables | 2 min | 43 s |
+| Sizing of the default specification | 25 min | 1381 s |
+| Netlists, layout and extraction | 2 min | 17 s |
+| Layout-geometry check | 1 min | below 1 s |
+| Unit tests | 6 min | 193 s |
+| Sign-off (DRC, LVS, pex and the planted fault) | 8 min | 30 s |
 
 The sizing stage holds the steering transients at the five CI corners, the held-code transients at the twelve process extremes, the 30 mismatch samples at the held tt code and the two-tone transient at each CI corner. The conv, twotone and trim benches that signoff will run on the extracted netlist are not built yet, and their budget is set when they are.
