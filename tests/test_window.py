@@ -304,3 +304,18 @@ def test_the_study_refuses_sizes_that_the_sizing_does_not_give(tmp_path, capsys)
                  "--to", str(tmp_path / "window.toml")]) == 2
     assert "does not hold the sizes that the sizing gives now" in capsys.readouterr().err
     assert not (tmp_path / "window.toml").exists()
+
+
+def test_held_bias_takes_the_centre_of_the_corners_process_moved_by_the_coefficient(spec):
+    class FixedDesign:
+        cs_level = 0.3
+
+        def corner_rf_vgs(self, corner):
+            return 0.45
+    found = {"coefficient_v_per_k": -0.3e-3, "processes": {"tt": {"centre_v": 0.21}, "ss": {"centre_v": 0.24},
+                                                          "ff": {"centre_v": 0.17}}}
+    hot = window.extremes(spec, "ss", "wcs")[2]
+    bias = window.held_bias(spec, FixedDesign(), found, hot)
+    # 0.24 V at 27 C less 0.3 mV/K over 98 K
+    assert bias["vb_lo"] == pytest.approx(0.2106, abs=1e-9) and bias["vb_rf"] == pytest.approx(0.75)
+    assert bias["if_target"] == pytest.approx(0.62 * 1.08, abs=1e-4)

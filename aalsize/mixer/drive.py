@@ -75,8 +75,7 @@ def study(spec, design, report, sizes_path, devices, folder, workers=None):
         raise DriveError(f"the sizes record has no held-code runs: {report['held'].get('error', '')}")
     found = window.load(window.path_for(spec), spec, devices)
     tt = design.tt
-    tt_bias = window.bias_at(design, tt, window.held(float(found["processes"]["tt"]["centre_v"]),
-                                                     float(found["coefficient_v_per_k"]), tt, spec))
+    tt_bias = window.held_bias(spec, design, found, tt)
     extreme, extreme_bias = weakest(report["held"])
     process = extreme.split("_")[0]
     passive = dict(window.PROCESSES)[process]

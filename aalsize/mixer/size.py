@@ -599,8 +599,7 @@ def _mismatch(spec, design, devices, folder, netlists, pool):
     if error:
         return {"error": error}
     tt = design.tt
-    vb_lo = window.held(float(found["processes"]["tt"]["centre_v"]), float(found["coefficient_v_per_k"]), tt, spec)
-    bias = window.bias_at(design, tt, vb_lo)
+    bias = window.held_bias(spec, design, found, tt)
     folder = Path(folder)
     jobs = []
     for seed in mismatch.SEEDS:
@@ -646,12 +645,8 @@ def _twotone(spec, design, devices, folder, netlists, pool):
     found, error = _window(spec, devices)
     if error:
         return {"error": error}
-    coefficient = float(found["coefficient_v_per_k"])
-    jobs = []
-    for corner in design.corners:
-        centre = float(found["processes"][corner.process]["centre_v"])
-        bias = window.bias_at(design, corner, window.held(centre, coefficient, corner, spec))
-        jobs.append((corner.name, spec, corner, bias, Path(folder) / corner.name, netlists))
+    jobs = [(corner.name, spec, corner, window.held_bias(spec, design, found, corner), Path(folder) / corner.name,
+             netlists) for corner in design.corners]
     return {"corners": dict(pool.map(_tone, jobs))}
 
 

@@ -312,15 +312,18 @@ def load(path, spec, devices):
     return found
 
 
+def held_bias(spec, design, found, corner):
+    """The bench bias at a corner with its process's code held from the window's centre at 27 C."""
+    centre = float(found["processes"][corner.process]["centre_v"])
+    return bias_at(design, corner, held(centre, float(found["coefficient_v_per_k"]), corner, spec))
+
+
 def centre_jobs(spec, design, found, folder, netlists):
     """The held-code runs at each process's window centre at its four extremes, as jobs for _run."""
-    coefficient = float(found["coefficient_v_per_k"])
     jobs = []
     for process, passive in PROCESSES:
-        centre = float(found["processes"][process]["centre_v"])
         for corner in extremes(spec, process, passive):
-            jobs.append((("extreme", process, corner.name), spec, corner,
-                         bias_at(design, corner, held(centre, coefficient, corner, spec)),
+            jobs.append((("extreme", process, corner.name), spec, corner, held_bias(spec, design, found, corner),
                          Path(folder) / f"held_{corner.name}", netlists))
     return jobs
 
