@@ -157,6 +157,20 @@ def test_spirals_side_by_side_unmirrored_fail(layout, tmp_path):
     assert problems and "TopMetal2" in problems[0]
 
 
+@pytest.mark.parametrize("side", [0, 1])
+@pytest.mark.parametrize("shift", [STEP, 100, 5000])
+def test_one_spiral_moved_in_x_fails(layout, tmp_path, side, shift):
+    # 5 nm, 100 nm and 5 um; an axis taken from the spirals' own outlines passed all three
+    spiral_instances(layout)[side].transform(db.Trans(shift, 0))
+    problems = findings(layout, tmp_path)["mirror"]
+    assert problems and "not mirror images" in problems[0]
+
+
+def test_core_without_its_boundary_fails(layout, tmp_path):
+    layout.cell(check.CORE).shapes(layout.layer(*check.LAYERS["prBoundary"])).clear()
+    assert findings(layout, tmp_path)["mirror"] == ["mirror: shmixer_core has no prBoundary, so its axis of symmetry is not drawn"]
+
+
 def test_one_spiral_missing_fails(layout, tmp_path):
     spiral_instances(layout)[1].delete()
     assert findings(layout, tmp_path)["mirror"] == ["mirror: the top cell holds 1 spirals, not 2"]

@@ -178,8 +178,16 @@ def spirals(layout, top):
     if len(placed) != 2:
         return [f"mirror: the top cell holds {len(placed)} spirals, not 2"]
     left, right = sorted(placed, key=lambda drawn: drawn["Inductor"].bbox().center().x)
-    # the axis halfway between the outer edges of the two outlines
-    axis_twice = left["Inductor"].bbox().left + right["Inductor"].bbox().right
+    # The axis is the core's, the middle of its boundary. An axis taken from the spirals' own outlines moves with
+    # a spiral that moves, and finds a moved pair mirrored about it.
+    cores = [instance for instance in top.each_inst() if instance.cell.name == CORE]
+    if len(cores) != 1:
+        return [f"mirror: the top cell holds {len(cores)} instances of {CORE}, not 1"]
+    boundary = shapes(layout, cores[0].cell, "prBoundary")
+    if boundary.is_empty():
+        return [f"mirror: {CORE} has no prBoundary, so its axis of symmetry is not drawn"]
+    outline = boundary.transformed(cores[0].cplx_trans).bbox()
+    axis_twice = outline.left + outline.right
     mirror = db.Trans(db.Trans.M90, axis_twice, 0)
     differ = [name for name in SPIRAL_LAYERS if not (left[name].transformed(mirror) ^ right[name]).is_empty()]
     if differ:

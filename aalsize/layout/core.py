@@ -34,13 +34,17 @@ SPIRAL_GAP = 10.0
 # Metal2 tracks: the gate channels from the bottom up, the source/drain tracks from the side away from the gate.
 # e_p and e_n swap places between the quad rows so that each has one middle and one inner track. The RF row has
 # no vss track; its dummies' stripes run straight into the ring.
-GATE_TRACKS = {"quad": (gate("lo_0"), gate("lo_180"), "vss", gate("lo_90"), gate("lo_270")),
+# The quad's channel also holds a vss shield at each edge, between the gate tracks and the rows' drain tracks.
+SHIELDS = ("shield_low", "shield_high")
+GATE_TRACKS = {"quad": (SHIELDS[0], gate("lo_0"), gate("lo_180"), "vss", gate("lo_90"), gate("lo_270"), SHIELDS[1]),
                "rf": (gate("rf_p"), "vss", gate("rf_n"))}
 DRAIN_TRACKS = {("quad", 0): ("vss", "e_p", "e_n"), ("quad", 1): ("vss", "e_n", "e_p"), ("rf", 0): ("if_p", "cs", "if_n")}
 TRACK_OF = {"cs_p": "cs", "cs_n": "cs"}
 # Metal3 runners out of the ring, from the ring outward, each with its mirror image. They end on Metal4 tracks
 # of a channel below the ring, the lowest track first, which carry them to the bias network.
 DOWN = (BLEEDERS, (gate("rf_p"), gate("rf_n")), (gate("lo_180"), gate("lo_270")), (gate("lo_0"), gate("lo_90")))
+# the first channel track of the LO gates
+FIRST_LO_TRACK = next(n for n, pair in enumerate(DOWN) if pair[0] == gate("lo_180"))
 # The input columns, from the middle outward, left side first: each gate net's column below its runner's side.
 PORT_OF = {gate(port): port for port in INPUTS}
 COLUMNS = tuple(tuple(PORT_OF[net] for net in side) for side in zip(*DOWN[1:]))
@@ -61,6 +65,7 @@ def draw(layout, sizes):
     for unit in units:
         _device(cell, parts, plan, unit, taps)
     tracks = _tracks(cell, plan, taps)
+    _shields(cell, plan)
     ports = {}
     _tank(cell, parts, plan, tracks, ports)
     _if_block(cell, parts, plan, ports)
@@ -153,7 +158,10 @@ def _plan(parts, sizes, units):
 
     _band(plan, parts, PAD + GAP)
     plan.bus_y = {"vb_rf": drawing.snap(plan.band_top + LINE / 2), "vb_lo": drawing.snap(plan.band_top + LINE / 2 + LINE_PITCH)}
-    plan.channel_y = [drawing.snap(plan.bus_y["vb_lo"] + LINE_PITCH * (n + 1)) for n in range(len(DOWN))]
+    # a vss shield one pitch below the lowest LO track keeps the LO tracks off the RF and IF tracks below
+    plan.channel_y = [drawing.snap(plan.bus_y["vb_lo"] + LINE_PITCH * (n + 1 + (n >= FIRST_LO_TRACK)))
+                      for n in range(len(DOWN))]
+    plan.channel_shield_y = drawing.snap(plan.bus_y["vb_lo"] + LINE_PITCH * (FIRST_LO_TRACK + 1))
     # bleeder rows alternate below and above the ring, which keeps them balanced about it
     _bleeder_heights(plan, parts)
     ring_bottom = _stack_rows(plan, range(0, len(plan.rows), 2), plan.channel_y[-1] + RUNNER / 2 + GAP)
@@ -325,7 +333,7 @@ def _tracks(cell, plan, taps):
     """Metal2 tracks from the vias to the ring (vss), the tank stacks or the runners. Returns {net: [boxes]}, the
     tracks of the runners' nets and the TopMetal1 landings of the tank nets."""
     ring = plan.ring
-    tracks = {}
+    tracks, drains = {}, {}
     for (kind, place, net), xs in taps.items():
         if kind == "gate":
             y, thickness = plan.gate_y[place][net], TRACK_WIDTH
@@ -345,25 +353,53 @@ def _tracks(cell, plan, taps):
             reach = RUNNER / 2
         track = drawing.box(min(x - reach, min(xs) - 0.2), bottom, max(x + reach, max(xs) + 0.2), top)
         drawing.rect(cell, "Metal2", track)
+        if net in TANK and place[0] == "quad":
+            drawing.via(cell, drawing.box(x - reach, bottom, x + reach, top), "Metal2", "Metal3")
+            drains.setdefault(net, []).append((x, y))
+            continue
         if net in TANK:
             tracks.setdefault(net, []).append(_tank_stack(cell, plan, place, track, x))
             continue
         drawing.via(cell, drawing.box(x - reach, bottom, x + reach, top), "Metal2", "Metal3")
         tracks.setdefault(net, []).append(track)
+    for net, ends in drains.items():
+        tracks[net] = [_drain_stack(cell, ends)]
     return tracks
 
 
+def _shields(cell, plan):
+    """The vss tracks of the quad's gate channel, the shields at its edges and the middle one, drawn on from
+    the ring to the outermost LO runner on each side, so that the LO gate tracks run between vss on their way out
+    to the runners past the tank stacks."""
+    ring = plan.ring
+    runners = [plan.exit_x[net] for net in GATE_TRACKS["quad"] if net.startswith("g_")]
+    left, right = min(runners) - RUNNER / 2, max(runners) + RUNNER / 2
+    for net in SHIELDS + ("vss",):
+        y = plan.gate_y["quad"][net]
+        bottom, top = y - TRACK_WIDTH / 2, y + TRACK_WIDTH / 2
+        drawing.rect(cell, "Metal2", drawing.box(left, bottom, right, top))
+        drawing.via(cell, drawing.box(ring.left, bottom, ring.left + RING, top), "Metal1", "Metal2")
+        drawing.via(cell, drawing.box(ring.right - RING, bottom, ring.right, top), "Metal1", "Metal2")
+
+
+def _drain_stack(cell, ends):
+    """A Metal3 strip at the slot that joins a quad drain net's tracks in both rows, and the via stack up to
+    TopMetal1 at the upper row alone, whose box is returned. The strip crosses every LO gate track at right
+    angles, so each phase of a pair sees the same overlap, and TopMetal1 leaves the slot above the gate tracks and
+    the tops of the LO runners."""
+    x = ends[0][0]
+    low, high = min(y for _, y in ends), max(y for _, y in ends)
+    drawing.rect(cell, "Metal3", drawing.box(x - STACK / 2, low - STACK / 2, x + STACK / 2, high + STACK / 2))
+    landing = drawing.centred(x, high, STACK, STACK)
+    drawing.stack(cell, landing, "Metal3", "TopMetal1")
+    return landing
+
+
 def _tank_stack(cell, plan, row, track, slot):
-    """The via stack from a tank net's track up to TopMetal1 at its slot, whose box is returned. An RF pair's cs
-    track also gets a Metal3 strap as high as the row, and the stack runs along it up to the room that the
-    runners over the ring need, on both sides alike. The drains keep to their track alone, since a strap there
-    would add to C_e."""
+    """The via stack from an RF pair's cs track up to TopMetal1 at its slot, whose box is returned. The track
+    also gets a Metal3 strap as high as the row, and the stack runs along it up to the room that the runners over
+    the ring need, on both sides alike."""
     y = track.center().y
-    if row[0] == "quad":
-        drawing.via(cell, drawing.box(slot - STACK / 2, track.bottom, slot + STACK / 2, track.top), "Metal2", "Metal3")
-        landing = drawing.centred(slot, y, STACK, STACK)
-        drawing.stack(cell, landing, "Metal3", "TopMetal1")
-        return landing
     bottom = min(plan.row_bottom[row], y - STACK / 2)
     top = max(plan.row_bottom[row] + plan.shared[row[0]], y + STACK / 2)
     drawing.rect(cell, "Metal3", drawing.box(track.left, bottom, track.right, top))
@@ -532,7 +568,9 @@ def _inputs(cell, parts, plan, ports):
 
 
 def _channel(cell, plan, tracks):
-    """Metal4 tracks below the ring from each runner to its gate spine or, for the IF nets, to their drops."""
+    """Metal4 tracks below the ring from each runner to its gate spine or, for the IF nets, to their drops, and
+    the vss shield between the LO tracks and the others, which joins the vss Metal4 beside the centre line."""
+    reach = []
     for n, pair in enumerate(DOWN):
         y = plan.channel_y[n]
         for net in pair:
@@ -549,7 +587,17 @@ def _channel(cell, plan, tracks):
             else:
                 end = plan.column[PORT_OF[net]]
                 drawing.via(cell, drawing.centred(end, y, RUNNER, RUNNER), "Metal4", "Metal5")
-            drawing.rect(cell, "Metal4", drawing.box(min(x, end) - RUNNER / 2, y - RUNNER / 2, max(x, end) + RUNNER / 2, y + RUNNER / 2))
+            low, high = min(x, end) - RUNNER / 2, max(x, end) + RUNNER / 2
+            # The LO spines rise through the lower tracks to their own. A lower track runs on past the outermost
+            # LO spine of its side, so that both phases' spines cross it.
+            spines = [plan.column[port] for port in PORT_OF.values() if port.startswith("lo_")
+                      and (plan.column[port] < plan.centre) == (x < plan.centre)]
+            if net not in PORT_OF or not PORT_OF[net].startswith("lo_"):
+                low, high = min(low, min(spines) - 2 * RUNNER), max(high, max(spines) + 2 * RUNNER)
+            drawing.rect(cell, "Metal4", drawing.box(low, y - RUNNER / 2, high, y + RUNNER / 2))
+            reach += [low, high]
+    y = plan.channel_shield_y
+    drawing.rect(cell, "Metal4", drawing.box(min(reach), y - RUNNER / 2, max(reach), y + RUNNER / 2))
 
 
 def _supplies(cell, plan, ports):
