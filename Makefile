@@ -27,10 +27,12 @@ MODEL = build/models/inductor2.spice
 LAYOUTS = build/gds/shmixer_core.gds build/gds/shmixer.gds
 CORE_EXTRACTED = build/extracted/shmixer_core.spice
 OWN_EXTRACTED = build/own/shmixer.spice
+OWN_REDUCED = build/own/shmixer_reduced.spice
 TABLES = build/tables/.done
 SETUP = build/.setup
 
-.PHONY: all setup tables size tables-slice benchmark-tables lo-study area lo-drive window views netlist model layout check-layout extract signoff test clean
+.PHONY: all setup tables size tables-slice benchmark-tables lo-study area lo-drive window coupling post-layout views netlist \
+	model layout check-layout extract check-extraction check-reduction signoff test clean
 
 all: signoff
 
@@ -44,8 +46,12 @@ tables: $(TABLES)
 
 size: $(SIZES)
 
-SIZING = $(wildcard aalsize/mixer/*.py aalsize/measure/*.py) aalsize/corners.py aalsize/netlist.py aalsize/ngspice.py \
-	aalsize/spec.py aalsize/spiral.py aalsize/tables.py
+# the sizing's sources; the extraction check and the post-layout runs read the sizes and are not among them
+SIZING = $(filter-out aalsize/mixer/coupling.py aalsize/mixer/postlayout.py,$(wildcard aalsize/mixer/*.py aalsize/measure/*.py)) \
+	aalsize/corners.py aalsize/netlist.py aalsize/ngspice.py aalsize/spec.py aalsize/spiral.py aalsize/tables.py
+
+# the committed bounds of make coupling, which make check-extraction holds the extracted couplings to
+COUPLING_BOUNDS = doc/$(basename $(notdir $(SPEC)))_coupling.toml
 
 # the committed result of make window, whose held-code transients the sizing runs
 WINDOW = $(wildcard doc/$(basename $(notdir $(SPEC)))_window.toml)
@@ -79,12 +85,21 @@ lo-drive: $(SIZES) | $(SETUP)
 window: $(SIZES) | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) window --tables build/tables --sizes $(SIZES) --work build/window
 
-views: $(TABLES) $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED)
+# the probes of the LO ratio's sensitivity to each coupling, outside CI; the bounds in doc/ are committed and read
+# by make check-extraction
+coupling: $(SIZES) | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) coupling --sizes $(SIZES) --work build/coupling
+
+# the post-layout table at the five CI corners, outside CI; its page in doc/ is committed
+post-layout: $(SIZES) $(OWN_REDUCED) | $(SETUP)
+	$(PYTHON) -m aalsize.mixer.postlayout table --spec $(SPEC) --reduced $(OWN_REDUCED) --work build/post_layout
+
+views: $(TABLES) $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED) $(OWN_REDUCED)
 
 netlist: $(NETLISTS)
 model: $(MODEL)
 layout: $(LAYOUTS)
-extract: $(OWN_EXTRACTED)
+extract: $(OWN_EXTRACTED) $(OWN_REDUCED)
 
 $(NETLISTS) &: $(SIZES) $(IN_USE) templates/shmixer_core.spice.j2 templates/shmixer.spice.j2 $(wildcard aalsize/*.py aalsize/mixer/*.py) | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) netlist --sizes $(SIZES) --to build/netlist
@@ -101,13 +116,22 @@ check-layout: $(LAYOUTS) | $(SETUP)
 $(CORE_EXTRACTED): $(LAYOUTS) $(NETLISTS) $(MODEL) signoff/mixer.toml
 	signoff extract signoff/mixer.toml shmixer_core
 
-$(OWN_EXTRACTED): $(SIZES) $(IN_USE) $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/spiral.py
-	$(PYTHON) -m aalsize --spec $(SPEC) extract --sizes $(SIZES) --core $(CORE_EXTRACTED) --gds build/gds/shmixer.gds --to $@
+$(OWN_EXTRACTED) $(OWN_REDUCED) &: $(SIZES) $(IN_USE) $(CORE_EXTRACTED) $(LAYOUTS) aalsize/extract.py aalsize/reduce.py aalsize/spiral.py
+	$(PYTHON) -m aalsize --spec $(SPEC) extract --sizes $(SIZES) --core $(CORE_EXTRACTED) --gds build/gds/shmixer.gds \
+		--to $(OWN_EXTRACTED) --reduced $(OWN_REDUCED)
 
-signoff: views check-layout
+check-extraction: $(OWN_EXTRACTED) | $(SETUP)
+	$(PYTHON) -m aalsize.mixer.coupling $(OWN_EXTRACTED) --bounds $(COUPLING_BOUNDS)
+
+# the reduced netlist against the full extraction at tt, and the cost of each netlist
+check-reduction: $(SIZES) $(OWN_EXTRACTED) $(OWN_REDUCED) | $(SETUP)
+	$(PYTHON) -m aalsize.mixer.postlayout compare --spec $(SPEC) --full $(OWN_EXTRACTED) --reduced $(OWN_REDUCED) \
+		--work build/reduction
+
+signoff: views check-layout check-extraction
 	signoff run signoff/mixer.toml
 
-test: $(TABLES) $(SIZES) $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED)
+test: $(TABLES) $(SIZES) $(NETLISTS) $(MODEL) $(LAYOUTS) $(OWN_EXTRACTED) $(OWN_REDUCED)
 	$(PYTHON) -m pytest -q tests
 
 clean:

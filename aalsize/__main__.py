@@ -20,6 +20,7 @@ def main(argv=None):
     extract.add_argument("--core", default="build/extracted/shmixer_core.spice")
     extract.add_argument("--gds", default="build/gds/shmixer.gds")
     extract.add_argument("--to", default="build/own/shmixer.spice")
+    extract.add_argument("--reduced", help="also write the reduced netlist here")
     tables = commands.add_parser("tables", help="simulate the gm/ID tables of every device at every corner")
     tables.add_argument("--to", default="build/tables")
     tables.add_argument("--plots", help="folder for the PNG plots at 27 C")
@@ -47,6 +48,12 @@ def main(argv=None):
     drive.add_argument("--sizes", help="sizes record (default: build/sizes/ named after the specification)")
     drive.add_argument("--work", default="build/lo_drive")
     drive.add_argument("--to", help="Markdown page (default: doc/ named after the specification)")
+    coupling = commands.add_parser("coupling", help="probe the LO ratio's sensitivity to each coupling on the "
+                                                    "schematic, and write the extraction check's bounds beside the "
+                                                    "documentation")
+    coupling.add_argument("--sizes", help="sizes record (default: build/sizes/ named after the specification)")
+    coupling.add_argument("--work", default="build/coupling")
+    coupling.add_argument("--to", help="result file (default: doc/ named after the specification)")
     study = commands.add_parser("lo-study", help="simulate the LO quad against the LO-distortion derivation")
     study.add_argument("--to", default="build/study/lo")
     study.add_argument("--plot", help="PNG of the ratio against phase error")
@@ -177,13 +184,29 @@ def main(argv=None):
         if args.plot:
             print(quad.plot(rows, args.plot, frequency))
     elif args.command == "extract":
-        from aalsize import extract
+        from aalsize import extract, reduce
         from aalsize.mixer import sizes
         try:
             print(extract.shmixer(sizes.read(sizes_path, spec), args.core, args.gds, args.to))
-        except (sizes.SizesError, extract.ExtractionError) as error:
+            if args.reduced:
+                before, after = reduce.write(args.to, args.reduced, "shmixer_core")
+                print(f"{args.reduced}: " + ", ".join(f"{key} {before[key]} to {after[key]}" for key in before))
+        except (sizes.SizesError, extract.ExtractionError, reduce.ReductionError) as error:
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
+    elif args.command == "coupling":
+        from aalsize import corners, ngspice
+        from aalsize.mixer import benches, coupling, sizes
+        from aalsize.measure.spectrum import SpectrumError
+        try:
+            sizes.read(sizes_path, spec)
+            result = coupling.study(spec, sizes_path, args.work)
+            path = coupling.write(result, args.to or coupling.path_for(spec), spec)
+        except (sizes.SizesError, corners.CornerError, benches.BenchError, ngspice.SimulationError,
+                SpectrumError) as error:
+            print(f"aalsize: {error}", file=sys.stderr)
+            return 2
+        print(path.read_text())
     return 0
 
 
