@@ -156,7 +156,7 @@ The plan for the sizing step was reviewed once more, with short ngspice probes o
 Review of the trim step
 -----------------------
 
-The plan for the trim step was reviewed after the sizing had landed. Findings 17 to 20 came from running the landed tool on new specifications and from probes of the sized core, with each LO phase at +6 dBm into the 50 ohm termination standing for the swing of an unterminated gate. Findings 21 to 24 came from one reviewer who ran the sizing's own benches, a constant-gm reference of kit devices and small decks. The plan was fixed as the table states, and no requirement or limit was eased. Findings 18, 19 and 20 are repairs of the tool and are covered. Findings 17, 21 and 24 are covered by the sizing for the full LO swing, its held-code window study and the seeded mismatch bench. The others belong to parts of the trim step that are not built yet and stand in ``signoff/pending`` under the rows named.
+The plan for the trim step was reviewed after the sizing had landed. Findings 17 to 20 came from running the landed tool on new specifications and from probes of the sized core, with each LO phase at +6 dBm into the 50 ohm termination standing for the swing of an unterminated gate. Findings 21 to 24 came from one reviewer who ran the sizing's own benches, a constant-gm reference of kit devices and small decks. Findings 25 and 26 came from probes of the sized core's own extracted netlist. The plan was fixed as the table states, and no requirement or limit was eased. Findings 18, 19 and 20 are repairs of the tool and are covered. Findings 17, 21 and 24 are covered by the sizing for the full LO swing, its held-code window study and the seeded mismatch bench, and findings 25 and 26 by the balanced LO routing, the extraction symmetry check and the reduced post-layout netlist. The others belong to parts of the trim step that are not built yet and stand in ``signoff/pending`` under the rows named.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +207,16 @@ The plan for the trim step was reviewed after the sizing had landed. Findings 17
      - major
      - Every own mismatch run seeds its deck with ``.option seed``, and a test prints one device's current before and after the calibration's handover and fails if it changes.
      - ``tests/test_mismatch.py`` on the pair bench of ``aalsize/mismatch.py``, from which every own mismatch run takes its library and seed lines: the sample holds across alterparam and reset at every process and repeats with the same seed, another seed draws another sample, and ``setseed`` in the control section leaves the first draw unfixed and seeds only the next reset; ``make mc`` and the 30-sample rows stand in ``signoff/pending``
+   * - 25
+     - The layout unbalances the LO pairs. On the own extracted netlist at tt the LO ratio was -28.8 dBc with no phase error against -91.8 dBc on the schematic, and -24.6 dBc with ``lo_180`` at 2 degrees, since ``e_p`` took 2.82 fF from ``g_lo_0`` and 0.60 fF from ``g_lo_180``, and several such pairs added.
+     - critical
+     - The LO routing is drawn so that every victim net sees the same coupling from both phases of a pair, an own check bounds each paired difference in the extracted netlist, and the LO-ratio transient runs on the extracted netlist at tt in CI.
+     - the channel shields and the drain stacks of ``doc/shmixer.md`` (section LO routing); ``make check-extraction`` (``aalsize/mixer/coupling.py``) with the bounds of ``make coupling`` and ``tests/test_coupling.py``, which fails the couplings of the unbalanced layout; ``test_extracted_lo_ratio_at_tt`` in ``tests/test_post_layout.py``, which holds the reduced extracted netlist at tt to -44 dBc with no phase error and to within 1 dB of the schematic at 2 degrees
+   * - 26
+     - The extracted netlist is about 30 times slower than the schematic. Its 490 finger instances and 4489 resistors cost about 1.9 ks of one core per simulated microsecond, against the 46 s the budget assumed, and the plan's post-layout benches would need about 21 core-hours.
+     - critical
+     - The cost of the post-layout netlist is a designed figure, measured in CI. Each reduction of the own extraction is held against the full netlist at tt within stated bands, and the budget table is rebuilt from measured single-core times.
+     - the reduced netlist of ``aalsize/reduce.py`` with ``tests/test_reduce.py``; ``make check-reduction`` in CI (``aalsize/mixer/postlayout.py``), which holds the reduced netlist to the full one at tt in gain, LO ratio, supply current and resonance and prints the seconds per simulated microsecond of each netlist; the budget table of ``doc/ci.md``, and ``budget:ci`` in ``signoff/pending`` for what does not fit
 
 Review of the full-swing landing
 --------------------------------

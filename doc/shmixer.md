@@ -86,7 +86,20 @@ The quad's return, the RF pairs' sources and the tank capacitors carry the core 
 | vss | The pad's via stack is as wide as the pad. A Metal3 runner fills the room between the `vb_bleed` and `if_n` runners, with Metal4 in parallel above the IF capacitor, and ends in a Metal3 plate over the whole quad. The plate reaches both rows' `vss` tracks through rows of Via2 and the ring's bottom side through a via stack, and the lower row's source stripes also run straight into that side. |
 | cs_p, cs_n | Each cs track carries a Metal3 strap as high as the RF row, stacked up to TopMetal1 along the row except within 9.5 um of the centre line, which the `vdd` and `vb_bleed` runners need where they cross the ring. |
 | C_e return | A Metal5 strap over the ring's top side joins the two tank capacitors' bottom plates, so the tank current between the two sides does not pass through the ring's Metal1. |
-| e_p, e_n | The drain tracks stay on Metal2 alone. Their resistance lies in series with the quad's drains, which act as current sources, whereas a strap would add to C_e and lower the peak. |
+| e_p, e_n | The drain tracks stay on Metal2 within the rows. Their resistance lies in series with the quad's drains, which act as current sources, whereas a strap would add to C_e and lower the peak. Outside the ring a Metal3 strip at the net's slot joins its tracks in both rows, and the stack to TopMetal1 stands at the upper row alone. |
+
+### LO routing
+
+Each victim net must see the same capacitance from the two phases of an LO pair, since the difference injects f_LO into the tank. The gate tracks of the four phases run on Metal2 in the channel between the two quad rows, from the bottom `g_lo_0`, `g_lo_180`, `vss`, `g_lo_90` and `g_lo_270`, and leave the ring on the side of their runners, the first pair on the left with `e_p` and the second on the right with `e_n`. Below the ring the Metal4 channel carries, from the bottom, the IF tracks, the RF gate tracks and the two LO pairs, and each input column's Metal5 spine rises through the lower tracks to its own. Four measures keep the pairs balanced.
+
+| Measure | Effect |
+|---|---|
+| vss shields at both edges of the channel | The rows' drain tracks next to the channel face `vss` instead of the outer gate track of a pair. The two shields and the middle `vss` track run on from the ring to the outermost LO runner on each side, so that the gate tracks pass the tank stacks between `vss`. |
+| drain stack at the upper row | The Metal3 strip that joins a drain net's two rows crosses every gate track at right angles, so both phases of a pair see the same overlap. TopMetal1 leaves the slot at the upper row, above the gate tracks and the tops of the LO runners. |
+| vss shield in the Metal4 channel | A `vss` track between the RF gate tracks and the lowest LO tracks, joined to the `vss` Metal4 beside the centre line, ends the run of `g_lo_180` beside `g_rf_p` and of `g_lo_270` beside `g_rf_n`. |
+| IF and RF gate tracks past the LO spines | The IF and RF gate tracks run on past the outermost LO spine of their side, so that the spines of both phases cross them and not the inner one alone. |
+
+The first layout of the 0.5 um quad took its TopMetal1 out of the slot at both rows and ran it along the gate track of `g_lo_0` to the spiral lead. There `e_p` took 3.67 fF from `g_lo_0` and 1.45 fF from `g_lo_180` (design review, finding 25), and `g_rf_p` 2.26 fF from `g_lo_180` and 0.22 fF from `g_lo_0`. With the measures above the two phases' couplings to `e_p` differ by 0.006 fF and to `g_rf_p` by 1.11 fF. The largest differences left are 1.11 fF at the RF gates, from the input column of `rf_p`, which stands beside that of `lo_180` alone, 1.03 fF at the RF inputs for the same reason, and 0.24 fF at the IF nodes. Each lies below a tenth of its bound (section Extraction symmetry check). The LO ratio on the extracted netlist is given in `doc/shmixer_post_layout.md`.
 
 Every source/drain stripe reaches its Metal2 track through as many Via1 as the track's height holds. Metal4 runs over the ring only for the `vdd` and `vb_bleed` runners, so Metal3 inside the ring is free for the plate and the straps.
 
@@ -96,14 +109,14 @@ The figures below are those of the sizes record that `make size` writes.
 
 | Figure | Value |
 |---|---|
-| shmixer box | 406.64 by 336.71 um |
-| shmixer.area_um2 | 136920 |
-| shmixer_core box | 281.94 by 133.39 um |
-| shmixer_core.area_um2 | 37608 |
-| shmixer.wiring_fF | 1353.2 |
-| shmixer_core.wiring_fF | 1245.0 |
+| shmixer box | 406.64 by 341.11 um |
+| shmixer.area_um2 | 138709 |
+| shmixer_core box | 281.94 by 137.79 um |
+| shmixer_core.area_um2 | 38849 |
+| shmixer.wiring_fF | 1389.7 |
+| shmixer_core.wiring_fF | 1281.4 |
 
-The figures come from a whole `signoff run signoff/mixer.toml` on the views that `make views` built from the record of the sizing with the 0.5 um quad of the area study, 8 um wide in four fingers per unit, whose LO coupling capacitors of 27.17 um square widen the core's input band by 20.8 um over the first full-swing layout. The core stays within the spirals' width, so the band and the bleeder rows add only height.
+The figures come from `signoff run signoff/mixer.toml --only drc,lvs,pex` on the views that `make views` built from the record of the sizing with the 0.5 um quad of the area study, 8 um wide in four fingers per unit. The core stays within the spirals' width, so the input band, the bleeder rows and the shields add only height.
 
 The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and the quad at the prediction's bias, gives the figures below on the schematic and on the own extracted netlist of that record. The sizing predicts the peak at 2.400 GHz with its estimate of the wiring.
 
@@ -123,13 +136,64 @@ The conversion transient at tt gives 8.64 dB on the schematic and 6.54 dB on the
 |---|---|
 | guard ring | one closed ptap diffusion (Activ under pSD) encloses every gate finger of the quad (a drain on `e_p` or `e_n`) and of the RF pairs (a source on `cs_p` or `cs_n`), and it lies on `vss` |
 | centroid | the fingers with a drain on `e_p` or `e_n` form four devices by gate net, equal in number of fingers, whose centroids agree to below one database unit (1 nm) |
-| mirror | the top cell holds two spirals, and the left one mirrored about the line halfway between their outer edges equals the right one on TopMetal2, TopVia2, TopMetal1 and the inductor outline |
+| mirror | the top cell holds two spirals, and the left one mirrored about the core's axis of symmetry, the middle of its prBoundary, equals the right one on TopMetal2, TopVia2, TopMetal1 and the inductor outline |
 
-The check extracts the core's NMOS fingers with KLayout's netlist extractor and names their nets from the port labels, so a finger belongs to a device by its wiring, not by the placement data. The gates are told apart by net alone. Each gate net sits behind its coupling capacitor without a label, and its bias resistor does not join it to the other gate nets in this extraction, because the rppd PCell draws its body on PolyRes and not on GatPoly. The bleeders lie in NWell, which the check leaves out of its NMOS fingers. The tolerance of the centroid lies well inside the 5 nm layout grid, because every finger sits on the 1 nm database grid and any real offset shows as a whole unit. The command exits with 1 when a check fails and with 2 when the GDS is missing, unreadable or without the two cells. The fault "no guard ring" (`tests/faults/no_guard_ring.patch`) draws the core without its ring, and signoff's faults check expects this command to fail on it.
+The check extracts the core's NMOS fingers with KLayout's netlist extractor and names their nets from the port labels, so a finger belongs to a device by its wiring, not by the placement data. The gates are told apart by net alone. Each gate net sits behind its coupling capacitor without a label, and its bias resistor does not join it to the other gate nets in this extraction, because the rppd PCell draws its body on PolyRes and not on GatPoly. The bleeders lie in NWell, which the check leaves out of its NMOS fingers. The tolerance of the centroid lies well inside the 5 nm layout grid, because every finger sits on the 1 nm database grid and any real offset shows as a whole unit. The mirror axis is the core's and not the spirals' own, since an axis halfway between the spirals' outer edges moves with a spiral that moves, and a spiral moved by 5 nm, 100 nm or 5 um in x then still passed. The command exits with 1 when a check fails and with 2 when the GDS is missing, unreadable or without the two cells. The fault "no guard ring" (`tests/faults/no_guard_ring.patch`) draws the core without its ring, and signoff's faults check expects this command to fail on it.
 
 ## Extraction
 
 `signoff extract` writes the core's netlist with Magic's wire resistance and capacitance. `aalsize extract --sizes build/sizes/shmixer.json` builds the top cell's netlist from it, the two inductor2 instances with `substrate=0`, the spirals' substrate capacitance per end as plain capacitors to `vss`, and the TopMetal1 feed lines outside the core at the kit's Magic rates of 5.649 aF/um2 and 37.383 aF/um of edge. It refuses a core netlist whose ports differ from `CORE_PORTS`, since its own instance of the core lists them in that order. signoff's pex check accepts it on the top cell.
+
+### Extraction symmetry check
+
+`make check-extraction` runs `aalsize/mixer/coupling.py` on `build/own/shmixer.spice`. It sums every capacitor between two nets, naming a node's net by the part of its name before `__`, and for each LO pair, lo_0 with lo_180 and lo_90 with lo_270, on the gate side of the coupling capacitors and on the input side, it takes the difference between the two phases' capacitance to each victim net (`e_p`, `e_n`, `cs_p`, `cs_n`, `g_rf_p`, `g_rf_n`, `rf_p`, `rf_n`, `if_p`, `if_n`) and between the two phases' whole load. It prints each difference against its bound and exits with 1 when one lies beyond it and with 2 when the netlist is missing, is not whole, holds a capacitor it cannot read or has no capacitance on an LO net.
+
+Each bound is the capacitance whose f_LO feedthrough at the common sources equals that of 0.5 degree of phase error on `lo_180`. `make coupling` runs the sizing's LO-ratio transient on the schematic at tt at its corner bias, once with `lo_180` at 0.5 degree and once for each victim, pair and side with no phase error and a probe of 2 fF from the pair's first phase to the victim, or to `vss` for the load. The feedthrough is linear in the probe, since the schematic's own ratio lies at -139.0 dBc, so the bound is 2 fF times the ratio of the two amplitudes. It writes `doc/shmixer_coupling.toml` with the digest of the sizes it probed, and the tests hold that digest to the built record and repeat the `e_p` probe. The committed run gave these bounds.
+
+| Victim | From the pair's own e net side | From the other pair |
+|---|---|---|
+| e_p, e_n | 1.42 fF (gate), 1.37 fF (input) | 2.63 fF (gate), 2.82 fF (input) |
+| cs_p, cs_n | 2.04 fF (gate), 1.93 fF (input) | 2.96 fF (gate), 3.31 fF (input) |
+| g_rf_p, g_rf_n | 16.2 fF (gate), 15.9 fF (input) | the same |
+| rf_p, rf_n | 8.33 fF (gate), 14.6 fF (input) | the same |
+| if_p, if_n | 16.1 fF (gate), 18.4 fF (input) | the same |
+| load | 8.33 fF (gate), 23.2 fF (input) | |
+
+The largest share of a bound on the extraction of the sized record is 0.27, the load of `g_lo_270` against `g_lo_90`, 2.28 fF, which comes from the longer Metal4 track of `g_lo_270` to its column. The couplings of the first layout of the 0.5 um quad, kept in `tests/cases/shmixer_extracted_unbalanced.spice`, fail on `e_p` and `e_n` at 1.57 and 1.42 times the bound.
+
+### Post-layout netlist
+
+Magic gives every finger an instance and every stripe, contact and gate tie a node, so the own extracted netlist of `shmixer` holds 545 device instances and about 5200 resistors, and the LO-ratio transient at tt costs about 2.9 ks of one core per simulated microsecond. `aalsize extract --reduced` (`make extract`) writes `build/own/shmixer_reduced.spice`, the same netlist with the core reduced by `aalsize/reduce.py` in these steps.
+
+| Step | What it does | Exact |
+|---|---|---|
+| Elimination | A node that holds only resistors and joins at most six others is replaced by the mesh of its neighbours, and parallel resistors are summed | yes |
+| Short | Wire resistors below 1 ohm join their two nodes | no |
+| Units | The fingers of one model, length, finger width and gate net that share diffusion stripes form a drawn unit, and its nodes on each net are joined, so that a quad unit's bulk sits at its source as in the schematic | no |
+| Merge | Transistors on the same four nodes become one instance with m and the mean junction areas and perimeters, and dummies, whose four terminals lie on one net, are left out | yes for the merge |
+
+The merge keeps each finger's width and takes m, because the kit's PSP instance with ng fingers and given junctions drew 17 percent less drain capacitance at 2.4 GHz than the same fingers apart, which moved the tank's peak by 3 percent. The reduced netlist of the sized record holds 60 instances, about 500 resistors and about 230 nodes, and `make extract` prints the counts before and after.
+
+`make check-reduction` (`aalsize/mixer/postlayout.py`) holds the reduced netlist to the full one at tt at the corner bias and prints the cost of each netlist from its LO-ratio transient at 2 degrees.
+
+| Figure | Band |
+|---|---|
+| Conversion gain | 0.2 dB |
+| LO ratio with `lo_180` at 2 degrees | 0.5 dB |
+| Supply current in the conversion transient | 1 percent |
+| Peak of the tank's current gain in the .ac | 1 percent |
+
+A run of `make check-reduction` on the views built at a168e9e, with other simulations sharing the machine, gave the figures below. The cost is the wall time of the LO-ratio transient at 2 degrees, 120 ns simulated, on one core, and `doc/ci.md` gives the figures of the CI run.
+
+| Figure | Full | Reduced |
+|---|---|---|
+| Conversion gain | 6.60 dB | 6.72 dB |
+| LO ratio with `lo_180` at 2 degrees | -33.88 dBc | -33.91 dBc |
+| Supply current | 1.739 mA | 1.748 mA |
+| Peak of the tank's current gain | 2.36 GHz | 2.36 GHz |
+| Cost, single core | 3297 s per us | 136 s per us |
+
+The schematic cost 81 s per simulated microsecond in the same run. The post-layout figures at the five CI corners, schematic against the reduced netlist, are in `doc/shmixer_post_layout.md`.
 
 ## Sign-off
 
