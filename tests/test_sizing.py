@@ -154,13 +154,29 @@ def test_lo_level_scales_its_own_phase_alone(spec, tt, tmp_path, monkeypatch):
                        "vlo_270": f"{2 * emf:.6g}"}
 
 
+def test_extracted_view_solves_with_klu_and_the_schematic_does_not(spec, tt, tmp_path, monkeypatch):
+    decks = []
+
+    def stop(deck, folder, outputs, kit=None):
+        decks.append(deck)
+        raise ngspice.SimulationError("the deck is only read here")
+    monkeypatch.setattr(benches.ngspice, "run", stop)
+    bias = {"vb_lo": 0.25, "vb_rf": 0.75, "if_target": 0.744}
+    for extracted in (False, True):
+        stand_in = benches.Netlists(tmp_path / "inductor2.spice", (tmp_path / "shmixer.spice",), extracted=extracted)
+        with pytest.raises(ngspice.SimulationError):
+            benches.ratio(spec, tt, bias, tmp_path / "ratio", stand_in, 0.0)
+    options = [next(line for line in deck.splitlines() if line.startswith(".options")) for deck in decks]
+    assert options == [".options reltol=1e-4", ".options reltol=1e-4 klu"]
+
+
 def rf_lines(tones):
     corner = corners.Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
     deck = render("benches/mixer_tran.spice.j2", title="bench", corner=corner, model="m", includes=(),
                   libraries=mismatch.libraries(corner), cell="shmixer", lo_phases=benches.lo_phases(),
                   lo_emfs=dict.fromkeys(benches.lo_phases(), "0.6"), f_lo="1200000000", rf_tones=tones,
                   source_ohm=50.0, load_ohm=2000.0, vb_lo="0.25", vb_rf="0.75", if_target="0.744", servo_gain=1e-4,
-                  saves=["v(if_p)"], step="1e-11", stop="1e-9")
+                  saves=["v(if_p)"], step="1e-11", stop="1e-9", klu=False)
     return [line for line in deck.splitlines() if line.startswith(("vrf", "rrf"))]
 
 

@@ -43,7 +43,7 @@ dservo_low clamp_low vb_bleed clamp temp=27
 vclamp_low clamp_low 0 0
 .model clamp d is=1e-15 n=0.05
 
-.options reltol=1e-4
+.options reltol=1e-4{{ " klu" if klu else "" }}
 .control
 set num_threads=1
 save {{ saves | join(" ") }}
