@@ -292,5 +292,5 @@ The sizing for the full LO swing leaves three misses of its own rules and bands,
      - 1.47 predicted against 0.92 at tt
      - ``test_conversion_modulation_against_the_prediction``, a listed miss (xfail)
    * - The gain on the own extracted netlist lies outside the 2 dB band of the layout's prediction.
-     - 6.54 dB against 9.76 dB at tt on the layout with the 0.5 um quad; on an earlier layout the wire resistance cost 1.20 dB of such a loss
+     - 6.44 dB against 9.76 dB at tt on the layout with the 0.5 um quad and the balanced LO routing; on an earlier layout the wire resistance cost 1.20 dB of such a loss
      - one run outside CI, named in ``doc/sizing.md``

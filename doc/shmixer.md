@@ -126,7 +126,7 @@ The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and
 | Current gain at the peak | 1.45 | 1.39 |
 | Supply current | 1.72 mA | 1.68 mA |
 
-The conversion transient at tt gives 8.64 dB on the schematic and 6.54 dB on the extracted netlist (`doc/sizing.md`, section Predictions against ngspice, which also gives the share of the wire resistance measured on the earlier layout).
+The conversion transient at tt gives 8.64 dB on the schematic and 6.44 dB on the full extracted netlist at the prediction's bias (`doc/sizing.md`, section Predictions against ngspice, which also gives the share of the wire resistance measured on the earlier layout).
 
 ## Layout-geometry check
 
@@ -163,7 +163,7 @@ The largest share of a bound on the extraction of the sized record is 0.27, the 
 
 ### Post-layout netlist
 
-Magic gives every finger an instance and every stripe, contact and gate tie a node, so the own extracted netlist of `shmixer` holds 545 device instances and about 5200 resistors, and the LO-ratio transient at tt costs about 2.9 ks of one core per simulated microsecond. `aalsize extract --reduced` (`make extract`) writes `build/own/shmixer_reduced.spice`, the same netlist with the core reduced by `aalsize/reduce.py` in these steps.
+Magic gives every finger an instance and every stripe, contact and gate tie a node, so the own extracted netlist of `shmixer` holds 545 device instances and about 5200 resistors, and the LO-ratio transient at tt cost about 3.3 ks of one core per simulated microsecond with ngspice's default solver. `aalsize extract --reduced` (`make extract`) writes `build/own/shmixer_reduced.spice`, the same netlist with the core reduced by `aalsize/reduce.py` in these steps.
 
 | Step | What it does | Exact |
 |---|---|---|
@@ -174,6 +174,8 @@ Magic gives every finger an instance and every stripe, contact and gate tie a no
 
 The merge keeps each finger's width and takes m, because the kit's PSP instance with ng fingers and given junctions drew 17 percent less drain capacitance at 2.4 GHz than the same fingers apart, which moved the tank's peak by 3 percent. The reduced netlist of the sized record holds 60 instances, about 500 resistors and about 230 nodes, and `make extract` prints the counts before and after.
 
+The transients of an extracted view solve with KLU, which factors both netlists in about a third of the time of the default solver. On the reduced netlist at tt the two solvers gave the same gain and LO ratio within 0.001 dB. In two runs of `make check-reduction` on the same layout, KLU brought the full netlist's cost from 3297 to 1110 s per simulated microsecond and the reduced netlist's from 136 to 94 s.
+
 `make check-reduction` (`aalsize/mixer/postlayout.py`) holds the reduced netlist to the full one at tt at the corner bias and prints the cost of each netlist from its LO-ratio transient at 2 degrees.
 
 | Figure | Band |
@@ -183,7 +185,7 @@ The merge keeps each finger's width and takes m, because the kit's PSP instance 
 | Supply current in the conversion transient | 1 percent |
 | Peak of the tank's current gain in the .ac | 1 percent |
 
-A run of `make check-reduction` on the views built at a168e9e, with other simulations sharing the machine, gave the figures below. The cost is the wall time of the LO-ratio transient at 2 degrees, 120 ns simulated, on one core, and `doc/ci.md` gives the figures of the CI run.
+A run of `make check-reduction` on the views built at 7fbd05d, with its seven runs in parallel on eight cores, gave the figures below. The cost is the wall time of the LO-ratio transient at 2 degrees, 120 ns simulated, on one core, and `doc/ci.md` gives the figures of the CI run.
 
 | Figure | Full | Reduced |
 |---|---|---|
@@ -191,9 +193,9 @@ A run of `make check-reduction` on the views built at a168e9e, with other simula
 | LO ratio with `lo_180` at 2 degrees | -33.88 dBc | -33.91 dBc |
 | Supply current | 1.739 mA | 1.748 mA |
 | Peak of the tank's current gain | 2.36 GHz | 2.36 GHz |
-| Cost, single core | 3297 s per us | 136 s per us |
+| Cost, single core | 1110 s per us | 94 s per us |
 
-The schematic cost 81 s per simulated microsecond in the same run. The post-layout figures at the five CI corners, schematic against the reduced netlist, are in `doc/shmixer_post_layout.md`.
+The schematic cost 77 s per simulated microsecond in the same run. The post-layout figures at the five CI corners, schematic against the reduced netlist, are in `doc/shmixer_post_layout.md`.
 
 ## Sign-off
 

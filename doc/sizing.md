@@ -118,21 +118,21 @@ The steering raised tt by 20 mV, where the modulation lay above its bound with t
 
 ## Predictions against ngspice
 
-The predictions are made at tt at the sizing's bias before steering, 0.2086 V, once for the schematic and once for the layout, whose prediction adds the wiring that the own extraction of the first full-swing layout found on `e_p`, `cs_p` and the LO gate nets. `tests/test_sizing.py` runs the conversion transient and the .ac on the schematic at the same bias and holds each figure to its band, and runs the .ac on the own extracted netlist. The ngspice columns come from one conversion transient, two LO-ratio transients and the .ac on each netlist of this build, run outside CI with the sizing's benches at that bias. The conversion transient on the extracted netlist took about 9 minutes of wall time on one core, with other runs sharing the machine.
+The predictions are made at tt at the sizing's bias before steering, 0.2086 V, once for the schematic and once for the layout, whose prediction adds the wiring that the own extraction of the first full-swing layout found on `e_p`, `cs_p` and the LO gate nets. `tests/test_sizing.py` runs the conversion transient and the .ac on the schematic at the same bias and holds each figure to its band, and runs the .ac on the own extracted netlist. The ngspice columns come from one conversion transient, two LO-ratio transients and the .ac on each netlist, the extracted one being the full own extraction of the layout with the balanced LO routing at 655c455, run outside CI with the sizing's benches at that bias. The conversion transient on the full extracted netlist took about 13 minutes of wall time on one core, with other runs sharing the machine.
 
 | Figure | Predicted, schematic | ngspice, schematic | Predicted, layout | ngspice, extracted | Band |
 |---|---|---|---|---|---|
-| Conversion gain | 9.92 dB | 8.64 dB | 9.76 dB | 6.54 dB | 2 dB |
-| Supply current | 1.835 mA | 1.853 mA | 1.687 mA | 1.624 mA | 15 percent |
+| Conversion gain | 9.92 dB | 8.64 dB | 9.76 dB | 6.44 dB | 2 dB |
+| Supply current | 1.835 mA | 1.853 mA | 1.687 mA | 1.604 mA | 15 percent |
 | Gain peak of the loaded L-section | 2.415 GHz | 2.39 GHz | 2.400 GHz | 2.36 GHz | 5 percent |
 | LO amplitude on the gate | 0.581 V | 0.564 V | 0.556 V | not probed | 5 percent |
 | 2f_LO modulation into the RF pair | 1.47 | 0.92 | 1.47 | 0.95 | 0.15 |
 
 The current, the resonance and the gate amplitude keep their bands on both netlists. The .ac on the extracted netlist peaks at 2.36 GHz with a current gain of 1.39 against the schematic's 1.45 at 2.39 GHz, and draws 1.68 mA against 1.72 mA with the LO off.
 
-Two figures miss their band. The gain on the extracted netlist lies 3.22 dB below the layout's prediction, against 1.28 dB on the schematic. The 2.10 dB lost between the schematic and the extracted netlist are not in the prediction, which carries only the wiring capacitance at `e_p`, `cs_p` and the LO gates. On the layout with the RF pair of 75 um, which lost 2.08 dB the same way, dividing every wire resistor of the extracted netlist by 1000 raised the gain from 7.31 to 8.51 dB, so the wire resistance cost 1.20 dB and the wiring's capacitance the other 0.88 dB. That division was not repeated on this layout. The test of the extracted gain is not in CI, and this miss is named in `doc/design_review.rst`. The modulation of the table model stays near 1.5, since its linear L-section does not see the RF pair cut off once the tail's 2f_LO amplitude passes its mean. The transient compresses it to 0.92. `test_conversion_modulation_against_the_prediction` stands as a listed miss (xfail), and the steering acts on the simulated modulation.
+Two figures miss their band. The gain on the extracted netlist lies 3.32 dB below the layout's prediction, against 1.28 dB on the schematic. The 2.20 dB lost between the schematic and the extracted netlist are not in the prediction, which carries only the wiring capacitance at `e_p`, `cs_p` and the LO gates. On the layout with the RF pair of 75 um, which lost 2.08 dB the same way, dividing every wire resistor of the extracted netlist by 1000 raised the gain from 7.31 to 8.51 dB, so the wire resistance cost 1.20 dB and the wiring's capacitance the other 0.88 dB. That division was not repeated on this layout. The test of the extracted gain is not in CI, and this miss is named in `doc/design_review.rst`. The modulation of the table model stays near 1.5, since its linear L-section does not see the RF pair cut off once the tail's 2f_LO amplitude passes its mean. The transient compresses it to 0.92. `test_conversion_modulation_against_the_prediction` stands as a listed miss (xfail), and the steering acts on the simulated modulation.
 
-The LO ratio at that bias with `lo_180` at 2 degrees is -34.0 dBc on the schematic and -33.7 dBc on the extracted netlist, and with no phase error -140.6 and -45.6 dBc. The f_LO and 2f_LO residues at the IF, below -148 dBc on the schematic, are -42.6 and -36.1 dBc on the extracted netlist, whose layout is not perfectly symmetric. The balanced routing of the LO stays the subject of its own issue.
+The LO ratio at that bias with `lo_180` at 2 degrees is -34.0 dBc on the schematic and -34.1 dBc on the extracted netlist, and with no phase error -140.6 and -63.5 dBc, which the balanced LO routing brought down from -45.6 dBc (`doc/shmixer.md`, section LO routing). The f_LO and 2f_LO residues at the IF, below -148 dBc on the schematic, are -46.5 and -36.2 dBc on the extracted netlist. The extraction symmetry check bounds the couplings by their effect on the LO ratio at the common sources, and leaves these residues to the rows `if_flo` and `if_2flo`.
 
 ## Corner figures
 
