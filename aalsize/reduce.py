@@ -12,8 +12,8 @@ SHORT_OHM = 1.0
 # the mesh that replaces it holds one resistor for each pair of its neighbours.
 MESH_DEGREE = 6
 GROUND = "0"
-# the transistor subcircuits whose fingers may be merged, and their ports in order
-TRANSISTORS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b")}
+# the transistor subcircuits whose fingers may be merged, each with the ports drain, gate, source and bulk
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Junction areas and perimeters of an instance, and the kit's default of the parameters an instance may leave
 # out. Merged fingers keep each finger's width and take m, since the kit's PSP instance with ng fingers and given
 # junctions drew 17 percent less drain capacitance at 2.4 GHz than the same fingers apart.
@@ -184,30 +184,7 @@ def short(circuit, bound_ohm):
     them. Capacitors that then end on one node are dropped."""
     if isinstance(bound_ohm, bool) or not isinstance(bound_ohm, (int, float)) or not bound_ohm > 0:
         raise ReductionError(f"the bound of shorted resistors is {bound_ohm!r}, not a resistance above zero")
-    parent = {}
-
-    def root(node):
-        while parent.get(node, node) != node:
-            node = parent[node]
-        return node
-
-    ports = set(circuit.ports) | {GROUND}
-    for a, b, value in circuit.resistors:
-        if value < bound_ohm:
-            ra, rb = root(a), root(b)
-            if ra == rb:
-                continue
-            if ra in ports and rb in ports:
-                raise ReductionError(f"a resistor of {value:g} ohm joins the ports {ra} and {rb}")
-            if rb in ports or (ra not in ports and rb < ra):
-                ra, rb = rb, ra
-            parent[rb] = ra
-    circuit.resistors = [(root(a), root(b), value) for a, b, value in circuit.resistors if value >= bound_ohm]
-    circuit.resistors = [(a, b, value) for a, b, value in circuit.resistors if a != b]
-    circuit.capacitors = [(root(a), root(b), value) for a, b, value in circuit.capacitors if root(a) != root(b)]
-    for device in circuit.devices:
-        device.nodes = [root(node) for node in device.nodes]
-    return circuit
+    return _join(circuit, [(a, b) for a, b, value in circuit.resistors if value < bound_ohm])
 
 
 def merge_fingers(circuit):
@@ -260,21 +237,26 @@ def net_of(node):
 
 
 def _join(circuit, groups):
-    """Merge each group of nodes into its first member, or into the port among them."""
+    """Make each group of nodes one node, groups that share a node together, named after the port among them or
+    else after their first node in order."""
     ports = set(circuit.ports) | {GROUND}
     parent = {}
-    for group in groups:
-        members = sorted(set(group), key=lambda node: (node not in ports, node))
-        if len([node for node in members if node in ports]) > 1:
-            raise ReductionError(f"the ports {', '.join(node for node in members if node in ports)} would be joined")
-        for node in members[1:]:
-            parent[node] = members[0]
 
     def root(node):
-        while node in parent:
+        while parent.get(node, node) != node:
             node = parent[node]
         return node
 
+    for group in groups:
+        for node in group[1:]:
+            first, other = root(group[0]), root(node)
+            if first == other:
+                continue
+            if first in ports and other in ports:
+                raise ReductionError(f"the ports {first} and {other} would be joined")
+            if other in ports or (first not in ports and other < first):
+                first, other = other, first
+            parent[other] = first
     circuit.resistors = [(root(a), root(b), value) for a, b, value in circuit.resistors if root(a) != root(b)]
     circuit.capacitors = [(root(a), root(b), value) for a, b, value in circuit.capacitors if root(a) != root(b)]
     for device in circuit.devices:

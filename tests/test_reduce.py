@@ -59,7 +59,7 @@ def test_short_joins_a_resistor_just_below_the_bound_and_keeps_one_at_it():
 
 
 def test_short_refuses_to_join_two_ports():
-    with pytest.raises(reduce.ReductionError, match="joins the ports a and b"):
+    with pytest.raises(reduce.ReductionError, match="the ports a and b would be joined"):
         reduce.short(circuit("R1 a b 0.5"), 1.0)
 
 
@@ -87,6 +87,11 @@ def test_fingers_of_one_unit_merge_with_m_and_mean_junctions():
     assert device.nodes[2] == device.nodes[3]
     assert resistance(found, device.nodes[2], "vss") == pytest.approx(1 / (1 / 5 + 1 / 5 + 1 / 10 + 1 / 10))
     assert resistance(found, device.nodes[1], "b") == pytest.approx(4.5)
+
+
+def test_groups_that_share_a_node_become_one_node():
+    found = reduce._join(circuit("R1 x y 5", "R2 z w 5", "R3 w a 5"), [("x", "y"), ("w", "z"), ("y", "w")])
+    assert reduce.nodes_of(found) == {"a", "w"}
 
 
 def test_fingers_of_two_units_stay_apart():

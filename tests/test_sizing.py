@@ -137,13 +137,19 @@ def test_lo_level_of_an_unknown_phase_or_not_a_positive_number_fails(spec, tt, t
     assert not any(tmp_path.iterdir())
 
 
-def test_lo_level_scales_its_own_phase_alone(spec, tt, tmp_path, monkeypatch):
+def read_decks(monkeypatch):
+    """The decks that benches hand to ngspice, which then stops each run."""
     decks = []
 
     def stop(deck, folder, outputs, kit=None):
         decks.append(deck)
         raise ngspice.SimulationError("the deck is only read here")
     monkeypatch.setattr(benches.ngspice, "run", stop)
+    return decks
+
+
+def test_lo_level_scales_its_own_phase_alone(spec, tt, tmp_path, monkeypatch):
+    decks = read_decks(monkeypatch)
     stand_in = benches.Netlists(tmp_path / "inductor2.spice", (tmp_path / "shmixer.spice",))
     bias = {"vb_lo": 0.25, "vb_rf": 0.75, "if_target": 0.744}
     with pytest.raises(ngspice.SimulationError):
@@ -155,12 +161,7 @@ def test_lo_level_scales_its_own_phase_alone(spec, tt, tmp_path, monkeypatch):
 
 
 def test_extracted_view_solves_with_klu_and_the_schematic_does_not(spec, tt, tmp_path, monkeypatch):
-    decks = []
-
-    def stop(deck, folder, outputs, kit=None):
-        decks.append(deck)
-        raise ngspice.SimulationError("the deck is only read here")
-    monkeypatch.setattr(benches.ngspice, "run", stop)
+    decks = read_decks(monkeypatch)
     bias = {"vb_lo": 0.25, "vb_rf": 0.75, "if_target": 0.744}
     for extracted in (False, True):
         stand_in = benches.Netlists(tmp_path / "inductor2.spice", (tmp_path / "shmixer.spice",), extracted=extracted)
