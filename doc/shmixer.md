@@ -172,9 +172,9 @@ Magic gives every finger an instance and every stripe, contact and gate tie a no
 | Units | The fingers of one model, length, finger width and gate net that share diffusion stripes form a drawn unit, and its nodes on each net are joined, so that a quad unit's bulk sits at its source as in the schematic | no |
 | Merge | Transistors on the same four nodes become one instance with m and the mean junction areas and perimeters, and dummies, whose four terminals lie on one net, are left out | yes for the merge |
 
-The merge keeps each finger's width and takes m, because the kit's PSP instance with ng fingers and given junctions drew 17 percent less drain capacitance at 2.4 GHz than the same fingers apart, which moved the tank's peak by 3 percent. The reduced netlist of the sized record holds 60 instances, about 500 resistors and about 230 nodes, and `make extract` prints the counts before and after.
+The merge keeps each finger's width and takes m, because the kit's PSP instance with ng fingers and given junctions drew 17 percent less drain capacitance at 2.4 GHz than the same fingers apart, which moved the tank's peak by 3 percent. The reduced netlist of the sized record holds 59 instances, about 500 resistors and about 230 nodes, and `make extract` prints the counts before and after.
 
-The transients of an extracted view solve with KLU, which factors both netlists in about a third of the time of the default solver. On the reduced netlist at tt the two solvers gave the same gain and LO ratio within 0.001 dB. In two runs of `make check-reduction` on the same layout, KLU brought the full netlist's cost from 3297 to 1110 s per simulated microsecond and the reduced netlist's from 136 to 94 s.
+The transients of an extracted view solve with KLU, which factors both netlists in about a third of the time of the default solver. On the reduced netlist at tt the two solvers gave the same gain and LO ratio within 0.001 dB. In two runs of `make check-reduction` on the same layout and the same reduction, at a168e9e and 7fbd05d, KLU brought the full netlist's cost from 3297 to 1110 s per simulated microsecond and the reduced netlist's from 136 to 94 s.
 
 `make check-reduction` (`aalsize/mixer/postlayout.py`) holds the reduced netlist to the full one at tt at the corner bias and prints the cost of each netlist from its LO-ratio transient at 2 degrees.
 
@@ -185,17 +185,17 @@ The transients of an extracted view solve with KLU, which factors both netlists 
 | Supply current in the conversion transient | 1 percent |
 | Peak of the tank's current gain in the .ac | 1 percent |
 
-A run of `make check-reduction` on the views built at 7fbd05d, with its seven runs in parallel on eight cores, gave the figures below. The cost is the wall time of the LO-ratio transient at 2 degrees, 120 ns simulated, on one core, and `doc/ci.md` gives the figures of the CI run.
+A run of `make check-reduction` on the views built at 94d6fdb, with its seven runs in parallel on six cores, gave the figures below. The cost is the wall time of the LO-ratio transient at 2 degrees, 120 ns simulated, on one core, and `doc/ci.md` gives the figures of the CI run.
 
 | Figure | Full | Reduced |
 |---|---|---|
 | Conversion gain | 6.60 dB | 6.72 dB |
-| LO ratio with `lo_180` at 2 degrees | -33.88 dBc | -33.91 dBc |
+| LO ratio with `lo_180` at 2 degrees | -33.88 dBc | -33.88 dBc |
 | Supply current | 1.739 mA | 1.748 mA |
 | Peak of the tank's current gain | 2.36 GHz | 2.36 GHz |
-| Cost, single core | 1110 s per us | 94 s per us |
+| Cost, single core | 1189 s per us | 104 s per us |
 
-The schematic cost 77 s per simulated microsecond in the same run. The post-layout figures at the five CI corners, schematic against the reduced netlist, are in `doc/shmixer_post_layout.md`.
+The schematic cost 79 s per simulated microsecond in the same run. The post-layout figures at the five CI corners, schematic against the reduced netlist, are in `doc/shmixer_post_layout.md`.
 
 ## Sign-off
 
