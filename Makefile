@@ -120,8 +120,8 @@ $(OWN_EXTRACTED) $(OWN_REDUCED) &: $(SIZES) $(IN_USE) $(CORE_EXTRACTED) $(LAYOUT
 	$(PYTHON) -m aalsize --spec $(SPEC) extract --sizes $(SIZES) --core $(CORE_EXTRACTED) --gds build/gds/shmixer.gds \
 		--to $(OWN_EXTRACTED) --reduced $(OWN_REDUCED)
 
-check-extraction: $(OWN_EXTRACTED) | $(SETUP)
-	$(PYTHON) -m aalsize.mixer.coupling $(OWN_EXTRACTED) --bounds $(COUPLING_BOUNDS)
+check-extraction: $(SIZES) $(OWN_EXTRACTED) | $(SETUP)
+	$(PYTHON) -m aalsize.mixer.coupling $(OWN_EXTRACTED) --bounds $(COUPLING_BOUNDS) --spec $(SPEC) --sizes $(SIZES)
 
 # the reduced netlist against the full extraction at tt, and the cost of each netlist
 check-reduction: $(SIZES) $(OWN_EXTRACTED) $(OWN_REDUCED) | $(SETUP)

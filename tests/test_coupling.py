@@ -71,6 +71,17 @@ def test_built_extraction_passes(capsys):
     assert "passed" in capsys.readouterr().out
 
 
+def test_bounds_of_other_sizes_fail(tmp_path, capsys):
+    committed = coupling.path_for(specification.load())
+    assert coupling.main([str(OWN), "--sizes", str(BUILT)]) == 0
+    _, found = coupling.load(committed)
+    stale = tmp_path / "bounds.toml"
+    stale.write_text(committed.read_text().replace(found["devices_sha256"], "0" * 64))
+    capsys.readouterr()
+    assert coupling.main([str(OWN), "--bounds", str(stale), "--sizes", str(BUILT)]) == 2
+    assert "probed on sizes with the digest 000000000000" in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("text, words", [
     (None, "make extract"),
     (".subckt shmixer_core vss\nC1 e_p g_lo_0 1f\n.ends shmixer_core\n", "no whole .subckt shmixer"),

@@ -129,16 +129,29 @@ def load(path):
     return bounds, found
 
 
+def stale(found, digest, sizes_path):
+    """Fail when the bounds were probed on other sizes than those with this digest."""
+    if found.get("devices_sha256") != digest:
+        raise CouplingError(f"the bounds were probed on sizes with the digest {str(found.get('devices_sha256'))[:12]}, "
+                            f"not on those of {sizes_path} ({digest[:12]}); make coupling probes them again")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aalsize.mixer.coupling")
     parser.add_argument("netlist", nargs="?", default="build/own/shmixer.spice")
     parser.add_argument("--bounds", help="committed bounds (default: doc/ named after the specification)")
+    parser.add_argument("--spec", help="block specification (default: specs/shmixer.toml)")
+    parser.add_argument("--sizes", help="sizes record whose digest the bounds must carry")
     args = parser.parse_args(argv)
+    from aalsize import spec as specification
+    from aalsize.mixer import sizes, window
     try:
-        from aalsize import spec as specification
-        bounds, _ = load(args.bounds or path_for(specification.load()))
+        spec = specification.load(args.spec)
+        bounds, found = load(args.bounds or path_for(spec))
+        if args.sizes:
+            stale(found, window.devices_digest(sizes.read(args.sizes, spec)), args.sizes)
         rows = judge(differences(*read(args.netlist)), bounds)
-    except (CouplingError, OSError) as error:
+    except (CouplingError, specification.SpecError, sizes.SizesError, OSError) as error:
         print(f"FAIL extraction check: {error}")
         return 2
     print(f"{'victim':8s} {'pair':14s} {'side':6s} {'difference (fF)':>16s} {'bound (fF)':>11s}")

@@ -148,7 +148,7 @@ The check extracts the core's NMOS fingers with KLayout's netlist extractor and 
 
 `make check-extraction` runs `aalsize/mixer/coupling.py` on `build/own/shmixer.spice`. It sums every capacitor between two nets, naming a node's net by the part of its name before `__`, and for each LO pair, lo_0 with lo_180 and lo_90 with lo_270, on the gate side of the coupling capacitors and on the input side, it takes the difference between the two phases' capacitance to each victim net (`e_p`, `e_n`, `cs_p`, `cs_n`, `g_rf_p`, `g_rf_n`, `rf_p`, `rf_n`, `if_p`, `if_n`) and between the two phases' whole load. It prints each difference against its bound and exits with 1 when one lies beyond it and with 2 when the netlist is missing, is not whole, holds a capacitor it cannot read or has no capacitance on an LO net.
 
-Each bound is the capacitance whose f_LO feedthrough at the common sources equals that of 0.5 degree of phase error on `lo_180`. `make coupling` runs the sizing's LO-ratio transient on the schematic at tt at its corner bias, once with `lo_180` at 0.5 degree and once for each victim, pair and side with no phase error and a probe of 2 fF from the pair's first phase to the victim, or to `vss` for the load. The feedthrough is linear in the probe, since the schematic's own ratio lies at -139.0 dBc, so the bound is 2 fF times the ratio of the two amplitudes. It writes `doc/shmixer_coupling.toml` with the digest of the sizes it probed, and the tests hold that digest to the built record and repeat the `e_p` probe. The committed run gave these bounds.
+Each bound is the capacitance whose f_LO feedthrough at the common sources equals that of 0.5 degree of phase error on `lo_180`. `make coupling` runs the sizing's LO-ratio transient on the schematic at tt at its corner bias, once with `lo_180` at 0.5 degree and once for each victim, pair and side with no phase error and a probe of 2 fF from the pair's first phase to the victim, or to `vss` for the load. The feedthrough is linear in the probe, since the schematic's own ratio lies at -139.0 dBc, so the bound is 2 fF times the ratio of the two amplitudes. It writes `doc/shmixer_coupling.toml` with the digest of the sizes it probed. `make check-extraction` refuses bounds whose digest is not that of the sizes in use, and the tests repeat the `e_p` probe. The committed run gave these bounds.
 
 | Victim | From the pair's own e net side | From the other pair |
 |---|---|---|
