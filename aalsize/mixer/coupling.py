@@ -14,8 +14,10 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from aalsize.mixer import core
+from aalsize import corners, spec as specification
+from aalsize.mixer import benches, core, sizes, window
 from aalsize.reduce import ReductionError, net_of, number
+from aalsize.spec import ROOT
 
 # each pair's first phase is the one probed; the other is the phase 180 degrees from it
 PAIRS = (("lo_0", "lo_180"), ("lo_90", "lo_270"))
@@ -100,7 +102,6 @@ def judge(found, bounds):
 
 
 def path_for(spec):
-    from aalsize.spec import ROOT
     return ROOT / "doc" / f"{Path(spec['identity']['path']).stem}_coupling.toml"
 
 
@@ -143,8 +144,6 @@ def main(argv=None):
     parser.add_argument("--spec", help="block specification (default: specs/shmixer.toml)")
     parser.add_argument("--sizes", help="sizes record whose digest the bounds must carry")
     args = parser.parse_args(argv)
-    from aalsize import spec as specification
-    from aalsize.mixer import sizes, window
     try:
         spec = specification.load(args.spec)
         bounds, found = load(args.bounds or path_for(spec))
@@ -168,7 +167,6 @@ def main(argv=None):
 
 def _probe(job):
     key, spec, corner, bias, folder, netlists, aggressor_net, victim, error = job
-    from aalsize.mixer import benches
     folder = Path(folder)
     cells = []
     for path in netlists.cells:
@@ -192,8 +190,6 @@ def bound(reference_dbc, probed_dbc, probe=PROBE):
 def study(spec, sizes_path, folder, workers=None):
     """The LO ratio at tt with lo_180 at 0.5 degree, and with no phase error and each probe in turn on the
     schematic, and the bound that each probe gives."""
-    from aalsize import corners
-    from aalsize.mixer import benches, sizes as record, window
     folder = Path(folder)
     built = json.loads(Path(sizes_path).read_text())
     corner = corners.ci(spec)[0]
@@ -209,7 +205,7 @@ def study(spec, sizes_path, folder, workers=None):
                              aggressor(first, kind), target, 0.0))
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         found = dict(pool.map(_probe, jobs))
-    devices = record.read(sizes_path, spec)
+    devices = sizes.read(sizes_path, spec)
     return {"corner": corner.name, "vb_lo": bias["vb_lo"], "probe_ff": PROBE * 1e15, "half_degree": HALF_DEGREE,
             "devices_sha256": window.devices_digest(devices), "plain_dbc": found["plain"], "half_dbc": found["half"],
             "probed_dbc": {key: value for key, value in found.items() if isinstance(key, tuple)}}

@@ -9,6 +9,10 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from aalsize import corners, ngspice, spec as specification
+from aalsize.measure.spectrum import SpectrumError
+from aalsize.mixer import benches, sizes
+
 # Each figure of the reduced netlist against the full one at tt, as an absolute band in its own unit or a
 # relative band (design review, finding 26).
 BANDS = {"cg_db": ("absolute", 0.2), "ratio_2deg_dbc": ("absolute", 0.5), "idd_ma": ("relative", 0.01),
@@ -59,7 +63,6 @@ def cost(seconds, simulated):
 
 def _run(job):
     view, bench, spec, corner, bias, folder, netlists, error = job
-    from aalsize.mixer import benches
     started = time.perf_counter()
     if bench == "conv":
         found = benches.conv(spec, corner, bias, folder, netlists)
@@ -71,14 +74,12 @@ def _run(job):
 
 
 def _netlists(view, folder, sizes_path, spec, full, reduced):
-    from aalsize.mixer import benches
     if view == "schematic":
         return benches.prepare(folder / "netlist", sizes_path, spec)
     return benches.extracted(folder / view, full if view == "full" else reduced)
 
 
 def _views(spec, sizes_path, corner_name):
-    from aalsize import corners
     built = json.loads(Path(sizes_path).read_text())
     corner = {corner.name: corner for corner in corners.ci(spec)}[corner_name]
     return corner, built["report"]["bias"][corner_name]
@@ -88,7 +89,6 @@ def measure(spec, sizes_path, full, reduced, folder, workers=None):
     """The conversion transient, the LO-ratio transient at 2 degrees and the .ac on the full and the reduced
     netlist at tt at its corner bias, and the ratio transient on the schematic, each with its wall time on one
     core. The longest runs go first, so that two workers finish together."""
-    from aalsize.mixer import benches
     folder = Path(folder)
     corner, bias = _views(spec, sizes_path, "tt")
     netlists = {view: _netlists(view, folder, sizes_path, spec, full, reduced) for view in VIEWS}
@@ -133,13 +133,11 @@ def report(found, rows, full, reduced):
 def table(spec, sizes_path, reduced, folder, workers=None):
     """Gain, supply current, LO ratio at 0 and 2 degrees and the f_LO and 2f_LO residues at the IF at each CI
     corner's bias, on the schematic and on the reduced netlist."""
-    from aalsize import corners
     folder = Path(folder)
-    built = json.loads(Path(sizes_path).read_text())
     netlists = {view: _netlists(view, folder, sizes_path, spec, None, reduced) for view in ("schematic", "reduced")}
     jobs = []
-    for corner in corners.ci(spec):
-        bias = built["report"]["bias"][corner.name]
+    for name in (corner.name for corner in corners.ci(spec)):
+        corner, bias = _views(spec, sizes_path, name)
         for view, found in netlists.items():
             for bench, error in (("conv", 0.0), ("ratio", 0.0), ("ratio", 2.0)):
                 jobs.append(((corner.name, view), bench, spec, corner, bias,
@@ -175,9 +173,6 @@ def page(result, spec, reduced):
 
 
 def main(argv=None):
-    from aalsize import corners, ngspice, spec as specification
-    from aalsize.measure.spectrum import SpectrumError
-    from aalsize.mixer import benches, sizes
     parser = argparse.ArgumentParser(prog="python3 -m aalsize.mixer.postlayout")
     parser.add_argument("command", choices=("compare", "table"))
     parser.add_argument("--spec")
