@@ -40,21 +40,21 @@ def test_difference_at_the_bound_passes_and_just_past_it_fails(tmp_path):
     assert judged(at)[("e_p", "lo_0", "gate")][5]
     past = netlist(tmp_path / "past.spice", ("C1", "e_p__1", "g_lo_0__a", BOUND * 1.001), ("C2", "e_p", "g_lo_180", 0.0))
     row = judged(past)[("e_p", "lo_0", "gate")]
-    assert row[3] == pytest.approx(BOUND * 1.001) and not row[5]
+    assert row[3] == pytest.approx(BOUND * 1.001, rel=1e-6, abs=0) and not row[5]
 
 
 @pytest.mark.parametrize("first, second", [(2e-15, 0.2e-15), (0.2e-15, 2e-15)])
 def test_unequal_couplings_fail_in_either_order(tmp_path, first, second):
     path = netlist(tmp_path / "unequal.spice", ("C1", "rf_p", "lo_90", first), ("C2", "rf_p", "lo_270", second))
     row = judged(path, 1e-15)[("rf_p", "lo_90", "input")]
-    assert row[3] == pytest.approx(first - second) and not row[5]
+    assert row[3] == pytest.approx(first - second, rel=1e-6, abs=0) and not row[5]
 
 
 def test_unequal_loads_fail_in_either_order(tmp_path):
     for heavier in ("g_lo_90", "g_lo_270"):
         path = netlist(tmp_path / f"{heavier}.spice", ("C1", heavier, "vss", 2e-15))
         row = judged(path, 1e-15)[("load", "lo_90", "gate")]
-        assert abs(row[3]) == pytest.approx(2e-15) and not row[5]
+        assert abs(row[3]) == pytest.approx(2e-15, rel=1e-6, abs=0) and not row[5]
 
 
 def test_unbalanced_first_layout_fails_on_both_tank_nets():
@@ -125,7 +125,7 @@ def test_load_refuses_a_missing_garbled_or_partial_file(tmp_path):
 
 def test_bound_against_a_hand_calculation():
     # 2 fF gave -42.74 dBc against -45.71 dBc at 0.5 degree: 2 fF times 10^(-2.97/20) is 1.421 fF
-    assert coupling.bound(-45.71, -42.74) == pytest.approx(1.421e-15, rel=1e-3)
+    assert coupling.bound(-45.71, -42.74) == pytest.approx(1.421e-15, rel=1e-3, abs=0)
 
 
 def test_committed_bounds_belong_to_the_built_sizes():

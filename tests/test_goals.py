@@ -164,6 +164,15 @@ def test_make_stops_before_drawing_a_missed_target(tmp_path):
         assert not (folder / "build" / "netlist").exists()
 
 
+@pytest.mark.parametrize("flo, f2lo", [(-30.0, -34.0), (-34.0, -30.0)])
+def test_held_residue_target_is_the_lower_of_the_two_rows_in_either_order(spec, flo, f2lo):
+    changed = copy.deepcopy(spec)
+    changed["targets"]["flo_if_dbc"]["max"] = flo
+    changed["targets"]["f2lo_if_dbc"]["max"] = f2lo
+    # each row's target is its limit less the margin of 3 dB
+    assert goals.held_goals(changed)["residue"] == -37.0
+
+
 @pytest.mark.parametrize("first, second", [(0.7, 0.95), (0.95, 0.7)])
 def test_worst_corner_in_both_orders(first, second):
     results = {"a": {"modulation": first}, "b": {"modulation": second}}

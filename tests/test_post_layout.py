@@ -69,6 +69,40 @@ def test_cost_against_a_hand_calculation():
             postlayout.cost(seconds, simulated)
 
 
+class InProcess:
+    """A stand-in for the process pool that runs each job in turn."""
+
+    def __init__(self, max_workers=None):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def map(self, function, jobs):
+        return [function(job) for job in jobs]
+
+
+def test_cost_of_a_ratio_run_spans_its_settling_and_window(tmp_path, monkeypatch):
+    seconds = {"schematic": 6.0, "full": 36.0, "reduced": 12.0}
+
+    def run(job):
+        view, bench, *_, error = job
+        figures = {"conv": {"cg_db": 7.0, "idd_ma": 1.8}, "ac": {"peak_hz": 2.36e9}}.get(bench, -33.5)
+        return (view, bench, error), figures, seconds[view]
+
+    monkeypatch.setattr(postlayout, "_views", lambda *args: (None, None))
+    monkeypatch.setattr(postlayout, "_netlists", lambda *args: None)
+    monkeypatch.setattr(postlayout, "_run", run)
+    monkeypatch.setattr(postlayout, "ProcessPoolExecutor", InProcess)
+    found = postlayout.measure(specification.load(), None, None, None, tmp_path)
+    # the LO-ratio transient settles for 100 ns before its window of 20 ns, so 12 s is 100 s per simulated us
+    assert {view: found[view]["seconds_per_us"] for view in postlayout.VIEWS} == pytest.approx(
+        {"schematic": 50.0, "full": 300.0, "reduced": 100.0})
+
+
 def test_extracted_lo_ratio_at_tt(tmp_path):
     if not REDUCED.is_file():
         pytest.fail("build the reduced extraction first (make extract)")

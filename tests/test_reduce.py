@@ -22,7 +22,7 @@ def resistance(found, a, b):
 
 def test_numbers_with_scale_suffixes():
     assert reduce.number("2u") == pytest.approx(2e-6)
-    assert reduce.number("1.5e-15") == pytest.approx(1.5e-15)
+    assert reduce.number("1.5e-15") == pytest.approx(1.5e-15, rel=1e-6, abs=0)
     assert reduce.number("3meg") == pytest.approx(3e6)
     with pytest.raises(reduce.ReductionError, match="not a SPICE number"):
         reduce.number("2uu")
@@ -32,6 +32,11 @@ def test_series_node_is_eliminated_exactly():
     found = reduce.eliminate(circuit("R1 a x 3", "R2 x b 7"))
     assert reduce.nodes_of(found) == {"a", "b"}
     assert resistance(found, "a", "b") == pytest.approx(10.0)
+
+
+def test_parallel_resistors_are_summed():
+    found = reduce.eliminate(circuit("R1 a b 2", "R2 a b 3", "R3 b a 6"))
+    assert found.resistors == [("a", "b", pytest.approx(1.0))]
 
 
 def test_star_node_becomes_its_mesh():
@@ -46,10 +51,13 @@ def test_node_with_a_capacitor_or_a_device_stays():
     assert {"x", "y"} <= reduce.nodes_of(found)
 
 
-def test_node_with_more_neighbours_than_the_degree_stays():
-    lines = [f"R{index} x n{index} 1" for index in range(reduce.MESH_DEGREE + 1)]
-    lines += [f"C{index} n{index} vss 1f" for index in range(reduce.MESH_DEGREE + 1)]
-    assert "x" in reduce.nodes_of(reduce.eliminate(circuit(*lines)))
+@pytest.mark.parametrize("count, kept", [(reduce.MESH_DEGREE, False), (reduce.MESH_DEGREE + 1, True)])
+def test_node_of_the_degree_goes_and_one_past_it_stays(count, kept):
+    lines = [f"R{index} x n{index} 1" for index in range(count)]
+    lines += [f"C{index} n{index} vss 1f" for index in range(count)]
+    found = reduce.eliminate(circuit(*lines))
+    assert ("x" in reduce.nodes_of(found)) == kept
+    assert len(found.resistors) == (count if kept else count * (count - 1) // 2)
 
 
 def test_short_joins_a_resistor_just_below_the_bound_and_keeps_one_at_it():
@@ -81,7 +89,9 @@ def test_fingers_of_one_unit_merge_with_m_and_mean_junctions():
     assert device.parameters["m"] == "2"
     assert reduce.number(device.parameters["w"]) == pytest.approx(2e-6)
     # the second finger's source is on the first node, so its junctions swap before the means are taken
-    assert reduce.number(device.parameters["as"]) == pytest.approx((0.68 + 0.38) / 2 * 1e-12)
+    assert reduce.number(device.parameters["ad"]) == pytest.approx(0.38e-12, rel=1e-6, abs=0)
+    assert reduce.number(device.parameters["as"]) == pytest.approx((0.68 + 0.38) / 2 * 1e-12, rel=1e-6, abs=0)
+    assert reduce.number(device.parameters["pd"]) == pytest.approx(2.38e-6)
     assert reduce.number(device.parameters["ps"]) == pytest.approx((4.68 + 2.38) / 2 * 1e-6)
     # sources and bulks on vss become one node, with their four paths to the port in parallel
     assert device.nodes[2] == device.nodes[3]

@@ -2,6 +2,7 @@ import itertools
 import json
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
@@ -683,6 +684,27 @@ def test_the_mismatch_samples_ran_at_the_held_tt_code(built, spec):
     assert sorted(int(seed) for seed in found["samples"]) == list(mismatch.SEEDS)
     centre = window.load(window.path_for(spec), spec, built["devices"])["processes"]["tt"]["centre_v"]
     assert found["vb_lo"] == pytest.approx(centre, abs=1e-5)
+
+
+class MismatchSamples:
+    """A stand-in for the process pool that gives each mismatch job a figure from a table."""
+    ratios = {1: {2.0: -32.5, -2.0: -36.0}, 2: {2.0: -37.0, -2.0: -31.0}}
+
+    def map(self, function, jobs):
+        for kind, spec, corner, bias, folder, netlists, seed, error in jobs:
+            if kind == "conv":
+                yield kind, seed, error, {"cg_db": 6.0, "flo_if_dbc": -40.0, "f2lo_if_dbc": -40.0}
+            else:
+                yield kind, seed, error, self.ratios.get(seed, {}).get(error, -40.0)
+
+
+def test_each_seed_takes_its_worse_sign_in_either_order(spec, tt, tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "_window", lambda *args: ({}, None))
+    monkeypatch.setattr(window, "held_bias", lambda *args: {"vb_lo": 0.3})
+    found = size._mismatch(spec, SimpleNamespace(tt=tt), None, tmp_path, None, MismatchSamples())
+    either = found["spreads"]["ratio_either"]
+    # seed 1 is worse at +2 degrees and seed 2 at -2 degrees, and both lie above the target of -33 dBc
+    assert (either["worst"], either["seed"], either["beyond_target"]) == (-31.0, 2, 2)
 
 
 def test_the_mismatch_samples_add_to_the_phase_term_as_vectors(built):

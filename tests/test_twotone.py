@@ -76,6 +76,8 @@ def test_smaller_fundamental_is_taken_in_either_order(fundamentals, used):
     found = twotone.measure(time, values, TONES, F_LO, START, STOP, -25.0)
     assert found["used_fundamental_hz"] == used
     assert found["iip3_dbm"] == pytest.approx(-25.0 + 20 * math.log10(0.05 / 1e-5) / 2, abs=1e-3)
+    # both products in dBc of the smaller fundamental, 20 log10(10 uV / 50 mV)
+    assert found["product_dbc"] == pytest.approx([-73.98, -73.98], abs=0.005)
 
 
 def test_large_tones_outside_the_if_do_not_fold_onto_it():
@@ -154,7 +156,7 @@ def test_tone_at_zero_amplitude_fails(fundamentals, products, says):
 def test_product_just_above_zero_is_read():
     time, values = tones_at_if((0.1, 0.1), (1.1e-10, 1e-5), even=True)
     found = twotone.measure(time, values, TONES, F_LO, START, STOP, -25.0)
-    assert found["product_v"][0] == pytest.approx(1.1e-10, rel=1e-3)
+    assert found["product_v"][0] == pytest.approx(1.1e-10, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("stop", [START + 1e-6, START + 1.9e-6, START + 2e-6 + 1 / 2.4105e9])
