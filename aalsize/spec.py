@@ -1,6 +1,7 @@
 import hashlib
 import math
 import numbers
+import re
 import tomllib
 from pathlib import Path
 
@@ -25,6 +26,12 @@ POSITIVE = {"supply": ("vdd_min", "vdd_typ", "vdd_max"),
             "plan": ("f_lo_hz", "f_rf_hz", "f_if_hz", "source_ohm", "if_load_ohm")}
 ORDERED = (("vdd_min", "vdd_typ", "vdd_max"), ("temp_min", "temp_typ", "temp_max"))
 ABSOLUTE_ZERO = -273.15
+# the share of the supply-current target, in mA, kept for the bias cell and its DAC, the core has the rest
+BIAS_CELL_ROOM = 0.4
+# tomllib's refusals of a key or table given twice, and a table header line
+TWICE = re.compile(r"(Cannot overwrite a value|Cannot declare .* twice|Duplicate inline table key '(.*)') "
+                   r"\(at line (\d+), column \d+\)")
+HEADER = re.compile(r"\s*\[+\s*([^\[\]]+?)\s*\]+\s*(#.*)?")
 
 
 class SpecError(ValueError):
@@ -90,6 +97,36 @@ def twotone_refusal(plan):
     return None
 
 
+def current_refusal(targets):
+    """Why the supply-current row leaves the core no current once the bias cell's room is taken, or None.
+
+    The rounding is that of the core's target in the sizing, so that a row refused here is one whose core target
+    would come out at zero or below.
+    """
+    row = targets["idd_ma"]
+    side = "max" if "max" in row else "min"
+    aimed = row[side] - row["margin"] if side == "max" else row[side] + row["margin"]
+    if round(min(row[side], aimed) - BIAS_CELL_ROOM, 6) <= 0:
+        return (f"targets.idd_ma.{side} is {row[side]!r} mA with a margin of {row['margin']!r} mA, which leaves the "
+                f"core no current once the bias cell's {BIAS_CELL_ROOM:g} mA is taken")
+    return None
+
+
+def twice(text, message):
+    """The key or section that tomllib found given twice, named as the other refusals name it, or None."""
+    found = TWICE.fullmatch(message)
+    if not found:
+        return None
+    number = int(found.group(3))
+    lines = text.split("\n")
+    table = next((match.group(1) for match in map(HEADER.fullmatch, reversed(lines[:number])) if match), None)
+    if message.startswith("Cannot declare"):
+        return f"section [{table}] is given twice, the second time at line {number}"
+    key = lines[number - 1].split("=", 1)[0].strip()
+    name = ".".join(part for part in (table, key, found.group(2)) if part)
+    return f"{name} is given twice, the second time at line {number}"
+
+
 def _kind(value, kind):
     if kind == TEXT:
         return isinstance(value, str)
@@ -150,6 +187,9 @@ def check(spec, source="specification"):
     if "targets" not in spec:
         raise SpecError(f"{source}: section [targets] is missing")
     _targets(source, spec["targets"])
+    refusal = current_refusal(spec["targets"])
+    if refusal:
+        raise SpecError(f"{source}: {refusal}")
     return spec
 
 
@@ -167,8 +207,13 @@ def load(path=None):
         raise SpecError(f"no specification at {path}") from None
     try:
         spec = tomllib.loads(text.decode())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+    except UnicodeDecodeError as error:
         raise SpecError(f"{path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: {twice(text.decode(), str(error)) or error}") from None
+    # a file of blanks and comments parses to an empty table
+    if not spec:
+        raise SpecError(f"{path}: the file is empty, with no section")
     check(spec, str(path))
     spec["path"] = str(path)
     spec["identity"] = {"path": shown(path), "sha256": hashlib.sha256(text).hexdigest()}

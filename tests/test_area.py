@@ -28,6 +28,10 @@ def test_choice_passes_over_a_smaller_area_just_past_the_bound():
     assert area.choose({"small": entry(BOUND + 0.001, gate=1.0), "large": entry(BOUND, gate=4.0)}, BOUND) == "large"
 
 
+def test_choice_takes_a_smaller_area_exactly_at_the_bound():
+    assert area.choose({"small": entry(BOUND, gate=1.0), "large": entry(BOUND - 1.0, gate=4.0)}, BOUND) == "small"
+
+
 @pytest.mark.parametrize("first, second, chosen", [(-30.5, -30.2, "a"), (-30.2, -30.5, "b")])
 def test_choice_without_a_candidate_that_meets_takes_the_least_worst_in_either_order(first, second, chosen):
     assert area.choose({"a": entry(first, gate=1.0), "b": entry(second, gate=2.0)}, BOUND) == chosen

@@ -2,10 +2,12 @@ import hashlib
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from aalsize import __main__ as cli, spec as specification
+from aalsize import __main__ as cli, spec as specification, tables
+from aalsize.mixer import goals
 
 DEFAULT = specification.DEFAULT
 
@@ -220,3 +222,72 @@ def test_plan_refusal_reads_only_the_conversion_plan(tmp_path):
     plan = {key: value for key, value in specification.load()["plan"].items() if not key.startswith("twotone")}
     assert specification.plan_refusal(plan) is None
     assert "plan.rf_dbm" in specification.plan_refusal({**plan, "rf_dbm": 0.0})
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_key_given_twice_is_named_with_its_table():
+    with pytest.raises(specification.SpecError, match=r"supply\.vdd_min is given twice, the second time at line 9"):
+        specification.load(CASES / "spec_duplicate_key.toml")
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("[targets]", "[supply]\nvdd_min = 1.08\n\n[targets]", r"section \[supply\] is given twice"),
+    ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { min = 3.0, min = 4.0, margin = 1.0 }",
+     r"targets\.cg_db\.min is given twice"),
+    ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { min = 3.0, margin = 1.0 }\ncg_db = { min = 4.0, margin = 1.0 }",
+     r"targets\.cg_db is given twice"),
+])
+def test_section_or_inline_key_given_twice_is_named(tmp_path, old, new, says):
+    with pytest.raises(specification.SpecError, match=says):
+        specification.load(edited(tmp_path, old, new))
+
+
+def test_empty_file_says_it_is_empty(tmp_path):
+    with pytest.raises(specification.SpecError, match="the file is empty"):
+        specification.load(CASES / "spec_empty.toml")
+    path = tmp_path / "comments.toml"
+    path.write_text("# nothing but a comment\n\n")
+    with pytest.raises(specification.SpecError, match="the file is empty"):
+        specification.load(path)
+
+
+def test_supply_current_below_the_bias_cell_sizes_nothing(tmp_path, capsys):
+    case = CASES / "spec_idd_below_bias_room.toml"
+    with pytest.raises(specification.SpecError, match="targets.idd_ma.max is 0.1 mA .* leaves the core no current"):
+        specification.load(case)
+    folder = tmp_path / "sizes"
+    folder.mkdir()
+    assert cli.main(["--spec", str(case), "size", "--tables", str(tables.FOLDER), "--to", str(folder),
+                     "--no-steer"]) == 2
+    assert "targets.idd_ma" in capsys.readouterr().err
+    assert list(folder.iterdir()) == []
+
+
+@pytest.mark.parametrize("refused, taken, core", [
+    # the limit and the margin, each just past and just inside the bias cell's room
+    ("{ max = 0.8, margin = 0.4 }", "{ max = 0.801, margin = 0.4 }", 0.001),
+    ("{ max = 4.0, margin = 3.6 }", "{ max = 4.0, margin = 3.599 }", 0.001),
+    ("{ max = 0.4, margin = 0 }", "{ max = 0.401, margin = 0 }", 0.001),
+    # a lower limit is held to the same room, though its margin would lift the target above it
+    ("{ min = 0.4, margin = 1.0 }", "{ min = 0.401, margin = 1.0 }", 1.001),
+])
+def test_supply_current_just_above_the_bias_cell_loads(tmp_path, refused, taken, core):
+    row = "idd_ma = { max = 4.0, margin = 0.4 }"
+    with pytest.raises(specification.SpecError, match="targets.idd_ma"):
+        specification.load(edited(tmp_path, row, f"idd_ma = {refused}"))
+    spec = specification.load(edited(tmp_path, row, f"idd_ma = {taken}"))
+    assert goals.targets(spec)["current"] == pytest.approx(core)
+
+
+@pytest.mark.parametrize("keys, value", [(("vdd_min", "vdd_typ", "vdd_max"), 1.2),
+                                         (("temp_min", "temp_typ", "temp_max"), 27)])
+def test_range_with_equal_ends_is_taken(tmp_path, keys, value):
+    # min <= typ <= max: a fixed supply or temperature is a range of one point
+    text = DEFAULT.read_text()
+    for key in keys:
+        text = re.sub(rf"^{key} = .*$", f"{key} = {value!r}", text, count=1, flags=re.M)
+    path = tmp_path / "edited.toml"
+    path.write_text(text)
+    assert [specification.load(path)["supply"][key] for key in keys] == [value] * 3

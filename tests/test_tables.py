@@ -279,6 +279,13 @@ def test_unknown_corner_or_device_fails(tmp_path):
         tables.simulate("sg13_hv_nmos", "tt", tmp_path / "run")
 
 
+def test_two_point_axis_blends_along_the_chord():
+    # values 2 and 10 at 1 and 3, a quarter of the way along
+    indices, matrix = tables.hermite(np.array([1.0, 3.0]), 0)
+    weights = tables.hermite_basis(0.25) @ matrix
+    assert weights @ np.array([2.0, 10.0])[indices] == pytest.approx(4.0, abs=1e-12)
+
+
 @pytest.mark.parametrize("device", tables.DEVICES)
 def test_built_corners_order_the_current(device):
     """ss below tt below ff, and sf and fs each slow for the device type its first letter names."""

@@ -1,8 +1,8 @@
 """The sizing's targets, which the sizing and the held-code window study both judge against."""
 import math
 
-# the supply-current target less this is the core's, the rest is left for the bias cell and its DAC
-BIAS_CELL_ROOM = 0.4
+from aalsize.spec import BIAS_CELL_ROOM
+
 # the IF DC level as a share of the supply, the common-mode loop's reference
 IF_SHARE = 0.62
 # the worst of the mismatch samples meets the row's limit with this much to spare
