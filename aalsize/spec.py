@@ -19,6 +19,8 @@ SECTIONS = {
 }
 # each target row is a limit, min or max, with the margin that the sizing aims for
 TARGETS = ("cg_db", "iip3_dbm", "lo_ratio_dbc", "flo_if_dbc", "f2lo_if_dbc", "idd_ma", "area_um2")
+# the side of each target's limit, which the sizing judges it on
+LOWER_LIMITS = ("cg_db", "iip3_dbm")
 
 
 # keys whose values must lie above zero, and triples that must run min <= typ <= max
@@ -104,10 +106,8 @@ def current_refusal(targets):
     would come out at zero or below.
     """
     row = targets["idd_ma"]
-    side = "max" if "max" in row else "min"
-    aimed = row[side] - row["margin"] if side == "max" else row[side] + row["margin"]
-    if round(min(row[side], aimed) - BIAS_CELL_ROOM, 6) <= 0:
-        return (f"targets.idd_ma.{side} is {row[side]!r} mA with a margin of {row['margin']!r} mA, which leaves the "
+    if round(row["max"] - row["margin"] - BIAS_CELL_ROOM, 6) <= 0:
+        return (f"targets.idd_ma.max is {row['max']!r} mA with a margin of {row['margin']!r} mA, which leaves the "
                 f"core no current once the bias cell's {BIAS_CELL_ROOM:g} mA is taken")
     return None
 
@@ -162,6 +162,9 @@ def _targets(source, targets):
         if len(limit) != 1:
             raise SpecError(f"{source}: targets.{name} needs one limit, min or max, and a margin")
         _table(source, f"targets.{name}", row, {limit[0]: NUMBER, "margin": NUMBER})
+        side = "min" if name in LOWER_LIMITS else "max"
+        if limit[0] != side:
+            raise SpecError(f"{source}: targets.{name} takes a {side} limit, not a {limit[0]}")
         if row["margin"] < 0:
             raise SpecError(f"{source}: targets.{name}.margin is {row['margin']!r}, below zero")
 

@@ -64,6 +64,9 @@ def test_unknown_key_or_section_is_named(tmp_path, old, new, says):
     ("area_um2 = { max = 300000.0, margin = 30000.0 }\n", "", "targets.area_um2 is missing"),
     ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { min = 3.0, max = 9.0, margin = 1.0 }", "one limit"),
     ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { min = 3.0 }", "targets.cg_db.margin is missing"),
+    ("cg_db = { min = 3.0, margin = 1.0 }", "cg_db = { max = 3.0, margin = 1.0 }", "cg_db takes a min limit, not a max"),
+    ("idd_ma = { max = 4.0, margin = 0.4 }", "idd_ma = { min = 4.0, margin = 0.4 }",
+     "idd_ma takes a max limit, not a min"),
 ])
 def test_wrong_missing_or_doubled_entry_is_named(tmp_path, old, new, says):
     with pytest.raises(specification.SpecError, match=says):
@@ -270,8 +273,6 @@ def test_supply_current_below_the_bias_cell_sizes_nothing(tmp_path, capsys):
     ("{ max = 0.8, margin = 0.4 }", "{ max = 0.801, margin = 0.4 }", 0.001),
     ("{ max = 4.0, margin = 3.6 }", "{ max = 4.0, margin = 3.599 }", 0.001),
     ("{ max = 0.4, margin = 0 }", "{ max = 0.401, margin = 0 }", 0.001),
-    # a lower limit is held to the same room, though its margin would lift the target above it
-    ("{ min = 0.4, margin = 1.0 }", "{ min = 0.401, margin = 1.0 }", 1.001),
 ])
 def test_supply_current_just_above_the_bias_cell_loads(tmp_path, refused, taken, core):
     row = "idd_ma = { max = 4.0, margin = 0.4 }"

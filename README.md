@@ -11,7 +11,7 @@ Two commands do all the set-up on a machine that has the tools listed below.
 | `make` | Builds the transistor tables, sizes the mixer, writes the netlists and the spiral model, draws the layouts, extracts them, runs the layout-geometry check and the extraction symmetry check and runs `signoff run signoff/mixer.toml` on the default specification |
 | `make test` | Runs the unit tests with pytest |
 
-Both first install the Python package and its dependencies with `python3 -m pip install -e ".[test]"` (`make setup`). `make SPEC=path/to/spec.toml` runs the same job on another specification, and a following `make` goes back to the default. `make SIZE_OPTIONS=--no-steer` sizes without the sizing's transients, which is quicker and leaves the corner figures out of the record. A specification with an unknown section or key, a value of the wrong kind, a supply, frequency or resistance that is not above zero, a range that does not run from min through typ to max, an IF other than f_RF less twice f_LO, or an RF drive not below the LO drive is refused before anything is written, with an error that names the key. The same holds for a key or section given twice, an empty file, and a supply-current row whose limit less its margin leaves the core no current once the share kept for the bias cell is taken. A sizing that misses a target of the specification writes its record, names the miss and ends with a non-zero status, and nothing is drawn from that record (`doc/sizing.md`, section Targets).
+Both first install the Python package and its dependencies with `python3 -m pip install -e ".[test]"` (`make setup`). `make SPEC=path/to/spec.toml` runs the same job on another specification, and a following `make` goes back to the default. `make SIZE_OPTIONS=--no-steer` sizes without the sizing's transients, which is quicker and leaves the corner figures out of the record. A specification with an unknown section or key, a value of the wrong kind, a supply, frequency or resistance that is not above zero, a range that does not run from min through typ to max, an IF other than f_RF less twice f_LO, or an RF drive not below the LO drive is refused before anything is written, with an error that names the key. The same holds for a key or section given twice, an empty file, a target whose limit stands on the wrong side (a max for the gain or IIP3, a min for the others), and a supply-current row whose limit less its margin leaves the core no current once the share kept for the bias cell is taken. A sizing that misses a target of the specification writes its record, names the miss and ends with a non-zero status, and nothing is drawn from that record (`doc/sizing.md`, section Targets).
 
 ## Tools the project needs
 
