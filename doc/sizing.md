@@ -1,6 +1,6 @@
 # Sizing of shmixer
 
-`aalsize size` (`make size`) computes every device of `shmixer` from the transistor tables (`doc/tables.md`) with the LO applied, and writes them to `build/sizes/shmixer.json`, named after the specification, from which the netlists, the layout and the own extraction are drawn. The record holds the digest of the specification's text, and every reader refuses a record of another specification or another version of it (`doc/shmixer.md`). The specification holds only the supply and temperature ranges, the LO and RF plans and the targets. The record also carries the bias of each CI corner, the predictions at tt, the figures of the sizing's own transients and those of the held-code transients at each process's window centre. `aalsize/mixer/size.py` holds the method, `aalsize/mixer/benches.py` the benches it runs on the schematic, `aalsize/mixer/window.py` the held-code window study and `aalsize/mixer/goals.py` the targets that the sizing and the study both judge against.
+`aalsize size` (`make size`) computes every device of `shmixer` from the transistor tables (`doc/tables.md`) with the LO applied, and writes them to `build/sizes/shmixer.json`, named after the specification, from which the netlists, the layout and the own extraction are drawn. The record holds the digest of the specification's text, and every reader refuses a record of another specification or another version of it (`doc/shmixer.md`). The specification holds only the supply and temperature ranges, the LO and RF plans and the targets. The record also carries the bias of each CI corner, the predictions at tt, the figures of the sizing's own transients, those of the held-code transients at each process's window centre, the 30 mismatch samples at the held tt code, IIP3 at each CI corner, and every target's verdict with its misses. `aalsize/mixer/size.py` holds the method, `aalsize/mixer/benches.py` the benches it runs on the schematic, `aalsize/mixer/window.py` the held-code window study and `aalsize/mixer/goals.py` the targets that the sizing and the study both judge against.
 
 ## Method
 
@@ -20,7 +20,7 @@ The sizing works at the five CI corners of the specification's ranges: tt at the
 
 The LO input is not matched to 50 ohm. With a 50 ohm termination the gate saw half the source's EMF, 0.32 V peak for 0 dBm, and no LO bias reached the gain target at 125 C (finding 17). The gate net now carries only the quad's gates, its wiring and the bias resistor, so the gate sees most of the EMF, and the quad is biased below its threshold. It then conducts for less than half of each LO period, and its current carries a larger 2f_LO share at a lower mean.
 
-Each transistor is drawn with a whole number of fingers of one of the tables' finger widths and is looked up at that width, since the kit's PSP model gives a current density that rises by about a third from 2 um to 5 um fingers (`doc/tables.md`). The quad's mean current over an LO period comes from the table at each instant's gate voltage and drain voltage. A gate swung below the table's first point, 0 V, takes the current at that point, the off device's leakage. The drain voltage carries the 2f_LO swing that the tank builds at `e_p`, which is the impedance at `e_p` times the quad's 2f_LO current, so the prediction includes the quad's loss in triode at the LO peak. The L-section is solved in Python as a two-node network: the quad's drain capacitance, C_e and the wiring at `e_p`, the spiral model with its substrate branches, and at `cs_p` the two RF devices' source conductance and capacitance from an ngspice .op of one unit at its bias. Its gain peak sets C_e, and its current gain at 2f_LO sets the modulation into the RF pair.
+Each transistor is drawn with a whole number of fingers of one of the tables' finger widths and is looked up at that width, since the kit's PSP model gives a current density that rises by about a third from 2 um to 5 um fingers (`doc/tables.md`). The quad's mean current over an LO period comes from the table at each instant's gate voltage and drain voltage. A gate swung below the table's first point, 0 V, takes the current at that point, the off device's leakage. The drain voltage carries the 2f_LO swing that the tank builds at `e_p`, which is the impedance at `e_p` times the quad's 2f_LO current, so the prediction includes the quad's loss in triode at the LO peak. The L-section is solved in Python as a two-node network: the quad's drain capacitance, C_e and the wiring at `e_p`, the spiral model with its substrate branches, and at `cs_p` the two RF devices' source conductance and capacitance from an ngspice .op of one unit at its bias, with the wiring. Its gain peak sets C_e, and its current gain at 2f_LO sets the modulation into the RF pair.
 
 Each corner's quad bias starts where the quad draws the design current of 1.7 mA with the LO applied, and the steering then moves it on the transients' figures. `vb_rf` holds `cs_p`, and the benches drive `vb_bleed` from an ideal common-mode servo that holds the IF level.
 
@@ -43,7 +43,7 @@ The sizing checks the amplitude against its own conversion transient at tt, wher
 
 ## Steering and reports
 
-Unless `--no-steer` is given, the sizing runs at every CI corner a conversion transient and an LO-distortion transient with `lo_180` shifted by 2 degrees, both on the schematic with the bench conventions of the plan. After each round a corner's quad bias moves by 20 mV. It is lowered when the LO ratio lies above its target of -33 dBc (the limit of -30 dBc less the specification's margin) or the core current above its target. It is raised when the gain lies below its target of 4 dB (the limit of 3 dB plus the margin), or else when the modulation lies above its bound, but only while the LO ratio stays 1 dB below its target, since the ratio worsens as the bias rises. Three such rounds are allowed. After the steering the sizing runs the ratio at 5 degrees at every corner, the ratio with Le shorted at tt and ss_hot_low, an .ac at tt with the quad biased at its LO-on mean current and the LO off, the held-code transients of the window study (section Held-code window), the 30 mismatch samples at the held tt code (section Mismatch samples in CI) and the two-tone transient at each CI corner with its process's held code (section IIP3). The summary says "not run" where a run was not made, as in the Le-shorted column at the other three corners.
+Unless `--no-steer` is given, the sizing runs at every CI corner a conversion transient and an LO-distortion transient with `lo_180` shifted by 2 degrees, both on the schematic with the bench conventions of the plan. After each round a corner's quad bias moves by 20 mV. It is lowered when the LO ratio lies above its target of -33 dBc (the limit of -30 dBc less the specification's margin) or the core current above its target. It is raised when the gain lies below its target of 4 dB (the limit of 3 dB plus the margin), or else when the modulation lies above its bound, but only while the LO ratio lies more than 1 dB below its target, since the ratio worsens as the bias rises. Three such rounds are allowed. After the steering the sizing runs the ratio at 5 degrees at every corner, the ratio with Le shorted at tt and ss_hot_low, an .ac at tt with the quad biased at its LO-on mean current and the LO off, the held-code transients of the window study (section Held-code window), the 30 mismatch samples at the held tt code (section Mismatch samples in CI) and the two-tone transient at each CI corner with its process's held code (section IIP3). The summary says "not run" where a run was not made, as in the Le-shorted column at the other three corners.
 
 Every transient starts its Fourier window after a settling time. The window is a whole multiple of the grid period of the tones that the bench drives, the reciprocal of the greatest common divisor of their frequencies, so that it holds a whole number of periods of every tone. The conversion and LO-distortion transients also settle for a whole number of grid periods, each the shortest such multiple that lasts at least the time below. A plan whose conversion grid is longer than four IF periods is refused with its period.
 
@@ -53,7 +53,7 @@ Every transient starts its Fourier window after a settling time. The window is a
 | LO distortion | f_LO | 100 ns | 20 ns | 120 and 24 LO periods | 124 and 25 LO periods |
 | Two-tone | f_LO and both tones of `plan.twotone_hz` | 100 ns, not whole | one grid period | 100 ns and 2 us on a 2 us grid | 100 ns and 2 us on a 2 us grid |
 
-The two-tone transient (`benches.twotone`) drives each tone of `plan.twotone_hz` at the available power `plan.twotone_dbm` from the one RF source and balun of the conversion transient. A two-tone plan whose grid period is longer than four periods of its tone spacing is refused. IIP3 is read from the larger of the two third-order products against the smaller of the two fundamentals (`aalsize/measure/twotone.py`). The sizing does not run this transient yet, so it prints `iip3_dbm` as not judged.
+The two-tone transient (`benches.twotone`) drives each tone of `plan.twotone_hz` at the available power `plan.twotone_dbm` from the one RF source and balun of the conversion transient. A two-tone plan whose grid period is longer than four periods of its tone spacing is refused. IIP3 is read from the larger of the two third-order products against the smaller of the two fundamentals (`aalsize/measure/twotone.py`). The sizing runs this transient at each CI corner with its process's held code and judges `iip3_dbm` by the least of the five (section IIP3).
 
 The core's current target leaves room for the bias cell. The supply-current row allows 4 mA, the specification's margin brings the target to 3.6 mA, and 0.4 mA of that is kept for the constant-gm reference, the `vb_lo` generator with its DAC, the `vb_rf` replica and the common-mode loop, so the core is held to 3.2 mA.
 
@@ -82,11 +82,11 @@ The first three rules are targets of the specification, and a miss of any target
 | `lo_ratio_dbc_mc`, `flo_if_dbc_mc`, `f2lo_if_dbc_mc` | none | the 30 mismatch samples at the held tt code, against the row's limit with 1 dB to spare (section Mismatch samples in CI) |
 | `area_um2` | not judged, since the area is the layout's, which `make check-layout` and signoff measure | |
 
-Where the transients ran they judge a target, and its prediction is printed beside them. With `--no-steer` only the predictions are judged, and the targets without one are printed as not judged for that reason. Where the committed window study belongs to other sizes, the held-code, mismatch and two-tone runs are not made, their targets are printed as not judged with the study's refusal, and the tests of those runs fail. A target missed by any of its figures is named on the standard error with its figure and corner. The record is still written, with the misses listed under `missed`, and `aalsize size` ends with status 1. Every reader of sizes refuses such a record, so `make` stops before the netlists, and again on the next run. A specification asking 30 dB of gain ends with "conversion gain (cg_db) 9.92 dB predicted at tt against 31 dB" (`test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`).
+Where the transients ran they judge a target, and its prediction is printed beside them. With `--no-steer` only the predictions are judged, and the targets without one are printed as not judged for that reason. Where the committed window study belongs to other sizes, the held-code, mismatch and two-tone runs are not made. `iip3_dbm` and the three rows over mismatch are then printed as not judged with the study's refusal, the other targets are judged on the steered corners alone, and the tests of those runs fail. A target missed by any of its figures is named on the standard error with its figure and corner. The record is still written, with the misses listed under `missed`, and `aalsize size` ends with status 1. Every reader of sizes refuses such a record, so `make` stops before the netlists, and again on the next run. A specification asking 30 dB of gain, sized with `--no-steer`, ends with "conversion gain (cg_db) 9.92 dB predicted at tt against 31 dB" (`test_a_target_the_sizing_cannot_reach_stops_it_and_is_named`).
 
 ## Chosen sizes
 
-These are the sizes that `make size` wrote for the default specification on this build. Each transistor entry is one of the four units of its device, and the bleeder entry is the PMOS of one IF node, which the layout repeats in instances of 16 fingers.
+These are the sizes that `make size` wrote for the default specification at 35c48b1 on this machine. Each transistor entry is one of the four units of its device, and the bleeder entry is the PMOS of one IF node, which the layout repeats in instances of 16 fingers.
 
 | Entry | Device | Size |
 |---|---|---|
@@ -102,9 +102,9 @@ These are the sizes that `make size` wrote for the default specification on this
 | rf_coupling | cap_cmim | 44.63 um square |
 | le | inductor2 | w 3.9 um, s 2.1 um, d 70.4 um, 6 turns, 5.0 nH |
 
-The quad is the choice of the area study (section Quad area over mismatch), 0.5 um long and 8 um wide in four fingers per unit, against 0.13 um and 4 um in two fingers for the first full-swing quad, whose mismatch left the LO ratio at -28 dBc in the worst of 30 samples (finding 28). Its gate capacitance grew the LO coupling capacitor from 21.98 to 27.17 um square and shortened the bias resistor from 3.78 to 2.38 um, and its drain capacitance shrank C_e from 22.7 to 22.37 um square. The IF capacitor grew from 22.25 to 23.79 um square for the pole at 105 MHz. The RF pair, the bleeders, the load and the IF level follow from the design current of 1.7 mA and the RF pair's gm/ID of 22, and came out as before. The full swing moved the quad's bias to 0.14 to 0.26 V over the corners, and the 0.5 um quad draws the design current about 0.1 V lower than the 0.13 um one. The layout of this record is 0.137 mm2 (`doc/shmixer.md`).
+The quad is the choice of the area study (section Quad area over mismatch), 0.5 um long and 8 um wide in four fingers per unit, against 0.13 um and 4 um in two fingers for the first full-swing quad, whose mismatch left the LO ratio at -28 dBc in the worst of 30 samples (finding 28). Its gate capacitance grew the LO coupling capacitor from 21.98 to 27.17 um square and shortened the bias resistor from 3.78 to 2.38 um, and its drain capacitance shrank C_e from 22.7 to 22.37 um square. The IF capacitor grew from 22.25 to 23.79 um square for the pole at 105 MHz. The RF pair, the bleeders, the load and the IF level follow from the design current of 1.7 mA and the RF pair's gm/ID of 22, and came out as before. The full swing moved the quad's bias to 0.14 to 0.26 V over the corners, and the 0.5 um quad draws the design current about 0.1 V lower than the 0.13 um one. The layout of this record is 0.139 mm2 (`doc/shmixer.md`).
 
-Of the three spiral candidates, only the one near 5 nH keeps the current gain of the loaded L-section near 1.44 at 2f_LO. The 7.5 nH spiral, with C_e of 18.88 um, reaches 1.93, and the 10 nH spiral is refused, since its swing at `e_p` would take the quad's drain below the table's floor of 0.04 V. The table model puts the modulation of every candidate above its bound, so the sizing takes the one nearest to it.
+Of the three spiral candidates, the one near 5 nH gives the loaded L-section a current gain of 1.50 at 2f_LO in the table model. The 7.5 nH spiral, with C_e of 18.47 um, reaches 2.02, and the 10 nH spiral is refused, since its swing at `e_p` would take the quad's drain below the table's floor of 0.04 V. The table model puts the modulation of every candidate above its bound, so the sizing takes the one nearest to it.
 
 | Corner | vb_lo (V) | vb_rf (V) | IF target (V) | vb_lo for the .ac (V) |
 |---|---|---|---|---|
@@ -130,13 +130,13 @@ The predictions are made at tt at the sizing's bias before steering, 0.2086 V, o
 
 The current, the resonance and the gate amplitude keep their bands on both netlists. The .ac on the extracted netlist peaks at 2.36 GHz with a current gain of 1.39 against the schematic's 1.45 at 2.39 GHz, and draws 1.68 mA against 1.72 mA with the LO off.
 
-Two figures miss their band. The gain on the extracted netlist lies 3.32 dB below the layout's prediction, against 1.28 dB on the schematic. The 2.20 dB lost between the schematic and the extracted netlist are not in the prediction, which carries only the wiring capacitance at `e_p`, `cs_p` and the LO gates. On the layout with the RF pair of 75 um, which lost 2.08 dB the same way, dividing every wire resistor of the extracted netlist by 1000 raised the gain from 7.31 to 8.51 dB, so the wire resistance cost 1.20 dB and the wiring's capacitance the other 0.88 dB. That division was not repeated on this layout. The test of the extracted gain is not in CI, and this miss is named in `doc/design_review.rst`. The modulation of the table model stays near 1.5, since its linear L-section does not see the RF pair cut off once the tail's 2f_LO amplitude passes its mean. The transient compresses it to 0.92. `test_conversion_modulation_against_the_prediction` stands as a listed miss (xfail), and the steering acts on the simulated modulation.
+Two figures miss their band. The gain on the extracted netlist lies 3.32 dB below the layout's prediction, against 1.28 dB on the schematic. The 2.20 dB lost between the schematic and the extracted netlist are not in the prediction, which carries only the wiring capacitance at `e_p`, `cs_p` and the LO gates. On the layout with the RF pair of 75 um, which lost 2.08 dB the same way, dividing every wire resistor of the extracted netlist by 1000 raised the gain from 7.31 to 8.51 dB, so the wire resistance cost 1.20 dB and the wiring's capacitance the other 0.88 dB. That division was not repeated on this layout. No test holds the extracted gain to its prediction, and this miss is named in `doc/design_review.rst`. The modulation of the table model stays near 1.5, since its linear L-section does not see the RF pair cut off once the tail's 2f_LO amplitude passes its mean. The transient compresses it to 0.92. `test_conversion_modulation_against_the_prediction` stands as a listed miss (xfail), and the steering acts on the simulated modulation.
 
 The LO ratio at that bias with `lo_180` at 2 degrees is -34.0 dBc on the schematic and -34.1 dBc on the extracted netlist, and with no phase error -140.6 and -63.5 dBc, which the balanced LO routing brought down from -45.6 dBc (`doc/shmixer.md`, section LO routing). The f_LO and 2f_LO residues at the IF, below -148 dBc on the schematic, are -46.5 and -36.2 dBc on the extracted netlist. The extraction symmetry check bounds the couplings by their effect on the LO ratio at the common sources, and leaves these residues to the rows `if_flo` and `if_2flo`.
 
 ## Corner figures
 
-The figures come from the sizing's own transients in `make size` on this build, at each corner's bias. The ratio columns are the f_LO to 2f_LO ratio in v(cs_p) - v(cs_n) with `lo_180` shifted, RF off.
+The figures come from the sizing's own transients in `make size` at 35c48b1 on this machine, at each corner's bias. The ratio columns are the f_LO to 2f_LO ratio in v(cs_p) - v(cs_n) with `lo_180` shifted, RF off.
 
 | Corner | CG (dB) | IDD (mA) | Modulation | Ratio 2 deg (dBc) | Ratio 5 deg (dBc) | Le shorted, 2 deg (dBc) | vb_bleed (V) |
 |---|---|---|---|---|---|---|---|
@@ -160,7 +160,7 @@ The modulation bound of 0.9 is missed at tt, ss_hot_low and ff_hot_high, by 0.02
 
 ## Held-code window
 
-A part is calibrated once, at 27 C and 1.2 V, and then holds its code at every temperature and supply of its process (finding 21). `make window` (`aalsize window`) finds for each process the window of `vb_lo` at 27 C inside which a held code meets every target at the four extremes of that process's supply and temperature, and chooses the temperature coefficient that the bias cell must give `vb_lo`. It runs outside CI. Its result is committed as `doc/shmixer_window.toml`, with the sweeps behind it in `doc/shmixer_window.json`, and both carry the digest of the sizes they belong to. `make size` reads the result and runs the held-code transients at each window's centre. A result of other sizes or of another specification is refused, no held-code transient runs, and `test_the_held_code_holds_every_target_at_each_window_centre` fails.
+A part is calibrated once, at 27 C and 1.2 V, and then holds its code at every temperature and supply of its process (finding 21). `make window` (`aalsize window`) finds for each process the window of `vb_lo` at 27 C inside which a held code meets every target at the four extremes of that process's supply and temperature, and chooses the temperature coefficient that the bias cell must give `vb_lo`. It runs outside CI. Its result is committed as `doc/shmixer_window.toml`, with the sweeps behind it in `doc/shmixer_window.json`, and the result carries the digests of the specification and of the sizes it belongs to. `make size` reads the result and runs the held-code transients at each window's centre. A result of other sizes or of another specification is refused, no held-code transient runs, and `test_the_held_code_holds_every_target_at_each_window_centre` fails.
 
 ### Method
 
@@ -214,7 +214,7 @@ The code nearest each centre is 9 at tt (0.2130 V), 13 at ss (0.2402 V) and 2 at
 
 ### Held-code transients in CI
 
-`make size` runs the conversion and LO-ratio transients at each window's centre, held at the four extremes of its process, and judges them against the targets of the study. `test_the_held_code_holds_every_target_at_each_window_centre` fails on any miss. With the coefficient of 0 mV/K `vb_lo` is the centre itself at every extreme. These are the figures of `make size` in the CI run of this build.
+`make size` runs the conversion and LO-ratio transients at each window's centre, held at the four extremes of its process, and judges them against the targets of the study. `test_the_held_code_holds_every_target_at_each_window_centre` fails on any miss. With the coefficient of 0 mV/K `vb_lo` is the centre itself at every extreme. These are the figures of `make size` at 35c48b1 on this machine.
 
 | Process | Extreme | CG (dB) | Core current (mA) | Ratio 2 deg (dBc) | Modulation |
 |---|---|---|---|---|---|
@@ -253,7 +253,7 @@ The target of -33 dBc is out of reach within the design current and the LO drive
 
 ### Mismatch samples in CI
 
-Every `make size` runs, at tt with the held tt code of the window study, the LO-ratio transient with `lo_180` at +2 and -2 degrees and without phase error, and the conversion transient, each over the same 30 seeds, and the LO-ratio transient at both signs without mismatch. The rows `lo_ratio_dbc_mc`, `flo_if_dbc_mc` and `f2lo_if_dbc_mc` of the targets table judge the worst sample against the row's limit with 1 dB to spare, -31 dBc, and a miss stops the flow. The counts in the last two columns are of the samples above the limit of -30 dBc and above the target of -33 dBc. These are the figures of `make size` on this build, at `vb_lo` of 0.212 V.
+Every `make size` runs, at tt with the held tt code of the window study, the LO-ratio transient with `lo_180` at +2 and -2 degrees and without phase error, and the conversion transient, each over the same 30 seeds, and the LO-ratio transient at both signs without mismatch. The rows `lo_ratio_dbc_mc`, `flo_if_dbc_mc` and `f2lo_if_dbc_mc` of the targets table judge the worst sample against the row's limit with 1 dB to spare, -31 dBc, and a miss stops the flow. The counts in the last two columns are of the samples above the limit of -30 dBc and above the target of -33 dBc. These are the figures of `make size` at 35c48b1 on this machine, at `vb_lo` of 0.212 V.
 
 | Figure over 30 samples (dBc) | Worst | Mean | Sigma | Beyond the limit | Beyond the target |
 |---|---|---|---|---|---|
@@ -270,7 +270,7 @@ Every row over mismatch keeps its limit with 1 dB to spare, the LO ratio by 0.12
 
 ## IIP3
 
-The two-tone transient (`benches.twotone`) drives tones at 2.4095 and 2.4105 GHz, -25 dBm available each from the 50 ohm source through the ideal balun, with 100 ns of settling and a window of 2 us, the grid period of the LO and both tones. `aalsize/measure/twotone.py` reads the IF tones at 9.5 and 10.5 MHz and the third-order products at 8.5 and 11.5 MHz and takes IIP3 = P_in + (P_fund - P_IM3)/2 with the smaller fundamental and the larger product. `tests/test_twotone.py` holds it against a memoryless cubic of known IIP3 within 0.1 dB. Every `make size` runs it at each CI corner with its process's held code, and the target of -5 dBm (the row's -6 dBm less the specification's margin) judges the least. These are the figures of `make size` on this build.
+The two-tone transient (`benches.twotone`) drives tones at 2.4095 and 2.4105 GHz, -25 dBm available each from the 50 ohm source through the ideal balun, with 100 ns of settling and a window of 2 us, the grid period of the LO and both tones. `aalsize/measure/twotone.py` reads the IF tones at 9.5 and 10.5 MHz and the third-order products at 8.5 and 11.5 MHz and takes IIP3 = P_in + (P_fund - P_IM3)/2 with the smaller fundamental and the larger product. `tests/test_twotone.py` holds it against a memoryless cubic of known IIP3 within 0.1 dB. Every `make size` runs it at each CI corner with its process's held code, and the target of -5 dBm (the row's -6 dBm plus the specification's margin) judges the least. These are the figures of `make size` at 35c48b1 on this machine.
 
 | Corner | vb_lo (V) | IIP3 (dBm) | Smaller fundamental (mV) | Larger product (dBc) | IDD (mA) |
 |---|---|---|---|---|---|
