@@ -115,7 +115,7 @@ def test_second_record_draws_the_same_devices_and_ports(second):
 
 
 def test_second_record_passes_the_layout_check(second):
-    assert dict(check.check(second / "shmixer.gds")) == {"guard ring": [], "centroid": [], "mirror": []}
+    assert dict(check.check(second / "shmixer.gds")) == {"guard ring": [], "centroid": [], "pitch": [], "mirror": []}
 
 
 def test_layout_of_a_bad_record_fails_and_names_the_key(tmp_path):
@@ -136,7 +136,7 @@ def test_wide_bleeder_folds_into_rows_about_the_ring(tmp_path):
     run = klayout(ROOT / "aalsize" / "layout" / "build.py", spec=SECOND_SPEC, sizes=path, out=tmp_path / "gds")
     assert run.returncode == 0, run.stdout + run.stderr
     assert pcells(tmp_path / "gds" / "shmixer_core.gds") == expected_pcells(record.read(path, specification.load(SECOND_SPEC)))
-    assert dict(check.check(tmp_path / "gds" / "shmixer.gds")) == {"guard ring": [], "centroid": [], "mirror": []}
+    assert dict(check.check(tmp_path / "gds" / "shmixer.gds")) == {"guard ring": [], "centroid": [], "pitch": [], "mirror": []}
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / "shmixer_core.gds"))
     cell = layout.cell("shmixer_core")

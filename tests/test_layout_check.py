@@ -50,8 +50,50 @@ def ring_box(layout):
     return rings[0].bbox()
 
 
+def ring_sides(layout):
+    """The four sides of the guard ring as boxes across its full width, bottom, top, left and right."""
+    core = layout.cell(check.CORE)
+    tap = (check.shapes(layout, core, "Activ") & check.shapes(layout, core, "pSD")).merged()
+    ring = next(polygon for polygon in tap.each() if polygon.holes())
+    outer, inner = ring.bbox(), db.Polygon(list(ring.each_point_hole(0))).bbox()
+    return {"bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+            "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": db.Box(inner.right, inner.bottom, outer.right, inner.top)}
+
+
+def strip_across(layout, side, short=0, name="GatPoly", width=130):
+    """A strip of width across the middle of one side of the ring, short of the ring's full width by short."""
+    area = ring_sides(layout)[side]
+    centre = area.center()
+    if side in ("bottom", "top"):
+        strip = db.Box(centre.x - width // 2, area.bottom + (short if side == "top" else 0),
+                       centre.x + width // 2, area.top - (short if side == "bottom" else 0))
+    else:
+        strip = db.Box(area.left + (short if side == "right" else 0), centre.y - width // 2,
+                       area.right - (short if side == "left" else 0), centre.y + width // 2)
+    layout.cell(check.CORE).shapes(layout.layer(*check.LAYERS[name])).insert(strip)
+
+
+def gate_places(channel_nets):
+    """The untouched layout's gate centres on channel_nets, row by row from the bottom and left to right."""
+    points = [point for points in device_gates(channel_nets).values() for point in points]
+    return sorted(points, key=lambda point: (round(point.y, 4), round(point.x, 4)))
+
+
+def move_finger(layout, point, shift):
+    """Move the one GatPoly finger over the gate centre at point by shift in x, in the core flattened."""
+    core = layout.cell(check.CORE)
+    core.flatten(False)
+    poly = layout.layer(*check.LAYERS["GatPoly"])
+    spot = db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu))
+    fingers = list(core.shapes(poly).each_touching(db.Box(spot, spot)))
+    assert len(fingers) == 1
+    fingers[0].transform(db.Trans(shift, 0))
+
+
 def test_built_layout_passes(layout, tmp_path):
-    assert findings(layout, tmp_path) == {"guard ring": [], "centroid": [], "mirror": []}
+    assert findings(layout, tmp_path) == {"guard ring": [], "centroid": [], "pitch": [], "mirror": []}
 
 
 def test_ring_with_one_gap_fails(layout, tmp_path):
@@ -106,6 +148,31 @@ def test_ring_without_contacts_fails(layout, tmp_path):
     assert found["centroid"] == [] and found["mirror"] == []
 
 
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_ring_cut_by_poly_fails(layout, tmp_path, capsys, side):
+    strip_across(layout, side)
+    path = tmp_path / "cut.gds"
+    layout.write(str(path))
+    assert check.main([str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL guard ring" in out and "guard ring: no ptap diffusion" in out
+    assert "PASS centroid" in out and "PASS pitch" in out and "PASS mirror" in out
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_ring_under_poly_short_of_its_width_passes(layout, tmp_path, side):
+    """One grid step of tap beside the strip keeps the ring closed. Its width is for DRC to judge."""
+    strip_across(layout, side, short=STEP)
+    assert findings(layout, tmp_path)["guard ring"] == []
+
+
+def test_ring_cut_by_a_well_fails(layout, tmp_path):
+    """p+ in NWell is no substrate tap. The strip is 0.62 um wide, NWell's least width (rule NW.a)."""
+    strip_across(layout, "bottom", name="NWell", width=620)
+    problems = findings(layout, tmp_path)["guard ring"]
+    assert problems and "no ptap diffusion" in problems[0]
+
+
 def test_quad_device_with_a_unit_missing_fails(layout, tmp_path):
     first, *others = device_gates(check.QUAD_DRAINS).values()
     unit = quad_device(layout, 0)[0]
@@ -130,6 +197,40 @@ def test_one_unit_one_grid_step_off_fails(layout, tmp_path):
     quad_device(layout, 1)[0].transform(db.Trans(0, STEP))
     problems = findings(layout, tmp_path)["centroid"]
     assert problems and "1.25 nm" in problems[0]
+
+
+@pytest.mark.parametrize("finger", [0, 5, -1], ids=["first", "sixth", "last"])
+@pytest.mark.parametrize("name, nets", [("the quad", check.QUAD_DRAINS), ("the RF pairs", check.RF_SOURCES)],
+                         ids=["quad", "rf"])
+def test_one_finger_one_grid_step_off_fails(layout, tmp_path, name, nets, finger):
+    """The first finger misleads a pitch read from the start of its row and the last one a pitch read from its
+    end. A quad finger moved so moves its device's centroid by less than the centroid's tolerance."""
+    places = gate_places(nets)
+    moved = places[finger]
+    move_finger(layout, moved, STEP)
+    found = findings(layout, tmp_path)
+    assert found["pitch"] == [f"pitch: 1 of {len(places)} gates of {name} off the pitch of their row, the first "
+                              f"at {moved.x + STEP * layout.dbu:.4f}, {moved.y:.4f} um, 5.0 nm from its place"]
+    assert found["guard ring"] == [] and found["centroid"] == [] and found["mirror"] == []
+
+
+def test_one_finger_one_database_unit_off_fails(layout, tmp_path):
+    move_finger(layout, gate_places(check.QUAD_DRAINS)[5], -1)
+    problems = findings(layout, tmp_path)["pitch"]
+    assert problems and "1.0 nm from its place" in problems[0]
+
+
+@pytest.mark.parametrize("name, nets, rows", [("the quad", check.QUAD_DRAINS, 3), ("the RF pairs", check.RF_SOURCES, 2)],
+                         ids=["quad", "rf"])
+def test_unit_one_grid_step_off_its_row_fails(layout, tmp_path, name, nets, rows):
+    instances_holding(layout, gate_places(nets)[:1])[0].transform(db.Trans(0, STEP))
+    assert findings(layout, tmp_path)["pitch"] == [f"pitch: the gates of {name} lie in {rows} rows, not {rows - 1}"]
+
+
+def test_rf_pairs_missing_fail(layout, tmp_path):
+    for instance in instances_holding(layout, gate_places(check.RF_SOURCES)):
+        instance.delete()
+    assert "pitch: the gates of the RF pairs lie in 0 rows, not 1" in findings(layout, tmp_path)["pitch"]
 
 
 def spiral_instances(layout):

@@ -1,4 +1,5 @@
-"""Own layout-geometry check of shmixer: the guard ring, the quad's common centroid and the mirrored spirals.
+"""Own layout-geometry check of shmixer: the guard ring, the quad's common centroid, the pitch of the quad and
+the RF pairs, and the mirrored spirals.
 
 It reads the GDS through the klayout package in plain Python and needs no PCell library.
 """
@@ -9,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from aalsize.layout.layers import LAYERS, TEXT_DATATYPE
-from aalsize.mixer.core import CONNECTIONS
+from aalsize.mixer.core import CONNECTIONS, QUAD_ROWS
 
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
 # the spiral's conductors and its outline, compared shape for shape between the two spirals
@@ -21,9 +22,11 @@ TOP = "shmixer"
 QUAD_DRAINS = tuple(sorted({CONNECTIONS[device][0] for device in (1, 2, 3, 4)}))
 RF_SOURCES = tuple(sorted({CONNECTIONS[device][2] for device in (5, 6, 7, 8)}))
 QUAD_DEVICES = 4
-# Gate fingers sit on the 1 nm database grid, so centroids that differ by a database unit or more come from
-# a drawn asymmetry. The tolerance therefore lies below one unit, well inside the 5 nm layout grid.
+# Gate fingers sit on the 1 nm database grid, so a whole device moved by one database unit fails. One finger
+# of n moved by d moves its device's centroid by d / n only, which the pitch check catches instead.
 CENTROID_TOLERANCE = 0.0005
+# the gate arrays held on their pitch, with the drain or source nets that pick their fingers and their rows
+ARRAYS = (("the quad", QUAD_DRAINS, len(QUAD_ROWS)), ("the RF pairs", RF_SOURCES, 1))
 
 
 class CheckError(Exception):
@@ -64,7 +67,8 @@ class Extraction:
         self.netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         activ, poly, implant, well = (self._layer(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
         ndiff = activ - implant - well
-        self.tap = activ & implant
+        # GatPoly blocks the p+ implant, and p+ in NWell does not reach the substrate
+        self.tap = activ & implant - poly - well
         source_drain = ndiff - poly
         gate = poly & ndiff
         for region, name in ((self.tap, "tap"), (source_drain, "source_drain"), (gate, "gate")):
@@ -114,6 +118,13 @@ class Extraction:
         return net.name if net is not None and net.name else "(unnamed)"
 
 
+def ptap(layout, cell):
+    """The substrate tap diffusion of cell, merged. A GatPoly strip across it blocks the implant and an NWell
+    strip parts it from the substrate, so either one cuts it."""
+    tap = shapes(layout, cell, "Activ") & shapes(layout, cell, "pSD")
+    return (tap - shapes(layout, cell, "GatPoly") - shapes(layout, cell, "NWell")).merged()
+
+
 def guard_ring(layout, extraction):
     """What is wrong with the ptap ring around the quad and the RF pairs, or an empty list."""
     quad, pairs = extraction.groups(QUAD_DRAINS), extraction.groups(RF_SOURCES)
@@ -124,7 +135,7 @@ def guard_ring(layout, extraction):
     points = [(name, db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu)))
               for name, found in (("the quad", quad), ("the RF pairs", pairs))
               for centres in found.values() for point in centres]
-    tap = (shapes(layout, extraction.cell, "Activ") & shapes(layout, extraction.cell, "pSD")).merged()
+    tap = ptap(layout, extraction.cell)
     best = None
     for ring in tap.each():
         for index in range(ring.holes()):
@@ -136,7 +147,7 @@ def guard_ring(layout, extraction):
             if best is None or len(outside) < len(best):
                 best = outside
     if best is None:
-        return ["guard ring: no ptap diffusion (Activ under pSD) is closed around any area"]
+        return ["guard ring: no ptap diffusion (Activ under pSD, clear of GatPoly and NWell) is closed around any area"]
     return [f"guard ring: no closed ptap ring holds every finger of the quad and the RF pairs; "
             f"the ring that holds most leaves out fingers of {' and '.join(best)}"]
 
@@ -164,6 +175,48 @@ def centroid(layout, extraction):
                 f"the device on {gates[0]} (at {centres[worst][0]:.4f}, {centres[worst][1]:.4f} against "
                 f"{reference[0]:.4f}, {reference[1]:.4f} um)"]
     return []
+
+
+def lattice(places):
+    """The places that a regular row would hold, read from the first of the sorted places. The first gap is the
+    finger pitch, the gaps equal to it give the fingers of a unit, and the second unit's first place the unit pitch."""
+    gaps = [high - low for low, high in zip(places, places[1:])]
+    if not gaps:
+        return list(places)
+    fingers = next((number for number, gap in enumerate(gaps, 1) if gap != gaps[0]), len(places))
+    unit = places[fingers] - places[0] if fingers < len(places) else 0
+    return [places[0] + (number // fingers) * unit + (number % fingers) * gaps[0] for number in range(len(places))]
+
+
+def pitch(layout, extraction):
+    """What is wrong with the gates of the quad and the RF pairs as regular arrays, or an empty list."""
+    problems = []
+    # in half database units, since a gate's centre lies halfway between two grid points when its width is odd
+    half = layout.dbu / 2
+    for name, nets, rows in ARRAYS:
+        placed = {}
+        for centres in extraction.groups(nets).values():
+            for point in centres:
+                placed.setdefault(round(point.y / half), []).append(round(point.x / half))
+        if len(placed) != rows:
+            problems.append(f"pitch: the gates of {name} lie in {len(placed)} rows, not {rows}")
+            continue
+        off, total = [], 0
+        for y, row in sorted(placed.items()):
+            row.sort()
+            total += len(row)
+            # A finger moved at the start of the row misleads the reading from the start, and one at the end the
+            # reading from the end, so the reading that puts more gates in place stands.
+            forward = lattice(row)
+            backward = [-place for place in reversed(lattice([-place for place in reversed(row)]))]
+            readings = [[(x, y, x - want) for x, want in zip(row, expected) if x != want]
+                        for expected in (forward, backward)]
+            off += min(readings, key=len)
+        if off:
+            x, y, offset = off[0]
+            problems.append(f"pitch: {len(off)} of {total} gates of {name} off the pitch of their row, the first "
+                            f"at {x * half:.4f}, {y * half:.4f} um, {abs(offset) * half * 1000:.1f} nm from its place")
+    return problems
 
 
 def spirals(layout, top):
@@ -203,7 +256,7 @@ def check(path):
     top = cell_named(layout, TOP)
     extraction = Extraction(layout, core)
     return [("guard ring", guard_ring(layout, extraction)), ("centroid", centroid(layout, extraction)),
-            ("mirror", spirals(layout, top))]
+            ("pitch", pitch(layout, extraction)), ("mirror", spirals(layout, top))]
 
 
 def main(argv=None):

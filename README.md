@@ -33,7 +33,7 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | `make netlist` | `build/netlist/shmixer_core.spice` and `build/netlist/shmixer.spice` from `templates/` and the sizes |
 | `make model` | `build/models/inductor2.spice`, the lumped spiral model given to signoff through `spice.include` |
 | `make layout` | `build/gds/shmixer_core.gds` and `build/gds/shmixer.gds` from `aalsize/layout/` and the sizes |
-| `make check-layout` | Runs the own layout-geometry check (`aalsize/layout/check.py`) on `build/gds/shmixer.gds`: the guard ring, the quad's common centroid and the spirals mirrored about the core's axis |
+| `make check-layout` | Runs the own layout-geometry check (`aalsize/layout/check.py`) on `build/gds/shmixer.gds`: the guard ring, the quad's common centroid, the pitch of the quad and the RF pairs, and the spirals mirrored about the core's axis |
 | `make extract` | `build/extracted/shmixer_core.spice` from `signoff extract`, then `build/own/shmixer.spice`, the extracted netlist of the top cell with both spirals, and `build/own/shmixer_reduced.spice`, the same netlist reduced for the post-layout benches |
 | `make check-extraction` | Runs the own symmetry check (`aalsize/mixer/coupling.py`) on `build/own/shmixer.spice`: the coupling from each LO phase to each victim net and the load of each LO net, held pair by pair to the bounds in `doc/shmixer_coupling.toml`, which must carry the digest of the sizes in use |
 | `make check-reduction` | Runs the conversion and LO-ratio transients and the tank's .ac at tt on the full and the reduced extracted netlist, holds each figure of the reduced one to its band, and prints the single-core seconds per simulated microsecond of the schematic and of both netlists (`doc/shmixer.md`, section Post-layout netlist) |

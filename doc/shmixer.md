@@ -130,15 +130,16 @@ The conversion transient at tt gives 8.64 dB on the schematic and 6.44 dB on the
 
 ## Layout-geometry check
 
-`make check-layout` runs `aalsize/layout/check.py` on the top cell's GDS in plain Python. It reads three properties that DRC and LVS do not judge and prints PASS or FAIL for each.
+`make check-layout` runs `aalsize/layout/check.py` on the top cell's GDS in plain Python. It reads four properties that DRC and LVS do not judge and prints PASS or FAIL for each.
 
 | Check | Passes when |
 |---|---|
-| guard ring | one closed ptap diffusion (Activ under pSD) encloses every gate finger of the quad (a drain on `e_p` or `e_n`) and of the RF pairs (a source on `cs_p` or `cs_n`), and it lies on `vss` |
-| centroid | the fingers with a drain on `e_p` or `e_n` form four devices by gate net, equal in number of fingers, whose centroids agree to below one database unit (1 nm) |
+| guard ring | one closed ptap diffusion (Activ under pSD, clear of GatPoly and outside NWell) encloses every gate finger of the quad (a drain on `e_p` or `e_n`) and of the RF pairs (a source on `cs_p` or `cs_n`), and it lies on `vss` |
+| centroid | the fingers with a drain on `e_p` or `e_n` form four devices by gate net, equal in number of fingers, whose centroids agree to within 0.5 nm |
+| pitch | the gates of the quad lie in two rows and those of the RF pairs in one, and every gate of a row sits exactly on the row's pitch, the finger pitch within a unit and the unit pitch between units |
 | mirror | the top cell holds two spirals, and the left one mirrored about the core's axis of symmetry, the middle of its prBoundary, equals the right one on TopMetal2, TopVia2, TopMetal1 and the inductor outline |
 
-The check extracts the core's NMOS fingers with KLayout's netlist extractor and names their nets from the port labels, so a finger belongs to a device by its wiring, not by the placement data. The gates are told apart by net alone. Each gate net sits behind its coupling capacitor without a label, and its bias resistor does not join it to the other gate nets in this extraction, because the rppd PCell draws its body on PolyRes and not on GatPoly. The bleeders lie in NWell, which the check leaves out of its NMOS fingers. The tolerance of the centroid lies well inside the 5 nm layout grid, because every finger sits on the 1 nm database grid and any real offset shows as a whole unit. The mirror axis is the core's and not the spirals' own, since an axis halfway between the spirals' outer edges moves with a spiral that moves, and a spiral moved by 5 nm, 100 nm or 5 um in x then still passed. The command exits with 1 when a check fails and with 2 when the GDS is missing, unreadable or without the two cells. The fault "no guard ring" (`tests/faults/no_guard_ring.patch`) draws the core without its ring, and signoff's faults check expects this command to fail on it.
+The check extracts the core's NMOS fingers with KLayout's netlist extractor and names their nets from the port labels, so a finger belongs to a device by its wiring, not by the placement data. The gates are told apart by net alone. Each gate net sits behind its coupling capacitor without a label, and its bias resistor does not join it to the other gate nets in this extraction, because the rppd PCell draws its body on PolyRes and not on GatPoly. The bleeders lie in NWell, which the check leaves out of its NMOS fingers. GatPoly blocks the p+ implant and NWell parts p+ from the substrate, so a strip of either across the ring opens it, and the check reads the ring without them. A quad device moved as a whole by one database unit (1 nm) fails the centroid. One finger of a 16-finger device moved by one 5 nm grid step moves the centroid by 0.31 nm only and passes it, and the pitch check catches that move. It reads each row's pitch from the row's own gates, from either end, and holds every gate to its place to half a database unit, so a gate moved by 1 nm fails. The mirror axis is the core's and not the spirals' own, since an axis halfway between the spirals' outer edges moves with a spiral that moves, and a spiral moved by 5 nm, 100 nm or 5 um in x then still passed. The command exits with 1 when a check fails and with 2 when the GDS is missing, unreadable or without the two cells. The fault "no guard ring" (`tests/faults/no_guard_ring.patch`) draws the core without its ring, and signoff's faults check expects this command to fail on it.
 
 ## Extraction
 
