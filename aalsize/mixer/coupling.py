@@ -3,7 +3,8 @@
 Each victim net must see the same capacitance from the two phases of each LO pair, on the gate side of the
 coupling capacitors and on the input side, and each LO net of a pair must carry the same load. The bound on
 each difference is the capacitance whose f_LO feedthrough at the common sources equals that of 0.5 degree of
-phase error, from probes on the schematic (aalsize coupling, make coupling).
+phase error, from probes on the schematic (aalsize coupling, make coupling). The bounds of the IF nodes are
+also held to the capacitance whose f_LO or 2f_LO residue at the IF port reaches the sizing's target.
 """
 import argparse
 import json
@@ -15,7 +16,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from aalsize import corners, spec as specification
-from aalsize.mixer import benches, core, sizes, window
+from aalsize.mixer import benches, core, goals, sizes, window
 from aalsize.reduce import ReductionError, net_of, number
 from aalsize.spec import ROOT
 
@@ -28,6 +29,15 @@ LOAD = "load"
 PROBE = 2e-15
 # phase error of lo_180 whose f_LO feedthrough sets every bound
 HALF_DEGREE = 0.5
+# victims whose bounds also follow the IF residue rows, and those rows
+IF_VICTIMS = ("if_p", "if_n")
+# The IF port's own row: the difference of the two IF nodes' differences, which sets the residue at the
+# differential output, so that two nodes that each favour the other phase add.
+IF_PORT = "if"
+RESIDUES = ("flo_if_dbc", "f2lo_if_dbc")
+# A probe's residue scales with its capacitance only while the schematic's own residue lies this far below the
+# target, so the study refuses to derive a bound from a residue closer to it.
+RESIDUE_FLOOR_DB = 20.0
 
 
 class CouplingError(ValueError):
@@ -84,6 +94,8 @@ def differences(pairs, totals):
             for victim in VICTIMS:
                 found[(victim, first, kind)] = (pairs.get(frozenset((victim, a)), 0.0), pairs.get(frozenset((victim, b)), 0.0))
             found[(LOAD, first, kind)] = (totals[a], totals[b])
+            found[(IF_PORT, first, kind)] = tuple(found[(victim, first, kind)][0] - found[(victim, first, kind)][1]
+                                                  for victim in IF_VICTIMS)
     return found
 
 
@@ -117,7 +129,7 @@ def load(path):
     bounds = {}
     try:
         table = found["bound_ff"]
-        for victim in (*VICTIMS, LOAD):
+        for victim in (*VICTIMS, LOAD, IF_PORT):
             for first, _ in PAIRS:
                 for kind in KINDS:
                     value = table[victim][f"{kind}_{first}"]
@@ -127,7 +139,35 @@ def load(path):
                     bounds[(victim, first, kind)] = value * 1e-15
     except KeyError as error:
         raise CouplingError(f"{path} has no bound {error}") from None
+    try:
+        for residue in RESIDUES:
+            if not _finite(found["residue_target_dbc"][residue]):
+                raise CouplingError(f"{path}: the target of {residue} is not a number")
+            for victim in IF_VICTIMS:
+                for first, _ in PAIRS:
+                    for kind in KINDS:
+                        if not _finite(found["residue_probed_dbc"][victim][f"{kind}_{first}_{residue}"]):
+                            raise CouplingError(f"{path}: the {residue} probe of {victim} from {kind} {first} is "
+                                                f"not a number")
+    except KeyError as error:
+        raise CouplingError(f"{path} has no IF residue probe {error}; make coupling probes the IF nodes") from None
     return bounds, found
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def residue_at(found, victim, first, kind, difference):
+    """{residue: dBc} that the committed probe of this IF victim puts at the IF port for a coupling difference,
+    which the feedthrough follows linearly."""
+    probe = found["probe_ff"] * 1e-15
+    probed = found["residue_probed_dbc"]
+    if difference == 0:
+        return {residue: -math.inf for residue in RESIDUES}
+    nodes = IF_VICTIMS if victim == IF_PORT else (victim,)
+    return {residue: max(probed[node][f"{kind}_{first}_{residue}"] for node in nodes)
+            + 20 * math.log10(abs(difference) / probe) for residue in RESIDUES}
 
 
 def stale(found, digest, sizes_path):
@@ -158,6 +198,12 @@ def main(argv=None):
         partner = dict(PAIRS)[first]
         print(f"{'PASS' if passed else 'FAIL'} {victim:8s} {first + '/' + partner:14s} {kind:6s} "
               f"{difference * 1e15:16.3f} {bound * 1e15:11.3f}")
+    for victim, first, kind, difference, bound, passed in rows:
+        if victim in (*IF_VICTIMS, IF_PORT) and difference != 0:
+            predicted = residue_at(found, victim, first, kind, difference)
+            print(f"residue {victim:8s} {first + '/' + dict(PAIRS)[first]:14s} {kind:6s} " + ", ".join(
+                f"{residue} {predicted[residue]:.2f} against {found['residue_target_dbc'][residue]:.2f}"
+                for residue in RESIDUES))
     failed = [row for row in rows if not row[5]]
     worst = max(rows, key=lambda row: abs(row[3]) / row[4])
     print(f"extraction check of {args.netlist}: {'failed on ' + str(len(failed)) + ' pairs' if failed else 'passed'}; "
@@ -178,6 +224,9 @@ def _probe(job):
         target.write_text(text)
         cells.append(target.resolve())
     probed = benches.Netlists(netlists.model, tuple(cells), netlists.shorted)
+    if error is None:
+        found = benches.conv(spec, corner, bias, folder / "conv", probed)
+        return key, {residue: found[residue] for residue in RESIDUES}
     return key, benches.ratio(spec, corner, bias, folder / "ratio", probed, error)
 
 
@@ -187,9 +236,22 @@ def bound(reference_dbc, probed_dbc, probe=PROBE):
     return probe * 10 ** ((reference_dbc - probed_dbc) / 20)
 
 
+def residue_bounds(plain, probed, targets, probe=PROBE):
+    """{residue: farads}, the capacitance of one probe's coupling at which each IF residue reaches its target."""
+    found = {}
+    for residue in RESIDUES:
+        if not plain[residue] < targets[residue] - RESIDUE_FLOOR_DB:
+            raise CouplingError(f"the schematic's own {residue} of {plain[residue]:.2f} dBc lies within "
+                                f"{RESIDUE_FLOOR_DB:g} dB of its target {targets[residue]:.2f}, so a probe cannot "
+                                f"bound it")
+        found[residue] = bound(targets[residue], probed[residue], probe)
+    return found
+
+
 def study(spec, sizes_path, folder, workers=None):
     """The LO ratio at tt with lo_180 at 0.5 degree, and with no phase error and each probe in turn on the
-    schematic, and the bound that each probe gives."""
+    schematic, the IF residues with no probe and with each probe on an IF node, and the bound that each probe
+    gives."""
     folder = Path(folder)
     built = json.loads(Path(sizes_path).read_text())
     corner = corners.ci(spec)[0]
@@ -203,12 +265,40 @@ def study(spec, sizes_path, folder, workers=None):
                 target = "vss" if victim == LOAD else victim
                 jobs.append(((victim, first, kind), spec, corner, bias, folder / f"{victim}_{kind}_{first}", netlists,
                              aggressor(first, kind), target, 0.0))
+    jobs.append(("residue", spec, corner, bias, folder / "residue", netlists, None, None, None))
+    for victim in IF_VICTIMS:
+        for first, _ in PAIRS:
+            for kind in KINDS:
+                jobs.append((("residue", victim, first, kind), spec, corner, bias,
+                             folder / f"residue_{victim}_{kind}_{first}", netlists, aggressor(first, kind), victim,
+                             None))
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         found = dict(pool.map(_probe, jobs))
     devices = sizes.read(sizes_path, spec)
     return {"corner": corner.name, "vb_lo": bias["vb_lo"], "probe_ff": PROBE * 1e15, "half_degree": HALF_DEGREE,
             "devices_sha256": window.devices_digest(devices), "plain_dbc": found["plain"], "half_dbc": found["half"],
-            "probed_dbc": {key: value for key, value in found.items() if isinstance(key, tuple)}}
+            "probed_dbc": {key: value for key, value in found.items() if isinstance(key, tuple) and len(key) == 3},
+            "residue_targets": {residue: goals.target(spec, residue) for residue in RESIDUES},
+            "residue_plain": found["residue"],
+            "residue_probed": {key[1:]: value for key, value in found.items()
+                               if isinstance(key, tuple) and key[0] == "residue"}}
+
+
+def bounds_of(result):
+    """{(victim, phase, kind): farads}: the LO ratio's bound of every victim, for the IF nodes the least of it and
+    the bounds of the residues, and for the IF port the least residue bound of either node."""
+    found = {}
+    for victim in (*VICTIMS, LOAD):
+        for first, _ in PAIRS:
+            for kind in KINDS:
+                found[(victim, first, kind)] = bound(result["half_dbc"], result["probed_dbc"][(victim, first, kind)])
+                if victim in IF_VICTIMS:
+                    residues = residue_bounds(result["residue_plain"], result["residue_probed"][(victim, first, kind)],
+                                              result["residue_targets"])
+                    found[(victim, first, kind)] = min(found[(victim, first, kind)], *residues.values())
+                    port = min(residues.values())
+                    found[(IF_PORT, first, kind)] = min(found.get((IF_PORT, first, kind), port), port)
+    return found
 
 
 def write(result, path, spec):
@@ -221,17 +311,30 @@ def write(result, path, spec):
              f"probe_ff = {result['probe_ff']!r}",
              f"plain_dbc = {round(result['plain_dbc'], 2)!r}",
              f"half_degree_dbc = {round(result['half_dbc'], 2)!r}"]
-    for victim in (*VICTIMS, LOAD):
+    bounds = bounds_of(result)
+    for victim in (*VICTIMS, LOAD, IF_PORT):
         lines += ["", f"[bound_ff.{victim}]"]
         for first, _ in PAIRS:
             for kind in KINDS:
-                lines.append(f"{kind}_{first} = {round(bound(result['half_dbc'], result['probed_dbc'][(victim, first, kind)]) * 1e15, 3)!r}")
+                lines.append(f"{kind}_{first} = {round(bounds[(victim, first, kind)] * 1e15, 3)!r}")
     lines += ["", "# the LO ratio in dBc with no phase error and each probe alone"]
     for victim in (*VICTIMS, LOAD):
         lines += ["", f"[probed_dbc.{victim}]"]
         for first, _ in PAIRS:
             for kind in KINDS:
                 lines.append(f"{kind}_{first} = {round(result['probed_dbc'][(victim, first, kind)], 2)!r}")
+    lines += ["", "# the IF residues in dBc, their targets, and the residues with no probe and with each probe alone",
+              "[residue_target_dbc]"]
+    lines += [f"{residue} = {round(result['residue_targets'][residue], 2)!r}" for residue in RESIDUES]
+    lines += ["", "[residue_plain_dbc]"]
+    lines += [f"{residue} = {round(result['residue_plain'][residue], 2)!r}" for residue in RESIDUES]
+    for victim in IF_VICTIMS:
+        lines += ["", f"[residue_probed_dbc.{victim}]"]
+        for first, _ in PAIRS:
+            for kind in KINDS:
+                lines += [f"{kind}_{first}_{residue} = "
+                          f"{round(result['residue_probed'][(victim, first, kind)][residue], 2)!r}"
+                          for residue in RESIDUES]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 

@@ -149,7 +149,7 @@ The check extracts the core's NMOS fingers with KLayout's netlist extractor and 
 
 `make check-extraction` runs `aalsize/mixer/coupling.py` on `build/own/shmixer.spice`. It sums every capacitor between two nets, naming a node's net by the part of its name before `__`, and for each LO pair, lo_0 with lo_180 and lo_90 with lo_270, on the gate side of the coupling capacitors and on the input side, it takes the difference between the two phases' capacitance to each victim net (`e_p`, `e_n`, `cs_p`, `cs_n`, `g_rf_p`, `g_rf_n`, `rf_p`, `rf_n`, `if_p`, `if_n`) and between the two phases' whole load. It prints each difference against its bound and exits with 1 when one lies beyond it and with 2 when the netlist is missing, is not whole, holds a capacitor it cannot read or has no capacitance on an LO net.
 
-Each bound is the capacitance whose f_LO feedthrough at the common sources equals that of 0.5 degree of phase error on `lo_180`. `make coupling` runs the sizing's LO-ratio transient on the schematic at tt at its corner bias, once with `lo_180` at 0.5 degree and once for each victim, pair and side with no phase error and a probe of 2 fF from the pair's first phase to the victim, or to `vss` for the load. The feedthrough is linear in the probe, since the schematic's own ratio lies at -139.0 dBc, so the bound is 2 fF times the ratio of the two amplitudes. It writes `doc/shmixer_coupling.toml` with the digest of the sizes it probed. `make check-extraction` refuses bounds whose digest is not that of the sizes in use, and the tests repeat the `e_p` probe. The committed run gave these bounds.
+Each bound is the capacitance whose f_LO feedthrough at the common sources equals that of 0.5 degree of phase error on `lo_180`. `make coupling` runs the sizing's LO-ratio transient on the schematic at tt at its corner bias, once with `lo_180` at 0.5 degree and once for each victim, pair and side with no phase error and a probe of 2 fF from the pair's first phase to the victim, or to `vss` for the load. The feedthrough is linear in the probe, since the schematic's own ratio lies at -139.0 dBc, so the bound is 2 fF times the ratio of the two amplitudes. The IF nodes carry a second kind of bound, since a coupling into `if_p` or `if_n` reaches the IF port directly and the rows on f_LO and 2f_LO at the IF judge exactly that path. For each IF node, pair and side `make coupling` also runs the sizing's conversion transient with the same probe and reads both residues. The schematic's own residues lie at -144.7 and -149.1 dBc, more than 20 dB below the sizing's target of -33 dBc, so each residue is linear in the probe and its bound is 2 fF times the ratio of the target's amplitude to the probe's. The bound of an IF node is the least of its LO-ratio bound and its two residue bounds, and the check prints for each IF row with a difference the residues that the probe predicts at it. It writes `doc/shmixer_coupling.toml` with the digest of the sizes it probed. `make check-extraction` refuses bounds whose digest is not that of the sizes in use, or which lack the IF residue probes. The tests repeat the `e_p` probe and simulate 10 fF from `g_lo_0` to `if_p` on the schematic against the probe scaled by five. The committed run gave these bounds.
 
 | Victim | From the pair's own e net side | From the other pair |
 |---|---|---|
@@ -157,10 +157,11 @@ Each bound is the capacitance whose f_LO feedthrough at the common sources equal
 | cs_p, cs_n | 2.04 fF (gate), 1.93 fF (input) | 2.96 fF (gate), 3.31 fF (input) |
 | g_rf_p, g_rf_n | 16.2 fF (gate), 15.9 fF (input) | the same |
 | rf_p, rf_n | 8.33 fF (gate), 14.6 fF (input) | the same |
-| if_p, if_n | 16.1 fF (gate), 18.4 fF (input) | the same |
+| if_p, if_n | 5.13 fF (gate), 4.73 fF (input), set by f_LO at the IF (the LO ratio alone gives 16.1 and 18.4 fF) | the same |
 | load | 8.33 fF (gate), 23.2 fF (input) | |
+| IF port (`if_p` less `if_n`) | 5.13 fF (gate), 4.73 fF (input), set by f_LO at the IF | the same |
 
-The largest share of a bound on the extraction of the sized record is 0.27, the load of `g_lo_270` against `g_lo_90`, 2.28 fF, which comes from the longer Metal4 track of `g_lo_270` to its column. The couplings of the first layout of the 0.5 um quad, kept in `tests/cases/shmixer_extracted_unbalanced.spice`, fail on `e_p` and `e_n` at 1.57 and 1.42 times the bound.
+The largest share of a bound on the extraction of the sized record is 0.27, the load of `g_lo_270` against `g_lo_90`, 2.28 fF, which comes from the longer Metal4 track of `g_lo_270` to its column. The couplings of the first layout of the 0.5 um quad, kept in `tests/cases/shmixer_extracted_unbalanced.spice`, fail on `e_p` and `e_n` at 1.57 and 1.42 times the bound. The probe of 2 fF puts f_LO at the IF at -41.18 dBc from the gate side and -40.48 dBc from the input side, and 2f_LO at -73.9 and -77.7 dBc. A copy of the extraction with 3 fF added from `g_lo_270` to `if_p` therefore passes, its predicted f_LO residue being -37.66 dBc, and one with 10 fF from `g_lo_0` to `if_p` fails on the row of `if_p` itself at -27.41 dBc (`tests/test_coupling.py`). A direct conversion transient with those 10 fF on the schematic gave -27.31 dBc against -27.20 dBc from the probe scaled by five, and the test holds the two within 1 dB. Couplings into the two IF nodes that favour opposite phases add in the differential output, so two nodes each within their bound could together pass the target. The check therefore holds one more row per pair and side, the IF port, whose difference is that of `if_p` less that of `if_n` and whose bound is the lesser residue bound of the two nodes. With 3 fF from `g_lo_0` to `if_p` and 3 fF from `g_lo_180` to `if_n` each node passes and the port fails at 6 fF, while 3 fF from `g_lo_0` to both nodes leaves the port at zero.
 
 ### Post-layout netlist
 
