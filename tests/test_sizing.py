@@ -587,8 +587,8 @@ def test_corner_vb_rf_draws_the_core_current(designed, tmp_path):
             corner.name
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the linear network model puts the modulation near 1.5 against "
-                   "0.91 in the transient at tt, since it leaves out the RF pair's cut-off once the tail's 2f_LO "
+@pytest.mark.xfail(strict=True, reason="listed miss: the linear network model puts the modulation near 1.5 against "
+                   "0.92 in the transient at tt, since it leaves out the RF pair's cut-off once the tail's 2f_LO "
                    "amplitude passes its mean")
 def test_conversion_modulation_against_the_prediction(built, at_tt):
     assert at_tt[0]["modulation"] == pytest.approx(built["report"]["prediction"]["schematic_tail_modulation"],
