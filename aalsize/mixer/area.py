@@ -12,7 +12,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from aalsize import mismatch
+from aalsize import mismatch, progress
 from aalsize.mixer import benches, goals, sizes as record, window
 from aalsize.spec import ROOT
 
@@ -43,6 +43,10 @@ def _ratio(job):
 def _conv(job):
     key, spec, corner, bias, folder, netlists = job
     return key, benches.conv(spec, corner, bias, folder, netlists)
+
+
+def _place(job):
+    return "/".join(Path(job[4]).parts[-2:])
 
 
 def samples(spec, values):
@@ -105,8 +109,8 @@ def study(spec, tables_folder, folder, candidates=CANDIDATES, workers=None):
                                        folder / name / f"ratio_{offset:+.3f}_{error:+g}_{seed}", netlists, error,
                                        seed, True))
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        converted = dict(pool.map(_conv, conv_jobs))
-        ratios = dict(pool.map(_ratio, ratio_jobs))
+        converted = dict(progress.run(pool, "conversion transients", _conv, conv_jobs, _place))
+        ratios = dict(progress.run(pool, "LO-ratio transients", _ratio, ratio_jobs, _place))
         result = {"seeds": [mismatch.SEEDS[0], mismatch.SEEDS[-1]], "offsets_v": list(OFFSETS), "bias_floor_v": BIAS_FLOOR,
                   "limit_dbc": goals.limit(spec, "lo_ratio_dbc"),
                   "bound_dbc": goals.mismatch_bound(spec, "lo_ratio_dbc"), "target_dbc": goals.target(spec, "lo_ratio_dbc"),
@@ -141,7 +145,7 @@ def study(spec, tables_folder, folder, candidates=CANDIDATES, workers=None):
         jobs = [((chosen, offset, error, seed), spec, design.tt, bias,
                  folder / chosen / f"mos_{offset:+.3f}_{error:+g}_{seed}", entry["netlists"], error, seed, False)
                 for seed in mismatch.SEEDS for error in ERRORS]
-        alone = dict(pool.map(_ratio, jobs))
+        alone = dict(progress.run(pool, "LO-ratio transients of the MOS mismatch alone", _ratio, jobs, _place))
     values = {seed: {error: alone[(chosen, offset, error, seed)] for error in ERRORS} for seed in mismatch.SEEDS}
     result["mos_only"] = {"vb_lo": round(bias["vb_lo"], 5), "samples": samples(spec, values)}
     return result

@@ -14,7 +14,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from aalsize import corners, spec as specification
+from aalsize import corners, progress, spec as specification
 from aalsize.mixer import benches, core, sizes, window
 from aalsize.reduce import ReductionError, net_of, number
 from aalsize.spec import ROOT
@@ -204,7 +204,7 @@ def study(spec, sizes_path, folder, workers=None):
                 jobs.append(((victim, first, kind), spec, corner, bias, folder / f"{victim}_{kind}_{first}", netlists,
                              aggressor(first, kind), target, 0.0))
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        found = dict(pool.map(_probe, jobs))
+        found = dict(progress.run(pool, "coupling probes", _probe, jobs, lambda job: Path(job[4]).name))
     devices = sizes.read(sizes_path, spec)
     return {"corner": corner.name, "vb_lo": bias["vb_lo"], "probe_ff": PROBE * 1e15, "half_degree": HALF_DEGREE,
             "devices_sha256": window.devices_digest(devices), "plain_dbc": found["plain"], "half_dbc": found["half"],

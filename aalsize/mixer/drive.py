@@ -5,6 +5,7 @@ import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from aalsize import progress
 from aalsize.mixer import benches, goals, window
 
 # the LO power against its nominal level, in dB
@@ -98,7 +99,7 @@ def study(spec, design, report, sizes_path, devices, folder, workers=None):
         jobs.append((("level", level), "twotone", spec, tt, tt_bias, folder / f"level_{level:+g}", netlists,
                      {"power_dbm": level}))
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        values = dict(pool.map(_run, jobs))
+        values = dict(progress.run(pool, "LO drive runs", _run, jobs, lambda job: "/".join(Path(job[5]).parts[-2:])))
     result = {"corners": {}, "biases": {tt.name: tt_bias["vb_lo"], extreme: extreme_bias["vb_lo"]},
               "imbalance": {loss: values[("imbalance", loss)] for loss in IMBALANCE_DB},
               "levels": {key[1]: _level(found) for key, found in values.items() if key[0] == "level"}}

@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from aalsize import corners, ngspice, spec as specification
+from aalsize import corners, ngspice, progress, spec as specification
 from aalsize.measure.spectrum import SpectrumError
 from aalsize.mixer import benches, sizes
 
@@ -98,7 +98,7 @@ def measure(spec, sizes_path, full, reduced, folder, workers=None):
             jobs.append((view, bench, spec, corner, bias, folder / view / f"{bench}_{error:g}", netlists[view], error))
     jobs.append(("schematic", "ratio", spec, corner, bias, folder / "schematic" / "ratio_2", netlists["schematic"], 2.0))
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        done = list(pool.map(_run, jobs))
+        done = progress.run(pool, "reduction check", _run, jobs, lambda job: "/".join(Path(job[5]).parts[-2:]))
     stimulus = benches.plan(spec)
     settle, span = stimulus.ratio_times()
     found = {view: {} for view in VIEWS}
@@ -143,7 +143,7 @@ def table(spec, sizes_path, reduced, folder, workers=None):
                 jobs.append(((corner.name, view), bench, spec, corner, bias,
                              folder / corner.name / view / f"{bench}_{error:g}", found, error))
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        done = list(pool.map(_run, jobs))
+        done = progress.run(pool, "post-layout table", _run, jobs, lambda job: "/".join(Path(job[5]).parts[-3:]))
     result = {}
     for ((corner, view), bench, error), figures, _ in done:
         entry = result.setdefault(corner, {}).setdefault(view, {})

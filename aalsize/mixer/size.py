@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from aalsize import corners as corner_rows, mismatch, spiral, tables
+from aalsize import corners as corner_rows, mismatch, progress, spiral, tables
 from aalsize.mixer import benches, core, sizes as record, window
 from aalsize.mixer.goals import (BIAS_CELL_ROOM, IF_SHARE, SizingError, failures, held_goals, judge,
                                  limit as goals_limit, mismatch_bound, missed, target as target_of, targets)
@@ -576,8 +576,9 @@ def _held(spec, design, devices, folder, netlists, pool):
         return {"error": error}
     limits = held_goals(spec)
     held = {"coefficient_v_per_k": float(found["coefficient_v_per_k"]), "processes": {}}
-    for (_, process, name), figures in pool.map(window._run, window.centre_jobs(spec, design, found, folder,
-                                                                                  netlists)):
+    jobs = window.centre_jobs(spec, design, found, folder, netlists)
+    for (_, process, name), figures in progress.run(pool, "held-code transients", window._run, jobs,
+                                                    lambda job: job[0][2]):
         entry = held["processes"].setdefault(process, {"centre_v": float(found["processes"][process]["centre_v"]),
                                                        "corners": {}})
         figures["failures"] = failures(figures, limits)
@@ -610,7 +611,8 @@ def _mismatch(spec, design, devices, folder, netlists, pool):
     jobs += [("ratio", spec, tt, bias, folder / f"ratio_{error:+g}", netlists, None, error)
              for error in SAMPLED_ERRORS if error]
     ratios, residues, nominal = {}, {}, {}
-    for kind, seed, error, value in pool.map(_sample, jobs):
+    for kind, seed, error, value in progress.run(pool, "mismatch samples", _sample, jobs,
+                                                 lambda job: Path(job[4]).name):
         if kind == "conv":
             residues[seed] = value
         elif seed is None:
@@ -647,7 +649,7 @@ def _twotone(spec, design, devices, folder, netlists, pool):
         return {"error": error}
     jobs = [(corner.name, spec, corner, window.held_bias(spec, design, found, corner), Path(folder) / corner.name,
              netlists) for corner in design.corners]
-    return {"corners": dict(pool.map(_tone, jobs))}
+    return {"corners": dict(progress.run(pool, "two-tone transients", _tone, jobs, lambda job: job[0]))}
 
 
 def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
@@ -676,7 +678,8 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
             for round_index in range(STEERING_ROUNDS + 1):
                 jobs = [(spec, corner, bias[corner.name], work / f"{corner.name}_{round_index}", netlists,
                          Path(tables_folder), design.quad_length) for corner in pending]
-                for name, found in pool.map(_evaluate, jobs):
+                for name, found in progress.run(pool, f"corner transients round {round_index + 1}", _evaluate, jobs,
+                                                lambda job: job[1].name):
                     results[name] = found
                 if round_index == STEERING_ROUNDS:
                     break
@@ -694,7 +697,8 @@ def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
             extra += [("shorted_2deg", spec, corner, bias[corner.name], work / f"{corner.name}_shorted", netlists)
                       for corner in (tt, slow)]
             extra += [("ac", spec, tt, bias["tt"], work / "tt_ac", netlists)]
-            for kind, name, value in pool.map(_extra, extra):
+            for kind, name, value in progress.run(pool, "runs after the steering", _extra, extra,
+                                                  lambda job: Path(job[4]).name):
                 if kind == "ac":
                     report["ac_tt"] = value
                 else:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aalsize import corners as corner_rows
+from aalsize import corners as corner_rows, progress
 from aalsize.mixer import benches
 from aalsize.mixer.goals import IF_SHARE, JUDGED, failures, held_goals
 from aalsize.spec import ROOT
@@ -218,7 +218,7 @@ def study(spec, design, sizes_path, folder, workers=None):
     jobs = sweep_jobs(spec, design, folder, netlists)
     simulated = {}
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        for key, found in pool.map(_run, jobs):
+        for key, found in progress.run(pool, "window sweep", _run, jobs, lambda job: Path(job[4]).name):
             simulated.setdefault(key[:2], {})[key[2]] = found
     fine = [round(SWEEP_LOW + index * EDGE_STEP, 6)
             for index in range(int(round((SWEEP_HIGH - SWEEP_LOW) / EDGE_STEP)) + 1)]

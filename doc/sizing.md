@@ -68,6 +68,8 @@ The core's current target leaves room for the bias cell. The supply-current row 
 
 A corner that breaks a rule is printed with the rule as a miss.
 
+While the transients run, the sizing prints on the standard error one line as each step starts, with its number of runs, and one as each run ends, with its corner or folder and the runs done out of all, such as `corner transients round 1: ss_hot_low done, 2 of 5`.
+
 ### Targets
 
 The first three rules are targets of the specification, and a miss of any target stops the flow. The others are the sizing's own rules, whose misses are printed and do not stop it. At its end the sizing prints every target of the specification with its limit less or plus its margin, its prediction at tt where the table model gives one, its worst figure over the steered CI corners, its worst over the held-code runs and its worst mismatch sample, each with the corner or seed it comes from, and a verdict.
