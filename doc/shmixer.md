@@ -197,6 +197,16 @@ A run of `make check-reduction` on the views built at 94d6fdb, with its seven ru
 
 The schematic cost 79 s per simulated microsecond in the same run. The post-layout figures at the five CI corners, schematic against the reduced netlist, are in `doc/shmixer_post_layout.md`.
 
+The reduced netlist carries the kit's mismatch as the schematic does, and the full extraction does not. The kit draws w and l once per instance, so a device's spread depends on how many instances hold it. The reduction keeps one instance per drawn unit with m for its fingers, as the schematic draws it, while the full extraction gives every finger an instance (design review, finding 41). `tests/test_reduced_mismatch.py` checks one instance per unit and holds the spread of VGS of M5 and M1 in the reduced netlist within 10 percent of the schematic's, over 1000 copies a view in one deck at tt with the kit's mismatch library. A run of `pytest -s tests/test_reduced_mismatch.py` at be2f6cb on the views built at 35c48b1 gave the spreads below, with a copy of M5 merged into one instance as the case that must fail. It took 60 s with two ngspice runs at a time, about 110 s of one core, most of it the kit's subcircuit expansion.
+
+| Device and view | Spread of VGS | Against the schematic |
+|---|---|---|
+| M5 (RF pair), schematic | 1.059 mV | |
+| M5, reduced netlist | 1.077 mV | 1.017 |
+| M5 merged into one instance | 1.825 mV | 1.724 |
+| M1 (quad), schematic | 0.945 mV | |
+| M1, reduced netlist | 0.911 mV | 0.965 |
+
 ## Sign-off
 
 DRC, LVS and pex pass on both cells, and `make check-layout` passes, with the record that `make size` writes and with the second record of the tests, `tests/cases/shmixer_sizes_second.json`, which moves every size but the spiral's (for example coupling capacitors of 30 by 30 um, bleeders of w 10 um, l 0.3 um and 2 fingers, and an RF unit of w 32 um). The second record was checked with `signoff run signoff/mixer.toml --only drc,lvs,pex`, and the sized record with a whole `signoff run` in CI. LVS of `shmixer` runs through the kit's KLayout deck, which extracts each spiral as an inductor2 with its substrate terminal and orders its two ends by x. For that reason the right spiral's instance lists `cs_n` first. Every specification row but the area stands open in `signoff/pending` until its bench exists.
