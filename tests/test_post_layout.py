@@ -1,4 +1,5 @@
 import json
+from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
@@ -81,8 +82,10 @@ class InProcess:
     def __exit__(self, *exception):
         return False
 
-    def map(self, function, jobs):
-        return [function(job) for job in jobs]
+    def submit(self, function, job):
+        future = Future()
+        future.set_result(function(job))
+        return future
 
 
 def test_cost_of_a_ratio_run_spans_its_settling_and_window(tmp_path, monkeypatch):

@@ -1,6 +1,7 @@
 import itertools
 import json
 import math
+from concurrent.futures import Future
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -690,12 +691,14 @@ class MismatchSamples:
     """A stand-in for the process pool that gives each mismatch job a figure from a table."""
     ratios = {1: {2.0: -32.5, -2.0: -36.0}, 2: {2.0: -37.0, -2.0: -31.0}}
 
-    def map(self, function, jobs):
-        for kind, spec, corner, bias, folder, netlists, seed, error in jobs:
-            if kind == "conv":
-                yield kind, seed, error, {"cg_db": 6.0, "flo_if_dbc": -40.0, "f2lo_if_dbc": -40.0}
-            else:
-                yield kind, seed, error, self.ratios.get(seed, {}).get(error, -40.0)
+    def submit(self, function, job):
+        kind, spec, corner, bias, folder, netlists, seed, error = job
+        future = Future()
+        if kind == "conv":
+            future.set_result((kind, seed, error, {"cg_db": 6.0, "flo_if_dbc": -40.0, "f2lo_if_dbc": -40.0}))
+        else:
+            future.set_result((kind, seed, error, self.ratios.get(seed, {}).get(error, -40.0)))
+        return future
 
 
 def test_each_seed_takes_its_worse_sign_in_either_order(spec, tt, tmp_path, monkeypatch):
