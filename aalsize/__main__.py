@@ -48,6 +48,9 @@ def main(argv=None):
     drive.add_argument("--sizes", help="sizes record (default: build/sizes/ named after the specification)")
     drive.add_argument("--work", default="build/lo_drive")
     drive.add_argument("--to", help="Markdown page (default: doc/ named after the specification)")
+    drive.add_argument("--workers", type=int, help="ngspice runs at once (default: one for each core in use)")
+    drive.add_argument("--balance-only", action="store_true", help="run the balance search of the LO amplitudes "
+                                                                    "alone and print it, leaving the page as it is")
     coupling = commands.add_parser("coupling", help="probe the LO ratio's sensitivity to each coupling on the "
                                                     "schematic, and write the extraction check's bounds beside the "
                                                     "documentation")
@@ -156,12 +159,15 @@ def main(argv=None):
             if sizes.check(design.size()) != devices:
                 raise drive.DriveError(f"{sizes_path} does not hold the sizes that the sizing gives now")
             report = json.loads(Path(sizes_path).read_text())["report"]
-            result = drive.study(spec, design, report, sizes_path, devices, args.work)
+            result = drive.study(spec, design, report, sizes_path, devices, args.work, args.workers, args.balance_only)
         except (drive.DriveError, window.WindowError, sizing.SizingError, sizes.SizesError,
                 transistor_tables.TableError, corners.CornerError, benches.BenchError, ngspice.SimulationError,
                 SpectrumError) as error:
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
+        if args.balance_only:
+            print("\n".join(drive.balance_lines(result["balance"])))
+            return 0
         page = drive.summary(result, spec)
         target = Path(args.to or Path("doc") / f"{Path(spec['identity']['path']).stem}_lo_drive.md")
         target.write_text(page)
