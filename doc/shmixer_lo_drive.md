@@ -17,6 +17,34 @@ Each figure comes from the sizing's benches on the schematic at the held code, w
 | 0.2 | -36.05 |
 | 0.5 | -27.98 |
 
+The balance search takes the worst of the sizing's mismatch samples at each sign of the 2 degree error on lo_180, at tt with the held tt code. For each phase alone, weaker and then stronger than the other three, it bisects the imbalance between none and 2 dB in 9 steps, to 0.0039 dB, for the largest at which the LO ratio still meets the row's limit of -30 dBc. The ratio with no imbalance is the sizing's own.
+
+| Error on lo_180 (deg) | Worst seed | LO ratio with no imbalance (dBc) |
+|---|---|---|
+| +2 | 29 | -31.12 |
+| -2 | 25 | -31.50 |
+
+| Error on lo_180 (deg) | Phase | Level | Largest imbalance (dB) | LO ratio there (dBc) | Least imbalance that misses (dB) | LO ratio there (dBc) |
+|---|---|---|---|---|---|---|
+| +2 | lo_0 | weak | 0.109 | -30.01 | 0.113 | -29.96 |
+| +2 | lo_0 | strong | 0.348 | -30.01 | 0.352 | -29.97 |
+| +2 | lo_90 | weak | 0.711 | -30.05 | 0.715 | -29.97 |
+| +2 | lo_90 | strong | 0.051 | -30.03 | 0.055 | -29.95 |
+| +2 | lo_180 | weak | 0.348 | -30.01 | 0.352 | -29.96 |
+| +2 | lo_180 | strong | 0.105 | -30.01 | 0.109 | -29.96 |
+| +2 | lo_270 | weak | 0.051 | -30.00 | 0.055 | -29.92 |
+| +2 | lo_270 | strong | 0.742 | -30.03 | 0.746 | -29.95 |
+| -2 | lo_0 | weak | 0.426 | -30.02 | 0.430 | -29.96 |
+| -2 | lo_0 | strong | 0.105 | -30.05 | 0.109 | -29.99 |
+| -2 | lo_90 | weak | 0.066 | -30.08 | 0.070 | -30.00 |
+| -2 | lo_90 | strong | 0.684 | -30.02 | 0.688 | -29.95 |
+| -2 | lo_180 | weak | 0.109 | -30.03 | 0.113 | -29.97 |
+| -2 | lo_180 | strong | 0.430 | -30.05 | 0.434 | -30.00 |
+| -2 | lo_270 | weak | 0.660 | -30.08 | 0.664 | -30.00 |
+| -2 | lo_270 | strong | 0.070 | -30.05 | 0.074 | -29.98 |
+
+The LO balance that the block needs is 0.051 dB, the least of these. No phase may lie further than that from the other three. It binds with lo_90 strong at +2 degrees on the sample of seed 29.
+
 | Tones at tt (dBm each) | Fundamental (dBV) | Third-order product (dBV) | IIP3 (dBm) |
 |---|---|---|---|
 | -30 | -25.34 | -82.64 | -1.35 |
