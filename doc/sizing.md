@@ -289,4 +289,4 @@ IIP3 meets its target at every corner with at least 2.06 dB to spare, so the RF 
 
 The gain hangs on the LO amplitude, since the quad is biased below its threshold (finding 30), and the LO ratio is as sensitive to the balance of the LO amplitudes as to their phases (finding 31). Neither is a row. `make lo-drive` (`aalsize lo-drive`, `aalsize/mixer/drive.py`) runs outside CI on the sizes record and the committed window study. At tt and at the held extreme with the least gain it runs the conversion, LO-ratio and two-tone transients with the EMF of all four LO sources scaled for 1 dB below and above the nominal power, and at tt the LO ratio without phase error with `lo_180` 0.2 and 0.5 dB weaker than the other phases, and the two tones at -30, -25 and -20 dBm each. Its page, `doc/shmixer_lo_drive.md`, holds every figure of the run on this build.
 
-The weakest held extreme is tt_hot_low, where 1 dB less LO power gives 3.07 dB of gain, so the design keeps its aim of 3 dB there, by 0.07 dB. At tt the gain moves from 7.69 to 9.28 dB over the 2 dB of LO power, the LO ratio at 2 degrees stays between -33.0 and -34.3 dBc at both points, and IIP3 moves by about 1.9 dB for each dB of LO power, from -3.49 to 0.39 dBm at tt. The balance matters more than the power. With `lo_180` 0.2 dB weak the ratio without phase error is -36.05 dBc, and 0.5 dB weak it is -27.98 dBc, above the row's limit. The imbalance's term grows in proportion to it, 0.0157 and 0.0399 of the 2f_LO amplitude at the two points, so the ratio alone reaches -30 dBc at about 0.4 dB of imbalance, and where the imbalance's term adds to the 2 degree phase term of 0.020 at tt the row needs the four amplitudes within about 0.15 dB of one another, the balance that the datasheet will state. The third-order products rise by 3.08 and 3.17 dB per dB of input from -30 to -20 dBm, and the fundamentals by 0.98 and 0.94.
+The weakest held extreme is tt_hot_low, where 1 dB less LO power gives 3.07 dB of gain, so the design keeps its aim of 3 dB there, by 0.07 dB. At tt the gain moves from 7.69 to 9.28 dB over the 2 dB of LO power, the LO ratio at 2 degrees stays between -33.0 and -34.3 dBc at both points, and IIP3 moves by about 1.9 dB for each dB of LO power, from -3.49 to 0.39 dBm at tt. The balance matters more than the power. With `lo_180` 0.2 dB weak the ratio without phase error is -36.05 dBc, and 0.5 dB weak it is -27.98 dBc, above the row's limit. The imbalance's term grows in proportion to it, 0.0157 and 0.0399 of the 2f_LO amplitude at the two points, so the ratio alone reaches -30 dBc at about 0.4 dB of imbalance, and where the imbalance's term adds to the 2 degree phase term of 0.020 at tt it spends the row's margin quickly. With mismatch as well the margin is smaller still. The balance search of `make lo-drive` finds that the worst mismatch sample keeps the row's limit only while each phase lies within 0.051 dB of the other three, bound by `lo_90` strong at +2 degrees on seed 29, since an imbalance of `lo_90` or `lo_270` lies in line with the phase error on `lo_180`. That is the LO balance that the block needs and that the datasheet will state (`doc/shmixer_lo_drive.md`). The third-order products rise by 3.08 and 3.17 dB per dB of input from -30 to -20 dBm, and the fundamentals by 0.98 and 0.94.
