@@ -221,7 +221,7 @@ The plan for the trim step was reviewed after the sizing had landed. Findings 17
 Review of the full-swing landing
 --------------------------------
 
-Findings 27 to 34 came from probes of the landed full-swing design: its own benches on the schematic and on the own extracted netlist, 30 fixed-seed mismatch samples, a two-tone deck, a random draw of direct .op points against the tables and a draw of one-line mutations against the tests. Findings 32 to 34 are repairs of the tool and are covered, and findings 28 to 31 are covered by the sizing's mismatch, two-tone and LO-drive runs. The others belong to parts that are not built yet and stand in ``signoff/pending`` under the rows named, with the issue that builds each.
+Findings 27 to 34 came from probes of the landed full-swing design: its own benches on the schematic and on the own extracted netlist, 30 fixed-seed mismatch samples, a two-tone deck, a random draw of direct .op points against the tables and a draw of one-line mutations against the tests. Findings 32 to 34 are repairs of the tool and are covered, and findings 28 to 31 are covered by the sizing's mismatch, two-tone and LO-drive runs. The others belong to parts that are not built yet and stand in ``signoff/pending`` under the rows named, with the issue that builds each. Findings 35 to 39 came from one reviewer's reading of the plan as fixed for findings 27 to 34, with the landed tree, and their figures are estimates from a model fitted to finding 28 and from the kit tables, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ Findings 27 to 34 came from probes of the landed full-swing design: its own benc
      - LO amplitude imbalance costs as much as phase error. One phase at 0.95 of its amplitude gave -25.4 dBc with no phase error.
      - minor
      - The datasheet states the amplitude balance that the ratio row needs.
-     - the ratio with ``lo_180`` 0.2 and 0.5 dB weak on the page of ``make lo-drive``; the datasheet stands under ``views:datasheet``
+     - the ratio with ``lo_180`` 0.2 and 0.5 dB weak and the balance search at the worst mismatch samples (finding 44) on the page of ``make lo-drive``; the datasheet stands under ``views:datasheet``
    * - 32
      - The tables interpolated weak-inversion current linearly between -40, 27 and 125 C. ID/W at ss, 60 C, VGS 0.373 V, L 0.13 um was 76 percent above a direct .op.
      - major
@@ -272,6 +272,128 @@ Findings 27 to 34 came from probes of the landed full-swing design: its own benc
      - major
      - A case for each survivor.
      - in ``tests/test_window.py`` the cases on repeated sweep values, the ratio run at the extremes, both ends of the grid, the sweep over every coefficient's held values and the DAC centred on the windows' span; in ``tests/test_sizing.py`` the schematic gate amplitude without wiring, the 55 fF of LO gate wiring, the 20 mV steering step, the faked steering run's last simulated bias and gate check, and the corner ``vb_rf`` at the core current; in ``tests/test_sizes.py`` the missing digest key and the last-digit digest; in ``tests/test_tables.py`` the deck's instance width and the header's finger count
+   * - 35
+     - The CI budget could not carry the new sizing runs. Five two-tone runs cost about 775 core-seconds on the schematic, each candidate quad area about 585, the post-layout pass had no line, and the trim DAC line asked 32 s per simulated microsecond, half the schematic's cost.
+     - critical
+     - The closures run outside CI and are committed with the digest of what they belong to, and CI confirms them with a fixed set of runs. The reduced netlist is accepted at 150 s per simulated microsecond. The CI plan of 80 minutes that this fix first set is withdrawn by finding 40.
+     - ``make area``, ``make window``, ``make lo-drive`` and ``make coupling`` outside CI with their committed records (``doc/ci.md``), and ``make check-reduction``, which prints the cost of each netlist against the goal of 150 s per simulated microsecond; the sizing's transients stay in CI until signoff's benches replace them (finding 40)
+   * - 36
+     - A post-layout pass that re-sizes makes the committed window stale or closes a cycle through the layout, and the schematic's ss window is empty once about 2.5 dB of gain is lost, since 4 dB needs about 0.37 V of ``vb_lo``, where the ratio is -32.2 dBc, above the DAC's top code of 0.299 V.
+     - critical
+     - Numbered records a pass apart, so that no pass rewrites sizes that an earlier drawing used, and the windows and DAC range derived again on the extracted view.
+     - the post-layout sizing, not built yet; the gain lost after extraction stands in the misses below and keeps ``mixer:spec:conversion_gain`` open
+   * - 37
+     - Three times the quad's area gives a worst of 30 samples near -30.9 dBc, short of the -33 dBc target, which needs 15 to 20 times the area. That width adds about 450 fF at each e node and takes the gate's share of the LO from 0.888 to about 0.78.
+     - critical
+     - The budget adds the phase and mismatch terms as vectors, bias and area are chosen together with their capacitance counted, longer gates are considered, and the worst sample meets the limit with 1 dB to spare.
+     - ``make area`` and finding 28's tests; the target of -33 dBc stays missed and is stated under ``mixer:spec:lo_ratio_cs_mc``
+   * - 38
+     - A replica of the LO devices at their LO-on density sits at 0.61 V (tt), 0.66 V (ss) and 0.55 V (ff) at 27 C and moves by -0.45 to -0.52 mV/K, far above the held-code windows of 0.13 to 0.33 V.
+     - critical
+     - The ``vb_lo`` generator is specified by its output, the window level and the chosen coefficient, for example a replica VGS less a constant-gm current in rppd.
+     - ``bias:cell``
+   * - 39
+     - Every transient starts with the LO off and the common-mode loop at its rail. About 7 pF of bleeder gate must slew 0.5 V when the LO starts, about 40 ns at 100 uA, inside the benches' 40 ns of settling.
+     - major
+     - Every deck presets ``vb_bleed`` and the IF nodes at their LO-on values with ``.ic``, and the loop's recovery from the LO-off point is checked within the benches' settling.
+     - ``bias:cell``
+
+Review of the post-layout landing
+---------------------------------
+
+Findings 40 to 50 came from probes of the landing of the balanced LO routing and the reduced post-layout netlist: a clean-clone CI run, the sizing's benches on the schematic and the reduced extracted netlist, a designer's runs of the mismatch, two-tone, compression and LO-imbalance claims, random draws of table points and layout faults, bad specifications and a retarget tried as a new user would. Findings 51 to 55 came from one reviewer's reading of the repairs and of the conv and twotone benches as planned, with small ngspice decks of its own. The repairs of findings 40 to 50 are covered here. Findings 51 to 54 belong to signoff's conv and twotone benches, which are not built yet, and stand under the rows named.
+
+A draw of 30 one-line mutations of the code new since the full-swing landing left 14 survivors. Each now has a test that fails with the mutation and passes without it. They are the parallel resistors, the elimination degree and the junctions of merged fingers in ``tests/test_reduce.py``, the residue target of two unequal rows in ``tests/test_goals.py``, the cost of a ratio run over its settling in ``tests/test_post_layout.py``, the products against the weaker fundamental in ``tests/test_twotone.py``, each sample's worse sign in ``tests/test_sizing.py``, a zero or NaN bound and the bound's order of arguments in ``tests/test_coupling.py``, a supply range of one point in ``tests/test_spec.py``, the chord of a two-point axis in ``tests/test_tables.py``, an area at its bound in ``tests/test_area.py`` and the level of the weaker fundamental in ``tests/test_drive.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 40
+     - The CI plan of 80 minutes on 2 cores eased the specification, which says that CI ends within 60 minutes. With signoff's benches at the reduced netlist's cost the plan came to about 62 minutes.
+     - critical
+     - CI within 60 minutes on 2 cores. The sizing's steering, held-code, 30-sample and two-tone transients leave CI in the same change that adds signoff's benches.
+     - ``doc/ci.md``, which gives the stage times of the last clean-clone run against the budget on 2 cores, and ``.ci/run``, which prints its elapsed minutes against 60 at its end; the stage times with the benches belong to the conv and twotone benches
+   * - 41
+     - The reduced netlist merges drawn fingers into one instance with ``m``, while the kit draws w and l once per instance. Over 600 samples of one RF-pair device the spread of VGS at a fixed current was 1.14 mV as the schematic draws it, 1.14 mV with one instance per drawn unit as the reduction writes it, 1.96 mV merged into one instance and 0.70 mV with the full extraction's separate fingers.
+     - major
+     - The reduced netlist, not the full extraction, carries the mismatch samples, and the reduction keeps one instance per drawn unit.
+     - ``tests/test_reduced_mismatch.py``, which draws one RF-pair device and one quad device as the schematic and the reduced netlist write them, 1000 copies in one deck each, and holds the spreads within 10 percent, with ``test_an_rf_device_merged_into_one_instance_fails_the_bound`` and ``test_the_reduction_keeps_one_instance_per_drawn_unit``; ``doc/shmixer.md``, section Post-layout netlist
+   * - 42
+     - The extraction check's bounds for couplings into the IF nodes followed the LO ratio only. An added 3 fF from ``g_lo_270`` to ``if_p`` passed, and 10 fF from ``g_lo_0`` to ``if_p`` failed only through the bound of the load's nets, while the IF residue rows judge exactly that path.
+     - major
+     - The bounds of the IF nodes also come from conversion probes of the IF residues, and the IF port's difference of both nodes has a row of its own.
+     - ``make coupling`` and ``doc/shmixer_coupling.toml``; ``test_added_coupling_fails_where_the_probe_puts_the_residue_above_its_target`` (3 fF passes at -37.66 dBc, 10 fF fails at -27.41 dBc, 1 fF into ``e_p`` passes), ``test_if_nodes_favouring_opposite_phases_add_at_the_port`` and ``test_residue_of_a_coupling_against_a_second_simulation`` in ``tests/test_coupling.py``
+   * - 43
+     - The guard-ring check read the ring as Activ and pSD only. A GatPoly strip 130 nm to 1 um wide across the ring, which blocks the p+ implant there, passed in 12 of 12 draws.
+     - major
+     - The ring is ptap not covered by GatPoly, nor by NWell.
+     - ``test_ring_cut_by_poly_fails`` on each of the four sides, ``test_ring_cut_by_a_well_fails`` and ``test_ring_under_poly_short_of_its_width_passes`` in ``tests/test_layout_check.py``
+   * - 44
+     - LO amplitude imbalance and mismatch add. With 0.15 dB of imbalance on one phase, -2 degrees and seed 25 the ratio was -29.44 dBc at tt with the held code.
+     - major
+     - The LO drive study prints the amplitude balance that the worst sample needs at both signs of the phase error, and the LO drive page states it.
+     - the balance search of ``make lo-drive`` (``aalsize/mixer/drive.py``), which bisects the largest imbalance of each phase, weak and strong, at the worst sample of each sign, and ``doc/shmixer_lo_drive.md``, which states 0.051 dB as the LO balance that the block needs, bound by ``lo_90`` strong at +2 degrees on seed 29; the search's unit tests in ``tests/test_drive.py``; the finding's point reproduced at -29.44 dBc by one run outside CI; the datasheet stands under ``views:datasheet``
+   * - 45
+     - The sizing printed nothing for 10 to 22 minutes of its run.
+     - minor
+     - One line per step as it starts and one per corner, sample or pass as it ends, with the count done and the count in all.
+     - ``aalsize/progress.py``, used by the sizing and by the window, area, LO drive, coupling and post-layout steps, with ``tests/test_progress.py``
+   * - 46
+     - ``doc/sizing.md`` said that the sizing does not run the two-tone transient, which it does.
+     - minor
+     - The page read through against the code.
+     - ``doc/sizing.md``, corrected where the code disagreed (the two-tone runs, the record's contents, the wiring at ``cs_p``, the steering condition, the rows left unjudged without a window study, the tank candidates and the names of the runs behind its figures)
+   * - 47
+     - A duplicate key was refused with a line and column but no key, an empty file was refused as "block.kit is missing", and a supply-current limit of 0.1 mA was not refused at load, so the sizing ran and wrote its record before ending with status 1.
+     - minor
+     - Each refusal names its key, an empty file says so, and a limit under the bias cell's allowance is refused before anything is written. A target's limit on the wrong side of its row is refused as well.
+     - ``test_key_given_twice_is_named_with_its_table``, ``test_section_or_inline_key_given_twice_is_named``, ``test_empty_file_says_it_is_empty``, ``test_supply_current_below_the_bias_cell_sizes_nothing`` and ``test_supply_current_just_above_the_bias_cell_loads`` in ``tests/test_spec.py``, on the cases ``tests/cases/spec_duplicate_key.toml``, ``tests/cases/spec_empty.toml`` and ``tests/cases/spec_idd_below_bias_room.toml``
+   * - 48
+     - One finger of a 16-finger quad device moved by 5 nm moves its device's centroid by 0.31 nm, under the check's tolerance of 0.5 nm, and 9 such moves in 36 draws passed.
+     - minor
+     - Every quad and RF-pair gate is held to its row's pitch, and ``doc/shmixer.md`` states the resolution of both checks.
+     - ``test_one_finger_one_grid_step_off_fails`` for quad and RF fingers, ``test_one_finger_one_database_unit_off_fails`` and ``test_unit_one_grid_step_off_its_row_fails`` in ``tests/test_layout_check.py``
+   * - 49
+     - ``make SPEC=`` stopped on a specification without committed closures. With f_LO 1.25 GHz and RF 2.51 GHz it ended at ``check-extraction`` with "no coupling bounds".
+     - major
+     - Each closure is a file target of the make graph, which ``make SPEC=FILE`` runs when the specification lacks it, saying so.
+     - the closure targets of the Makefile and ``aalsize closures``, with ``test_make_runs_each_missing_closure_before_signoff``, ``test_make_runs_no_closure_of_the_default`` and the record tests of ``tests/test_closures.py``; one full retarget of ``specs/shmixer_1250.toml`` outside CI, timed in ``doc/ci.md``
+   * - 50
+     - ``pytest.approx(1.1e-10, rel=1e-3)`` with no ``abs`` tolerates about 0.9 percent, since pytest adds an absolute tolerance of 1e-12.
+     - minor
+     - An explicit ``abs`` on every approx of a value under 1e-6.
+     - the approx calls of ``tests/test_coupling.py``, ``tests/test_reduce.py`` and ``tests/test_twotone.py``, which keep their relative tolerance with ``abs=0``
+   * - 51
+     - The calibration probes a 50 MHz test tone, while the window record holds the 27 C IF amplitude of the 10 MHz conversion. With the IF pole at 105 MHz the probe reads 0.907 of it, and the windows are only 0.22 to 0.62 dB wide, so no code lands at tt.
+     - critical
+     - The window study records its 27 C current and IF amplitude with the calibration's own probe on the extracted view, and a test runs the probe at each process's centre code.
+     - ``mixer:spec:conversion_gain``
+   * - 52
+     - Every ``reset`` reads the corner's ``.temp`` again, so a calibration that sets 27 C, runs ``alterparam`` and resets calibrates at the corner's temperature. At ss_cold_low even code 0 reads above the 27 C window, and at ss_hot_low no code reaches it.
+     - critical
+     - The calibration moves the temperature with one ``option temp=27`` and the supply and code with ``alter`` on the bench sources, hands the chosen code over with ``alterparam`` and one ``reset``, and prints each probe's temperature.
+     - ``mixer:spec:conversion_gain``
+   * - 53
+     - The bench budget used 0.45 us for a conv run where the plan's transients make 0.62 us and twotone 2.28 us, about 45 minutes of benches on 2 cores against 36, and a patch to a template or a mixer module sized each fault's copy again.
+     - major
+     - The budget rebuilt from those lengths, the distortion at both signs in one transient with a phase step, fault copies built without sizing, and the transient step from a convergence study.
+     - ``mixer:spec:conversion_gain`` and ``mixer:spec:iip3``
+   * - 54
+     - ngspice draws ``agauss`` in instance order, so the full and the reduced netlist at one seed are unrelated samples, and the spread of 30 draws has about 13 percent of standard error.
+     - major
+     - Devices compared over about 1000 copies in one deck, and netlists compared as distributions over 30 seeds each, never seed by seed.
+     - the device comparison of finding 41 in ``tests/test_reduced_mismatch.py``; the comparison of netlists over 30 seeds stands under ``mixer:spec:lo_ratio_cs_mc``
+   * - 55
+     - A test that takes ``make SPEC=`` through the make graph runs every missing closure, and the window study alone is about 11 minutes on 2 cores.
+     - major
+     - In CI the retarget is checked by ``make -n`` and by unit tests of each closure's writer on committed results, and the full retarget runs outside CI with its time stated.
+     - ``tests/test_closures.py``, which runs ``make -n`` on ``tests/cases/shmixer_lo_1220.toml`` and on the default, and feeds each closure's writer committed results from ``tests/cases/``
 
 Misses left by the sizing for the full LO swing
 -----------------------------------------------
