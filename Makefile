@@ -1,7 +1,8 @@
 SPEC ?= specs/shmixer.toml
 # options of aalsize size, such as --no-steer for a quick sizing without the transients
 SIZE_OPTIONS ?=
-SIZES = build/sizes/$(basename $(notdir $(SPEC))).json
+NAME = $(basename $(notdir $(SPEC)))
+SIZES = build/sizes/$(NAME).json
 # The specification in use and the digest of this one's text are kept in two files, rewritten when they
 # change, so a change of SPEC or of its text rebuilds what depends on it whatever the file times say.
 IN_USE = build/specification
@@ -18,6 +19,27 @@ ifneq ($(file < $(IN_USE)),$(SPEC) $(digest))
 $(file > $(IN_USE),$(SPEC) $(digest))
 endif
 PYTHON ?= python3
+
+# The closures are the studies whose records in doc/ are committed for each specification. The sizing reads
+# the area study's choice of quad and the held-code windows, and the extraction check the coupling bounds.
+AREA_RECORD = doc/$(NAME)_area.toml
+WINDOW_RECORD = doc/$(NAME)_window.toml
+COUPLING_BOUNDS = doc/$(NAME)_coupling.toml
+# The sizing without its transients, whose devices the window study runs. It has a file of its own so that
+# no closure rewrites the sizes that the netlists and the layout are drawn from.
+DEVICES = build/sizes/unsteered/$(NAME).json
+# Each closure whose record is missing, was written for another version of the specification or from other
+# devices than the sizes built, as closure=reason. File times can't tell this, since a clone gives every
+# file the same time, so the records' digests are read on every run.
+closures := $(shell $(PYTHON) -m aalsize --spec '$(SPEC)' closures --built $(SIZES) $(DEVICES))
+ifneq ($(.SHELLSTATUS),0)
+$(error the closures of $(SPEC) can't be checked)
+endif
+reason = $(patsubst $(1)=%,%,$(filter $(1)=%,$(closures)))
+said.missing = is missing
+said.specification = was written for another specification or another version of it
+said.devices = was made from other devices than the sizes built
+announce = @echo "make runs the $(1) closure, since $(2) $(said.$(call reason,$(1)))"
 KLAYOUT ?= klayout
 export PDK = ihp-sg13g2
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -31,10 +53,12 @@ OWN_REDUCED = build/own/shmixer_reduced.spice
 TABLES = build/tables/.done
 SETUP = build/.setup
 
-.PHONY: all setup tables size tables-slice benchmark-tables lo-study area lo-drive window coupling post-layout views netlist \
+.PHONY: FORCE all setup tables size tables-slice benchmark-tables lo-study area lo-drive window coupling post-layout views netlist \
 	model layout check-layout extract check-extraction check-reduction signoff test clean
 
 all: signoff
+
+FORCE:
 
 setup: $(SETUP)
 
@@ -50,14 +74,27 @@ size: $(SIZES)
 SIZING = $(filter-out aalsize/mixer/coupling.py aalsize/mixer/postlayout.py,$(wildcard aalsize/mixer/*.py aalsize/measure/*.py)) \
 	aalsize/corners.py aalsize/netlist.py aalsize/ngspice.py aalsize/spec.py aalsize/spiral.py aalsize/tables.py
 
-# the committed bounds of make coupling, which make check-extraction holds the extracted couplings to
-COUPLING_BOUNDS = doc/$(basename $(notdir $(SPEC)))_coupling.toml
-
-# the committed result of make window, whose held-code transients the sizing runs
-WINDOW = $(wildcard doc/$(basename $(notdir $(SPEC)))_window.toml)
-
-$(SIZES): $(SPEC) $(DIGEST) $(TABLES) $(SIZING) $(WINDOW) $(wildcard templates/*.j2 templates/benches/*.j2) | $(SETUP)
+# the sizing without transients reads no window
+$(SIZES): $(SPEC) $(DIGEST) $(TABLES) $(SIZING) $(AREA_RECORD) $(if $(filter --no-steer,$(SIZE_OPTIONS)),,$(WINDOW_RECORD)) \
+		$(wildcard templates/*.j2 templates/benches/*.j2) | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) size --tables build/tables --to build/sizes $(SIZE_OPTIONS)
+
+$(DEVICES): $(SPEC) $(DIGEST) $(TABLES) $(SIZING) $(AREA_RECORD) $(wildcard templates/*.j2 templates/benches/*.j2) | $(SETUP)
+	$(PYTHON) -m aalsize --spec $(SPEC) size --tables build/tables --to $(@D) --no-steer
+
+# Each closure's record is remade only where the check above names it. Its prerequisites are then what the
+# study runs on, and otherwise none, so that a current record is never rebuilt for its file time.
+$(AREA_RECORD): $(if $(call reason,area),FORCE $(TABLES)) | $(SETUP)
+	$(call announce,area,$@)
+	$(AREA_STUDY)
+
+$(WINDOW_RECORD): $(if $(call reason,window),FORCE $(DEVICES)) | $(SETUP)
+	$(call announce,window,$@)
+	$(WINDOW_STUDY)
+
+$(COUPLING_BOUNDS): $(if $(call reason,coupling),FORCE $(SIZES)) | $(SETUP)
+	$(call announce,coupling,$@)
+	$(COUPLING_STUDY)
 
 $(TABLES): templates/tables.spice.j2 aalsize/tables.py | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) tables --to build/tables --plots doc
@@ -74,21 +111,24 @@ lo-study: | $(SETUP)
 
 # the quad's gate area over mismatch samples, outside CI; its result in doc/ is committed, and the sizing's
 # quad length and overdrive are its choice
+AREA_STUDY = $(PYTHON) -m aalsize --spec $(SPEC) area --tables build/tables --work build/area
 area: $(TABLES) | $(SETUP)
-	$(PYTHON) -m aalsize --spec $(SPEC) area --tables build/tables --work build/area
+	$(AREA_STUDY)
 
 # the LO drive tolerance at the held codes, outside CI; its page in doc/ is committed
 lo-drive: $(SIZES) | $(SETUP)
 	$(PYTHON) -m aalsize --spec $(SPEC) lo-drive --tables build/tables --sizes $(SIZES) --work build/lo_drive
 
 # the held-code window study, outside CI; its result in doc/ is committed and read by the sizing
-window: $(SIZES) | $(SETUP)
-	$(PYTHON) -m aalsize --spec $(SPEC) window --tables build/tables --sizes $(SIZES) --work build/window
+WINDOW_STUDY = $(PYTHON) -m aalsize --spec $(SPEC) window --tables build/tables --sizes $(DEVICES) --work build/window
+window: $(DEVICES) | $(SETUP)
+	$(WINDOW_STUDY)
 
 # the probes of the LO ratio's sensitivity to each coupling, outside CI; the bounds in doc/ are committed and read
 # by make check-extraction
+COUPLING_STUDY = $(PYTHON) -m aalsize --spec $(SPEC) coupling --sizes $(SIZES) --work build/coupling
 coupling: $(SIZES) | $(SETUP)
-	$(PYTHON) -m aalsize --spec $(SPEC) coupling --sizes $(SIZES) --work build/coupling
+	$(COUPLING_STUDY)
 
 # the post-layout table at the five CI corners, outside CI; its page in doc/ is committed
 post-layout: $(SIZES) $(OWN_REDUCED) | $(SETUP)
@@ -120,7 +160,7 @@ $(OWN_EXTRACTED) $(OWN_REDUCED) &: $(SIZES) $(IN_USE) $(CORE_EXTRACTED) $(LAYOUT
 	$(PYTHON) -m aalsize --spec $(SPEC) extract --sizes $(SIZES) --core $(CORE_EXTRACTED) --gds build/gds/shmixer.gds \
 		--to $(OWN_EXTRACTED) --reduced $(OWN_REDUCED)
 
-check-extraction: $(SIZES) $(OWN_EXTRACTED) | $(SETUP)
+check-extraction: $(SIZES) $(OWN_EXTRACTED) $(COUPLING_BOUNDS) | $(SETUP)
 	$(PYTHON) -m aalsize.mixer.coupling $(OWN_EXTRACTED) --bounds $(COUPLING_BOUNDS) --spec $(SPEC) --sizes $(SIZES)
 
 # the reduced netlist against the full extraction at tt, and the cost of each netlist

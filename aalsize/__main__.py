@@ -1,9 +1,52 @@
 import argparse
+import json
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 from aalsize import spec as specification
+
+# the studies whose committed records in doc/ close the design of a specification, in the order make runs them,
+# and whether each record belongs to the devices of the sizes
+CLOSURES = {"area": False, "window": True, "coupling": True}
+
+
+def stale_closures(spec, built):
+    """{closure: reason} of each closure whose record must be made again: missing, written for another
+    specification or version of it, or made from other devices than those of the sizes records in built that
+    exist and were sized from this version of the specification. Only the records are read, so make can call it
+    on every run."""
+    identity = spec["identity"]
+    devices = {}
+    for path in map(Path, built):
+        if not path.is_file():
+            continue
+        try:
+            record = json.loads(path.read_text())
+            made = record["specification"]["sha256"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise specification.SpecError(f"{path} can't be read ({error}); make clean removes it") from None
+        if made == identity["sha256"]:
+            # the sizes are built, so the packages they need are installed
+            from aalsize.mixer import sizes, window
+            devices[path] = window.devices_digest(sizes.check(record["devices"], str(path)))
+    found = {}
+    stem = Path(identity["path"]).stem
+    for name, bound_to_devices in CLOSURES.items():
+        path = specification.ROOT / "doc" / f"{stem}_{name}.toml"
+        if not path.is_file():
+            found[name] = "missing"
+            continue
+        try:
+            record = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise specification.SpecError(f"{path} is not TOML: {error}") from None
+        if record.get("specification_sha256") != identity["sha256"]:
+            found[name] = "specification"
+        elif bound_to_devices and any(digest != record.get("devices_sha256") for digest in devices.values()):
+            found[name] = "devices"
+    return found
 
 
 def main(argv=None):
@@ -57,10 +100,18 @@ def main(argv=None):
     study = commands.add_parser("lo-study", help="simulate the LO quad against the LO-distortion derivation")
     study.add_argument("--to", default="build/study/lo")
     study.add_argument("--plot", help="PNG of the ratio against phase error")
+    closures = commands.add_parser("closures", help="print closure=reason for each study whose committed record "
+                                                    "must be made again")
+    closures.add_argument("--built", nargs="*", default=[], help="sizes records whose devices the records must "
+                                                                 "belong to, where they exist")
     args = parser.parse_args(argv)
     try:
         spec = specification.load(args.spec)
-    except specification.SpecError as error:
+        if args.command == "closures":
+            for name, reason in stale_closures(spec, args.built).items():
+                print(f"{name}={reason}")
+            return 0
+    except (specification.SpecError, ValueError) as error:
         print(f"aalsize: {error}", file=sys.stderr)
         return 2
     sizes_path = getattr(args, "sizes", None)
@@ -102,12 +153,12 @@ def main(argv=None):
             return 2
     elif args.command == "size":
         from aalsize import corners, ngspice, tables as transistor_tables
-        from aalsize.mixer import benches, goals, size as sizing
+        from aalsize.mixer import area, benches, goals, size as sizing
         from aalsize.mixer.sizes import SizesError
         from aalsize.measure.spectrum import SpectrumError
         try:
             path, report = sizing.run(spec, args.tables, args.to, steer=not args.no_steer)
-        except (sizing.SizingError, SizesError, transistor_tables.TableError, corners.CornerError,
+        except (area.AreaError, sizing.SizingError, SizesError, transistor_tables.TableError, corners.CornerError,
                 benches.BenchError, ngspice.SimulationError, SpectrumError) as error:
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
@@ -118,7 +169,7 @@ def main(argv=None):
             return 1
     elif args.command == "window":
         from aalsize import corners, ngspice, tables as transistor_tables
-        from aalsize.mixer import benches, size as sizing, sizes, window
+        from aalsize.mixer import area, benches, size as sizing, sizes, window
         from aalsize.measure.spectrum import SpectrumError
         try:
             devices = sizes.read(sizes_path, spec)
@@ -127,8 +178,9 @@ def main(argv=None):
                 raise window.WindowError(f"{sizes_path} does not hold the sizes that the sizing gives now")
             result = window.study(spec, design, sizes_path, args.work)
             path = window.write(result, args.to or window.path_for(spec), spec, devices)
-        except (window.WindowError, sizing.SizingError, sizes.SizesError, transistor_tables.TableError,
-                corners.CornerError, benches.BenchError, ngspice.SimulationError, SpectrumError) as error:
+        except (window.WindowError, area.AreaError, sizing.SizingError, sizes.SizesError,
+                transistor_tables.TableError, corners.CornerError, benches.BenchError, ngspice.SimulationError,
+                SpectrumError) as error:
             print(f"aalsize: {error}", file=sys.stderr)
             return 2
         print(window.summary(result, path))
@@ -148,7 +200,7 @@ def main(argv=None):
     elif args.command == "lo-drive":
         import json
         from aalsize import corners, ngspice, tables as transistor_tables
-        from aalsize.mixer import benches, drive, size as sizing, sizes, window
+        from aalsize.mixer import area, benches, drive, size as sizing, sizes, window
         from aalsize.measure.spectrum import SpectrumError
         try:
             devices = sizes.read(sizes_path, spec)
@@ -157,7 +209,7 @@ def main(argv=None):
                 raise drive.DriveError(f"{sizes_path} does not hold the sizes that the sizing gives now")
             report = json.loads(Path(sizes_path).read_text())["report"]
             result = drive.study(spec, design, report, sizes_path, devices, args.work)
-        except (drive.DriveError, window.WindowError, sizing.SizingError, sizes.SizesError,
+        except (drive.DriveError, window.WindowError, area.AreaError, sizing.SizingError, sizes.SizesError,
                 transistor_tables.TableError, corners.CornerError, benches.BenchError, ngspice.SimulationError,
                 SpectrumError) as error:
             print(f"aalsize: {error}", file=sys.stderr)

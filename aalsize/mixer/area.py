@@ -153,6 +153,7 @@ def write(result, path, spec):
     chosen = result["candidates"][result["chosen"]]
     lines = [f"# written by aalsize area (make area) from {spec['identity']['path']}; do not edit",
              f'specification = "{spec["identity"]["path"]}"',
+             f'specification_sha256 = "{spec["identity"]["sha256"]}"',
              f'chosen = "{result["chosen"]}"',
              f"length_um = {chosen['length_um']!r}",
              f"overdrive_v = {chosen['overdrive_v']!r}",
@@ -167,8 +168,9 @@ def write(result, path, spec):
     return Path(path)
 
 
-def load(path):
-    """The committed choice: gate length, overdrive, width, fingers and the digest of the sizes it gave."""
+def load(path, spec):
+    """The committed choice for this version of the specification: gate length, overdrive, width, fingers and
+    the digest of the sizes it gave."""
     path = Path(path)
     if not path.is_file():
         raise AreaError(f"no quad area study at {path}; make area writes it")
@@ -176,6 +178,9 @@ def load(path):
         found = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise AreaError(f"{path} is not TOML: {error}") from None
+    if found.get("specification_sha256") != spec["identity"]["sha256"]:
+        raise AreaError(f"{path} belongs to another specification or version of it; make area writes it for "
+                        f"{spec['identity']['path']}")
     try:
         return {"length_um": float(found["length_um"]), "overdrive_v": float(found["overdrive_v"]),
                 "w_um": float(found["w_um"]), "ng": int(found["ng"]), "devices_sha256": str(found["devices_sha256"]),

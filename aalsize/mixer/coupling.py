@@ -105,8 +105,9 @@ def path_for(spec):
     return ROOT / "doc" / f"{Path(spec['identity']['path']).stem}_coupling.toml"
 
 
-def load(path):
-    """The committed bounds, {(victim, phase, kind): farads}, and the study's figures."""
+def load(path, spec):
+    """The committed bounds of this version of the specification, {(victim, phase, kind): farads}, and the
+    study's figures."""
     path = Path(path)
     if not path.is_file():
         raise CouplingError(f"no coupling bounds at {path}; make coupling writes them")
@@ -114,6 +115,9 @@ def load(path):
         found = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CouplingError(f"{path} is not TOML: {error}") from None
+    if found.get("specification_sha256") != spec["identity"]["sha256"]:
+        raise CouplingError(f"{path} belongs to another specification or version of it; make coupling probes "
+                            f"the bounds of {spec['identity']['path']}")
     bounds = {}
     try:
         table = found["bound_ff"]
@@ -146,7 +150,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         spec = specification.load(args.spec)
-        bounds, found = load(args.bounds or path_for(spec))
+        bounds, found = load(args.bounds or path_for(spec), spec)
         if args.sizes:
             stale(found, window.devices_digest(sizes.read(args.sizes, spec)), args.sizes)
         rows = judge(differences(*read(args.netlist)), bounds)
@@ -215,6 +219,7 @@ def write(result, path, spec):
     """The committed bounds, generated TOML."""
     lines = [f"# written by aalsize coupling (make coupling) from {spec['identity']['path']}; do not edit",
              f'specification = "{spec["identity"]["path"]}"',
+             f'specification_sha256 = "{spec["identity"]["sha256"]}"',
              f'devices_sha256 = "{result["devices_sha256"]}"',
              f'corner = "{result["corner"]}"',
              f"vb_lo = {round(result['vb_lo'], 5)!r}",

@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from aalsize import corners as corner_rows, mismatch, spiral, tables
-from aalsize.mixer import benches, core, sizes as record, window
+from aalsize.mixer import area, benches, core, sizes as record, window
 from aalsize.mixer.goals import (BIAS_CELL_ROOM, IF_SHARE, SizingError, failures, held_goals, judge,
                                  limit as goals_limit, mismatch_bound, missed, target as target_of, targets)
 from aalsize.spec import ROOT
@@ -21,16 +21,14 @@ FOLDER = ROOT / "build" / "sizes"
 # every device has four units, the placement patterns of aalsize.mixer.core
 UNITS = 4
 # Each device is drawn with fingers of exactly one of the tables' finger widths and looked up at it. The quad's
-# length and overdrive are the choice of the committed area study (make area), which runs them over mismatch.
-QUAD_LENGTH, QUAD_FINGER = 0.5, 2.0
+# length and its overdrive against the threshold at tt are the choice of the specification's area study (make
+# area), which runs them over mismatch.
+QUAD_FINGER = 2.0
 RF_LENGTH, RF_FINGER = 0.13, 5.0
 BLEEDER_LENGTH, BLEEDER_FINGER = 1.0, 5.0
 # The core current with the LO applied at tt, from which the devices are sized, and from which each corner's
 # bias starts before the transient steering.
 CORE_CURRENT = 1.7e-3
-# The quad's gate bias against its threshold at tt, from which its width is sized. With the full LO swing
-# the quad conducts for less than half of each LO period below its threshold.
-QUAD_OVERDRIVE = -0.1
 STEERING_ROUNDS = 3
 BIAS_STEP = 0.02
 # the bias is raised for the gain or the modulation only while the LO ratio lies this far below its target
@@ -100,7 +98,7 @@ class Tables:
         return self.loaded[(device, process)]
 
 
-def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0.0, length=QUAD_LENGTH):
+def quad_currents(table, temp, width, bias, amplitude, drain, swing=0.0, phase=0.0, *, length):
     """One side's current over an LO period from the table, M1 at the LO phase and M2 opposite, of gate length
     length.
 
@@ -209,9 +207,13 @@ def rppd(resistance, width):
 
 class Design:
     """One pass of the sizing at a given quad gate length and overdrive, from the tables and the device operating
-    points."""
+    points. Where either is not given it is the choice of the specification's committed area study."""
 
-    def __init__(self, spec, tables_folder, work, overdrive=QUAD_OVERDRIVE, quad_length=QUAD_LENGTH):
+    def __init__(self, spec, tables_folder, work, overdrive=None, quad_length=None):
+        if overdrive is None or quad_length is None:
+            chosen = area.load(area.path_for(spec), spec)
+            overdrive = chosen["overdrive_v"] if overdrive is None else overdrive
+            quad_length = chosen["length_um"] if quad_length is None else quad_length
         self.spec = spec
         self.stimulus = benches.plan(spec)
         self.corners = corner_rows.ci(spec)
@@ -390,7 +392,8 @@ class Design:
         if DRAIN_LEVEL - swing < floor:
             return None
         mean, second = quad_currents(self.nmos(tt), tt.temp, self.devices["quad"]["w"] * UNITS, self.bias_tt,
-                                     self.amplitude, DRAIN_LEVEL, swing, cmath.phase(impedance), self.quad_length)
+                                     self.amplitude, DRAIN_LEVEL, swing, cmath.phase(impedance),
+                                     length=self.quad_length)
         return {"geometry": geometry, "side": side, "drain_capacitance": drain, "gain_2flo": abs(gain),
                 "modulation": abs(gain) * second / mean, "quad_modulation": second / mean,
                 "peak_hz": peak(geometry, tt.temp, drain, source)[0], "swing": swing}
@@ -410,7 +413,7 @@ class Design:
                                          length=self.quad_length)
             swing = abs(impedance) * second
             mean, second = quad_currents(table, corner.temp, width, bias, self.amplitude, DRAIN_LEVEL, swing,
-                                         cmath.phase(impedance), self.quad_length)
+                                         cmath.phase(impedance), length=self.quad_length)
             return abs(gain) * second / mean, mean, swing
         # the gate may swing below the table, where the quad is off, but its peak must stay inside it
         grid = table.axes[tables.GRID.index("vgs")]
@@ -491,7 +494,7 @@ class Design:
                                      for key, value in choice.items()} for choice in self.tank_choices]}
 
 
-def quad_loss(table, corner, gate, drain, length=QUAD_LENGTH):
+def quad_loss(table, corner, gate, drain, length):
     """Share of its current that the quad loses at the LO peak against a VDS of SWITCH_VDS."""
     at_peak = table.at_vgs(gate, temp=corner.temp, length=length, vds=drain, finger=QUAD_FINGER).id_w
     at_switch = table.at_vgs(gate, temp=corner.temp, length=length, vds=SWITCH_VDS, finger=QUAD_FINGER).id_w
@@ -650,12 +653,13 @@ def _twotone(spec, design, devices, folder, netlists, pool):
     return {"corners": dict(pool.map(_tone, jobs))}
 
 
-def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None):
-    """Size the mixer, steer each corner's bias by transients unless steer is False, and write the record."""
+def run(spec, tables_folder, folder=FOLDER, steer=True, workers=None, overdrive=None, quad_length=None):
+    """Size the mixer, steer each corner's bias by transients unless steer is False, and write the record. The
+    quad's length and overdrive are those of the area study where they are not given."""
     folder = Path(folder)
     work = folder / "work"
     goals = targets(spec)
-    design = Design(spec, tables_folder, work)
+    design = Design(spec, tables_folder, work, overdrive, quad_length)
     devices = design.size()
     report = design.report()
     report["targets"] = goals
