@@ -4,7 +4,7 @@ import pytest
 
 from aalsize import spec as specification
 from aalsize.mixer import area, size, window
-from test_sizing import BUILT
+from test_sizing import BUILT, TABLES
 
 
 @pytest.fixture(scope="module")
@@ -64,28 +64,30 @@ def test_samples_refuse_a_seed_without_both_signs(spec):
         area.samples(spec, {1: {2.0: -31.0}})
 
 
-def test_load_reads_the_choice_and_refuses_a_garbled_or_missing_file(tmp_path):
+def test_load_reads_the_choice_and_refuses_a_garbled_or_missing_file(tmp_path, spec):
     path = tmp_path / "area.toml"
-    path.write_text('length_um = 0.5\noverdrive_v = -0.14\nw_um = 10.0\nng = 5\ndevices_sha256 = "ab"\n'
+    bound = f'specification_sha256 = "{spec["identity"]["sha256"]}"\n'
+    path.write_text(bound + 'length_um = 0.5\noverdrive_v = -0.14\nw_um = 10.0\nng = 5\ndevices_sha256 = "ab"\n'
                     'worst_dbc = -31.9\n')
-    assert area.load(path)["length_um"] == 0.5
+    assert area.load(path, spec)["length_um"] == 0.5
     path.write_text(path.read_text().replace("w_um = 10.0\n", ""))
     with pytest.raises(area.AreaError, match="has no"):
-        area.load(path)
-    path.write_text('length_um = "long"\noverdrive_v = -0.14\nw_um = 10.0\nng = 5\ndevices_sha256 = "ab"\n'
-                    'worst_dbc = -31.9\n')
+        area.load(path, spec)
+    path.write_text(bound + 'length_um = "long"\noverdrive_v = -0.14\nw_um = 10.0\nng = 5\n'
+                    'devices_sha256 = "ab"\nworst_dbc = -31.9\n')
     with pytest.raises(area.AreaError, match="garbled"):
-        area.load(path)
+        area.load(path, spec)
     path.write_text("length_um = [\n")
     with pytest.raises(area.AreaError, match="not TOML"):
-        area.load(path)
+        area.load(path, spec)
     with pytest.raises(area.AreaError, match="make area"):
-        area.load(tmp_path / "none.toml")
+        area.load(tmp_path / "none.toml", spec)
 
 
-def test_the_sizing_takes_the_committed_choice(spec):
-    chosen = area.load(area.path_for(spec))
-    assert (size.QUAD_LENGTH, size.QUAD_OVERDRIVE) == (chosen["length_um"], chosen["overdrive_v"])
+def test_the_sizing_takes_the_committed_choice(spec, tmp_path):
+    chosen = area.load(area.path_for(spec), spec)
+    design = size.Design(spec, TABLES, tmp_path)
+    assert (design.quad_length, design.overdrive) == (chosen["length_um"], chosen["overdrive_v"])
     if not BUILT.is_file():
         pytest.fail(f"{BUILT} is missing; make test sizes it")
     devices = json.loads(BUILT.read_text())["devices"]

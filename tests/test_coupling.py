@@ -59,7 +59,8 @@ def test_unequal_loads_fail_in_either_order(tmp_path):
 
 def test_unbalanced_first_layout_fails_on_both_tank_nets():
     # the couplings of finding 25's layout, with the committed bounds
-    found, _ = coupling.load(coupling.path_for(specification.load()))
+    spec = specification.load()
+    found, _ = coupling.load(coupling.path_for(spec), spec)
     rows = coupling.judge(coupling.differences(*coupling.read(UNBALANCED)), found)
     assert {(row[0], row[1], row[2]) for row in rows if not row[5]} == {("e_p", "lo_0", "gate"), ("e_n", "lo_90", "gate")}
 
@@ -72,9 +73,10 @@ def test_built_extraction_passes(capsys):
 
 
 def test_bounds_of_other_sizes_fail(tmp_path, capsys):
-    committed = coupling.path_for(specification.load())
+    spec = specification.load()
+    committed = coupling.path_for(spec)
     assert coupling.main([str(OWN), "--sizes", str(BUILT)]) == 0
-    _, found = coupling.load(committed)
+    _, found = coupling.load(committed, spec)
     stale = tmp_path / "bounds.toml"
     stale.write_text(committed.read_text().replace(found["devices_sha256"], "0" * 64))
     capsys.readouterr()
@@ -108,19 +110,20 @@ def test_missing_bound_fails(tmp_path):
 
 
 def test_load_refuses_a_missing_garbled_or_partial_file(tmp_path):
-    committed = coupling.path_for(specification.load()).read_text()
+    spec = specification.load()
+    committed = coupling.path_for(spec).read_text()
     path = tmp_path / "bounds.toml"
     with pytest.raises(coupling.CouplingError, match="make coupling"):
-        coupling.load(path)
+        coupling.load(path, spec)
     path.write_text("[bound_ff\n")
     with pytest.raises(coupling.CouplingError, match="not TOML"):
-        coupling.load(path)
+        coupling.load(path, spec)
     path.write_text(committed.replace("input_lo_90 = 1.372", "input_lo_90 = -1.372", 1))
     with pytest.raises(coupling.CouplingError, match="not a capacitance above zero"):
-        coupling.load(path)
+        coupling.load(path, spec)
     path.write_text(committed.replace("[bound_ff.if_n]", "[bound_ff.other]"))
     with pytest.raises(coupling.CouplingError, match="has no bound"):
-        coupling.load(path)
+        coupling.load(path, spec)
 
 
 def test_bound_against_a_hand_calculation():
@@ -130,7 +133,7 @@ def test_bound_against_a_hand_calculation():
 
 def test_committed_bounds_belong_to_the_built_sizes():
     spec = specification.load()
-    _, found = coupling.load(coupling.path_for(spec))
+    _, found = coupling.load(coupling.path_for(spec), spec)
     if not BUILT.is_file():
         pytest.fail(f"{BUILT} is missing; make test sizes it")
     assert found["devices_sha256"] == window.devices_digest(record.read(BUILT, spec))
@@ -139,7 +142,7 @@ def test_committed_bounds_belong_to_the_built_sizes():
 def test_one_probe_again_against_the_committed_figure(tmp_path):
     # a second simulation of the e_p probe from the gate of lo_0, and of the 0.5 degree reference
     spec = specification.load()
-    _, found = coupling.load(coupling.path_for(spec))
+    _, found = coupling.load(coupling.path_for(spec), spec)
     built = json.loads(BUILT.read_text())
     tt = corners.ci(spec)[0]
     netlists = benches.prepare(tmp_path / "netlist", BUILT, spec)

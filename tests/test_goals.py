@@ -6,8 +6,8 @@ import subprocess
 import pytest
 
 from aalsize import __main__ as cli, spec as specification
-from aalsize.mixer import goals, sizes as record
-from test_make import project
+from aalsize.mixer import area, goals, sizes as record
+from test_make import AREA_RESULT, project, quad_choice
 from test_sizing import BUILT, TABLES
 
 LIMITS = {"cg_db": ("min", 4.0), "idd_ma": ("max", 3.2), "lo_ratio_dbc": ("max", -33.0),
@@ -121,10 +121,13 @@ def test_a_missing_or_garbled_figure_fails(spec, value):
         goals.judge(spec, report(schematic_cg_db=value))
 
 
-def test_a_target_the_sizing_cannot_reach_stops_it_and_is_named(tmp_path, capsys):
+def test_a_target_the_sizing_cannot_reach_stops_it_and_is_named(tmp_path, capsys, monkeypatch):
     path = tmp_path / "shmixer.toml"
     path.write_text(specification.DEFAULT.read_text().replace("cg_db = { min = 3.0, margin = 1.0 }",
                                                                "cg_db = { min = 30.0, margin = 1.0 }"))
+    # the default's quad, written for the edited text
+    chosen = area.write(json.loads(AREA_RESULT.read_text()), tmp_path / "area.toml", specification.load(path))
+    monkeypatch.setattr(area, "path_for", lambda spec: chosen)
     status = cli.main(["--spec", str(path), "size", "--tables", str(TABLES), "--to", str(tmp_path / "sizes"),
                        "--no-steer"])
     printed = capsys.readouterr()
@@ -156,6 +159,7 @@ def test_make_stops_before_drawing_a_missed_target(tmp_path):
     spec = folder / "specs" / "shmixer.toml"
     spec.write_text(spec.read_text().replace("cg_db = { min = 3.0, margin = 1.0 }",
                                              "cg_db = { min = 30.0, margin = 1.0 }"))
+    quad_choice(folder, "specs/shmixer.toml")
     for attempt in range(2):
         done = subprocess.run(["make", "-o", "build/.setup", "-o", "build/tables/.done", "SIZE_OPTIONS=--no-steer",
                                "netlist"], cwd=folder, capture_output=True, text=True)

@@ -1,19 +1,25 @@
+import json
 import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
+from aalsize import spec as specification
+from aalsize.mixer import area
 from aalsize.spec import ROOT
 
 TABLES = ROOT / "build" / "tables"
 DEFAULT, NARROW = "specs/shmixer.toml", "specs/shmixer_narrow.toml"
+AREA_RESULT = ROOT / "tests" / "cases" / "shmixer_area_result.json"
 
 
-def project(folder):
-    """A copy of the project's sources with file times kept, reading the tables already built."""
-    if not (TABLES / ".done").is_file():
+def project(folder, tables=True):
+    """A copy of the project's sources with file times kept, reading the tables already built where tables is
+    true."""
+    if tables and not (TABLES / ".done").is_file():
         pytest.fail("build/tables is missing; make test builds it through make tables")
     listed = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.splitlines()
@@ -23,8 +29,16 @@ def project(folder):
             (folder / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, folder / name)
     (folder / "build").mkdir()
-    (folder / "build" / "tables").symlink_to(TABLES)
+    if tables:
+        (folder / "build" / "tables").symlink_to(TABLES)
     return folder
+
+
+def quad_choice(folder, spec):
+    """The default's area study written into the copy for the specification at spec, so that the sizing there
+    takes the default's quad and make runs no area study."""
+    return area.write(json.loads(AREA_RESULT.read_text()), folder / "doc" / f"{Path(spec).stem}_area.toml",
+                      specification.load(folder / spec))
 
 
 def make(folder, *words):
@@ -49,6 +63,7 @@ def drawn_from(folder):
 
 def test_default_then_narrow_then_default(tmp_path):
     folder = project(tmp_path)
+    quad_choice(folder, NARROW)
     output = make(folder, "netlist", "layout")
     assert sized(output) == [DEFAULT]
     assert drawn_from(folder) == ("build/sizes/shmixer.json", DEFAULT)
@@ -70,7 +85,9 @@ def test_default_then_narrow_then_default(tmp_path):
     # an edit of the text is another version, which make sizes again and every reader refuses until then
     with (folder / DEFAULT).open("a") as file:
         file.write("# edited\n")
-    assert sized(make(folder, "-n", "size")) == [DEFAULT]
+    output = make(folder, "-n", "size")
+    assert sized(output) == [DEFAULT]
+    assert "make runs the area closure, since doc/shmixer_area.toml was written for another specification" in output
     refused = subprocess.run(["python3", "-m", "aalsize", "netlist", "--to", "build/netlist"], cwd=folder,
                              capture_output=True, text=True)
     assert refused.returncode == 2
@@ -79,6 +96,7 @@ def test_default_then_narrow_then_default(tmp_path):
 
 def test_narrow_sized_by_hand_then_default(tmp_path):
     folder = project(tmp_path)
+    quad_choice(folder, NARROW)
     subprocess.run(["python3", "-m", "aalsize", "--spec", NARROW, "size", "--no-steer"], cwd=folder,
                    capture_output=True, text=True, check=True)
     assert (folder / "build" / "sizes" / "shmixer_narrow.json").is_file()

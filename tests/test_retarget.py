@@ -10,7 +10,7 @@ import pytest
 from aalsize import corners, spec as specification, tables
 from aalsize.layout import check
 from aalsize.measure import spectrum
-from aalsize.mixer import benches, netlist, size
+from aalsize.mixer import area, benches, netlist, size
 
 ROOT = Path(__file__).resolve().parent.parent
 NARROW = ROOT / "specs" / "shmixer_narrow.toml"
@@ -18,10 +18,14 @@ TABLES = ROOT / "build" / "tables"
 
 
 def unsteered(tmp_path_factory, path=None):
-    """A specification sized without the transient steering, as finding 16 of the review asks."""
+    """A specification sized without the transient steering, as finding 16 of the review asks, with the quad
+    that the default's area study chose."""
     spec = specification.load(path)
     folder = tmp_path_factory.mktemp(spec["identity"]["path"].replace("/", "_"))
-    sizes, report = size.run(spec, TABLES, folder / "sizes", steer=False)
+    default = specification.load()
+    chosen = area.load(area.path_for(default), default)
+    sizes, report = size.run(spec, TABLES, folder / "sizes", steer=False, overdrive=chosen["overdrive_v"],
+                             quad_length=chosen["length_um"])
     return spec, folder, sizes, report
 
 

@@ -232,7 +232,7 @@ def test_lo_network_for_its_gate(spec):
 def quad_gates(design):
     tt = design.tt
     return design.devices["quad"]["w"] * size.UNITS * design.nmos(tt).at_vgs(
-        design.bias_tt, temp=tt.temp, length=size.QUAD_LENGTH, vds=size.DRAIN_LEVEL, finger=size.QUAD_FINGER).cgg_w
+        design.bias_tt, temp=tt.temp, length=design.quad_length, vds=size.DRAIN_LEVEL, finger=size.QUAD_FINGER).cgg_w
 
 
 def test_schematic_gate_amplitude_leaves_out_the_wiring(designed):
@@ -288,17 +288,21 @@ def test_network_passes_all_current_at_low_frequency(spec):
     assert abs(gain) == pytest.approx(1.0, rel=1e-3)
 
 
+# a quad length of the tests' table slice
+LENGTH = 0.5
+
+
 def test_quad_gate_above_the_table_fails(spec):
     table = tables.Table.read(ROOT / "tests" / "cases" / "sg13_lv_nmos_tt_slice.csv")
     with pytest.raises(size.SizingError, match="above the table"):
-        size.quad_currents(table, 27, 1.0, 1.1, 0.3, 0.36)
+        size.quad_currents(table, 27, 1.0, 1.1, 0.3, 0.36, length=LENGTH)
 
 
 def test_quad_gate_below_the_table_is_off(spec):
     # a gate swung below 0 V carries the table's current at 0 V, the leakage of the off device
     threshold, gain = 0.3, 200e-6
     table = square_law_table(threshold, gain)
-    mean, _ = size.quad_currents(table, 27.0, 8.0, 0.0, 0.6, 0.3)
+    mean, _ = size.quad_currents(table, 27.0, 8.0, 0.0, 0.6, 0.3, length=LENGTH)
     x = 2 * math.pi * np.arange(size.SAMPLES) / size.SAMPLES
     expected = 8.0 * gain * np.mean(np.clip(0.6 * np.abs(np.cos(x)) - threshold, 0, None) ** 2)
     assert mean == pytest.approx(expected, rel=0.02, abs=0)
@@ -523,7 +527,7 @@ def test_steered_run_that_misses_its_ratio_names_it(steered_run):
 def square_law_table(threshold, gain):
     """A table of ID = gain (VGS - threshold)^2 per um of width, the same at every finger width and bias."""
     gate = np.round(np.arange(0.0, 1.3251, 0.005), 6)
-    axes = {"finger_um": tables.FINGER_WIDTHS, "l_um": (size.QUAD_LENGTH,), "temp_c": (27.0,), "vsb": (0.0, 0.2),
+    axes = {"finger_um": tables.FINGER_WIDTHS, "l_um": (LENGTH,), "temp_c": (27.0,), "vsb": (0.0, 0.2),
             "vds": (0.2, 0.3, 0.4)}
     rows = []
     for grid in itertools.product(*axes.values()):
@@ -540,7 +544,7 @@ def test_quad_currents_on_a_square_law_against_the_closed_form():
     # K (2 (b - vt)^2 + a^2) and a 2f_LO amplitude of K a^2.
     threshold, gain, bias, amplitude, width = 0.3, 200e-6, 0.7, 0.25, 8.0
     table = square_law_table(threshold, gain)
-    mean, second = size.quad_currents(table, 27.0, width, bias, amplitude, 0.3)
+    mean, second = size.quad_currents(table, 27.0, width, bias, amplitude, 0.3, length=LENGTH)
     overdrive = bias - threshold
     assert mean == pytest.approx(width * gain * (2 * overdrive ** 2 + amplitude ** 2), rel=0.01, abs=0)
     assert second == pytest.approx(width * gain * amplitude ** 2, rel=0.01, abs=0)

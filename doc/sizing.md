@@ -237,7 +237,7 @@ Every target holds at every extreme, but with little to spare: 0.09 dB of gain a
 
 The LO ratio over mismatch decides the quad's gate area (finding 28). The ratio in v(cs_p) - v(cs_n) is the vector sum of two terms. The phase error of `lo_180` gives the first, and the quad's bias sets it, since a narrower conduction pulse carries more 2f_LO. The quad's mismatch gives the second, and the gate area sets it. The kit's mismatch model draws each instance's threshold with a deviation of 3.9 mV over the square root of its gate area in um2, so each device of four units gains a factor of two in area for every 3 dB that its mismatch term falls. With `lo_180` at +2 and -2 degrees the phase term adds to the mismatch term in one sign and subtracts in the other, so the worse sign of each sample is judged.
 
-`make area` (`aalsize area`, `aalsize/mixer/area.py`) sizes three candidate quads, each a gate length and an overdrive at tt from which the sizing widens the quad until it draws the design current of 1.7 mA. Each candidate's LO ratio at tt runs over the 30 fixed-seed samples of the kit's MOS, resistor and capacitor mismatch sections, seeded with `.option seed` in the deck as `aalsize/mismatch.py` does, at three biases 120, 80 and 40 mV below the candidate's tt bias. The worst sample over the three biases and both signs is the candidate's figure. The study takes the smallest gate area whose figure keeps the row's limit of -30 dBc with 1 dB to spare, among the candidates whose every CI corner bias stays at or above 0.12 V, since a wider quad at a lower overdrive draws the design current at a lower bias and its ff windows then fall towards 0 V. Its result is committed as `doc/shmixer_area.toml`, with every run in `doc/shmixer_area.json`, and carries the digest of the sizes of the chosen candidate. `QUAD_LENGTH` and `QUAD_OVERDRIVE` in `aalsize/mixer/size.py` hold its choice, and `test_the_sizing_takes_the_committed_choice` holds both and the digest against the sizes record.
+`make area` (`aalsize area`, `aalsize/mixer/area.py`) sizes three candidate quads, each a gate length and an overdrive at tt from which the sizing widens the quad until it draws the design current of 1.7 mA. Each candidate's LO ratio at tt runs over the 30 fixed-seed samples of the kit's MOS, resistor and capacitor mismatch sections, seeded with `.option seed` in the deck as `aalsize/mismatch.py` does, at three biases 120, 80 and 40 mV below the candidate's tt bias. The worst sample over the three biases and both signs is the candidate's figure. The study takes the smallest gate area whose figure keeps the row's limit of -30 dBc with 1 dB to spare, among the candidates whose every CI corner bias stays at or above 0.12 V, since a wider quad at a lower overdrive draws the design current at a lower bias and its ff windows then fall towards 0 V. Its result is committed as `doc/shmixer_area.toml`, with every run in `doc/shmixer_area.json`, and carries the digest of the sizes of the chosen candidate. The sizing reads its choice from that record, which must carry the digest of the specification's text, and `test_the_sizing_takes_the_committed_choice` holds the default's sizes record to the choice and its digest.
 
 | Candidate | Unit | Gate area per unit (um2) | Gate net with wiring (fF) | Share of the LO EMF on the gate | Lowest corner bias (V) | Worst sample (dBc) |
 |---|---|---|---|---|---|---|
