@@ -53,7 +53,11 @@ def coupling_result(digest):
               for victim in (*coupling.VICTIMS, coupling.LOAD) for first, _ in coupling.PAIRS for kind in coupling.KINDS}
     return {"corner": found["corner"], "vb_lo": found["vb_lo"], "probe_ff": found["probe_ff"],
             "half_degree": coupling.HALF_DEGREE, "devices_sha256": digest, "plain_dbc": found["plain_dbc"],
-            "half_dbc": found["half_degree_dbc"], "probed_dbc": probed}
+            "half_dbc": found["half_degree_dbc"], "probed_dbc": probed,
+            "residue_targets": found["residue_target_dbc"], "residue_plain": found["residue_plain_dbc"],
+            "residue_probed": {(victim, first, kind): {residue: found["residue_probed_dbc"][victim][
+                f"{kind}_{first}_{residue}"] for residue in coupling.RESIDUES}
+                for victim in coupling.IF_VICTIMS for first, _ in coupling.PAIRS for kind in coupling.KINDS}}
 
 
 def test_area_record_belongs_to_its_specification(tmp_path, own):

@@ -159,7 +159,7 @@ def test_load_refuses_a_zero_or_nan_bound(tmp_path, value):
     path = tmp_path / "bounds.toml"
     path.write_text(committed.replace("input_lo_90 = 1.372", f"input_lo_90 = {value}", 1))
     with pytest.raises(coupling.CouplingError, match="not a capacitance above zero"):
-        coupling.load(path)
+        coupling.load(path, specification.load())
 
 
 def test_load_refuses_bounds_without_the_if_residue_probes(tmp_path):
@@ -167,10 +167,10 @@ def test_load_refuses_bounds_without_the_if_residue_probes(tmp_path):
     path = tmp_path / "bounds.toml"
     path.write_text(committed.split("[residue_target_dbc]")[0])
     with pytest.raises(coupling.CouplingError, match="make coupling probes the IF nodes"):
-        coupling.load(path)
+        coupling.load(path, specification.load())
     path.write_text(committed.replace("gate_lo_0_flo_if_dbc = ", "gate_lo_0_flo_if_dbc = 'x' #", 1))
     with pytest.raises(coupling.CouplingError, match="not a number"):
-        coupling.load(path)
+        coupling.load(path, specification.load())
 
 
 TARGETS = {"flo_if_dbc": -33.0, "f2lo_if_dbc": -33.0}
@@ -209,7 +209,7 @@ def test_if_bound_is_the_least_of_the_ratio_and_the_residues(tmp_path, ratio_dbc
     # ratio: 2 fF times 10^((-45 + 39)/20) is 1.002 fF; residue: 2 fF times 10^((-33 + 27)/20) is 1.002 fF
     spec = specification.load()
     path = coupling.write(result(ratio_dbc, residue_dbc), tmp_path / "bounds.toml", spec)
-    found, _ = coupling.load(path)
+    found, _ = coupling.load(path, specification.load())
     ratio_bound = 2e-15 * 10 ** ((-45.0 - ratio_dbc) / 20)
     residue_bound = 2e-15 * 10 ** ((-33.0 - residue_dbc) / 20)
     assert found[("if_p", "lo_0", "gate")] == pytest.approx(min(ratio_bound, residue_bound), rel=1e-3, abs=0)
@@ -250,7 +250,7 @@ def extracted_with(tmp_path, net, victim, farads):
 def test_added_coupling_fails_where_the_probe_puts_the_residue_above_its_target(tmp_path, capsys, net, victim,
                                                                                  farads, phase):
     spec = specification.load()
-    bounds, found = coupling.load(coupling.path_for(spec))
+    bounds, found = coupling.load(coupling.path_for(spec), spec)
     path = extracted_with(tmp_path, net, victim, farads)
     rows = {row[:3]: row for row in coupling.judge(coupling.differences(*coupling.read(path)), bounds)}
     _, _, _, difference, bound, passed = rows[(victim, phase, "gate")]
@@ -286,14 +286,14 @@ def test_port_bound_follows_the_stronger_node_in_either_order(tmp_path, first, s
     found = result(-45.0, -41.0)
     found["residue_probed"][("if_p", "lo_0", "gate")]["flo_if_dbc"] = first
     found["residue_probed"][("if_n", "lo_0", "gate")]["flo_if_dbc"] = second
-    bounds, _ = coupling.load(coupling.write(found, tmp_path / "bounds.toml", spec))
+    bounds, _ = coupling.load(coupling.write(found, tmp_path / "bounds.toml", spec), spec)
     assert bounds[(coupling.IF_PORT, "lo_0", "gate")] == pytest.approx(5.024e-15, rel=1e-3, abs=0)
 
 
 def test_residue_of_a_coupling_against_a_second_simulation(tmp_path, monkeypatch):
     # 10 fF from g_lo_0 to if_p on the schematic against the committed 2 fF probe scaled by five
     spec = specification.load()
-    _, found = coupling.load(coupling.path_for(spec))
+    _, found = coupling.load(coupling.path_for(spec), spec)
     built = json.loads(BUILT.read_text())
     tt = corners.ci(spec)[0]
     netlists = benches.prepare(tmp_path / "netlist", BUILT, spec)

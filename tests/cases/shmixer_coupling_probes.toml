@@ -74,3 +74,32 @@ gate_lo_0 = -58.09
 input_lo_0 = -67.01
 gate_lo_90 = -58.1
 input_lo_90 = -67.01
+
+# the IF residues in dBc, their targets, and the residues with no probe and with each probe alone
+[residue_target_dbc]
+flo_if_dbc = -33.0
+f2lo_if_dbc = -33.0
+
+[residue_plain_dbc]
+flo_if_dbc = -144.67
+f2lo_if_dbc = -149.08
+
+[residue_probed_dbc.if_p]
+gate_lo_0_flo_if_dbc = -41.18
+gate_lo_0_f2lo_if_dbc = -73.94
+input_lo_0_flo_if_dbc = -40.48
+input_lo_0_f2lo_if_dbc = -77.74
+gate_lo_90_flo_if_dbc = -41.18
+gate_lo_90_f2lo_if_dbc = -73.94
+input_lo_90_flo_if_dbc = -40.48
+input_lo_90_f2lo_if_dbc = -77.73
+
+[residue_probed_dbc.if_n]
+gate_lo_0_flo_if_dbc = -41.18
+gate_lo_0_f2lo_if_dbc = -73.94
+input_lo_0_flo_if_dbc = -40.48
+input_lo_0_f2lo_if_dbc = -77.73
+gate_lo_90_flo_if_dbc = -41.18
+gate_lo_90_f2lo_if_dbc = -73.94
+input_lo_90_flo_if_dbc = -40.48
+input_lo_90_f2lo_if_dbc = -77.74
