@@ -37,7 +37,7 @@ Both first install the Python package and its dependencies with `python3 -m pip 
 | `make extract` | `build/extracted/shmixer_core.spice` from `signoff extract`, then `build/own/shmixer.spice`, the extracted netlist of the top cell with both spirals, and `build/own/shmixer_reduced.spice`, the same netlist reduced for the post-layout benches |
 | `make check-extraction` | Runs the own symmetry check (`aalsize/mixer/coupling.py`) on `build/own/shmixer.spice`: the coupling from each LO phase to each victim net and the load of each LO net, held pair by pair to the bounds in `doc/shmixer_coupling.toml`, which must carry the digest of the sizes in use |
 | `make check-reduction` | Runs the conversion and LO-ratio transients and the tank's .ac at tt on the full and the reduced extracted netlist, holds each figure of the reduced one to its band, and prints the single-core seconds per simulated microsecond of the schematic and of both netlists (`doc/shmixer.md`, section Post-layout netlist) |
-| `make coupling` | Probes the LO ratio's sensitivity to each coupling on the schematic at tt, outside CI, and writes the committed bounds of the symmetry check, `doc/shmixer_coupling.toml`, with the digests of the specification and of the sizes it probed. `make` runs it before the extraction check when the specification lacks its bounds |
+| `make coupling` | Probes the LO ratio's sensitivity to each coupling, and the IF residues' sensitivity to each coupling into the IF nodes, on the schematic at tt, outside CI, and writes the committed bounds of the symmetry check, `doc/shmixer_coupling.toml`, with the digests of the specification and of the sizes it probed. `make` runs it before the extraction check when the specification lacks its bounds |
 | `make post-layout` | Runs the conversion and LO-ratio transients at each CI corner on the schematic and on the reduced extracted netlist, outside CI, and writes the committed page `doc/shmixer_post_layout.md` |
 | `make tables-slice` | `tests/cases/sg13_lv_nmos_tt_slice.csv`, the slice of the tt nmos table that the tests read |
 | `make window` | Runs the held-code window study outside CI. It sweeps `vb_lo` at 27 C and 1.2 V for tt, ss and ff, runs the conversion and LO-ratio transients at each process's supply and temperature extremes with the code held, chooses the temperature coefficient of `vb_lo` and the DAC range, and writes `doc/shmixer_window.toml` and `doc/shmixer_window.json`. Both are committed, and `make size` runs the held-code transients at each window's centre from them (`doc/sizing.md`). It runs on the sizing without transients, `build/sizes/unsteered/shmixer.json`, whose devices are those of `make size`. `make` runs it before the sizing when the specification lacks its windows |
