@@ -1,5 +1,6 @@
 import hashlib
 import json
+import os
 import shutil
 import subprocess
 import tomllib
@@ -120,7 +121,12 @@ def folder(tmp_path):
 
 def planned(folder, *words):
     """The commands of make -n in the copy, one a line."""
-    done = subprocess.run(["make", "-n", *words], cwd=folder, capture_output=True, text=True)
+    # under make test the outer make's level and flags would reach this one
+    # and add its directory lines, whose path names the test
+    quiet = {key: value for key, value in os.environ.items()
+             if key not in ("MAKELEVEL", "MAKEFLAGS", "MFLAGS")}
+    done = subprocess.run(["make", "--no-print-directory", "-n", *words], cwd=folder,
+                          capture_output=True, text=True, env=quiet)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout.splitlines()
 
