@@ -1,25 +1,28 @@
 # CI stages and budget
 
-`.ci/run` installs what it uses, builds every table, size, netlist, layout and extraction from source, runs the layout-geometry check, the extraction symmetry check and the comparison of the reduced post-layout netlist with the full extraction, runs the unit tests and then `signoff run signoff/mixer.toml`, and prints `signoff/pending`. It prints the seconds spent before each stage. The whole run must end within 80 minutes on a 2-core machine, against CI's limit of 120 minutes.
+`.ci/run` installs what it uses, builds every table, size, netlist, layout and extraction from source, runs the layout-geometry check, the extraction symmetry check and the comparison of the reduced post-layout netlist with the full extraction, runs the unit tests and then `signoff run signoff/mixer.toml`, and prints `signoff/pending`. It prints the seconds spent before each stage, and at its end the minutes of the whole run against the specification's limit of 60 minutes. The plan holds that limit on a 2-core machine.
 
-The studies that choose the design run outside CI and commit their results with the digest of the sizes they belong to. They are `make area` (the quad's gate area over mismatch), `make window` (the held-code windows and the DAC range), `make lo-drive` (the LO drive tolerance) and `make coupling` (the bounds of the extraction symmetry check). CI confirms their choices with a fixed set of runs in the sizing stage and the tests.
+The studies that choose the design run outside CI and commit their results with the digests of the specification and the sizes they belong to. They are `make area` (the quad's gate area over mismatch), `make window` (the held-code windows and the DAC range), `make coupling` (the bounds of the extraction symmetry check) and `make lo-drive` (the LO drive tolerance and balance). `make` runs the first three itself when a specification lacks them (section Retarget). CI confirms their choices with a fixed set of runs in the sizing stage and the tests.
 
 ## Stages
 
-The measured column comes from `.ci/run` on a clean clone of main at 068bd21 pinned to 2 cores. The whole run took 1931 s.
+The measured column comes from `.ci/run` on a clean clone of main at cfb4241, pinned to 2 cores with an empty HOME. During its sizing and reduction stages scratch simulations ran on the other six cores for about 15 minutes in all, so its times are upper figures. The whole run took 3813 s, 63.5 minutes, over the limit. The budget is that of the plan for the run with signoff's benches, which are not built yet.
 
 | Stage | Budget on 2 cores | Measured on 2 cores |
 |---|---|---|
-| Install | 5 min | 6 s |
-| Transistor tables | 2 min | 47 s |
-| Sizing of the default specification | 25 min | 1354 s |
-| Netlists, layout and extraction | 2 min | 17 s |
-| Layout-geometry and extraction symmetry checks | 1 min | 1 s |
-| Reduced netlist against the full extraction | 6 min | 232 s |
-| Unit tests | 6 min | 244 s |
-| Sign-off (DRC, LVS, pex and the planted fault) | 8 min | 30 s |
+| Install | 2 min | 12 s |
+| Transistor tables | 1 min | 80 s |
+| Sizing of the default specification | 4 min | 2613 s |
+| Netlists, layout, extraction, layout and extraction checks | 1 min | 40 s |
+| Reduced netlist against the full extraction | 4 min | 489 s |
+| Unit tests | 5 min | 522 s |
+| Lock, DRC, LVS, pex and the planted fault | 1 min | 57 s |
+| Signoff's benches | 36 min | not built |
+| Spare | 6 min | |
 
-The sizing stage holds the steering transients at the five CI corners, the held-code transients at the twelve process extremes, the 30 mismatch samples at the held tt code and the two-tone transient at each CI corner. The reduction stage runs the conversion transient, the LO-ratio transient at 2 degrees and the tank's .ac at tt on the full and on the reduced extracted netlist, and the LO-ratio transient on the schematic for its cost.
+The sizing stage holds the steering transients at the five CI corners, the held-code transients at the twelve process extremes, the mismatch transients at the held tt code (the conversion transient and the LO-ratio transient at +2, -2 and 0 degrees for each of 30 seeds) and the two-tone transient at each CI corner. Those runs confirm rows that signoff's benches will judge on the extracted netlist, so they leave CI in the same change that adds the benches, and the stage then keeps only the prediction test at tt within its budget of 4 minutes. Until then the sizing stage runs far over its line, and the whole run lies near the limit or over it, so `budget:ci` stands in `signoff/pending` with the figure. The reduction stage runs the conversion transient, the LO-ratio transient at 2 degrees and the tank's .ac at tt on the full and on the reduced extracted netlist, and the LO-ratio transient on the schematic for its cost.
+
+Runs that share the machine slow every stage. An earlier clean clone at 38d624b, pinned to 2 cores while two other studies ran on other cores, took 3748 s with the sizing stage at 2581 s, and a clean clone at 068bd21, alone on the machine, took 1931 s with the sizing stage at 1354 s.
 
 ## Cost of the post-layout netlist
 
@@ -27,24 +30,39 @@ The cost of a netlist is the wall time of one core per simulated microsecond of 
 
 | Netlist | Cost (s per simulated us) |
 |---|---|
-| Schematic | 71 |
-| Full own extraction | 1078 |
-| Reduced own extraction | 87 |
+| Schematic | 159 |
+| Full own extraction | 2214 |
+| Reduced own extraction | 174 |
 
-The goal for the reduced netlist is 150 s per simulated microsecond (design review, finding 26).
+The goal for the reduced netlist is 150 s per simulated microsecond (design review, finding 26). The same netlists cost 71, 1078 and 87 s at 068bd21 on a quiet machine, so the load of the other cores about doubled every cost here.
 
 ## Budget of the post-layout benches
 
-The conv, twotone and trim benches that signoff will run on the reduced extracted netlist are not built yet. Their budget follows from the simulated time of each run in the plan and the measured cost of the reduced netlist, on 2 cores.
+The conv, twotone and trim benches that signoff will run on the reduced extracted netlist are not built yet. One conv run is about 0.54 us simulated (three calibration probes, the conversion transient and one LO-distortion transient with a phase step), a twotone run 2.28 us and a trim run 0.2 us.
 
-| Runs | Simulated time | At 87 s per us on 2 cores |
+| Runs | Simulated time |
+|---|---|
+| conv at the five CI corners and 30 mismatch samples | 18.9 us |
+| twotone at the five CI corners | 11.4 us |
+| trim at the five CI corners and 30 mismatch samples | 7 us |
+| Faults: three conv faults at the five CI corners and the shorted cap bit on trim | 9.1 us |
+| All | 46.4 us |
+
+At the quiet machine's 87 s per simulated microsecond, two runs at a time, these come to about 34 minutes on 2 cores, and at this run's 174 s to about 67 minutes, against their budget of 36 minutes. The benches' issue closes that gap by the transient step and reltol, chosen by a convergence study, and rebuilds this table from measured single-core times.
+
+## Retarget
+
+`make SPEC=specs/shmixer_1250.toml` retargets the block to f_LO 1.25 GHz and RF 2.51 GHz with no committed closures. make ran the area study, the sizing without transients, the window study on its devices, the sizing, the netlists, layout and extraction, the coupling study and the checks, and reached `SIGNOFF OPEN` with DRC, LVS, pex and faults passed. Its lock check did not apply, since that work tree had no copy of the locked files beside it. Its closures are committed as `doc/shmixer_1250_area.toml`, `doc/shmixer_1250_window.toml` and `doc/shmixer_1250_coupling.toml`, with their `.json` results where the study writes one. No test reads them.
+
+The run was made in two parts, because the first, pinned to 2 cores that another 2-worker study shared, would not have ended within the session. The area study ran there from 08:03 to 10:06, 122 minutes, which is an upper figure for 2 cores of its own. make was then stopped during the window study and started again on 6 cores, where it took up the committed area record and ran the rest in 55.6 minutes of wall time and 18163 s of CPU time.
+
+| Step | Wall time | Cores |
 |---|---|---|
-| conv at the five CI corners, 0.45 us each | 2.25 us | 1.6 min |
-| twotone at the five CI corners, 2.2 us each | 11 us | 8.0 min |
-| trim at the five CI corners, 0.2 us each | 1 us | 0.7 min |
-| conv at 30 mismatch samples | 13.5 us | 9.8 min |
-| trim's DAC rows at 30 mismatch samples | 6 us | 4.3 min |
-| Faults: three conv faults and the shorted cap bit at the five CI corners | 7.75 us | 5.6 min |
-| All | 41.5 us | 30 min |
+| Area study | 122 min | 2, shared with another study |
+| Window study | 34.1 min | 6 |
+| Sizing with its transients | 17.4 min | 6 |
+| Netlists, layout, extraction and layout check | 0.6 min | 6 |
+| Coupling study | 2.4 min | 6 |
+| Extraction check and signoff | 1.1 min | 6 |
 
-The minutes assume two runs at a time, one on each core, and decks that cost what the sizing's benches cost on the same netlist. With the stages above, a run with these benches would take about 62 minutes on 2 cores, which fits the 80 minutes with about 18 to spare, so `budget:ci` does not stand in `signoff/pending`.
+On 2 cores of its own the second part would take about 151 minutes, its CPU time over two cores, so the whole retarget takes about 4.5 hours on 2 cores. The coupling record was written again afterwards on main with the IF residue probes, which the run's checkout did not yet have, and the retarget's extraction passes it with a largest share of 0.29.
