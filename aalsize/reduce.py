@@ -7,7 +7,9 @@ from pathlib import Path
 
 # Wire resistors below this are shorted. Below 1 ohm the first full-swing layout's LO ratio moved by 0.02 dB
 # and the transient ran in half the time, and below 10 ohm the ratio moved by 3.7 dB (design review, finding 26).
-SHORT_OHM = 1.0
+# The wider feeds of the RF gate, IF and vdd nets split into more resistors below 1 ohm, and shorting those put the
+# supply current 1.2 percent above the full extraction's. Below 0.5 ohm it lay 0.5 percent above.
+SHORT_OHM = 0.5
 # A node that holds only resistors is eliminated exactly (star-mesh) while it joins at most this many, since
 # the mesh that replaces it holds one resistor for each pair of its neighbours.
 MESH_DEGREE = 6

@@ -16,6 +16,12 @@ STUB = 0.25
 STUB_OFFSET = 0.4
 RUNNER = 1.0
 RUNNER_PITCH = 8.0
+# Runners, channel tracks and spines of the RF gate and IF nets, and the vdd riser, are twice as wide as the
+# others, since their wiring resistance costs conversion gain. The LO nets keep the narrow width, since their
+# resistance costs nothing while their capacitance lowers the LO swing.
+FEED = 2.0
+# the RF gates' stubs per unit, spread along its gate bar
+RF_STUBS = 3
 STACK = 2.0
 LINE = 1.0
 LINE_PITCH = 2.0
@@ -52,6 +58,7 @@ COLUMNS = tuple(tuple(PORT_OF[net] for net in side) for side in zip(*DOWN[1:]))
 BUS_PADS = {"vb_lo": -1, "vb_rf": 1}
 # The tank nets leave the ring on TopMetal1 for the pads under the spiral leads.
 TANK = ("e_p", "e_n", "cs_p", "cs_n")
+WIDE = BLEEDERS + (gate("rf_p"), gate("rf_n"))
 
 
 def draw(layout, sizes):
@@ -158,10 +165,17 @@ def _plan(parts, sizes, units):
 
     _band(plan, parts, PAD + GAP)
     plan.bus_y = {"vb_rf": drawing.snap(plan.band_top + LINE / 2), "vb_lo": drawing.snap(plan.band_top + LINE / 2 + LINE_PITCH)}
-    # a vss shield one pitch below the lowest LO track keeps the LO tracks off the RF and IF tracks below
-    plan.channel_y = [drawing.snap(plan.bus_y["vb_lo"] + LINE_PITCH * (n + 1 + (n >= FIRST_LO_TRACK)))
-                      for n in range(len(DOWN))]
-    plan.channel_shield_y = drawing.snap(plan.bus_y["vb_lo"] + LINE_PITCH * (FIRST_LO_TRACK + 1))
+    # a vss shield below the lowest LO track keeps the LO tracks off the RF and IF tracks below
+    space = LINE_PITCH - LINE
+    edge = plan.bus_y["vb_lo"] + LINE / 2
+    plan.channel_y = []
+    for n, pair in enumerate(DOWN):
+        if n == FIRST_LO_TRACK:
+            plan.channel_shield_y = drawing.snap(edge + space + RUNNER / 2)
+            edge = plan.channel_shield_y + RUNNER / 2
+        width = _width(pair[0])
+        plan.channel_y.append(drawing.snap(edge + space + width / 2))
+        edge = plan.channel_y[-1] + width / 2
     # bleeder rows alternate below and above the ring, which keeps them balanced about it
     _bleeder_heights(plan, parts)
     ring_bottom = _stack_rows(plan, range(0, len(plan.rows), 2), plan.channel_y[-1] + RUNNER / 2 + GAP)
@@ -182,9 +196,12 @@ def _plan(parts, sizes, units):
     plan.drain_y = {row: _drain_tracks(bottom, plan.shared[row[0]], plan.gate_side[row], DRAIN_TRACKS[row])
                     for row, bottom in plan.row_bottom.items()}
     # the vss runner fills the room between the vb_bleed and if_n runners, and the plate over the quad takes it
-    plan.vss_span = (drawing.snap(centre + RUNNER / 2 + GAP / 2), drawing.snap(centre + plan.if_x - RUNNER / 2 - GAP / 2))
+    plan.vss_span = (drawing.snap(centre + RUNNER / 2 + GAP / 2), drawing.snap(centre + plan.if_x - FEED / 2 - GAP / 2))
     plate_half = drawing.ceil(max(plan.half["quad"], plan.vss_span[1] - centre))
     plan.plate = drawing.box(centre - plate_half, ring_bottom, centre + plate_half, quad_top)
+    # the quad's drain stacks stand beside the vss plate, which keeps the thin drain tracks short
+    plan.drain_stack = {"left": drawing.snap(plan.plate.left - GAP / 2 - STACK / 2),
+                        "right": drawing.snap(plan.plate.right + GAP / 2 + STACK / 2)}
 
     plan.exit_x = {}
     for n, (left, right) in enumerate(DOWN):
@@ -308,13 +325,18 @@ def _device(cell, parts, plan, unit, taps):
     side = plan.gate_side[(group, row)]
     bar = drawing.gate_tie(cell, device, side)
     # the two quad rows share one gate channel, so their stubs sit apart, within the gate bar
-    stub = x + (STUB_OFFSET if row else -STUB_OFFSET) if group == "quad" else x
-    stub = min(max(stub, bar.left + STUB / 2), bar.right - STUB / 2)
+    if group == "quad":
+        stubs, height = [x + (STUB_OFFSET if row else -STUB_OFFSET)], 0.0
+    else:
+        spread = bar.width() / RF_STUBS
+        stubs, height = [x + (n - (RF_STUBS - 1) / 2) * spread for n in range(RF_STUBS)], TRACK_WIDTH
     track = plan.gate_y[group][unit["gate"]]
     start = bar.top if side == "above" else bar.bottom
-    drawing.rect(cell, "Metal1", drawing.box(stub - STUB / 2, min(start, track), stub + STUB / 2, max(start, track)))
-    drawing.via1_pad(cell, stub, track)
-    taps.setdefault(("gate", group, unit["gate"]), []).append(stub)
+    for stub in stubs:
+        stub = drawing.snap(min(max(stub, bar.left + STUB / 2), bar.right - STUB / 2))
+        drawing.rect(cell, "Metal1", drawing.box(stub - STUB / 2, min(start, track), stub + STUB / 2, max(start, track)))
+        drawing.via1_pad(cell, stub, track, height)
+        taps.setdefault(("gate", group, unit["gate"]), []).append(stub)
     tracks = plan.drain_y[(group, row)]
     for number, stripe in enumerate(device.stripes):
         net = unit["source"] if number % 2 == 0 else unit["drain"]
@@ -346,13 +368,18 @@ def _tracks(cell, plan, taps):
             drawing.via(cell, drawing.box(ring.right - RING, bottom, ring.right, top), "Metal1", "Metal2")
             continue
         if net in TANK:
-            x = plan.slot["left" if plan.exit_x[net] < plan.centre else "right"]
+            stacks = plan.drain_stack if place[0] == "quad" else plan.slot
+            x = stacks["left" if plan.exit_x[net] < plan.centre else "right"]
             reach = STACK / 2
         else:
             x = plan.exit_x[net]
-            reach = RUNNER / 2
+            reach = _width(net) / 2
         track = drawing.box(min(x - reach, min(xs) - 0.2), bottom, max(x + reach, max(xs) + 0.2), top)
         drawing.rect(cell, "Metal2", track)
+        # Inside the ring the RF gate tracks carry a Metal3 strap; outside it the IF runner crosses them.
+        if kind == "gate" and place == "rf":
+            drawing.via(cell, drawing.box(max(track.left, ring.left), bottom, min(track.right, ring.right), top),
+                        "Metal2", "Metal3")
         if net in TANK and place[0] == "quad":
             drawing.via(cell, drawing.box(x - reach, bottom, x + reach, top), "Metal2", "Metal3")
             drains.setdefault(net, []).append((x, y))
@@ -383,9 +410,9 @@ def _shields(cell, plan):
 
 
 def _drain_stack(cell, ends):
-    """A Metal3 strip at the slot that joins a quad drain net's tracks in both rows, and the via stack up to
-    TopMetal1 at the upper row alone, whose box is returned. The strip crosses every LO gate track at right
-    angles, so each phase of a pair sees the same overlap, and TopMetal1 leaves the slot above the gate tracks and
+    """A Metal3 strip beside the vss plate that joins a quad drain net's tracks in both rows, and the via stack
+    up to TopMetal1 at the upper row alone, whose box is returned. The strip crosses the LO gate tracks of its side
+    at right angles, so each phase of a pair sees the same overlap, and TopMetal1 leaves above the gate tracks and
     the tops of the LO runners."""
     x = ends[0][0]
     low, high = min(y for _, y in ends), max(y for _, y in ends)
@@ -419,11 +446,10 @@ def _tank(cell, parts, plan, tracks, ports):
     ring = plan.ring
     for net in TANK:
         x = plan.exit_x[net]
-        slot = plan.slot["left" if x < plan.centre else "right"]
         landings = tracks[net]
         for landing in landings:
-            drawing.rect(cell, "TopMetal1", drawing.box(min(slot, x) - STACK / 2, landing.bottom,
-                                                        max(slot, x) + STACK / 2, landing.top))
+            drawing.rect(cell, "TopMetal1", drawing.box(min(landing.left, x - STACK / 2), landing.bottom,
+                                                        max(landing.right, x + STACK / 2), landing.top))
         bottom = min(landing.bottom for landing in landings)
         drawing.rect(cell, "TopMetal1", drawing.box(x - STACK / 2, bottom, x + STACK / 2, plan.height))
         ports[net] = drawing.box(x - PAD / 2, plan.height - PAD, x + PAD / 2, plan.height)
@@ -462,7 +488,7 @@ def _if_block(cell, parts, plan, ports):
             drawing.stack(cell, landing, "Metal2", "Metal5")
             drawing.rect(cell, "Metal5", drawing.box(plate.right - 1.0, landing.bottom, landing.right, landing.top))
         _pad(cell, ports, net, x)
-        drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, PAD / 2, x + RUNNER / 2, plan.channel_y[0] + RUNNER / 2))
+        drawing.rect(cell, "Metal3", drawing.box(x - FEED / 2, PAD / 2, x + FEED / 2, plan.channel_y[0] + FEED / 2))
         # load, its low head on the vdd line and its high head up to the IF line
         load_x = drawing.snap(centre + sign * plan.load_x)
         shift = drawing.place(cell, load.cell, (load_x - load.outline.center().x, plan.vdd_y - load.heads[0].center().y))
@@ -522,7 +548,7 @@ def _bleeders(cell, parts, plan, ports):
             runner = plan.exit_x[net]
             drawing.rect(cell, "Metal2", drawing.box(min(runner, min(drains) - 0.2), heights.drain - plan.drain_width / 2,
                                                      max(runner, max(drains) + 0.2), heights.drain + plan.drain_width / 2))
-            drawing.via(cell, drawing.centred(runner, heights.drain, RUNNER, LINE), "Metal2", "Metal3")
+            drawing.via(cell, drawing.centred(runner, heights.drain, FEED, LINE), "Metal2", "Metal3")
         drawing.rect(cell, "NWell", well)
         reach = max(centre - min(tap.left for tap in taps), plan.supply_x + RUNNER / 2)
         drawing.rect(cell, "Metal2", drawing.box(centre - reach, heights.tap - LINE / 2, centre + reach, heights.tap + LINE / 2))
@@ -555,8 +581,9 @@ def _inputs(cell, parts, plan, ports):
         drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, high.bottom, x + RUNNER / 2, bus + LINE / 2))
         drawing.via(cell, drawing.centred(x, bus, RUNNER, LINE), "Metal2", "Metal3")
         reach.setdefault(item["bias_port"], []).append(x)
-        drawing.rect(cell, "Metal5", drawing.box(x - RUNNER / 2, plate.top - RUNNER, x + RUNNER / 2,
-                                                 plan.channel_y[_track(item["gate"])] + RUNNER / 2))
+        spine = _width(item["gate"])
+        drawing.rect(cell, "Metal5", drawing.box(x - spine / 2, plate.top - spine, x + spine / 2,
+                                                 plan.channel_y[_track(item["gate"])] + spine / 2))
     for port, sign in BUS_PADS.items():
         x = drawing.snap(centre + sign * plan.bus_pad_x)
         y = plan.bus_y[port]
@@ -575,26 +602,27 @@ def _channel(cell, plan, tracks):
         y = plan.channel_y[n]
         for net in pair:
             x = plan.exit_x[net]
+            width = _width(net)
             # the runner from its ring track, or the bleeder rows above the ring, down to the channel
             top = max(track.top for track in tracks[net])
             if net in BLEEDERS:
                 top = max(top, *(heights.drain + LINE / 2 for heights in plan.row_y))
-            drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, y - RUNNER / 2, x + RUNNER / 2, top))
-            drawing.via(cell, drawing.centred(x, y, RUNNER, RUNNER), "Metal3", "Metal4")
+            drawing.rect(cell, "Metal3", drawing.box(x - width / 2, y - width / 2, x + width / 2, top))
+            drawing.via(cell, drawing.centred(x, y, width, width), "Metal3", "Metal4")
             if net in BLEEDERS:
                 end = drawing.snap(plan.centre + (plan.if_x if x > plan.centre else -plan.if_x))
-                drawing.via(cell, drawing.centred(end, y, RUNNER, RUNNER), "Metal3", "Metal4")
+                drawing.via(cell, drawing.centred(end, y, width, width), "Metal3", "Metal4")
             else:
                 end = plan.column[PORT_OF[net]]
-                drawing.via(cell, drawing.centred(end, y, RUNNER, RUNNER), "Metal4", "Metal5")
-            low, high = min(x, end) - RUNNER / 2, max(x, end) + RUNNER / 2
+                drawing.via(cell, drawing.centred(end, y, width, width), "Metal4", "Metal5")
+            low, high = min(x, end) - width / 2, max(x, end) + width / 2
             # The LO spines rise through the lower tracks to their own. A lower track runs on past the outermost
             # LO spine of its side, so that both phases' spines cross it.
             spines = [plan.column[port] for port in PORT_OF.values() if port.startswith("lo_")
                       and (plan.column[port] < plan.centre) == (x < plan.centre)]
             if net not in PORT_OF or not PORT_OF[net].startswith("lo_"):
                 low, high = min(low, min(spines) - 2 * RUNNER), max(high, max(spines) + 2 * RUNNER)
-            drawing.rect(cell, "Metal4", drawing.box(low, y - RUNNER / 2, high, y + RUNNER / 2))
+            drawing.rect(cell, "Metal4", drawing.box(low, y - width / 2, high, y + width / 2))
             reach += [low, high]
     y = plan.channel_shield_y
     drawing.rect(cell, "Metal4", drawing.box(min(reach), y - RUNNER / 2, max(reach), y + RUNNER / 2))
@@ -605,7 +633,7 @@ def _supplies(cell, plan, ports):
     the quad, which holds the quad's vss tracks and the guard ring's bottom side."""
     vdd = drawing.snap(plan.centre - plan.supply_x)
     _pad(cell, ports, "vdd", vdd)
-    _riser(cell, plan, vdd, [plan.vdd_y] + [heights.tap for heights in plan.row_y])
+    _riser(cell, plan, vdd, [plan.vdd_y] + [heights.tap for heights in plan.row_y], FEED)
     # The quad's whole current returns here, on Metal3 as wide as the runners beside it allow and on Metal4 above
     # the IF capacitor. Metal4 under the capacitor would load only if_n, whose bottom plate faces it.
     vss = drawing.snap(plan.centre + plan.supply_x)
@@ -626,20 +654,20 @@ def _supplies(cell, plan, ports):
             drawing.via(cell, drawing.box(plate.left, y - thickness / 2, plate.right, y + thickness / 2), "Metal2", "Metal3")
 
 
-def _riser(cell, plan, x, lines):
+def _riser(cell, plan, x, lines, width=RUNNER):
     """A runner from its pad up to the Metal2 lines at the heights lines, on Metal3 to those below the ring and
     on Metal4 over it to those above, since the vss plate and the cs straps hold Metal3 inside the ring."""
     below = [y for y in lines if y < plan.ring.bottom]
     above = [y for y in lines if y > plan.ring.top]
     top = max(below)
-    drawing.rect(cell, "Metal3", drawing.box(x - RUNNER / 2, PAD / 2, x + RUNNER / 2, top + LINE / 2))
+    drawing.rect(cell, "Metal3", drawing.box(x - width / 2, PAD / 2, x + width / 2, top + LINE / 2))
     for y in below:
-        drawing.via(cell, drawing.centred(x, y, RUNNER, LINE), "Metal2", "Metal3")
+        drawing.via(cell, drawing.centred(x, y, width, LINE), "Metal2", "Metal3")
     if above:
-        drawing.via(cell, drawing.centred(x, top, RUNNER, LINE), "Metal3", "Metal4")
-        drawing.rect(cell, "Metal4", drawing.box(x - RUNNER / 2, top - LINE / 2, x + RUNNER / 2, max(above) + LINE / 2))
+        drawing.via(cell, drawing.centred(x, top, width, LINE), "Metal3", "Metal4")
+        drawing.rect(cell, "Metal4", drawing.box(x - width / 2, top - LINE / 2, x + width / 2, max(above) + LINE / 2))
         for y in above:
-            drawing.stack(cell, drawing.centred(x, y, RUNNER, LINE), "Metal2", "Metal4")
+            drawing.stack(cell, drawing.centred(x, y, width, LINE), "Metal2", "Metal4")
 
 
 def _pad(cell, ports, net, x, width=STACK):
@@ -656,6 +684,10 @@ def _landing(head):
     return drawing.box(head.left - grow, head.bottom, head.right + grow, head.top)
 
 
+def _width(net):
+    return FEED if net in WIDE else RUNNER
+
+
 def _track(net):
     return next(n for n, pair in enumerate(DOWN) if net in pair)
 
@@ -664,7 +696,7 @@ def _drain_tracks(bottom, finger, gate_side, nets):
     """{track: (centre y, width)} of the source/drain tracks over one row, listed from the side away from the gate."""
     share = finger / len(nets)
     # an even number of grid steps keeps both edges on the grid
-    thickness = drawing.floor(min(share - 0.3, 1.0) / 2) * 2
+    thickness = drawing.floor((share - 0.3) / 2) * 2
     tracks = {}
     for n, net in enumerate(nets):
         offset = share * (n + 0.5)

@@ -75,18 +75,39 @@ A missing entry or field, an unknown field, a value that is not a number, a miss
 
 Inside the core a closed ptap guard ring holds the LO quad in two common-centroid rows (M1 M2 M3 M4 M4 M3 M2 M1 over M4 M3 M2 M1 M1 M2 M3 M4, a dummy at each end) and the RF units interdigitated in one row. The tank capacitors sit at the ring's top corners. Every new device lies outside the ring. The bleeders sit next to it within its width, in rows that hold `if_p`'s instances left of the centre line and `if_n`'s mirrored on the right. A bleeder that fits takes one row below the ring. A wider one takes as many rows as it needs, placed alternately below and above the ring so that they stay balanced about it, and the `vdd` and `vb_bleed` runners then cross the ring on Metal4 to reach the rows above. Each row lies in one NWell, and an ntap strip on `vdd` runs along every instance, which meets the kit's latch-up rules LU.a and LU.b. The drains of a side run out on one track to its IF runner, and the gates reach a `vb_bleed` line under each row.
 
-Below the lower bleeder row a Metal4 channel carries the gate and IF runners that leave the ring to a band above the bottom edge. The band holds the IF capacitor with the loads in its middle and an input column on each side for every input, the RF columns nearest the middle. Each column stacks the pad, the coupling capacitor and the bias resistor, with a Metal5 spine from the capacitor's bottom plate, the gate net, up to the channel. The bias resistors reach Metal2 lines for `vb_lo` and `vb_rf`, whose pads sit at the two outer ends of the bottom edge. The other ports, `vdd`, `vss`, `vb_bleed`, `if_p` and `if_n`, have their pads on the bottom edge between the columns. Every port is a labelled TopMetal1 pad in the core, and the top cell labels a copy of each pin.
+Below the lower bleeder row a Metal4 channel carries the gate and IF runners that leave the ring to a band above the bottom edge. The runners, channel tracks and spines of the RF gate and IF nets are 2 um wide and those of the LO nets 1 um, since the resistance of the former costs conversion gain while the capacitance of the latter lowers the LO swing at the quad's gates. The band holds the IF capacitor with the loads in its middle and an input column on each side for every input, the RF columns nearest the middle. Each column stacks the pad, the coupling capacitor and the bias resistor, with a Metal5 spine from the capacitor's bottom plate, the gate net, up to the channel. The bias resistors reach Metal2 lines for `vb_lo` and `vb_rf`, whose pads sit at the two outer ends of the bottom edge. The other ports, `vdd`, `vss`, `vb_bleed`, `if_p` and `if_n`, have their pads on the bottom edge between the columns. Every port is a labelled TopMetal1 pad in the core, and the top cell labels a copy of each pin.
 
-### Wiring of the tank and the quad
+### Wiring of the tank, the quad and the feeds
 
-The quad's return, the RF pairs' sources and the tank capacitors carry the core current or the tank's circulating current, and resistance there lowers the quad's current and damps the tank. Their wiring is therefore short and wide.
+The quad's return, the RF pairs' sources and the tank capacitors carry the core current or the tank's circulating current, and resistance there lowers the quad's current and damps the tank. Their wiring is therefore short and wide. The resistance of the RF gate, IF, e and supply wiring cost about 1.2 dB of conversion gain on an earlier layout (`doc/sizing.md`, section Predictions against ngspice), so those nets are widened too (section Feed resistance).
 
 | Net | Wiring |
 |---|---|
 | vss | The pad's via stack is as wide as the pad. A Metal3 runner fills the room between the `vb_bleed` and `if_n` runners, with Metal4 in parallel above the IF capacitor, and ends in a Metal3 plate over the whole quad. The plate reaches both rows' `vss` tracks through rows of Via2 and the ring's bottom side through a via stack, and the lower row's source stripes also run straight into that side. |
 | cs_p, cs_n | Each cs track carries a Metal3 strap as high as the RF row, stacked up to TopMetal1 along the row except within 9.5 um of the centre line, which the `vdd` and `vb_bleed` runners need where they cross the ring. |
 | C_e return | A Metal5 strap over the ring's top side joins the two tank capacitors' bottom plates, so the tank current between the two sides does not pass through the ring's Metal1. |
-| e_p, e_n | The drain tracks stay on Metal2 within the rows. Their resistance lies in series with the quad's drains, which act as current sources, whereas a strap would add to C_e and lower the peak. Outside the ring a Metal3 strip at the net's slot joins its tracks in both rows, and the stack to TopMetal1 stands at the upper row alone. |
+| e_p, e_n | The drain tracks stay on Metal2 within the rows, since a strap over them would add to C_e. A Metal3 strip beside the vss plate joins a net's tracks in both rows, so the tracks end at the quad's edge, and the stack to TopMetal1 stands at the upper row alone. TopMetal1 runs from there to the spiral lead. |
+| g_rf_p, g_rf_n | Inside the ring each RF gate track carries a Metal3 strap through a row of Via2 along its length. Each RF unit reaches its track through three stubs spread along its gate bar, each with two Via1. |
+| if_p, if_n | The RF row's drain tracks take the row's height less the spaces, 1.36 um each. The IF runners, their channel tracks and the drops to the pads are 2 um wide. |
+| vdd | The riser from the pad to the bleeder rows is 2 um wide. |
+
+### Feed resistance
+
+The conversion transient of the sizing at tt at the corner bias gives 8.78 dB on the schematic. The full own extraction of the layout at e30ac78, with 1 um runners and the quad's drain stacks at the slots outside the ring, gave 6.60 dB (the reduction stage of `.ci/run` at cfb4241). The changes of the table above bring it to 7.16 dB, measured by `make check-reduction` on the views of this layout (section Post-layout netlist). Scratch runs of the same transient on the reduced netlist, with the wire resistors below 1 ohm shorted, put 0.18 dB of the gain on the drain stacks beside the plate, 0.34 dB on the 2 um feeds, the RF gate straps and stubs and the vdd riser, and 0.05 dB on the wider RF drain tracks.
+
+Further scratch runs scaled one group of wire elements in a copy of this layout's full extraction, reduced the copy and ran the same transient, against 7.26 dB for the reduced netlist unchanged. They show where the gap to the schematic now lies.
+
+| Nets | Resistors divided by 10 | Capacitors divided by 1000 |
+|---|---|---|
+| g_rf_p, g_rf_n | 7.47 dB | 7.63 dB |
+| if_p, if_n | 7.43 dB | 7.21 dB |
+| e_p, e_n | 7.42 dB | 7.46 dB |
+| cs_p, cs_n | 7.33 dB | 7.13 dB |
+| vdd, vss | 7.34 dB | not run |
+| g_lo_0 to g_lo_270 | not run | 7.63 dB, with the supply current at 1.94 mA against 1.77 mA |
+| every net | 7.92 dB | 8.06 dB |
+
+The full extraction's gain lies 1.62 dB below the schematic's, where the plan allows 1 dB. With every wire resistor divided by 10 the reduced netlist would still lie 0.86 dB below, so the wiring capacitance now weighs more than the resistance. The capacitance of the RF gates divides the RF drive with the RF coupling capacitor, that of the LO gates divides the LO drive and lowers the quad's current, and that on `e_p` and `e_n` moves the tank's peak. The sizing can answer those on the extracted view with larger coupling capacitors and C_e from the extracted resonance, and that pass is not built yet (`signoff/pending`, row `sizing:mixer`).
 
 ### LO routing
 
@@ -95,11 +116,11 @@ Each victim net must see the same capacitance from the two phases of an LO pair,
 | Measure | Effect |
 |---|---|
 | vss shields at both edges of the channel | The rows' drain tracks next to the channel face `vss` instead of the outer gate track of a pair. The two shields and the middle `vss` track run on from the ring to the outermost LO runner on each side, so that the gate tracks pass the tank stacks between `vss`. |
-| drain stack at the upper row | The Metal3 strip that joins a drain net's two rows crosses every gate track at right angles, so both phases of a pair see the same overlap. TopMetal1 leaves the slot at the upper row, above the gate tracks and the tops of the LO runners. |
+| drain stack at the upper row | The Metal3 strip that joins a drain net's two rows crosses the gate tracks of its side at right angles, so both phases of a pair see the same overlap. TopMetal1 leaves at the upper row, above the gate tracks and the tops of the LO runners. |
 | vss shield in the Metal4 channel | A `vss` track between the RF gate tracks and the lowest LO tracks, joined to the `vss` Metal4 beside the centre line, ends the run of `g_lo_180` beside `g_rf_p` and of `g_lo_270` beside `g_rf_n`. |
 | IF and RF gate tracks past the LO spines | The IF and RF gate tracks run on past the outermost LO spine of their side, so that the spines of both phases cross them and not the inner one alone. |
 
-The first layout of the 0.5 um quad took its TopMetal1 out of the slot at both rows and ran it along the gate track of `g_lo_0` to the spiral lead. There `e_p` took 3.67 fF from `g_lo_0` and 1.45 fF from `g_lo_180` (design review, finding 25), and `g_rf_p` 2.26 fF from `g_lo_180` and 0.22 fF from `g_lo_0`. With the measures above the two phases' couplings to `e_p` differ by 0.006 fF and to `g_rf_p` by 1.11 fF. The largest differences left are 1.11 fF at the RF gates, from the input column of `rf_p`, which stands beside that of `lo_180` alone, 1.03 fF at the RF inputs for the same reason, and 0.24 fF at the IF nodes. Each lies below a tenth of its bound (section Extraction symmetry check). The LO ratio on the extracted netlist is given in `doc/shmixer_post_layout.md`.
+The first layout of the 0.5 um quad took its TopMetal1 out of the slot at both rows and ran it along the gate track of `g_lo_0` to the spiral lead. There `e_p` took 3.67 fF from `g_lo_0` and 1.45 fF from `g_lo_180` (design review, finding 25), and `g_rf_p` 2.26 fF from `g_lo_180` and 0.22 fF from `g_lo_0`. With the measures above the two phases' couplings to `e_p` differ by 0.018 fF and to `g_rf_p` by 1.27 fF. The largest differences left at victim nets are 1.30 fF at the RF gates, from the input column of `rf_p`, which stands beside that of `lo_180` alone, 1.03 fF at the RF inputs for the same reason, and 0.40 fF at the IF nodes. Each lies below a tenth of its bound (section Extraction symmetry check). The LO ratio on the extracted netlist is given in `doc/shmixer_post_layout.md`.
 
 Every source/drain stripe reaches its Metal2 track through as many Via1 as the track's height holds. Metal4 runs over the ring only for the `vdd` and `vb_bleed` runners, so Metal3 inside the ring is free for the plate and the straps.
 
@@ -109,12 +130,12 @@ The figures below are those of the sizes record that `make size` writes.
 
 | Figure | Value |
 |---|---|
-| shmixer box | 406.64 by 341.11 um |
-| shmixer.area_um2 | 138709 |
-| shmixer_core box | 281.94 by 137.79 um |
-| shmixer_core.area_um2 | 38849 |
-| shmixer.wiring_fF | 1389.7 |
-| shmixer_core.wiring_fF | 1281.4 |
+| shmixer box | 406.64 by 343.11 um |
+| shmixer.area_um2 | 139522 |
+| shmixer_core box | 281.94 by 139.79 um |
+| shmixer_core.area_um2 | 39412 |
+| shmixer.wiring_fF | 1465.8 |
+| shmixer_core.wiring_fF | 1357.5 |
 
 The figures come from `signoff run signoff/mixer.toml --only drc,lvs,pex` on the views that `make views` built from the record of the sizing with the 0.5 um quad of the area study, 8 um wide in four fingers per unit. The core stays within the spirals' width, so the input band, the bleeder rows and the shields add only height.
 
@@ -122,11 +143,11 @@ The tank's .ac bench of the sizing (`benches.ac`), run at tt with the LO off and
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Peak of the current gain into the spiral | 2.39 GHz | 2.36 GHz |
-| Current gain at the peak | 1.45 | 1.39 |
-| Supply current | 1.72 mA | 1.68 mA |
+| Peak of the current gain into the spiral | 2.39 GHz | 2.40 GHz |
+| Current gain at the peak | 1.45 | 1.41 |
+| Supply current | 1.72 mA | 1.69 mA |
 
-The conversion transient at tt gives 8.64 dB on the schematic and 6.44 dB on the full extracted netlist at the prediction's bias (`doc/sizing.md`, section Predictions against ngspice, which also gives the share of the wire resistance measured on the earlier layout).
+The conversion transient at tt gives 8.64 dB on the schematic and 6.97 dB on the full extracted netlist at the prediction's bias (`doc/sizing.md`, section Predictions against ngspice, which also gives the share of the wire resistance measured on an earlier layout).
 
 ## Layout-geometry check
 
@@ -161,20 +182,20 @@ Each bound is the capacitance whose f_LO feedthrough at the common sources equal
 | load | 8.33 fF (gate), 23.2 fF (input) | |
 | IF port (`if_p` less `if_n`) | 5.13 fF (gate), 4.73 fF (input), set by f_LO at the IF | the same |
 
-The largest share of a bound on the extraction of the sized record is 0.27, the load of `g_lo_270` against `g_lo_90`, 2.28 fF, which comes from the longer Metal4 track of `g_lo_270` to its column. The couplings of the first layout of the 0.5 um quad, kept in `tests/cases/shmixer_extracted_unbalanced.spice`, fail on `e_p` and `e_n` at 1.57 and 1.42 times the bound. The probe of 2 fF puts f_LO at the IF at -41.18 dBc from the gate side and -40.48 dBc from the input side, and 2f_LO at -73.9 and -77.7 dBc. A copy of the extraction with 3 fF added from `g_lo_270` to `if_p` therefore passes, its predicted f_LO residue being -37.66 dBc, and one with 10 fF from `g_lo_0` to `if_p` fails on the row of `if_p` itself at -27.41 dBc (`tests/test_coupling.py`). A direct conversion transient with those 10 fF on the schematic gave -27.31 dBc against -27.20 dBc from the probe scaled by five, and the test holds the two within 1 dB. Couplings into the two IF nodes that favour opposite phases add in the differential output, so two nodes each within their bound could together pass the target. The check therefore holds one more row per pair and side, the IF port, whose difference is that of `if_p` less that of `if_n` and whose bound is the lesser residue bound of the two nodes. With 3 fF from `g_lo_0` to `if_p` and 3 fF from `g_lo_180` to `if_n` each node passes and the port fails at 6 fF, while 3 fF from `g_lo_0` to both nodes leaves the port at zero.
+The largest share of a bound on the extraction of the sized record is 0.31, the load of `g_lo_270` against `g_lo_90`, 2.54 fF, which comes from the longer Metal4 track of `g_lo_270` to its column. The couplings of the first layout of the 0.5 um quad, kept in `tests/cases/shmixer_extracted_unbalanced.spice`, fail on `e_p` and `e_n` at 1.57 and 1.42 times the bound. The probe of 2 fF puts f_LO at the IF at -41.18 dBc from the gate side and -40.48 dBc from the input side, and 2f_LO at -73.9 and -77.7 dBc. A copy of the extraction with 3 fF added from `g_lo_270` to `if_p` therefore passes, its predicted f_LO residue being -37.66 dBc, and one with 10 fF from `g_lo_0` to `if_p` fails on the row of `if_p` itself at -27.41 dBc (`tests/test_coupling.py`). A direct conversion transient with those 10 fF on the schematic gave -27.31 dBc against -27.20 dBc from the probe scaled by five, and the test holds the two within 1 dB. Couplings into the two IF nodes that favour opposite phases add in the differential output, so two nodes each within their bound could together pass the target. The check therefore holds one more row per pair and side, the IF port, whose difference is that of `if_p` less that of `if_n` and whose bound is the lesser residue bound of the two nodes. With 3 fF from `g_lo_0` to `if_p` and 3 fF from `g_lo_180` to `if_n` each node passes and the port fails at 6 fF, while 3 fF from `g_lo_0` to both nodes leaves the port at zero.
 
 ### Post-layout netlist
 
-Magic gives every finger an instance and every stripe, contact and gate tie a node, so the own extracted netlist of `shmixer` holds 545 device instances and about 5200 resistors, and the LO-ratio transient at tt cost about 3.3 ks of one core per simulated microsecond with ngspice's default solver. `aalsize extract --reduced` (`make extract`) writes `build/own/shmixer_reduced.spice`, the same netlist with the core reduced by `aalsize/reduce.py` in these steps.
+Magic gives every finger an instance and every stripe, contact and gate tie a node, so the own extracted netlist of `shmixer` holds 545 device instances and about 5400 resistors, and the LO-ratio transient at tt cost about 3.3 ks of one core per simulated microsecond with ngspice's default solver. `aalsize extract --reduced` (`make extract`) writes `build/own/shmixer_reduced.spice`, the same netlist with the core reduced by `aalsize/reduce.py` in these steps.
 
 | Step | What it does | Exact |
 |---|---|---|
 | Elimination | A node that holds only resistors and joins at most six others is replaced by the mesh of its neighbours, and parallel resistors are summed | yes |
-| Short | Wire resistors below 1 ohm join their two nodes | no |
+| Short | Wire resistors below 0.5 ohm join their two nodes | no |
 | Units | The fingers of one model, length, finger width and gate net that share diffusion stripes form a drawn unit, and its nodes on each net are joined, so that a quad unit's bulk sits at its source as in the schematic | no |
 | Merge | Transistors on the same four nodes become one instance with m and the mean junction areas and perimeters, and dummies, whose four terminals lie on one net, are left out | yes for the merge |
 
-The merge keeps each finger's width and takes m, because the kit's PSP instance with ng fingers and given junctions drew 17 percent less drain capacitance at 2.4 GHz than the same fingers apart, which moved the tank's peak by 3 percent. The reduced netlist of the sized record holds 59 instances, about 500 resistors and about 230 nodes, and `make extract` prints the counts before and after.
+The merge keeps each finger's width and takes m, because the kit's PSP instance with ng fingers and given junctions drew 17 percent less drain capacitance at 2.4 GHz than the same fingers apart, which moved the tank's peak by 3 percent. The reduced netlist of the sized record holds 59 instances, about 760 resistors and about 250 nodes, and `make extract` prints the counts before and after.
 
 The transients of an extracted view solve with KLU, which factors both netlists in about a third of the time of the default solver. On the reduced netlist at tt the two solvers gave the same gain and LO ratio within 0.001 dB. In two runs of `make check-reduction` on the same layout and the same reduction, at a168e9e and 7fbd05d, KLU brought the full netlist's cost from 3297 to 1110 s per simulated microsecond and the reduced netlist's from 136 to 94 s.
 
@@ -187,17 +208,17 @@ The transients of an extracted view solve with KLU, which factors both netlists 
 | Supply current in the conversion transient | 1 percent |
 | Peak of the tank's current gain in the .ac | 1 percent |
 
-A run of `make check-reduction` on the views built at 94d6fdb, with its seven runs in parallel on six cores, gave the figures below. The cost is the wall time of the LO-ratio transient at 2 degrees, 120 ns simulated, on one core, and `doc/ci.md` gives the figures of the CI run.
+A run of `make check-reduction` on the views of the layout with the wider feeds (section Feed resistance), with its seven runs in parallel on six cores, gave the figures below. The cost is the wall time of the LO-ratio transient at 2 degrees, 120 ns simulated, on one core, and `doc/ci.md` gives the figures of the CI run.
 
 | Figure | Full | Reduced |
 |---|---|---|
-| Conversion gain | 6.60 dB | 6.72 dB |
-| LO ratio with `lo_180` at 2 degrees | -33.88 dBc | -33.88 dBc |
-| Supply current | 1.739 mA | 1.748 mA |
-| Peak of the tank's current gain | 2.36 GHz | 2.36 GHz |
-| Cost, single core | 1189 s per us | 104 s per us |
+| Conversion gain | 7.15 dB | 7.26 dB |
+| LO ratio with `lo_180` at 2 degrees | -34.00 dBc | -34.01 dBc |
+| Supply current | 1.759 mA | 1.768 mA |
+| Peak of the tank's current gain | 2.40 GHz | 2.41 GHz |
+| Cost, single core | 2616 s per us | 255 s per us |
 
-The schematic cost 79 s per simulated microsecond in the same run. The post-layout figures at the five CI corners, schematic against the reduced netlist, are in `doc/shmixer_post_layout.md`.
+The schematic cost 176 s per simulated microsecond in the same run, against 79 s in the run of the earlier layout at 94d6fdb, so the machine ran the same decks about twice as slowly that day. On this layout, shorting the wire resistors below 1 ohm put the reduced supply current 1.23 percent above the full extraction's, outside its band, since the wider feeds split into more resistors below 1 ohm. The bound is therefore 0.5 ohm. In three pairs of runs side by side, the reduced LO-ratio transient took 31.0 s at 0.5 ohm against 26.9 s at 1 ohm, 15 percent more. The post-layout figures at the five CI corners, schematic against the reduced netlist, are in `doc/shmixer_post_layout.md`.
 
 The reduced netlist carries the kit's mismatch as the schematic does, and the full extraction does not. The kit draws w and l once per instance, so a device's spread depends on how many instances hold it. The reduction keeps one instance per drawn unit with m for its fingers, as the schematic draws it, while the full extraction gives every finger an instance (design review, finding 41). `tests/test_reduced_mismatch.py` checks one instance per unit and holds the spread of VGS of M5 and M1 in the reduced netlist within 10 percent of the schematic's, over 1000 copies a view in one deck at tt with the kit's mismatch library. A run of `pytest -s tests/test_reduced_mismatch.py` at be2f6cb on the views built at 35c48b1 gave the spreads below, with a copy of M5 merged into one instance as the case that must fail. It took 60 s with two ngspice runs at a time, about 110 s of one core, most of it the kit's subcircuit expansion.
 

@@ -130,7 +130,7 @@ The predictions are made at tt at the sizing's bias before steering, 0.2086 V, o
 | LO amplitude on the gate | 0.581 V | 0.564 V | 0.556 V | not probed | 5 percent |
 | 2f_LO modulation into the RF pair | 1.47 | 0.92 | 1.47 | 0.95 | 0.15 |
 
-The current, the resonance and the gate amplitude keep their bands on both netlists. The .ac on the extracted netlist peaks at 2.36 GHz with a current gain of 1.39 against the schematic's 1.45 at 2.39 GHz, and draws 1.68 mA against 1.72 mA with the LO off.
+The current, the resonance and the gate amplitude keep their bands on both netlists. The .ac on the extracted netlist peaks at 2.36 GHz with a current gain of 1.39 against the schematic's 1.45 at 2.39 GHz, and draws 1.68 mA against 1.72 mA with the LO off. The layout with the wider feeds (`doc/shmixer.md`, section Feed resistance) gave 6.97 dB and 1.620 mA in the conversion transient on its full extraction at the same bias, against 8.64 dB and 1.853 mA on the schematic in the same set of runs, 2.79 dB below the layout's prediction, and its .ac peaks at 2.40 GHz with a current gain of 1.41 and draws 1.69 mA. Those runs were made outside CI with the sizing's benches.
 
 Two figures miss their band. The gain on the extracted netlist lies 3.32 dB below the layout's prediction, against 1.28 dB on the schematic. The 2.20 dB lost between the schematic and the extracted netlist are not in the prediction, which carries only the wiring capacitance at `e_p`, `cs_p` and the LO gates. On the layout with the RF pair of 75 um, which lost 2.08 dB the same way, dividing every wire resistor of the extracted netlist by 1000 raised the gain from 7.31 to 8.51 dB, so the wire resistance cost 1.20 dB and the wiring's capacitance the other 0.88 dB. That division was not repeated on this layout. No test holds the extracted gain to its prediction, and this miss is named in `doc/design_review.rst`. The modulation of the table model stays near 1.5, since its linear L-section does not see the RF pair cut off once the tail's 2f_LO amplitude passes its mean. The transient compresses it to 0.92. `test_conversion_modulation_against_the_prediction` stands as a listed miss (xfail), and the steering acts on the simulated modulation.
 
