@@ -6,23 +6,23 @@ The studies that choose the design run outside CI and commit their results with 
 
 ## Stages
 
-The measured column comes from `.ci/run` on a clean clone of main at cfb4241, pinned to 2 cores with an empty HOME. During its sizing and reduction stages scratch simulations ran on the other six cores for about 15 minutes in all, so its times are upper figures. The whole run took 3813 s, 63.5 minutes, over the limit. The budget is that of the plan for the run with signoff's benches, which are not built yet.
+The measured column comes from `.ci/run` on a clean clone of main at d3b37f1, pinned to 2 cores with an empty HOME and alone on the machine. The whole run took 3722 s, 62.0 minutes, over the limit. The budget is that of the plan for the run with signoff's benches, which are not built yet.
 
 | Stage | Budget on 2 cores | Measured on 2 cores |
 |---|---|---|
-| Install | 2 min | 12 s |
-| Transistor tables | 1 min | 80 s |
-| Sizing of the default specification | 4 min | 2613 s |
-| Netlists, layout, extraction, layout and extraction checks | 1 min | 40 s |
-| Reduced netlist against the full extraction | 4 min | 489 s |
-| Unit tests | 5 min | 522 s |
-| Lock, DRC, LVS, pex and the planted fault | 1 min | 57 s |
+| Install | 2 min | 11 s |
+| Transistor tables | 1 min | 93 s |
+| Sizing of the default specification | 4 min | 2518 s |
+| Netlists, layout, extraction, layout and extraction checks | 1 min | 36 s |
+| Reduced netlist against the full extraction | 4 min | 488 s |
+| Unit tests | 5 min | 501 s |
+| Lock, DRC, LVS, pex and the planted fault | 1 min | 75 s |
 | Signoff's benches | 36 min | not built |
 | Spare | 6 min | |
 
 The sizing stage holds the steering transients at the five CI corners, the held-code transients at the twelve process extremes, the mismatch transients at the held tt code (the conversion transient and the LO-ratio transient at +2, -2 and 0 degrees for each of 30 seeds) and the two-tone transient at each CI corner. Those runs confirm rows that signoff's benches will judge on the extracted netlist, so they leave CI in the same change that adds the benches, and the stage then keeps only the prediction test at tt within its budget of 4 minutes. Until then the sizing stage runs far over its line, and the whole run lies near the limit or over it, so `budget:ci` stands in `signoff/pending` with the figure. The reduction stage runs the conversion transient, the LO-ratio transient at 2 degrees and the tank's .ac at tt on the full and on the reduced extracted netlist, and the LO-ratio transient on the schematic for its cost.
 
-Runs that share the machine slow every stage. An earlier clean clone at 38d624b, pinned to 2 cores while two other studies ran on other cores, took 3748 s with the sizing stage at 2581 s, and a clean clone at 068bd21, alone on the machine, took 1931 s with the sizing stage at 1354 s.
+Runs that share the machine slow every stage. A clean clone at cfb4241, with scratch simulations on the other six cores for about 15 minutes of its sizing and reduction stages, took 3813 s with the sizing stage at 2613 s. An earlier clean clone at 38d624b, pinned to 2 cores while two other studies ran on other cores, took 3748 s with the sizing stage at 2581 s, and a clean clone at 068bd21, alone on the machine, took 1931 s with the sizing stage at 1354 s. The run above spent 1.86 times as long in its sizing stage alone on the same machine, and its schematic cost below was 1.55 times that of 068bd21, so the machine ran the same decks more slowly on that day.
 
 ## Cost of the post-layout netlist
 
@@ -30,11 +30,11 @@ The cost of a netlist is the wall time of one core per simulated microsecond of 
 
 | Netlist | Cost (s per simulated us) |
 |---|---|
-| Schematic | 159 |
-| Full own extraction | 2214 |
-| Reduced own extraction | 174 |
+| Schematic | 110 |
+| Full own extraction | 2461 |
+| Reduced own extraction | 175 |
 
-The goal for the reduced netlist is 150 s per simulated microsecond (design review, finding 26). The same netlists cost 71, 1078 and 87 s at 068bd21 on a quiet machine, so the load of the other cores about doubled every cost here.
+The goal for the reduced netlist is 150 s per simulated microsecond (design review, finding 26). The netlists of the earlier layout cost 71, 1078 and 87 s at 068bd21. Besides the slower day, the reduced netlist of this layout shorts wire resistors below 0.5 ohm instead of 1 ohm, which costs about 15 percent (`doc/shmixer.md`, section Post-layout netlist).
 
 ## Budget of the post-layout benches
 
@@ -48,7 +48,7 @@ The conv, twotone and trim benches that signoff will run on the reduced extracte
 | Faults: three conv faults at the five CI corners and the shorted cap bit on trim | 9.1 us |
 | All | 46.4 us |
 
-At the quiet machine's 87 s per simulated microsecond, two runs at a time, these come to about 34 minutes on 2 cores, and at this run's 174 s to about 67 minutes, against their budget of 36 minutes. The benches' issue closes that gap by the transient step and reltol, chosen by a convergence study, and rebuilds this table from measured single-core times.
+At 87 s per simulated microsecond, two runs at a time, these come to about 34 minutes on 2 cores, and at this run's 175 s to about 68 minutes, against their budget of 36 minutes. The benches' issue closes that gap by the transient step and reltol, chosen by a convergence study, and rebuilds this table from measured single-core times.
 
 ## Retarget
 
