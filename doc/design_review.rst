@@ -394,6 +394,11 @@ A draw of 30 one-line mutations of the code new since the full-swing landing lef
      - major
      - In CI the retarget is checked by ``make -n`` and by unit tests of each closure's writer on committed results, and the full retarget runs outside CI with its time stated.
      - ``tests/test_closures.py``, which runs ``make -n`` on ``tests/cases/shmixer_lo_1220.toml`` and on the default, and feeds each closure's writer committed results from ``tests/cases/``
+   * - 56
+     - No page said the extracted block misses the gain row at 125 C and 1.08 V, and the calibration aim and DAC range lacked their schematic condition.
+     - major
+     - Pages state the miss and the condition.
+     - ``mixer:spec:conversion_gain`` and ``sizing:mixer``
 
 Misses left by the sizing for the full LO swing
 -----------------------------------------------

@@ -1,6 +1,6 @@
 # shmixer
 
-`shmixer` is the stacked, double-balanced sub-harmonic Gilbert mixer of the tuning-inductor paper (Analysis and Evaluation of Using a Tuning Inductance on the Performance of Gilbert Cell-Based CMOS Sub-Harmonic Mixer, section Mixer Structure and Design Criteria). Its RF input is at 2.41 GHz, its LO at 1.2 GHz in four phases and its IF at 10 MHz. This release holds the mixing core with its passive bias network and the two tuning inductors. The bias reference, the trim DAC and cap bank, the common-mode loop and the benches are not built yet and stand in `signoff/pending`, so the three bias voltages enter as ports.
+`shmixer` is the stacked, double-balanced sub-harmonic Gilbert mixer of the tuning-inductor paper (Analysis and Evaluation of Using a Tuning Inductance on the Performance of Gilbert Cell-Based CMOS Sub-Harmonic Mixer, section Mixer Structure and Design Criteria). Its RF input is at 2.41 GHz, its LO at 1.2 GHz in four phases and its IF at 10 MHz. This release holds the mixing core with its passive bias network and the two tuning inductors. The bias reference, the trim DAC and cap bank, the common-mode loop and the benches are not built yet and stand in `signoff/pending`, so the three bias voltages enter as ports. On the extracted netlist the block misses the conversion gain limit of 3 dB at 125 C and 1.08 V, which stands open in `signoff/pending` under `mixer:spec:conversion_gain`.
 
 ## Circuit
 

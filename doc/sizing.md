@@ -197,11 +197,11 @@ A production test at 27 C and 1.2 V sees the supply current and the IF amplitude
 | ss | 0.213 to 0.267 | 0.2400 | 13 | 1.516 to 1.899 | 54.0 to 58.0 |
 | ff | 0.144 to 0.187 | 0.1655 | 2 | 1.732 to 2.048 | 52.6 to 54.6 |
 
-The three processes' current windows overlap from 1.78 to 1.90 mA, while their `vb_lo` windows are offset by about 30 to 50 mV from one another, so for these three processes a calibration that aims the 27 C core current between 1.78 and 1.90 mA lands inside the window without knowing the process. That overlap is 0.12 mA wide, against 0.59 mA for the first full-swing quad. The sf and fs processes were not studied.
+The three processes' current windows overlap from 1.78 to 1.90 mA, while their `vb_lo` windows are offset by about 30 to 50 mV from one another, so on the schematic a calibration that aims the 27 C core current between 1.78 and 1.90 mA lands inside the window of any of these three processes without knowing which it is. That overlap is 0.12 mA wide, against 0.59 mA for the first full-swing quad. On the extracted netlist the aim does not land inside the windows, since the slow part does not reach it at code 15 and the typical part reaches it only above its window. The sf and fs processes were not studied.
 
 ### DAC range
 
-The DAC adds uniform steps of `vb_lo` (finding 22). The study takes the smallest step whose 16 codes reach every window's centre with two codes to spare at each end of the range, for the processes between and beyond the CI corners, and put at least two codes inside every window, each a quarter step from its edges.
+The DAC adds uniform steps of `vb_lo` (finding 22). The study takes the smallest step whose 16 codes reach every window's centre on the schematic with two codes to spare at each end of the range, for the processes between and beyond the CI corners, and put at least two codes inside every window, each a quarter step from its edges.
 
 | Figure | Value |
 |---|---|
